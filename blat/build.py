@@ -1,0 +1,55 @@
+"""Build the library GDS: every row cell (and the primitive test cells) as a plain cell.
+
+    $PYTHON_EXE -m blat.build [OUT.gds]        (default build/blat.gds)
+"""
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+import blat
+from blat import catalog, kit, tech
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Cells that are not row cells but are built for their own DC test and LVS.
+PRIMITIVES = {'blat_tg': ('tg', {'wn': '0.30u', 'wp': '0.30u'})}
+
+
+def make_cell(layout, pcell, params, name):
+    """Instantiate a Blat PCell and turn it into a static cell named `name`."""
+    pcell_cell = layout.create_cell(pcell, blat.LIBRARY_NAME, params)
+    if pcell_cell is None:
+        raise KeyError(f'Blat has no PCell {pcell!r}; known: {", ".join(sorted(blat.PCELLS))}')
+    static = layout.create_cell(name)
+    static.copy_tree(pcell_cell)
+    layout.delete_cell(pcell_cell.cell_index())
+    if static.bbox().empty():
+        raise RuntimeError(f'{name}: the PCell {pcell} drew nothing')
+    return static
+
+
+def build_layout(names=None):
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    cells = dict(PRIMITIVES)
+    cells.update({n: (e['pcell'], e['params']) for n, e in catalog.ROW_CELLS.items()})
+    for name in (names or cells):
+        if name not in cells:
+            raise KeyError(f'unknown Blat cell {name!r}; known: {", ".join(sorted(cells))}')
+        pcell, params = cells[name]
+        make_cell(layout, pcell, params, name)
+    return layout
+
+
+def main(argv):
+    kit.root()
+    out = Path(argv[1]) if len(argv) > 1 else ROOT / 'build' / 'blat.gds'
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout = build_layout()
+    layout.write(str(out))
+    print(f'wrote {out}: ' + ' '.join(c.name for c in layout.top_cells()))
+
+
+if __name__ == '__main__':
+    main(sys.argv)

@@ -1,0 +1,33 @@
+"""The Blat library: every PCell under one klayout.db Library named 'Blat'."""
+import klayout.db as db
+
+from blat.cells.inv import Inv
+from blat.cells.tg import Tg
+from blat.cells.tgmux2 import TgMux2
+
+LIBRARY_NAME = 'Blat'
+PCELLS = {
+    'inv': Inv,
+    'tg': Tg,
+    'tgmux2': TgMux2,
+}
+
+
+class Blat(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = 'Blat: low-energy clock-path cells for IHP SG13G2'
+        for name, pcell in PCELLS.items():
+            self.layout().register_pcell(name, pcell())
+        self.register(LIBRARY_NAME)
+
+
+_library = None
+
+
+def register():
+    """Register 'Blat' once per process; return it."""
+    global _library
+    if _library is None:
+        _library = Blat()
+    return _library
