@@ -37,10 +37,12 @@ def draw_inv(cv, x0, fingers, wn, wp, a='A', y='Y', pins=True):
     pad_x = gates[0] - tech.RULES['Gat.a'] // 2 - 150
     cv.gate_contact(pad_x, TRACK['T2'], m1_cap='y')
     if pins:
-        cv.pin(a, pad_x - HALF_CONT, TRACK['T1'] - 80, pad_x + HALF_CONT, TRACK['T3'] + 80)
-        top = cv  # the drain strips carry the output pin
+        # Pins 0.26 um wide or more, so a Via1 lands without a Metal1 patch.
+        wide = HALF_CONT + ENDCAP
+        a_right = drains[0] - wide - tech.RULES['M1.b']
+        cv.pin(a, min(pad_x - HALF_CONT, x0 - 150), TRACK['T1'] - 80, a_right, TRACK['T3'] + 80)
         for x in drains:
-            cv.pin(y, x - HALF_CONT, tech.N_TOP - wn + 70 - ENDCAP, x + HALF_CONT,
+            cv.pin(y, x - wide, tech.N_TOP - wn + 70 - ENDCAP, x + wide,
                    tech.P_BOTTOM + wp - 70 + ENDCAP)
     return cols[-1]
 

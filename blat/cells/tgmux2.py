@@ -52,7 +52,8 @@ def columns():
     x['d6'] = x['cB'] + P                  # gBb strip
     # gBb pad: Gat.b from the INV6 gate; the B strip keeps M1.b from its Metal1.
     x['pBb'] = x['cB'] + GATE_HALF + R['Gat.b'] + PAD
-    x['d7'] = x['pBb'] + HALF_CONT + R['M1.c1'] + R['M1.b'] + HALF_CONT + 20   # B
+    # B: a 0.26 um pin strip keeps M1.b from the gBb pad's Metal1.
+    x['d7'] = x['pBb'] + 2 * (HALF_CONT + R['M1.c1']) + R['M1.b']
     x['c8'] = x['d7'] + P                  # TG_B
     x['d8'] = x['c8'] + P                  # n
     x['c7'] = x['d8'] + P                  # TG_A
@@ -61,7 +62,7 @@ def columns():
     x['c9'] = x['d10'] + P                 # INV1, gate n
     x['d11'] = x['c9'] + P                 # VSS / VDD
     x['c10'] = x['d11'] + P                # INV2, gate nb
-    x['d12'] = x['c10'] + P                # X
+    x['d12'] = x['c10'] + P + R['M1.c1']   # X: room for a 0.26 um pin strip
     return x
 
 
@@ -130,7 +131,7 @@ def draw_tgmux2(cv, wn_out, wp_out):
     cv.gate_contact(s_pad, TRACK['T1'], m1_cap='y')
     cv.poly_line('P1', x['cS1'], x['cS2'])
     # S pin runs down over the NAND stack (no contacts there) for area and access.
-    cv.pin('S', s_pad - HALF_CONT, TRACK['L1'] - 80, s_pad + HALF_CONT, TRACK['T2'] + 80)
+    cv.pin('S', s_pad - HALF_CONT - 100, TRACK['L1'] - 80, s_pad + HALF_CONT, TRACK['T2'] + 80)
 
     # --- decode gates ----------------------------------------------------
     cv.gate(x['cA'], gate_n_end, POLY_LINE['TP2'] + GATE_HALF)      # up to TP2
@@ -174,8 +175,8 @@ def draw_tgmux2(cv, wn_out, wp_out):
     # --- pins: the TG strips and the output strip ------------------------
     for name, d, wn, wp in (('B', 'd7', W_CTL, W_CTL), ('A', 'd9', W_CTL, W_CTL),
                             ('X', 'd12', wn_out, wp_out)):
-        cv.pin(name, x[d] - HALF_CONT, tech.N_TOP - wn + 20, x[d] + HALF_CONT,
-               tech.P_BOTTOM + wp - 20)
+        half = HALF_CONT + R['M1.c1']
+        cv.pin(name, x[d] - half, tech.N_TOP - wn + 20, x[d] + half, tech.P_BOTTOM + wp - 20)
     return x['d12']
 
 

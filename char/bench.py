@@ -1,0 +1,147 @@
+"""ngspice deck text for one characterization point, for leakage, and the times they use.
+
+Edge bench (one transient, two edges): the switching input starts at 0, ramps up at t1 and
+down at t2, each a linear ramp whose 20-80 % time is the table slew (full ramp = slew / 0.6).
+Each edge owns a window [t1, t2] and [t2, t3] long enough for every node to settle.
+In each window the deck measures:
+  dly   50 % input -> 50 % output            (edge decks only)
+  tr    20-80 % output transition            (edge decks only)
+  qdd   integral of i(Vvdd)  (ngspice sign: negative while VDD delivers)
+  qss   integral of i(Vvss)  (positive while charge returns into VSS)
+  qin   integral of i(Vsw)   (negative while the input source delivers)
+  qinr  integral of i(Vsw) over the input ramp only (a diagnostic, compare the kit's pin cap)
+The static (leakage) currents to subtract from the integrals come from the leakage deck:
+a load's exponential tail still carries nA at the window end, so the end current is no
+measure of leakage.
+  vo    output voltage at the window end (checks that the window was long enough)
+"""
+from dataclasses import dataclass
+
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8          # slew thresholds (fraction of VDD), as the kit's Liberty
+DELAY_AT = 0.5                          # delay threshold
+FIRST_EDGE = 0.05e-9                    # s: the circuit sits at its DC point before the first edge
+SETTLE_BASE = 0.3e-9                    # s: wait after a ramp ends, plus ...
+SETTLE_PER_FARAD = 25e-9 / 1e-12        # ... 25 ns per pF of load (inv_1 drives 0.3 pF in ~1.2 ns 20-80)
+STEP_MIN, STEP_MAX = 1e-12, 20e-12      # s: bounds of ngspice's largest time step
+STEPS_PER_EDGE = 40                     # time steps across an output edge
+STEPS_PER_RAMP = 8                      # time steps across an input ramp
+OUTPUT_EDGE_PER_FARAD = 4e-9 / 1e-12    # rough output 20-80 time per pF, only to size the time step
+OUTPUT_EDGE_PER_RAMP = 0.05             # a slow input stretches the output edge too (inv_1: ~0.05 x ramp)
+OTHER_OUTPUT_LOAD = 1e-15               # F on outputs that are not measured
+
+
+@dataclass
+class EdgePlan:
+    """Times (s) of one edge bench."""
+    ramp: float
+    t1: float
+    t2: float
+    t3: float
+    step: float
+
+
+def plan(slew, load, settle_scale=1.0):
+    """Edge times for a table slew (s, 20-80 %) and load (F)."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    hold = ramp + (SETTLE_BASE + SETTLE_PER_FARAD * load) * settle_scale
+    # The output edge needs a fine step for the .meas interpolation; the input ramp needs a
+    # few steps too, or the integral of its current spike (pin charge) comes out a few % low.
+    edge = 5e-12 + OUTPUT_EDGE_PER_FARAD * load + OUTPUT_EDGE_PER_RAMP * ramp
+    step = min(STEP_MAX, max(STEP_MIN, min(edge / STEPS_PER_EDGE, ramp / STEPS_PER_RAMP)))
+    t1 = FIRST_EDGE
+    return EdgePlan(ramp=ramp, t1=t1, t2=t1 + hold, t3=t1 + 2 * hold, step=step)
+
+
+def _num(x):
+    return f'{x:.6g}'
+
+
+def header(title, corner, netlist_file):
+    return (f'* {title}\n'
+            f'.lib cornerMOSlv.lib {corner["model"]}\n'
+            f'.temp {_num(corner["temperature"])}\n'
+            f'.include {netlist_file}\n')
+
+
+def _supplies(vdd):
+    return f'Vvdd vdd 0 {_num(vdd)}\nVvss vss 0 0\n'
+
+
+def _dut(subckt, pins):
+    nets = {p: p.lower() for p in pins}
+    nets.update({'VDD': 'vdd', 'VSS': 'vss'})
+    return subckt.instance('dut', nets) + '\n'
+
+
+def edge_deck(title, corner, netlist_file, subckt, pins, switching, state, output, load,
+              slew, out_sense, settle_scale=1.0):
+    """Deck for one input edge pair; returns (text, expected names, EdgePlan).
+
+    pins: {name: direction}; switching: the input that toggles; state: {other input: 0/1};
+    output: the output to measure; out_sense: 'positive' / 'negative' when the output
+    follows / inverts the input, None when it must stay put (input-pin power decks).
+    """
+    vdd = corner['voltage']
+    p = plan(slew, load, settle_scale)
+    lines = [header(title, corner, netlist_file), _supplies(vdd)]
+    for pin, direction in pins.items():
+        if direction != 'input':
+            continue
+        if pin == switching:
+            lines.append(f'Vsw {pin.lower()} 0 pwl(0 0 {_num(p.t1)} 0 {_num(p.t1 + p.ramp)} '
+                         f'{_num(vdd)} {_num(p.t2)} {_num(vdd)} {_num(p.t2 + p.ramp)} 0)\n')
+        else:
+            lines.append(f'Vs_{pin.lower()} {pin.lower()} 0 {_num(vdd * state[pin])}\n')
+    lines.append(_dut(subckt, pins))
+    for pin, direction in pins.items():
+        if direction == 'output':
+            cap = load if pin == output else OTHER_OUTPUT_LOAD
+            lines.append(f'Cload_{pin.lower()} {pin.lower()} 0 {_num(cap)}\n')
+    # Run a little past t3: `find ... at=` fails exactly at the final time point.
+    lines.append(f'.tran {_num(p.step)} {_num(p.t3 + 2 * p.step)}\n')
+    vin, vout = f'v({switching.lower()})', f'v({output.lower()})'
+    expect = []
+    for k, (start, end, in_dir) in enumerate(((p.t1, p.t2, 'rise'), (p.t2, p.t3, 'fall')), 1):
+        meas = []
+        if out_sense is not None:
+            out_dir = in_dir if out_sense == 'positive' else ('fall' if in_dir == 'rise' else 'rise')
+            lo, hi = (SLEW_LOW, SLEW_HIGH) if out_dir == 'rise' else (SLEW_HIGH, SLEW_LOW)
+            meas.append(f'dly{k} trig {vin} val={_num(DELAY_AT * vdd)} td={_num(start)} {in_dir}=1 '
+                        f'targ {vout} val={_num(DELAY_AT * vdd)} td={_num(start)} {out_dir}=1')
+            meas.append(f'tr{k} trig {vout} val={_num(lo * vdd)} td={_num(start)} {out_dir}=1 '
+                        f'targ {vout} val={_num(hi * vdd)} td={_num(start)} {out_dir}=1')
+        for q, src in (('qdd', 'vvdd'), ('qss', 'vvss'), ('qin', 'vsw')):
+            meas.append(f'{q}{k} integ i({src}) from={_num(start)} to={_num(end)}')
+        meas.append(f'qinr{k} integ i(vsw) from={_num(start)} to={_num(start + p.ramp)}')
+        meas.append(f'vo{k} find {vout} at={_num(end)}')
+        lines.extend(f'.meas tran {m}\n' for m in meas)
+        expect.extend(m.split()[0] for m in meas)
+    lines.append('.end\n')
+    return ''.join(lines), expect, p
+
+
+def leakage_deck(title, corner, netlist_file, subckt, pins, input_states):
+    """Deck that solves the DC point of each input state; returns (text, names).
+
+    names[i] = {'vdd': name, 'vss': name, PIN: name, ...}: the measured source currents of
+    input_states[i], in ngspice's sign (i(Vvdd) negative while VDD delivers).
+    """
+    vdd = corner['voltage']
+    inputs = [p for p, d in pins.items() if d == 'input']
+    lines = [header(title, corner, netlist_file), _supplies(vdd)]
+    lines.extend(f'Vs_{p.lower()} {p.lower()} 0 dc 0\n' for p in inputs)
+    lines.append(_dut(subckt, pins))
+    lines.append('.control\n')
+    names = []
+    for i, st in enumerate(input_states):
+        for pin in inputs:
+            lines.append(f'alter vs_{pin.lower()} dc = {_num(vdd * st[pin])}\n')
+        lines.append('op\n')
+        found = {}
+        for key, src in [('vdd', 'vvdd'), ('vss', 'vvss')] + [(p, f'vs_{p.lower()}') for p in inputs]:
+            name = f'i{i}_{src}'
+            lines.append(f'let {name} = i({src})\necho "{name} = $&{name}"\n')
+            found[key] = name
+        names.append(found)
+    lines.append('.endc\n.end\n')
+    return ''.join(lines), names

@@ -1,0 +1,356 @@
+"""Characterize one cell: plan the ngspice runs, drive them through a process pool, collect tables.
+
+Arcs: for each output and each input the function depends on, the side-input states that
+sensitize it are found from the function (logic.sensitizations). One state is simulated per
+sense, the first in binary counting order of the other inputs. A unate arc so has one state;
+a non_unate arc (e.g. S->X of a mux) has one per sense, and its timing tables are the
+per-point maximum over both senses (the worst case); its internal power is kept per state,
+with a `when`.
+
+One edge bench (bench.edge_deck) gives both output edges of a point: the input rises, the
+output settles, the input falls, the output settles.
+
+Energy of an edge, in a window from the start of an input ramp until the next one:
+  Qdd = charge drawn from VDD, Qss = charge returned into VSS, both less the static current
+  of the state the window ends in (from the leakage deck) times the window length.
+  internal energy = VDD/2 * (Qdd + Qss - Cload*VDD)        (Cload*VDD only if the output switched)
+The average of the VDD-side and the VSS-side account. The output swing's charge Cload*VDD
+passes through VDD on a rising output and through VSS on a falling one, so it is subtracted
+once: what is left is the charge of the cell's own nodes and the short-circuit charge.
+By charge conservation this equals the VDD energy less Cload*VDD^2 (rising output only) plus
+VDD*Qin/2, Qin the charge the input source delivers: the charge the input ramp couples
+into VDD (PMOS gate) or VSS (NMOS gate) is split evenly between the two edges instead of
+crediting one edge and charging the other; over a full input cycle Qin sums to zero and the
+rise + fall energies add up to exactly the VDD energy less Cload*VDD^2.
+An output arc's energy is the whole event's (the related input's share is not moved to the
+input pin). Input-pin internal_power covers only the states in which the input toggles and
+no output moves (each with its `when`), so nothing is counted twice.
+
+Pin capacitance: charge the input source delivers over a full edge (the whole window, so
+Miller charge included; less the static gate current) / VDD; rising and falling edges
+separately, mean over every run in which the pin switches, range = min..max over those runs.
+Leakage: static power at the DC point of each input state, summed over all sources (VDD, and
+the inputs held at VDD, whose gate leakage is dissipated in the cell); cell leakage = mean.
+"""
+import multiprocessing
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bench, logic, netlist, spice
+from .corners import corner as corner_entry
+
+# Kit indices (sg13g2_stdcell typ Liberty, 7x7) thinned to 5: both ends kept so a drive-1 cell
+# spans the kit's range; every value is one of the kit's, so tables compare without interpolation.
+DEFAULT_SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)   # ns, 20-80 %
+DEFAULT_LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)        # pF
+SETTLE_RETRIES = (1.0, 4.0, 16.0)                          # window-length factors tried in turn
+SETTLED_TOL = 0.01                                         # output within 1 % of VDD at window end
+
+
+class CharError(RuntimeError):
+    """Characterization cannot go on (bad cell description or a run that does not settle)."""
+
+
+@dataclass
+class CellSpec:
+    """What the Liberty needs besides the simulation: from blat.catalog or the command line."""
+    name: str
+    pins: dict                 # name -> 'input' / 'output'
+    function: dict             # output -> Liberty expression
+    footprint: str
+    area: float
+
+    @property
+    def inputs(self):
+        return [p for p, d in self.pins.items() if d == 'input']
+
+    @property
+    def outputs(self):
+        return [p for p, d in self.pins.items() if d == 'output']
+
+
+# ---------------------------------------------------------------- worker side
+
+_FOLDER = None
+
+
+def _init_worker(run_dir, counter):
+    """Give this pool worker its own folder run_dir/wK (K = 0, 1, ...)."""
+    global _FOLDER
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    _FOLDER = spice.prepare(Path(run_dir) / f'w{index}')
+
+
+def _run_task(task):
+    """One edge bench (with longer windows if the output has not settled) -> raw window numbers."""
+    corner = task['corner']
+    vdd = corner['voltage']
+    sub = netlist.Subckt(task['subckt'], task['ports'], '')
+    for scale in SETTLE_RETRIES:
+        text, expect, p = bench.edge_deck(
+            task['name'], corner, task['netlist_file'], sub, task['pins'], task['pin'],
+            task['state'], task['output'], task['load'], task['slew'], task['sense'], scale)
+        # Too short a window also makes the delay .meas fail (no crossing): check settling first.
+        timed = [n for n in expect if n.startswith(('dly', 'tr'))]
+        r = spice.run(text, task['name'], _FOLDER, [n for n in expect if n not in timed])
+        want = task['settled']
+        if all(abs(r[f'vo{k}'] - vdd * want[k - 1]) <= SETTLED_TOL * vdd for k in (1, 2)):
+            missing = [n for n in timed if n not in r]
+            if missing:
+                raise spice.SpiceError(f'deck {_FOLDER / task["name"]}.sp: output settled but no '
+                                       f'result for {missing}; see its .log')
+            break
+    else:
+        raise CharError(f'deck {task["name"]} in {_FOLDER}: output {task["output"]} did not settle '
+                        f'(end values {r["vo1"]:.4g} V, {r["vo2"]:.4g} V; expected '
+                        f'{vdd * want[0]:.4g} V, {vdd * want[1]:.4g} V) even with windows x{scale:g}')
+    # Window 1: the input rises; window 2: it falls.
+    windows = []
+    for k, length in ((1, p.t2 - p.t1), (2, p.t3 - p.t2)):
+        w = {q: r[f'{q}{k}'] for q in ('qdd', 'qss', 'qin', 'qinr')}
+        w['length'] = length
+        if task['sense'] is not None:
+            w['delay'], w['transition'] = r[f'dly{k}'], r[f'tr{k}']
+        windows.append(w)
+    return {'key': task['key'], 'windows': windows}
+
+
+def _run_leakage(task):
+    sub = netlist.Subckt(task['subckt'], task['ports'], '')
+    text, names = bench.leakage_deck(task['name'], task['corner'], task['netlist_file'], sub,
+                                     task['pins'], task['states'])
+    r = spice.run(text, task['name'], _FOLDER, [n for found in names for n in found.values()])
+    return {'key': task['key'], 'currents': [{k: r[n] for k, n in found.items()} for found in names]}
+
+
+def _dispatch(task):
+    return _run_leakage(task) if task['kind'] == 'leakage' else _run_task(task)
+
+
+def edge_numbers(w, static, pin, vdd, load, switched):
+    """Energy (J), input charges (C), delay and transition (s) of one window.
+
+    w: raw integrals of the window (ngspice signs); static: the source currents of the state
+    the window ends in (leakage deck), subtracted over the window's length.
+    """
+    q_dd = -(w['qdd'] - static['vdd'] * w['length'])     # drawn from VDD
+    q_ss = w['qss'] - static['vss'] * w['length']         # returned into VSS
+    q_in = -(w['qin'] - static[pin] * w['length'])        # delivered by the input source
+    out = {'energy': vdd / 2 * (q_dd + q_ss - (load * vdd if switched else 0.0)),
+           'q_in': q_in, 'q_in_ramp': -w['qinr']}
+    if switched:
+        out['delay'], out['transition'] = w['delay'], w['transition']
+    return out
+
+
+def static_power(state, currents, inputs, vdd):
+    """Static power (W): the sum over sources of voltage times delivered current, i.e. VDD's
+    plus that of each input held at VDD (gate leakage dissipated in the cell)."""
+    return vdd * (-currents['vdd'] - sum(currents[p] for p in inputs if state[p]))
+
+
+# ---------------------------------------------------------------- planning
+
+def plan_arcs(spec):
+    """[(output, pin, timing_sense, [(sense, state), ...])] in pin order; one state per sense."""
+    arcs = []
+    for out in spec.outputs:
+        if out not in spec.function:
+            raise CharError(f'cell {spec.name}: output {out} has no function')
+        for pin in spec.inputs:
+            found = logic.sensitizations(spec.function[out], spec.inputs, pin)
+            sense = logic.timing_sense(found)
+            if sense is None:
+                continue
+            chosen = [(s, found[s][0]) for s in ('positive', 'negative') if found[s]]
+            arcs.append((out, pin, sense, chosen))
+    return arcs
+
+
+def plan_passive(spec):
+    """[(pin, state)]: states in which `pin` toggles and no output moves."""
+    asts = {o: logic.parse(spec.function[o]) for o in spec.outputs}
+    found = []
+    for pin in spec.inputs:
+        others = [p for p in spec.inputs if p != pin]
+        for side in logic.states(others):
+            if all(logic.evaluate(a, {**side, pin: 0}) == logic.evaluate(a, {**side, pin: 1})
+                   for a in asts.values()):
+                found.append((pin, side))
+    return found
+
+
+def _check(spec, sub):
+    bad = [p for p, d in spec.pins.items() if d not in ('input', 'output')]
+    if bad:
+        raise CharError(f'cell {spec.name}: pins {bad} are neither input nor output')
+    ports = {p.upper() for p in sub.ports}
+    missing = [p for p in list(spec.pins) + ['VDD', 'VSS'] if p.upper() not in ports]
+    if missing:
+        raise CharError(f'cell {spec.name}: subckt {sub.name} has no port {missing} '
+                        f'(ports {sub.ports})')
+    extra = [p for p in sub.ports if p.upper() not in {q.upper() for q in spec.pins} | {'VDD', 'VSS'}]
+    if extra:
+        raise CharError(f'cell {spec.name}: subckt {sub.name} ports {extra} are not cell pins')
+
+
+def characterize(netlist_path, subckt_name, spec, corner_name, run_dir, jobs,
+                 slews=DEFAULT_SLEWS, loads=DEFAULT_LOADS):
+    """Characterize `spec` at a corner; returns the result dict liberty.py writes."""
+    if jobs < 1:
+        raise CharError(f'jobs must be at least 1, not {jobs}')
+    corner = corner_entry(corner_name)
+    sub = netlist.read(netlist_path, subckt_name)
+    _check(spec, sub)
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net_file = run_dir / f'{spec.name}.net.sp'
+    net_file.write_text(sub.text)
+
+    vdd = corner['voltage']
+    common = {'corner': corner, 'netlist_file': str(net_file), 'subckt': sub.name,
+              'ports': sub.ports, 'pins': spec.pins}
+    arcs = plan_arcs(spec)
+    passive = plan_passive(spec)
+    tasks = []
+    for out, pin, _, chosen in arcs:
+        for sense, state in chosen:
+            before = logic.evaluate(logic.parse(spec.function[out]), {**state, pin: 0})
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    name = f'{spec.name}_{out}_{pin}_{sense[:3]}_s{i}_l{j}'
+                    tasks.append({**common, 'kind': 'edge', 'key': ('edge', out, pin, sense, i, j),
+                                  'name': name, 'pin': pin, 'state': state, 'output': out,
+                                  'load': load * 1e-12, 'slew': slew * 1e-9, 'sense': sense,
+                                  'settled': (1 - before, before)})
+    first_out = spec.outputs[0]
+    for n, (pin, state) in enumerate(passive):
+        level = logic.evaluate(logic.parse(spec.function[first_out]), {**state, pin: 0})
+        for i, slew in enumerate(slews):
+            tasks.append({**common, 'kind': 'edge', 'key': ('passive', n, i),
+                          'name': f'{spec.name}_{pin}_passive{n}_s{i}', 'pin': pin,
+                          'state': state, 'output': first_out, 'load': loads[0] * 1e-12,
+                          'slew': slew * 1e-9, 'sense': None, 'settled': (level, level)})
+    leak_states = list(logic.states(spec.inputs))
+    tasks.append({**common, 'kind': 'leakage', 'key': ('leakage',),
+                  'name': f'{spec.name}_leakage', 'states': leak_states})
+
+    start = time.monotonic()
+    counter = multiprocessing.Value('i', 0)
+    with multiprocessing.get_context('fork').Pool(jobs, _init_worker, (str(run_dir), counter)) as pool:
+        raw = {r['key']: r for r in pool.imap_unordered(_dispatch, tasks)}
+    seconds = time.monotonic() - start
+
+    currents = raw[('leakage',)]['currents']
+    static = {tuple(st[p] for p in spec.inputs): c for st, c in zip(leak_states, currents)}
+    results = {('leakage',): {'powers': [static_power(st, c, spec.inputs, vdd)
+                                         for st, c in zip(leak_states, currents)]}}
+    for task in tasks:
+        if task['kind'] == 'edge':
+            results[task['key']] = _edges(raw[task['key']], task, static, spec.inputs, vdd)
+
+    return _assemble(spec, corner_name, corner, arcs, passive, leak_states, results,
+                     slews, loads, vdd, len(tasks), seconds)
+
+
+# ---------------------------------------------------------------- assembly
+
+_TIMING_TABLES = (('cell_rise', 'out_rise', 'delay'), ('rise_transition', 'out_rise', 'transition'),
+                  ('cell_fall', 'out_fall', 'delay'), ('fall_transition', 'out_fall', 'transition'))
+
+
+def _table(fn, slews, loads):
+    return [[fn(i, j) for j in range(len(loads))] for i in range(len(slews))]
+
+
+def _edges(raw, task, static, inputs, vdd):
+    """Per-edge numbers of one edge bench: in_rise/in_fall, and out_rise/out_fall if it switched."""
+    pin, switched = task['pin'], task['sense'] is not None
+    ends = []
+    for level in (1, 0):   # window 1 ends with the pin high, window 2 with it low
+        state = {**task['state'], pin: level}
+        ends.append(static[tuple(state[p] for p in inputs)])
+    w1, w2 = (edge_numbers(w, end, pin, vdd, task['load'], switched)
+              for w, end in zip(raw['windows'], ends))
+    out = {'in_rise': w1, 'in_fall': w2}
+    if switched:
+        positive = task['sense'] == 'positive'
+        out['out_rise'], out['out_fall'] = (w1, w2) if positive else (w2, w1)
+    return out
+
+
+def _add_caps(cap, r, vdd):
+    """Pin capacitances (pF) of one run: full-edge charge / VDD; ramp-only as a diagnostic."""
+    cap['rise'].append(r['in_rise']['q_in'] / vdd * 1e12)
+    cap['fall'].append(-r['in_fall']['q_in'] / vdd * 1e12)
+    cap['ramp'] += [r['in_rise']['q_in_ramp'] / vdd * 1e12, -r['in_fall']['q_in_ramp'] / vdd * 1e12]
+
+
+def _assemble(spec, corner_name, corner, arcs, passive, leak_states, results, slews, loads,
+              vdd, runs, seconds):
+    caps = {p: {'rise': [], 'fall': [], 'ramp': []} for p in spec.inputs}
+    timing, power = [], []
+    for out, pin, sense, chosen in arcs:
+        def get(s, i, j):
+            return results[('edge', out, pin, s, i, j)]
+        senses = [s for s, _ in chosen]
+        tables = {}
+        for liberty_name, edge, quantity in _TIMING_TABLES:
+            tables[liberty_name] = _table(
+                lambda i, j: max(get(s, i, j)[edge][quantity] * 1e9 for s in senses), slews, loads)
+        states = []
+        for s, st in chosen:
+            own = {name: _table(lambda i, j: get(s, i, j)[edge][quantity] * 1e9, slews, loads)
+                   for name, edge, quantity in _TIMING_TABLES}
+            states.append({'sense': s, 'when': logic.when(st, spec.inputs),
+                           'sdf_cond': logic.sdf_cond(st, spec.inputs), **own})
+        timing.append({'output': out, 'related_pin': pin, 'timing_sense': sense,
+                       'states': states, **tables})
+        for s, st in chosen:
+            power.append({'output': out, 'related_pin': pin,
+                          'when': logic.when(st, spec.inputs) if len(chosen) > 1 else None,
+                          'rise_power': _table(lambda i, j: get(s, i, j)['out_rise']['energy'] * 1e12,
+                                               slews, loads),
+                          'fall_power': _table(lambda i, j: get(s, i, j)['out_fall']['energy'] * 1e12,
+                                               slews, loads)})
+            for i in range(len(slews)):
+                for j in range(len(loads)):
+                    r = get(s, i, j)
+                    _add_caps(caps[pin], r, vdd)
+    input_power = []
+    for n, (pin, state) in enumerate(passive):
+        rows = [results[('passive', n, i)] for i in range(len(slews))]
+        input_power.append({'pin': pin, 'when': logic.when(state, spec.inputs),
+                            'rise_power': [r['in_rise']['energy'] * 1e12 for r in rows],
+                            'fall_power': [r['in_fall']['energy'] * 1e12 for r in rows]})
+        for r in rows:
+            _add_caps(caps[pin], r, vdd)
+    pin_caps = {}
+    for pin, c in caps.items():
+        if not c['rise']:
+            raise CharError(f'cell {spec.name}: input {pin} never switched in any run')
+        rise = sum(c['rise']) / len(c['rise'])
+        fall = sum(c['fall']) / len(c['fall'])
+        pin_caps[pin] = {'capacitance': (rise + fall) / 2, 'rise_capacitance': rise,
+                         'fall_capacitance': fall,
+                         'rise_capacitance_range': [min(c['rise']), max(c['rise'])],
+                         'fall_capacitance_range': [min(c['fall']), max(c['fall'])],
+                         # not written to Liberty: charge over the input ramp only / VDD
+                         'ramp_capacitance_mean': sum(c['ramp']) / len(c['ramp']),
+                         'ramp_capacitance_range': [min(c['ramp']), max(c['ramp'])]}
+    powers = results[('leakage',)]['powers']
+    leakage = [{'when': logic.when(st, spec.inputs), 'value': w * 1e12}
+               for st, w in zip(leak_states, powers)]
+    return {
+        'cell': spec.name, 'corner': corner_name, 'voltage': vdd,
+        'temperature': corner['temperature'], 'model': corner['model'],
+        'area': spec.area, 'footprint': spec.footprint, 'pins': dict(spec.pins),
+        'function': dict(spec.function), 'slews': list(slews), 'loads': list(loads),
+        'timing': timing, 'internal_power': power, 'input_power': input_power,
+        'pin_caps': pin_caps, 'leakage': leakage,
+        'cell_leakage_power': sum(x['value'] for x in leakage) / len(leakage),
+        'runs': runs, 'seconds': seconds,
+    }

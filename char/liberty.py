@@ -1,0 +1,208 @@
+"""Write characterization results as Liberty text, in the kit's units and thresholds.
+
+Units as sg13g2_stdcell_typ_1p20V_25C.lib: time ns, capacitance pF, leakage pW, voltage V,
+current uA, internal energy pJ. Delay at 50 %, slew 20-80 %.
+The text depends on the results only (no date, fixed 6 significant digits, fixed order),
+so the same results always give the same file.
+"""
+DIGITS = 6
+
+
+def num(x):
+    """A number with DIGITS significant digits; never '-0'."""
+    text = f'{float(x):.{DIGITS}g}'
+    return '0' if text in ('-0', '0') else text
+
+
+def _list(xs):
+    return '"' + ', '.join(num(x) for x in xs) + '"'
+
+
+def _shape(result):
+    return len(result['slews']), len(result['loads'])
+
+
+def _templates(results):
+    """lu_table_template / power_lut_template groups, one per table shape (first cell's indices)."""
+    seen = {}
+    for r in results:
+        seen.setdefault(_shape(r), r)
+    out = []
+    for (n, m), r in sorted(seen.items()):
+        out += [f'  lu_table_template (delay_template_{n}x{m}) {{',
+                '    variable_1 : input_net_transition;',
+                '    variable_2 : total_output_net_capacitance;',
+                f'    index_1 ({_list(r["slews"])});',
+                f'    index_2 ({_list(r["loads"])});',
+                '  }',
+                f'  power_lut_template (power_template_{n}x{m}) {{',
+                '    variable_1 : input_transition_time;',
+                '    variable_2 : total_output_net_capacitance;',
+                f'    index_1 ({_list(r["slews"])});',
+                f'    index_2 ({_list(r["loads"])});',
+                '  }',
+                f'  power_lut_template (passive_power_template_{n}) {{',
+                '    variable_1 : input_transition_time;',
+                f'    index_1 ({_list(r["slews"])});',
+                '  }']
+    return out
+
+
+def _table2(name, template, slews, loads, values, indent):
+    pad = ' ' * indent
+    rows = [f'{pad}    {_list(row)}' for row in values]
+    return ([f'{pad}{name} ({template}) {{',
+             f'{pad}  index_1 ({_list(slews)});',
+             f'{pad}  index_2 ({_list(loads)});',
+             f'{pad}  values ( \\'] +
+            [r + (', \\' if k < len(rows) - 1 else ' \\') for k, r in enumerate(rows)] +
+            [f'{pad}  );', f'{pad}}}'])
+
+
+def _table1(name, template, slews, values, indent):
+    pad = ' ' * indent
+    return [f'{pad}{name} ({template}) {{',
+            f'{pad}  index_1 ({_list(slews)});',
+            f'{pad}  values ({_list(values)});',
+            f'{pad}}}']
+
+
+def cell_text(r):
+    """The cell group of one result."""
+    n, m = _shape(r)
+    delay_t, power_t, passive_t = f'delay_template_{n}x{m}', f'power_template_{n}x{m}', \
+        f'passive_power_template_{n}'
+    slews, loads = r['slews'], r['loads']
+    out = [f'  cell ({r["cell"]}) {{',
+           f'    area : {num(r["area"])};',
+           f'    cell_footprint : "{r["footprint"]}";',
+           f'    cell_leakage_power : {num(r["cell_leakage_power"])};']
+    for leak in r['leakage']:
+        out += ['    leakage_power () {', f'      value : {num(leak["value"])};',
+                f'      when : "{leak["when"]}";', '    }']
+    for pin, direction in r['pins'].items():
+        if direction != 'output':
+            continue
+        out += [f'    pin ({pin}) {{', '      direction : "output";',
+                f'      function : "{r["function"][pin]}";',
+                f'      min_capacitance : {num(loads[0])};',
+                f'      max_capacitance : {num(loads[-1])};']
+        for t in r['timing']:
+            if t['output'] != pin:
+                continue
+            out += ['      timing () {', f'        related_pin : "{t["related_pin"]}";',
+                    f'        timing_sense : {t["timing_sense"]};',
+                    '        timing_type : combinational;']
+            several = len(t['states']) > 1
+            if several:
+                out.append('        /* worst (max) per point of the conditional arcs below */')
+            for name in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition'):
+                out += _table2(name, delay_t, slews, loads, t[name], 8)
+            out.append('      }')
+            # A non-unate pin: also each sense on its own, under its side-input state.
+            for s in t['states'] if several else ():
+                out += ['      timing () {', f'        related_pin : "{t["related_pin"]}";',
+                        f'        sdf_cond : "{s["sdf_cond"]}";',
+                        f'        timing_sense : {s["sense"]}_unate;',
+                        '        timing_type : combinational;',
+                        f'        when : "{s["when"]}";']
+                for name in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition'):
+                    out += _table2(name, delay_t, slews, loads, s[name], 8)
+                out.append('      }')
+        for p in r['internal_power']:
+            if p['output'] != pin:
+                continue
+            out += ['      internal_power () {', f'        related_pin : "{p["related_pin"]}";']
+            if p['when']:
+                out.append(f'        when : "{p["when"]}";')
+            for name in ('rise_power', 'fall_power'):
+                out += _table2(name, power_t, slews, loads, p[name], 8)
+            out.append('      }')
+        out.append('    }')
+    for pin, direction in r['pins'].items():
+        if direction != 'input':
+            continue
+        c = r['pin_caps'][pin]
+        out += [f'    pin ({pin}) {{', '      direction : "input";',
+                f'      max_transition : {num(slews[-1])};',
+                f'      capacitance : {num(c["capacitance"])};',
+                f'      rise_capacitance : {num(c["rise_capacitance"])};',
+                f'      rise_capacitance_range ({num(c["rise_capacitance_range"][0])}, '
+                f'{num(c["rise_capacitance_range"][1])});',
+                f'      fall_capacitance : {num(c["fall_capacitance"])};',
+                f'      fall_capacitance_range ({num(c["fall_capacitance_range"][0])}, '
+                f'{num(c["fall_capacitance_range"][1])});']
+        for p in r['input_power']:
+            if p['pin'] != pin:
+                continue
+            out += ['      internal_power () {', f'        when : "{p["when"]}";']
+            for name in ('rise_power', 'fall_power'):
+                out += _table1(name, passive_t, slews, p[name], 8)
+            out.append('      }')
+        out.append('    }')
+    out.append('  }')
+    return '\n'.join(out) + '\n'
+
+
+METHOD = """/* Made by Blat's characterizer (char/), ngspice with the kit's PSP models.
+   Delay 50 % in -> 50 % out; transition 20-80 %; input ramps linear, 20-80 % = index_1.
+   Internal energy per edge = VDD/2 * (Qvdd + Qvss - Cload*VDD): Qvdd drawn from VDD and
+   Qvss returned into VSS from the start of the input ramp until all settled, each less the
+   static current; Cload*VDD only when the output switched. An output arc's energy is the
+   whole event's; pin internal_power is for input toggles that switch no output (its when).
+   Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD.
+   Non-unate arcs: worst (max) of both senses per point, plus each sense with its when.
+   Leakage = static power from all sources (VDD, and inputs held at VDD) per input state. */
+"""
+
+
+def library_text(results, library_name):
+    """A whole library holding `results` (one per cell, all at one corner), cells sorted by name."""
+    if not results:
+        raise ValueError('a library needs at least one cell')
+    corners = {(r['corner'], r['voltage'], r['temperature']) for r in results}
+    if len(corners) != 1:
+        raise ValueError(f'cells from different corners in one library: {sorted(corners)}')
+    corner, vdd, temp = corners.pop()
+    names = [r['cell'] for r in results]
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if dup:
+        raise ValueError(f'cells given twice: {dup}')
+    max_slew = max(r['slews'][-1] for r in results)
+    head = [f'library ({library_name}) {{',
+            '  delay_model : table_lookup;',
+            '  capacitive_load_unit (1,pf);',
+            '  current_unit : "1uA";',
+            '  leakage_power_unit : "1pW";',
+            '  pulling_resistance_unit : "1kohm";',
+            '  time_unit : "1ns";',
+            '  voltage_unit : "1V";',
+            '  default_cell_leakage_power : 0;',
+            '  default_fanout_load : 1;',
+            '  default_inout_pin_cap : 0.006;',
+            '  default_input_pin_cap : 0.006;',
+            '  default_leakage_power_density : 0;',
+            f'  default_max_transition : {num(max_slew)};',
+            '  default_output_pin_cap : 0;',
+            '  in_place_swap_mode : match_footprint;',
+            '  input_threshold_pct_fall : 50;',
+            '  input_threshold_pct_rise : 50;',
+            '  nom_process : 1;',
+            f'  nom_temperature : {num(temp)};',
+            f'  nom_voltage : {num(vdd)};',
+            '  output_threshold_pct_fall : 50;',
+            '  output_threshold_pct_rise : 50;',
+            '  slew_derate_from_library : 1;',
+            '  slew_lower_threshold_pct_fall : 20;',
+            '  slew_lower_threshold_pct_rise : 20;',
+            '  slew_upper_threshold_pct_fall : 80;',
+            '  slew_upper_threshold_pct_rise : 80;',
+            f'  operating_conditions ({library_name}) {{',
+            '    process : 1;',
+            f'    temperature : {num(temp)};',
+            f'    voltage : {num(vdd)};',
+            '  }',
+            f'  default_operating_conditions : {library_name};']
+    head += _templates(results)
+    body = ''.join(cell_text(r) for r in sorted(results, key=lambda r: r['cell']))
+    return METHOD + '\n'.join(head) + '\n' + body + '}\n'

@@ -1,0 +1,74 @@
+"""Run one ngspice deck in a run folder and read back its measurements.
+
+The folder gets a copy of the kit's .spiceinit (it loads the PSP OSDI models and
+sets the model search path) plus `set num_threads=1`, so each ngspice uses one thread.
+Results are lines `name = value` that .meas (or an `echo` in a .control block) prints.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from blat import kit
+
+NGSPICE = os.environ.get('NGSPICE', 'ngspice')
+_RESULT = re.compile(r'^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)')
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed on a deck, or a measurement is missing."""
+
+
+def prepare(folder):
+    """Make `folder` a place where ngspice finds the kit models, with one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / '.spiceinit'
+    if not init.exists():
+        source = kit.path('libs.tech/ngspice/.spiceinit')
+        shutil.copyfile(source, init)
+        with open(init, 'a') as f:
+            f.write('\n* Blat characterizer: one thread per ngspice\nset num_threads=1\n')
+    return folder
+
+
+def environment():
+    env = kit.env()
+    env['OMP_NUM_THREADS'] = '1'
+    return env
+
+
+def parse(log_text):
+    """{name: value} of every `name = value` line (last one wins, names lowercase)."""
+    values = {}
+    for line in log_text.splitlines():
+        m = _RESULT.match(line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    return values
+
+
+def run(deck_text, name, folder, expect=()):
+    """Run deck `name` in `folder`; return its measurements.
+
+    `expect`: names that must be in the result (a .meas that failed prints nothing usable).
+    """
+    folder = prepare(folder)
+    deck = folder / f'{name}.sp'
+    log = folder / f'{name}.log'
+    deck.write_text(deck_text)
+    with open(log, 'w') as out:
+        proc = subprocess.run([NGSPICE, '-b', deck.name], cwd=folder, env=environment(),
+                              stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors='replace')
+    tail = '\n'.join(text.splitlines()[-15:])
+    if proc.returncode != 0:
+        raise SpiceError(f'ngspice failed (exit {proc.returncode}) on deck {deck}; log {log}:\n{tail}')
+    values = parse(text)
+    missing = [k for k in expect if k.lower() not in values]
+    if missing:
+        failed = [ln.strip() for ln in text.splitlines() if 'failed' in ln.lower()][:5]
+        raise SpiceError(f'deck {deck}: no result for {missing}; log {log}:\n'
+                         + '\n'.join(failed or [tail]))
+    return values

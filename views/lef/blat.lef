@@ -1,0 +1,146 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO blat_inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN blat_inv_1 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2106 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.25 1.26 0.6 2.1 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5508 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.78 0.5 1.04 3.28 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.44 4 ;
+        RECT 0.32 2.33 0.48 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+        RECT 0.32 0.22 0.48 0.92 ;
+    END
+  END VSS
+END blat_inv_1
+
+MACRO blat_tgmux2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN blat_tgmux2_1 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.2040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.44 0.82 5.7 2.58 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.2040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.42 0.82 4.68 2.58 ;
+    END
+  END B
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.41 0.44 1.67 1.76 ;
+    END
+  END S
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5421 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.02 0.57 7.28 3.12 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.68 4 ;
+        RECT 0.78 2.37 1.04 3.56 ;
+        RECT 1.8 2.37 2.06 3.56 ;
+        RECT 3.33 2.37 3.59 3.56 ;
+        RECT 6.51 2.32 6.67 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0.78 0.22 1.04 1.03 ;
+        RECT 2.31 0.22 2.57 1.03 ;
+        RECT 3.33 0.22 3.59 1.03 ;
+        RECT 6.51 0.22 6.67 1.08 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.13 0.44 0.48 0.6 ;
+      RECT 0.32 0.6 0.48 2.58 ;
+      RECT 0.66 1.89 0.82 1.94 ;
+      RECT 0.66 1.94 1.85 2.1 ;
+      RECT 0.66 2.1 0.82 2.15 ;
+      RECT 1.34 2.1 1.5 2.58 ;
+      RECT 1.85 0.82 2.01 2.1 ;
+      RECT 2.36 1.6 3.55 1.76 ;
+      RECT 2.36 1.76 2.52 2.58 ;
+      RECT 2.87 0.82 3.03 1.6 ;
+      RECT 3.55 1.55 3.71 1.81 ;
+      RECT 3.89 0.82 4.05 2.58 ;
+      RECT 4.05 1.94 4.24 2.1 ;
+      RECT 4.98 0.44 6.33 0.6 ;
+      RECT 4.98 0.6 5.14 2.58 ;
+      RECT 6 0.82 6.16 1.6 ;
+      RECT 6 1.6 6.68 1.76 ;
+      RECT 6 1.76 6.16 2.58 ;
+      RECT 6.68 1.55 6.84 1.81 ;
+  END
+END blat_tgmux2_1
+
+END LIBRARY
