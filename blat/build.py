@@ -1,6 +1,6 @@
 """Build the library GDS: every row cell (and the primitive test cells) as a plain cell.
 
-    $PYTHON_EXE -m blat.build [OUT.gds]        (default build/blat.gds)
+    $PYTHON_EXE -m blat.build [OUT.gds [CELL ...]]        (default build/blat.gds, all cells)
 """
 import sys
 from pathlib import Path
@@ -43,10 +43,13 @@ def build_layout(names=None):
 
 
 def main(argv):
-    kit.root()
+    kit.require()
     out = Path(argv[1]) if len(argv) > 1 else ROOT / 'build' / 'blat.gds'
+    try:
+        layout = build_layout(argv[2:] or None)
+    except KeyError as err:
+        raise SystemExit(f'blat.build: {err.args[0]}') from None
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout = build_layout()
     layout.write(str(out))
     print(f'wrote {out}: ' + ' '.join(c.name for c in layout.top_cells()))
 

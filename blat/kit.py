@@ -51,3 +51,11 @@ def env():
     e['PDK_ROOT'] = str(root().parent)
     e['PDK'] = KIT_NAME
     return e
+
+
+def require():
+    """For command-line tools: the kit path, or stop with the 'nokit' message (exit 1)."""
+    try:
+        return root()
+    except NoKit as err:
+        raise SystemExit(str(err)) from None

@@ -62,6 +62,7 @@ def spec_from_args(args):
 
 
 def main(argv=None):
+    kit.require()
     ap = argparse.ArgumentParser(prog='python -m char', description=__doc__.split('\n')[0])
     ap.add_argument('netlist', help='SPICE/CDL file holding the subcircuit')
     ap.add_argument('subckt', help='subcircuit name in NETLIST')

@@ -7,11 +7,14 @@ import json
 import sys
 from pathlib import Path
 
+from blat import kit
+
 from . import liberty
 from .corners import CORNERS
 
 
 def main(argv=None):
+    kit.require()
     ap = argparse.ArgumentParser(prog='python -m char.merge', description=__doc__.split('\n')[0])
     ap.add_argument('results', nargs='+', help='JSON results, one per cell')
     ap.add_argument('--corner', required=True, choices=sorted(CORNERS))

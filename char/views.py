@@ -44,15 +44,14 @@ def extracted_netlists(gds, run_dir, names=None):
     return {n: pex.extract(gds, n, Path(run_dir) / 'pex' / n) for n in (names or catalog.ROW_CELLS)}
 
 
-def characterize_all(gds, run_dir, jobs, names=None, corners=None):
-    """{corner: [cell results]} for the row cells, from their extracted netlists."""
-    netlists = extracted_netlists(gds, run_dir, names)
+def characterize_all(gds, netlists, run_dir, jobs, corners=None):
+    """{corner: [cell results]} for the row cells, from their extracted netlists {cell: path}."""
     results = {}
     for corner in corners or CORNERS:
         results[corner] = [
             characterize.characterize(str(path), name, spec(name, cell_area(gds, name)), corner,
                                       str(Path(run_dir) / 'char' / corner / name), jobs)
-            for name, path in netlists.items()]
+            for name, path in netlists.items() if name in catalog.ROW_CELLS]
     return results
 
 
@@ -74,8 +73,10 @@ def main(argv=None):
     ap.add_argument('run_dir')
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     args = ap.parse_args(argv)
+    kit.require()
     try:
-        for path in write(characterize_all(args.gds, args.run_dir, args.jobs), args.out_dir):
+        netlists = extracted_netlists(args.gds, args.run_dir)
+        for path in write(characterize_all(args.gds, netlists, args.run_dir, args.jobs), args.out_dir):
             print(f'wrote {path}')
     except (kit.NoKit, pex.PexError, characterize.CharError) as e:
         sys.exit(f'char.views: {e}')

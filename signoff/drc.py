@@ -154,6 +154,7 @@ def run(gds, topcell, run_dir):
 
 
 def main(argv=None):
+    kit.require()
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
         print('usage: python -m signoff.drc GDS TOPCELL RUN_DIR', file=sys.stderr)

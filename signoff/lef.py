@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from blat import catalog, tech
+from blat import catalog, kit, tech
 
 UM = tech.DBU_UM
 
@@ -191,6 +191,7 @@ def check(gds, lef_path):
 
 
 def main(argv):
+    kit.require()
     if len(argv) == 4 and argv[1] == 'write':
         Path(argv[3]).write_text(lef_text(argv[2]))
         print(f'wrote {argv[3]}')

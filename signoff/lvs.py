@@ -205,6 +205,7 @@ def run(gds, topcell, cdl, run_dir):
 
 
 def main(argv=None):
+    kit.require()
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4:
         print('usage: python -m signoff.lvs GDS TOPCELL CDL RUN_DIR', file=sys.stderr)

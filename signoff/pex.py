@@ -260,6 +260,7 @@ def net_cap(netlist_path, subckt, net):
 # ---------------------------------------------------------------- CLI
 
 def main(argv=None):
+    kit.require()
     ap = argparse.ArgumentParser(prog='python -m signoff.pex',
                                  description='Extract one cell with kpex (2.5D); print the netlist path.')
     ap.add_argument('gds')

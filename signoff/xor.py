@@ -104,6 +104,7 @@ def equal_kit_cells(gds, kit_gds=None):
 
 
 def main(argv=None):
+    kit.require()
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print('usage: python -m signoff.xor GDS', file=sys.stderr)

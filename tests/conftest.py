@@ -40,9 +40,19 @@ def run_root():
 
 
 @pytest.fixture(scope='session')
-def built_gds(run_root):
+def regen(run_root):
+    """A library folder (build/, views/) regenerated from source this session; the
+    hand-written CDL is taken as it is."""
+    root = run_root / 'regen'
+    (root / 'views' / 'cdl').mkdir(parents=True)
+    shutil.copy(REPO / 'views' / 'cdl' / 'blat.cdl', root / 'views' / 'cdl' / 'blat.cdl')
+    return root
+
+
+@pytest.fixture(scope='session')
+def built_gds(regen):
     """build/blat.gds made from source in this session: every row cell and blat_tg."""
-    out = run_root / 'build' / 'blat.gds'
+    out = regen / 'build' / 'blat.gds'
     out.parent.mkdir(parents=True)
     build.main(['build', str(out)])
     return out
@@ -54,3 +64,28 @@ def extracted(built_gds, run_root):
     from signoff import pex
     names = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
     return {n: pex.extract(built_gds, n, run_root / 'pex' / n) for n in names}
+
+
+@pytest.fixture(scope='session')
+def regen_lef(built_gds, regen):
+    from signoff import lef
+    out = regen / 'views' / 'lef' / 'blat.lef'
+    out.parent.mkdir(parents=True)
+    out.write_text(lef.lef_text(built_gds))
+    return out
+
+
+@pytest.fixture(scope='session')
+def regen_libs(built_gds, extracted, regen, run_root, jobs):
+    """{corner: Liberty file} characterized from the extracted netlists this session."""
+    from char import views
+    results = views.characterize_all(built_gds, extracted, run_root / 'char', jobs)
+    paths = views.write(results, regen / 'views' / 'lib')
+    return dict(zip(results, paths))
+
+
+@pytest.fixture(scope='session')
+def block_run(regen_lef, regen_libs, built_gds, regen, run_root, jobs):
+    """The routed block (signoff.block) on the regenerated views: its result dict."""
+    from signoff import block
+    return block.run(run_root / 'block', jobs, views_root=regen)

@@ -145,12 +145,9 @@ INV_REF = {
 
 @pytest.fixture(scope='module')
 def inv_result(tmp_path_factory):
-    try:
-        cdl = kit.path('libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl')
-    except kit.NoKit as e:
-        pytest.skip(str(e))
-    if shutil.which('ngspice') is None:
-        pytest.skip('ngspice is not on PATH')
+    # A missing kit (nokit) or ngspice is a failure, never a skip.
+    cdl = kit.path('libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl')
+    assert shutil.which('ngspice'), 'ngspice is not on PATH'
     spec = CellSpec('sg13g2_inv_1', {'A': 'input', 'Y': 'output'}, {'Y': '!A'}, 'inv', 5.4432)
     run = tmp_path_factory.mktemp('char_inv')
     return characterize.characterize(cdl, 'sg13g2_inv_1', spec, 'typ', run, jobs=2,

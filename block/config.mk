@@ -1,0 +1,42 @@
+# Blat block gate: ORFS design config for IHP SG13G2.
+# Call: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run dir> ...
+# (signoff/block.py does this). Every value that block/spec.yaml states is checked
+# against this file by tests/test_block_spec.py.
+
+BLAT_BLOCK_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+# Folder holding views/ and build/ of the Blat library: the repo unless the caller says.
+export BLAT_VIEWS_ROOT ?= $(abspath $(BLAT_BLOCK_DIR)/..)
+
+export DESIGN_NAME = blat_block
+export DESIGN_NICKNAME = blat_block
+export PLATFORM = ihp-sg13g2
+
+# Hand-made netlist: ORFS copies it as the synthesis result, so no cell is re-mapped.
+export SYNTH_NETLIST_FILES = $(BLAT_BLOCK_DIR)/netlist.v
+export VERILOG_FILES = $(BLAT_BLOCK_DIR)/netlist.v
+export SDC_FILE = $(BLAT_BLOCK_DIR)/constraint.sdc
+
+# Blat views. The platform appends ADDITIONAL_{TYP,SLOW}_LIBS to its own corner lists;
+# ADDITIONAL_LIBS would not reach them.
+export ADDITIONAL_LEFS = $(BLAT_VIEWS_ROOT)/views/lef/blat.lef
+export ADDITIONAL_TYP_LIBS = $(BLAT_VIEWS_ROOT)/views/lib/blat_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(BLAT_VIEWS_ROOT)/views/lib/blat_slow_1p08V_125C.lib
+export ADDITIONAL_GDS = $(BLAT_VIEWS_ROOT)/build/blat.gds
+
+# Two timing corners, both with the platform's setRC.tcl (it sets RC for all corners).
+export CORNERS = typ slow
+
+# Fixed floorplan: ~35 cells in a 60 um square core; the 17.5 um margin holds the
+# platform's TopMetal core ring.
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 20 20 80 80
+export PLACE_DENSITY = 0.65
+
+# Fixed seed (detailed routing is the only ORFS step that takes one).
+export OR_SEED = 1
+# Limits by count: detailed-route iterations.
+export DETAILED_ROUTE_END_ITERATION = 64
+
+export TNS_END_PERCENT = 100
+# No metal fill: the kit DRC runs with --no_density.
+export USE_FILL = 0

@@ -1,0 +1,118 @@
+"""Damaged copies of built cells and views, each of which one gate must catch.
+
+  metal1_gap(layout, cell, gap)    the cell's Metal1 pair that sits exactly at M1.b is
+                                   pulled to `gap` nm (DRC: 175 fails, 180 passes)
+  drop_only_contact(layout, cell, pin)  the single contact joining a gate pin's Metal1
+                                   to its GatPoly is removed (LVS)
+  swap_labels(layout, cell, a, b)  two input pins swapped in the layout (LVS)
+  cut_node(layout, cell, box)      a Metal1 wire of an inner node cut (LVS)
+  move_lef_pin(lef_text, macro, pin, dx)  a LEF pin rect moved off its shape (LEF check)
+
+Each works on a copy: the source layout is never changed.
+"""
+import klayout.db as db
+
+from blat import tech
+from signoff import lef
+
+
+def copy_cell(src_layout, name, new_name):
+    """A layout holding a flat copy of `name`, renamed `new_name`."""
+    out = db.Layout()
+    out.dbu = src_layout.dbu
+    cell = out.create_cell(new_name)
+    cell.copy_tree(src_layout.cell(name))
+    cell.flatten(True)
+    return out, cell
+
+
+def _li(cell, layer):
+    return cell.layout().layer(*layer)
+
+
+def metal1_gap(cell, gap):
+    """Close the first Metal1 gap that is exactly M1.b wide down to `gap` nm; return its box."""
+    rule = tech.RULES['M1.b']
+    metal1 = db.Region(cell.begin_shapes_rec(_li(cell, tech.Metal1))).merged()
+    # Projection metric: the pair's box is exactly the facing stretch of the two edges.
+    pairs = metal1.space_check(rule + 1, False, db.Metrics.Projection).each()
+    exact = sorted((p for p in pairs if p.distance() == rule),
+                   key=lambda p: (p.bbox().left, p.bbox().bottom))
+    if not exact:
+        raise ValueError(f'{cell.name}: no Metal1 gap of exactly {rule} nm to narrow')
+    pair = exact[0]
+    box = pair.bbox()
+    # Grow the first edge's shape into the gap by (rule - gap), over the pair's overlap.
+    grow = rule - gap
+    if box.width() == rule:            # horizontal gap: shapes left and right
+        filler = db.Box(box.left, box.bottom, box.left + grow, box.top)
+    elif box.height() == rule:         # vertical gap
+        filler = db.Box(box.left, box.bottom, box.right, box.bottom + grow)
+    else:
+        raise ValueError(f'{cell.name}: Metal1 gap at {box} is not orthogonal')
+    if grow > 0:
+        cell.shapes(_li(cell, tech.Metal1)).insert(filler)
+    return box
+
+
+def drop_only_contact(cell, pin):
+    """Remove the gate contact under pin `pin` (the only one joining it to GatPoly)."""
+    pins = lef.pin_regions(cell)
+    if pin not in pins:
+        raise KeyError(f'{cell.name} has no pin {pin}')
+    poly = db.Region(cell.begin_shapes_rec(_li(cell, tech.GatPoly)))
+    conts = cell.shapes(_li(cell, tech.Cont))
+    hits = [s for s in conts.each()
+            if not (db.Region(s.bbox()) & pins[pin]).is_empty()
+            and not (db.Region(s.bbox()) & poly).is_empty()]
+    if len(hits) != 1:
+        raise ValueError(f'{cell.name}/{pin}: {len(hits)} gate contacts under the pin, want exactly 1')
+    box = hits[0].bbox()
+    conts.erase(hits[0])
+    return box
+
+
+def swap_labels(cell, a, b):
+    texts = cell.shapes(_li(cell, tech.Metal1_text))
+    found = {}
+    for s in texts.each():
+        if s.is_text() and s.text.string in (a, b):
+            found[s.text.string] = s
+    if set(found) != {a, b}:
+        raise KeyError(f'{cell.name}: labels {a} and {b} not both found')
+    ta, tb = found[a].text, found[b].text
+    found[a].text = db.Text(b, ta.trans)
+    found[b].text = db.Text(a, tb.trans)
+
+
+def cut_node(cell, box):
+    """Remove Metal1 inside `box` (nm): a wire crossing it is opened."""
+    li = _li(cell, tech.Metal1)
+    metal1 = db.Region(cell.shapes(li))
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(metal1 - db.Region(box))
+
+
+def move_lef_pin(lef_text, macro, pin, dx_um):
+    """The LEF text with the first PORT RECT of macro/pin moved by dx_um in x."""
+    lines = lef_text.splitlines(keepends=True)
+    current_macro = current_pin = None
+    in_port = False
+    for i, raw in enumerate(lines):
+        words = raw.split()
+        if not words:
+            continue
+        if words[0] == 'MACRO':
+            current_macro = words[1]
+        elif words[0] == 'PIN':
+            current_pin = words[1]
+        elif words[0] == 'PORT':
+            in_port = True
+        elif words[0] == 'END' and in_port:
+            in_port = False
+        elif words[0] == 'RECT' and in_port and (current_macro, current_pin) == (macro, pin):
+            x0, y0, x1, y1 = (float(w) for w in words[1:5])
+            indent = raw[:len(raw) - len(raw.lstrip())]
+            lines[i] = f'{indent}RECT {x0 + dx_um:g} {y0:g} {x1 + dx_um:g} {y1:g} ;\n'
+            return ''.join(lines)
+    raise KeyError(f'LEF has no PORT RECT for {macro}/{pin}')

@@ -1,0 +1,417 @@
+"""Gate 3: the EXTRACTED netlist of each row cell, simulated with ngspice, must do what
+its Verilog model does, at typ and slow.
+
+Stimulus (one long PWL per input, one ngspice run per cell per corner):
+  the inputs start at all 0, then walk an Eulerian circuit of the input hypercube: each
+  step toggles one input, and every state is left once by every input's toggle
+  (n * 2^n steps; inv_1: 2, tgmux2_1: 24), ending back at all 0.
+  Each toggle is a linear ramp whose 20-80 % time is the Liberty index_1 slew nearest
+  50 ps (Blat's index: 0.0186 ns); each output drives LOAD_PF (5 fF) to ground.
+Samples, for every output after every step:
+  (a) 'after':   t50 of the input + the Liberty cell delay of the arc at that slew/load
+                 (bilinear in the corner's table; max of cell_rise/cell_fall, the arc
+                 whose `when` holds in the state, else the unconditional one)
+                 + margin = MARGIN_TRANSITIONS x the arc's output transition (max of
+                 rise/fall, 20-80 %) + MARGIN_NS; 20-80 % is 1.4 RC, 50-90 % 1.6 RC.
+  (b) 'settled': HOLD_GUARD_NS before the next input ramp starts (and once before the
+                 first ramp, for the initial state).
+Pass: every sample at a logic level within LEVEL_FRACTION (10 %) of the rails
+(<= 0.1 VDD for 0, >= 0.9 VDD for 1) and equal to the Verilog model's value.
+
+The expected values are the Verilog model's: views/verilog/blat.v simulated by iverilog
+(-gspecify, so its path delays act) on the same input sequence, with a generated
+testbench that $display's each output at the same sample times (rounded to 1 ps).
+
+API: check_cell(netlist, cell, corner, run_dir, typ_lib, slow_lib, verilog) -> problems
+     simulate_cell(...) -> CellRun (samples with times, levels, expected values)
+     simulate_all / check_all({cell: netlist}, run_dir, jobs, ...): every cell x corner,
+         `jobs` at once, each in run_dir/CELL_CORNER
+CLI: $PYTHON_EXE -m signoff.sim RUN_DIR CELL=NETLIST [CELL=NETLIST ...]
+         [--corners typ slow] [--jobs 2] [--typ-lib L] [--slow-lib L] [--verilog V]
+"""
+import argparse
+import math
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from blat import catalog, kit
+from char import bench, corners, logic, spice
+from signoff import pex, verilog
+
+REPO = Path(__file__).resolve().parents[1]
+TYP_LIB = REPO / 'views' / 'lib' / 'blat_typ_1p20V_25C.lib'
+SLOW_LIB = REPO / 'views' / 'lib' / 'blat_slow_1p08V_125C.lib'
+VERILOG = REPO / 'views' / 'verilog' / 'blat.v'
+CORNERS = ('typ', 'slow')
+
+SLEW_TARGET_NS = 0.050        # the stimulus slew is the Liberty index_1 value nearest this
+LOAD_PF = 0.005               # on every output
+MARGIN_TRANSITIONS = 2.0      # sample (a) margin: this many Liberty output transitions ...
+MARGIN_NS = 0.010             # ... plus this
+PERIOD_FACTOR = 3.0           # step period >= this x the latest sample (a) offset
+PERIOD_MIN_NS = 1.0
+PERIOD_GRID_NS = 0.1
+HOLD_GUARD_NS = 0.010         # sample (b) this long before the next ramp starts
+FIRST_RAMP_NS = 1.0           # the initial state holds this long
+LEVEL_FRACTION = 0.10         # a 0 is <= 10 % of VDD, a 1 >= 90 %
+TRAN_MAX_STEP_NS = 0.005
+IVERILOG, VVP = 'iverilog', 'vvp'
+
+
+class SimError(RuntimeError):
+    """A run that cannot be set up (missing tool, file, unknown cell)."""
+
+
+# ---------------------------------------------------------------- stimulus
+
+def euler_steps(n):
+    """Input indices to toggle, from state 0, so that every (state, input) pair is one step.
+
+    Hierholzer on the directed n-cube (each node has n in- and n out-edges): the circuit
+    leaves every state once by every input. Deterministic: lowest input first.
+    """
+    if n == 0:
+        return []
+    unused = {s: list(range(n)) for s in range(2 ** n)}
+    stack, circuit = [(0, None)], []
+    while stack:
+        state, via = stack[-1]
+        if unused[state]:
+            i = unused[state].pop(0)
+            stack.append((state ^ (1 << i), i))
+        else:
+            circuit.append(stack.pop())
+    circuit.reverse()
+    return [via for _, via in circuit[1:]]
+
+
+@dataclass
+class Sample:
+    index: int
+    time_ns: float
+    kind: str          # 'initial', 'after', 'settled'
+    step: int          # -1 for the initial sample
+    output: str
+    note: str          # what happened before it
+    expected: str = '?'
+    level: float = math.nan
+
+
+@dataclass
+class Plan:
+    inputs: list
+    outputs: list
+    slew_ns: float
+    ramp_ns: float
+    period_ns: float
+    steps: list                       # (input, state before {pin: 0/1}, ramp start ns)
+    samples: list
+    stop_ns: float
+
+
+def _arc_for(cell_arcs, output, pin, state):
+    """The Liberty arc an input toggle runs through: the conditional one whose `when` holds."""
+    mine = [a for a in cell_arcs if a.output == output and a.related == pin]
+    for a in mine:
+        if a.when and logic.evaluate(logic.parse(a.when), state):
+            return a
+    plain = [a for a in mine if not a.when]
+    return plain[0] if plain else None
+
+
+def _after_offset(arc, slew, load):
+    """Sample (a) offset after the input's 50 % point, ns: delay + margin."""
+    t = arc.tables
+    delay = max(t['cell_rise'].interpolate(slew, load), t['cell_fall'].interpolate(slew, load))
+    trans = max([t[k].interpolate(slew, load) for k in ('rise_transition', 'fall_transition')
+                 if k in t], default=0.0)
+    return delay + MARGIN_TRANSITIONS * trans + MARGIN_NS
+
+
+def plan(cell, lib_path):
+    """Stimulus and sample times of a cell, timed from one corner's Liberty file."""
+    lib = verilog.read_liberty(lib_path)
+    cell_arcs = verilog.arcs(lib, cell)
+    ins, outs = catalog.inputs(cell), catalog.outputs(cell)
+    first = cell_arcs[0].tables['cell_rise']
+    slew = first.index_1[verilog.nearest(first.index_1, SLEW_TARGET_NS)]
+    ramp = slew / (bench.SLEW_HIGH - bench.SLEW_LOW)
+    toggles = euler_steps(len(ins))
+
+    # Each step's sample offsets per output (arc, or the cell's slowest when none).
+    state = {p: 0 for p in ins}
+    raw = []
+    for i in toggles:
+        pin = ins[i]
+        offsets = {}
+        for o in outs:
+            arc = _arc_for(cell_arcs, o, pin, state)
+            cands = [arc] if arc else [a for a in cell_arcs if a.output == o]
+            offsets[o] = max(_after_offset(a, slew, LOAD_PF) for a in cands)
+        raw.append((pin, dict(state), offsets))
+        state[pin] ^= 1
+    latest = max((max(off.values()) for _, _, off in raw), default=0.0)
+    period = max(PERIOD_MIN_NS,
+                 math.ceil((PERIOD_FACTOR * latest + ramp) / PERIOD_GRID_NS - 1e-9) * PERIOD_GRID_NS)
+
+    samples, steps = [], []
+
+    def add(t, kind, k, o, note):
+        samples.append(Sample(len(samples), t, kind, k, o, note))
+
+    for o in outs:
+        add(FIRST_RAMP_NS - HOLD_GUARD_NS, 'initial', -1, o,
+            'initial state ' + _state({q: 0 for q in ins}, ins))
+    for k, (pin, before, offsets) in enumerate(raw):
+        start = FIRST_RAMP_NS + k * period
+        steps.append((pin, before, start))
+        edge = 'rise' if before[pin] == 0 else 'fall'
+        note = f'{pin} {edge} from {_state(before, ins)}'
+        t50 = start + ramp / 2
+        for o in outs:
+            add(t50 + offsets[o], 'after', k, o, note)
+        for o in outs:
+            add(start + period - HOLD_GUARD_NS, 'settled', k, o, note)
+    stop = FIRST_RAMP_NS + len(raw) * period
+    return Plan(ins, outs, slew, ramp, period, steps, samples, stop)
+
+
+def _state(state, order):
+    return ','.join(f'{p}={state[p]}' for p in order)
+
+
+# ---------------------------------------------------------------- Verilog side
+
+def testbench_text(cell, p):
+    """Testbench driving the same sequence (inputs switch at their ramp's 50 % time)."""
+    events = []   # (ps, order, statement)
+    for pin in p.inputs:
+        events.append((0, 0, f'{pin} = 1\'b0;'))
+    for pin, before, start in p.steps:
+        events.append((round((start + p.ramp_ns / 2) * 1000), 0, f"{pin} = 1'b{1 - before[pin]};"))
+    for s in p.samples:
+        events.append((round(s.time_ns * 1000), 1,
+                       f'$display("sample {s.index} {s.output} %b", {s.output});'))
+    events.sort(key=lambda e: (e[0], e[1]))
+    conns = ', '.join(f'.{q}({q})' for q in verilog.ports(cell))
+    lines = ['`timescale 1ps/1ps\n', 'module tb;\n',
+             f'\treg {", ".join(p.inputs)};\n', f'\twire {", ".join(p.outputs)};\n',
+             f'\t{cell} dut ({conns});\n', '\tinitial begin\n']
+    now = 0
+    for t, _, stmt in events:
+        if t > now:
+            lines.append(f'\t\t#{t - now};\n')
+            now = t
+        lines.append(f'\t\t{stmt}\n')
+    lines.append('\t\t$finish;\n\tend\nendmodule\n')
+    return ''.join(lines)
+
+
+def run_verilog(cell, p, verilog_path, folder):
+    """{sample index: '0'/'1'/'x'/'z'} from iverilog + vvp on the cell's Verilog model."""
+    for tool in (IVERILOG, VVP):
+        if not shutil.which(tool):
+            raise SimError(f'{tool} not found on PATH')
+    verilog_path = Path(verilog_path).resolve()
+    if not verilog_path.is_file():
+        raise SimError(f'Verilog model not found: {verilog_path}')
+    tb = folder / 'tb.v'
+    tb.write_text(testbench_text(cell, p))
+    comp = subprocess.run([IVERILOG, '-gspecify', '-s', 'tb', '-o', 'tb.vvp', 'tb.v',
+                           str(verilog_path)], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    if comp.returncode != 0:
+        raise SimError(f'iverilog failed on {tb} + {verilog_path}: {comp.stdout}{comp.stderr}')
+    run = subprocess.run([VVP, '-n', 'tb.vvp'], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    (folder / 'vvp.log').write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimError(f'vvp failed in {folder}: {run.stderr[-2000:]}')
+    values = {}
+    for line in run.stdout.splitlines():
+        w = line.split()
+        if len(w) == 4 and w[0] == 'sample':
+            values[int(w[1])] = w[3].lower()
+    return values
+
+
+# ---------------------------------------------------------------- ngspice side
+
+def _pwl(points):
+    return 'pwl(' + ' '.join(f'{t:.6e} {v:.6g}' for t, v in points) + ')'
+
+
+def deck_text(cell, netlist, corner_name, p):
+    c = corners.corner(corner_name)
+    vdd = c['voltage']
+    nets = {q: q.lower() for q in p.inputs + p.outputs}
+    nets.update({'VDD': 'vdd', 'VSS': 'vss'})
+    port_list = pex.ports(netlist, cell)
+    unknown = [q for q in port_list if q not in nets]
+    if unknown:
+        raise SimError(f'{netlist}: ports {unknown} of {cell} are not catalog pins or supplies')
+    missing = [q for q in nets if q not in port_list]
+    if missing:
+        raise SimError(f'{netlist}: {cell} has no port {missing}')
+    lines = [bench.header(f'{cell} {corner_name}: logic vs Verilog', c, Path(netlist).resolve()),
+             f'Vvdd vdd 0 {vdd:g}\n', 'Vvss vss 0 0\n']
+    for pin in p.inputs:
+        pts = [(0.0, 0.0)]
+        for q, before, start in p.steps:
+            if q == pin:
+                pts.append((start * 1e-9, vdd * before[q]))
+                pts.append(((start + p.ramp_ns) * 1e-9, vdd * (1 - before[q])))
+        lines.append(f'V{pin.lower()} {pin.lower()} 0 {_pwl(pts)}\n')
+    lines.append('Xdut ' + ' '.join(nets[q] for q in port_list) + f' {cell}\n')
+    for o in p.outputs:
+        lines.append(f'Cload_{o.lower()} {o.lower()} 0 {LOAD_PF * 1e-12:g}\n')
+    # run a little past the end: `find ... at=` fails exactly at the final time point
+    lines.append(f'.tran 1e-12 {(p.stop_ns + 0.05) * 1e-9:.6e} 0 {TRAN_MAX_STEP_NS * 1e-9:g}\n')
+    for s in p.samples:
+        lines.append(f'.meas tran m{s.index} find v({s.output.lower()}) at={s.time_ns * 1e-9:.6e}\n')
+    lines.append('.end\n')
+    return ''.join(lines)
+
+
+# ---------------------------------------------------------------- the check
+
+@dataclass
+class CellRun:
+    cell: str
+    corner: str
+    vdd: float
+    plan: Plan
+    problems: list = field(default_factory=list)
+
+
+def _lib_for(corner_name, typ_lib, slow_lib):
+    libs = {'typ': typ_lib, 'slow': slow_lib}
+    if corner_name not in libs:
+        raise SimError(f'unknown corner {corner_name!r}; known: {", ".join(libs)}')
+    return Path(libs[corner_name])
+
+
+def level_problem(level, expected, vdd):
+    """'' when `level` (V) is the logic value `expected` within LEVEL_FRACTION of the rails."""
+    if expected not in ('0', '1'):
+        return f'the Verilog model gives {expected!r}'
+    if expected == '1' and level >= (1 - LEVEL_FRACTION) * vdd:
+        return ''
+    if expected == '0' and level <= LEVEL_FRACTION * vdd:
+        return ''
+    bound = (f'>= {(1 - LEVEL_FRACTION) * vdd:.3f}' if expected == '1'
+             else f'<= {LEVEL_FRACTION * vdd:.3f}')
+    return f'{level:.3f} V, the Verilog model says {expected} (needs {bound} V)'
+
+
+def simulate_cell(netlist, cell, corner, run_dir, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
+                  verilog_path=VERILOG):
+    """Run both simulators for one cell at one corner; CellRun with every sample filled."""
+    kit.root()
+    catalog.cell(cell)              # a clear error for an unknown cell
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise SimError(f'netlist not found: {netlist}')
+    c = corners.corner(corner)
+    folder = Path(run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    p = plan(cell, _lib_for(corner, typ_lib, slow_lib))
+    result = CellRun(cell, corner, c['voltage'], p)
+    expected = run_verilog(cell, p, verilog_path, folder)
+    try:
+        deck = deck_text(cell, netlist, corner, p)
+        levels = spice.run(deck, f'{cell}_{corner}', folder,
+                           expect=[f'm{s.index}' for s in p.samples])
+    except (SimError, spice.SpiceError, pex.PexError) as e:
+        result.problems.append(f'{cell} {corner}: simulation failed: {e}')
+        return result
+    for s in p.samples:
+        s.expected = expected.get(s.index, 'missing')
+        s.level = levels[f'm{s.index}']
+        why = level_problem(s.level, s.expected, c['voltage'])
+        if why:
+            result.problems.append(f'{cell} {corner}: {s.output} at {s.time_ns:.3f} ns '
+                                   f'({s.kind}, {s.note}): {why}')
+    _write_report(result, folder / 'samples.txt')
+    return result
+
+
+def _write_report(result, path):
+    p = result.plan
+    lines = [f'# {result.cell} {result.corner}: VDD {result.vdd} V, slew {p.slew_ns} ns (20-80), '
+             f'load {LOAD_PF} pF, period {p.period_ns:.1f} ns, {len(p.steps)} steps',
+             '# index time_ns kind output level_V verilog note']
+    for s in p.samples:
+        lines.append(f'{s.index} {s.time_ns:.4f} {s.kind} {s.output} {s.level:.4f} {s.expected} '
+                     f'{s.note}')
+    lines.extend(f'# PROBLEM {q}' for q in result.problems)
+    Path(path).write_text('\n'.join(lines) + '\n')
+
+
+def check_cell(netlist, cell, corner, run_dir, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
+               verilog=VERILOG):
+    """Problems of one cell's extracted netlist at one corner against its Verilog model."""
+    return simulate_cell(netlist, cell, corner, run_dir, typ_lib, slow_lib, verilog).problems
+
+
+def simulate_all(netlists, run_dir, jobs, corners_=CORNERS, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
+                 verilog=VERILOG):
+    """simulate_cell for every (cell, corner), `jobs` at once, each in run_dir/CELL_CORNER.
+
+    Threads only wait here: each ngspice / vvp is its own process with one thread.
+    """
+    run_dir = Path(run_dir)
+    tasks = [(cell, corner) for cell in netlists for corner in corners_]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {t: pool.submit(simulate_cell, netlists[t[0]], t[0], t[1],
+                                  run_dir / f'{t[0]}_{t[1]}', typ_lib, slow_lib, verilog)
+                   for t in tasks}
+        return {t: f.result() for t, f in futures.items()}
+
+
+def check_all(netlists, run_dir, jobs, corners_=CORNERS, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
+              verilog=VERILOG):
+    """{(cell, corner): problems} of simulate_all."""
+    runs = simulate_all(netlists, run_dir, jobs, corners_, typ_lib, slow_lib, verilog)
+    return {t: r.problems for t, r in runs.items()}
+
+
+def main(argv=None):
+    kit.require()
+    ap = argparse.ArgumentParser(prog='python -m signoff.sim',
+                                 description='Extracted netlists vs the Verilog model (ngspice + iverilog).')
+    ap.add_argument('run_dir')
+    ap.add_argument('cells', nargs='+', metavar='CELL=NETLIST')
+    ap.add_argument('--corners', nargs='+', default=list(CORNERS), choices=CORNERS)
+    ap.add_argument('--jobs', type=int, default=1)
+    ap.add_argument('--typ-lib', default=str(TYP_LIB))
+    ap.add_argument('--slow-lib', default=str(SLOW_LIB))
+    ap.add_argument('--verilog', default=str(VERILOG))
+    args = ap.parse_args(argv)
+    netlists = {}
+    for item in args.cells:
+        if '=' not in item:
+            ap.error(f'expected CELL=NETLIST, got {item!r}')
+        cell, path = item.split('=', 1)
+        netlists[cell] = path
+    try:
+        results = check_all(netlists, args.run_dir, args.jobs, args.corners, args.typ_lib,
+                            args.slow_lib, args.verilog)
+    except (SimError, KeyError, kit.NoKit, verilog.VerilogError) as e:
+        print(f'sim: {e}', file=sys.stderr)
+        return 1
+    bad = 0
+    for (cell, corner), problems in results.items():
+        print(f'{cell} {corner}: {"PASS" if not problems else f"FAIL ({len(problems)})"}')
+        for q in problems:
+            print(f'  {q}')
+        bad += len(problems)
+    return 1 if bad else 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

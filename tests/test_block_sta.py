@@ -1,0 +1,132 @@
+"""signoff.sta: the Liberty read check fails on what it should, and functions compare by truth table.
+
+The Liberty files here are written by the test: tiny (scalar tables), with the Blat names.
+"""
+import shutil
+
+import pytest
+
+from signoff import sta
+
+HEADER = '''library (blat_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+'''
+
+
+def _arc(related, sense):
+    tables = ''.join(f'      {t} (scalar) {{ values ("0.05"); }}\n'
+                     for t in ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition'))
+    return (f'    timing () {{\n      related_pin : "{related}";\n      timing_sense : {sense};\n'
+            f'{tables}    }}\n')
+
+
+def _cell(name, inputs, out, function, senses):
+    pins = ''.join(f'  pin ({p}) {{ direction : input; capacitance : 0.002; }}\n' for p in inputs)
+    arcs = ''.join(_arc(p, senses[p]) for p in inputs)
+    return (f'cell ({name}) {{\n  area : 5.0;\n{pins}'
+            f'  pin ({out}) {{\n    direction : output;\n    function : "{function}";\n{arcs}  }}\n}}\n')
+
+
+INV = _cell('blat_inv_1', ['A'], 'Y', '!A', {'A': 'negative_unate'})
+MUX = _cell('blat_tgmux2_1', ['A', 'B', 'S'], 'X', '(S*A)+(!S*B)',
+            {'A': 'positive_unate', 'B': 'positive_unate', 'S': 'non_unate'})
+
+
+def _views(tmp_path, cells):
+    lib_dir = tmp_path / 'views' / 'lib'
+    lib_dir.mkdir(parents=True)
+    (lib_dir / 'blat_typ_1p20V_25C.lib').write_text(HEADER + cells + '}\n')
+    return tmp_path
+
+
+def test_sta_installed():
+    assert shutil.which('sta'), 'OpenSTA (sta) is not on PATH'
+
+
+def test_clean_liberty_passes(tmp_path):
+    assert sta.check_liberty(_views(tmp_path, INV + MUX)) == {'blat_typ_1p20V_25C.lib': []}
+
+
+def test_swapped_mux_function_fails(tmp_path):
+    swapped = MUX.replace('(S*A)+(!S*B)', '(S*B)+(!S*A)')
+    problems = sta.check_liberty(_views(tmp_path, INV + swapped))['blat_typ_1p20V_25C.lib']
+    assert any('blat_tgmux2_1.X: function' in p for p in problems)
+
+
+def test_missing_cell_fails(tmp_path):
+    problems = sta.check_liberty(_views(tmp_path, INV))['blat_typ_1p20V_25C.lib']
+    assert problems == ['blat_tgmux2_1: missing from blat_typ_1p20V_25C.lib']
+
+
+def test_read_warning_fails(tmp_path):
+    bad = INV.replace('related_pin : "A"', 'related_pin : "Z"')
+    problems = sta.check_liberty(_views(tmp_path, bad + MUX))['blat_typ_1p20V_25C.lib']
+    assert any(p.startswith('Warning') for p in problems)
+
+
+def test_kit_name_clash_fails(tmp_path):
+    clash = _cell('sg13g2_inv_1', ['A'], 'Y', '!A', {'A': 'negative_unate'})
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + clash))['blat_typ_1p20V_25C.lib']
+    assert any(p.startswith('sg13g2_inv_1: the kit Liberty has') for p in problems)
+
+
+def test_wrong_pin_direction_fails(tmp_path):
+    bad = MUX.replace('pin (S) { direction : input;', 'pin (S) { direction : inout;')
+    assert bad != MUX
+    problems = sta.check_liberty(_views(tmp_path, INV + bad))['blat_typ_1p20V_25C.lib']
+    assert any(p.startswith('blat_tgmux2_1: pins') for p in problems)
+
+
+@pytest.mark.parametrize('f1,f2,inputs,same', [
+    ('(!S*B)+(S*A)', '(A&S)|(B&!S)', ['A', 'B', 'S'], True),
+    ('!(A)', '!A', ['A'], True),
+    ("A'", '!A', ['A'], True),
+    ('A B', 'A&B', ['A', 'B'], True),
+    ('A^B', '(A&!B)|(!A&B)', ['A', 'B'], True),
+    ('(A*B)', 'A|B', ['A', 'B'], False),
+    ('(S*B)+(!S*A)', '(A&S)|(B&!S)', ['A', 'B', 'S'], False),
+    ('!Q', '!A', ['A'], False),
+])
+def test_same_function(f1, f2, inputs, same):
+    assert sta.same_function(f1, f2, inputs) is same
+
+
+@pytest.mark.heavy
+def test_routed_block_slack_from_spef_and_odb_agree(block_run):
+    """The session's routed run made by signoff.block."""
+    import json
+    import os
+    from pathlib import Path
+
+    from signoff import block_spec
+    run_dir = str(Path(block_run['flow_dir']).parent)
+    spec = block_spec.load_spec()
+    by_spef = sta.run_slack(run_dir)
+    by_odb = sta.run_slack(run_dir, odb=True)
+    for corner in spec['corners']:
+        for key in ('setup', 'hold'):
+            assert by_spef[corner][key] is not None
+            assert by_spef[corner][key] == pytest.approx(by_odb[corner][key], abs=1e-6)
+    # the flow's own final report gives the worst over all corners
+    logs, _ = block_spec.run_paths(Path(run_dir) / 'flow', spec)
+    metrics = json.loads((logs / '6_report.json').read_text())
+    worst = {k: min(by_spef[c][k] for c in spec['corners']) for k in ('setup', 'hold')}
+    assert worst['setup'] == pytest.approx(metrics['finish__timing__setup__ws'], abs=1e-3)
+    assert worst['hold'] == pytest.approx(metrics['finish__timing__hold__ws'], abs=1e-3)

@@ -1,0 +1,146 @@
+"""Gates 1, 2 and 6 on the cells built from source, and the damaged copies that must fail them.
+
+DRC: every cell on one sheet (counts per cell), the abutment array, and a copy of the mux
+whose Metal1 pair at exactly M1.b is narrowed to 175 nm beside one left at 180 nm.
+LVS: every cell against views/cdl/blat.cdl, and damaged copies (only contact removed,
+data inputs swapped, inner node cut) that must not match.
+XOR: no cell equal to a kit cell.
+"""
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as db
+import pytest
+
+from blat import build, catalog, tech
+from blat.cells import tgmux2
+from blat.draw import TRACK
+from signoff import array, damage, drc, lvs, xor
+
+MUX = 'blat_tgmux2_1'
+CELLS = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
+
+
+def _write(layout, path):
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope='session')
+def drc_gap_gds(built_gds, run_root):
+    """One top cell holding the mux with its M1.b gap at 175 nm and at 180 nm, far apart."""
+    src = db.Layout()
+    src.read(str(built_gds))
+    out = db.Layout()
+    out.dbu = src.dbu
+    top = out.create_cell('gap_cases')
+    boxes = {}
+    for i, gap in enumerate((175, 180)):
+        name = f'{MUX}_m1gap{gap}'
+        cell = out.create_cell(name)
+        cell.copy_tree(src.cell(MUX))
+        cell.flatten(True)
+        boxes[gap] = damage.metal1_gap(cell, gap)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(i * 20000, 0)))
+    path = run_root / 'damage' / 'gap_cases.gds'
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return _write(out, path), boxes
+
+
+@pytest.fixture(scope='session')
+def drc_results(built_gds, drc_gap_gds, run_root):
+    """All DRC runs of this module at once: sheet, abutment array, gap cases."""
+    (run_root / 'drc').mkdir(parents=True, exist_ok=True)
+    sheet = _write(array.sheet(built_gds, CELLS), run_root / 'drc' / 'sheet.gds')
+    abut = _write(array.abutment(built_gds), run_root / 'drc' / 'abutment.gds')
+    jobs = {'sheet': (sheet, 'blat_sheet'), 'abutment': (abut, 'blat_abutment'),
+            'gaps': (drc_gap_gds[0], 'gap_cases')}
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {k: pool.submit(drc.run, g, t, run_root / 'drc' / k) for k, (g, t) in jobs.items()}
+        return {k: f.result() for k, f in futures.items()}
+
+
+def test_drc_every_cell_clean(drc_results, run_root):
+    counts = drc_results['sheet']
+    assert dict(counts) == {}, f'DRC violations: {dict(counts.by_cell)}'
+    # The sheet really held every cell (a run on an empty top cell would also be clean).
+    layout = db.Layout()
+    layout.read(str(run_root / 'drc' / 'sheet.gds'))
+    assert {c.name for c in layout.each_cell()} >= set(CELLS)
+
+
+def test_drc_abutment_array_clean(drc_results):
+    counts = drc_results['abutment']
+    assert dict(counts) == {}, f'DRC violations in the abutment array: {dict(counts.by_cell)}'
+
+
+def test_drc_gap_just_past_rule_fails_and_at_rule_passes(drc_results, drc_gap_gds):
+    _, boxes = drc_gap_gds
+    by_cell = drc_results['gaps'].by_cell
+    # Caught by M1.b and by nothing else (the deck may report the narrowed gap as more
+    # than one edge pair).
+    found = dict(by_cell.get(f'{MUX}_m1gap175', {}))
+    assert set(found) == {'M1.b'} and found['M1.b'] >= 1, dict(by_cell)
+    assert not by_cell.get(f'{MUX}_m1gap180'), dict(by_cell)
+    assert boxes[175] == boxes[180]           # the same place, 5 nm apart
+
+
+@pytest.fixture(scope='session')
+def lvs_damage_gds(built_gds, run_root):
+    """Damaged copies of the mux, one GDS each: {case: (gds, top)}."""
+    src = db.Layout()
+    src.read(str(built_gds))
+    folder = run_root / 'damage'
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = {}
+    # The only contact joining pin S to the decode gates.
+    layout, cell = damage.copy_cell(src, MUX, MUX)
+    damage.drop_only_contact(cell, 'S')
+    cases['no_contact'] = _write(layout, folder / 'no_contact.gds')
+    # Data inputs swapped in the layout.
+    layout, cell = damage.copy_cell(src, MUX, MUX)
+    damage.swap_labels(cell, 'A', 'B')
+    cases['swapped'] = _write(layout, folder / 'swapped.gds')
+    # Inner node n cut: its Metal1 on track L1 between the A strip and INV1.
+    x = tgmux2.columns()
+    mid = (x['d9'] + x['d10']) // 2
+    layout, cell = damage.copy_cell(src, MUX, MUX)
+    damage.cut_node(cell, db.Box(mid - 100, TRACK['L1'] - 200, mid + 100, TRACK['L1'] + 200))
+    cases['node_cut'] = _write(layout, folder / 'node_cut.gds')
+    return cases
+
+
+@pytest.fixture(scope='session')
+def lvs_results(built_gds, lvs_damage_gds, run_root, repo):
+    cdl = repo / 'views' / 'cdl' / 'blat.cdl'
+    jobs = {c: (built_gds, c) for c in CELLS}
+    jobs.update({f'damage_{k}': (g, MUX) for k, g in lvs_damage_gds.items()})
+    with ThreadPoolExecutor(4) as pool:
+        futures = {k: pool.submit(lvs.run, g, top, cdl, run_root / 'lvs' / k)
+                   for k, (g, top) in jobs.items()}
+        return {k: f.result() for k, f in futures.items()}
+
+
+@pytest.mark.parametrize('cell', CELLS)
+def test_lvs_matches_schematic(lvs_results, cell):
+    result = lvs_results[cell]
+    assert result.match, result.reasons
+
+
+@pytest.mark.parametrize('case', ['no_contact', 'swapped', 'node_cut'])
+def test_lvs_catches_damage(lvs_results, case):
+    result = lvs_results[f'damage_{case}']
+    assert not result.match, f'LVS matched a mux with damage {case}'
+
+
+def test_no_cell_equals_a_kit_cell(built_gds):
+    assert xor.equal_kit_cells(built_gds) == []
+
+
+def test_xor_sees_a_copy(tmp_path):
+    """The XOR gate does find a kit cell that is renamed (it can fail)."""
+    from blat import kit
+    src = db.Layout()
+    src.read(str(kit.path('libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')))
+    layout, _ = damage.copy_cell(src, 'sg13g2_inv_1', 'blat_inv_1')
+    path = _write(layout, tmp_path / 'copy.gds')
+    assert [(a, b) for a, b, _ in xor.equal_kit_cells(path)] == [('blat_inv_1', 'sg13g2_inv_1')]
