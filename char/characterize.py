@@ -28,7 +28,8 @@ no output moves (each with its `when`), so nothing is counted twice.
 
 Pin capacitance: charge the input source delivers over a full edge (the whole window, so
 Miller charge included; less the static gate current) / VDD; rising and falling edges
-separately, mean over every run in which the pin switches, range = min..max over those runs.
+separately; the mean over the runs of each input state, and the pin's value is its heaviest
+state (a mux data input while selected); range = min..max over every run.
 Leakage: static power at the DC point of each input state, summed over all sources (VDD, and
 the inputs held at VDD, whose gate leakage is dissipated in the cell); cell leakage = mean.
 """
@@ -282,16 +283,17 @@ def _edges(raw, task, static, inputs, vdd):
     return out
 
 
-def _add_caps(cap, r, vdd):
-    """Pin capacitances (pF) of one run: full-edge charge / VDD; ramp-only as a diagnostic."""
-    cap['rise'].append(r['in_rise']['q_in'] / vdd * 1e12)
-    cap['fall'].append(-r['in_fall']['q_in'] / vdd * 1e12)
+def _add_caps(cap, r, vdd, state):
+    """Pin capacitances (pF) of one run in one input state: full-edge charge / VDD;
+    ramp-only as a diagnostic."""
+    cap['rise'].setdefault(state, []).append(r['in_rise']['q_in'] / vdd * 1e12)
+    cap['fall'].setdefault(state, []).append(-r['in_fall']['q_in'] / vdd * 1e12)
     cap['ramp'] += [r['in_rise']['q_in_ramp'] / vdd * 1e12, -r['in_fall']['q_in_ramp'] / vdd * 1e12]
 
 
 def _assemble(spec, corner_name, corner, arcs, passive, leak_states, results, slews, loads,
               vdd, runs, seconds):
-    caps = {p: {'rise': [], 'fall': [], 'ramp': []} for p in spec.inputs}
+    caps = {p: {'rise': {}, 'fall': {}, 'ramp': []} for p in spec.inputs}
     timing, power = [], []
     for out, pin, sense, chosen in arcs:
         def get(s, i, j):
@@ -319,7 +321,7 @@ def _assemble(spec, corner_name, corner, arcs, passive, leak_states, results, sl
             for i in range(len(slews)):
                 for j in range(len(loads)):
                     r = get(s, i, j)
-                    _add_caps(caps[pin], r, vdd)
+                    _add_caps(caps[pin], r, vdd, logic.when(st, spec.inputs))
     input_power = []
     for n, (pin, state) in enumerate(passive):
         rows = [results[('passive', n, i)] for i in range(len(slews))]
@@ -327,17 +329,21 @@ def _assemble(spec, corner_name, corner, arcs, passive, leak_states, results, sl
                             'rise_power': [r['in_rise']['energy'] * 1e12 for r in rows],
                             'fall_power': [r['in_fall']['energy'] * 1e12 for r in rows]})
         for r in rows:
-            _add_caps(caps[pin], r, vdd)
+            _add_caps(caps[pin], r, vdd, logic.when(state, spec.inputs))
     pin_caps = {}
     for pin, c in caps.items():
         if not c['rise']:
             raise CharError(f'cell {spec.name}: input {pin} never switched in any run')
-        rise = sum(c['rise']) / len(c['rise'])
-        fall = sum(c['fall']) / len(c['fall'])
+        # The pin's value is its heaviest state (e.g. a mux data input while selected):
+        # the mean within each state, the largest over states.
+        rise = max(sum(v) / len(v) for v in c['rise'].values())
+        fall = max(sum(v) / len(v) for v in c['fall'].values())
+        every_rise = [x for v in c['rise'].values() for x in v]
+        every_fall = [x for v in c['fall'].values() for x in v]
         pin_caps[pin] = {'capacitance': (rise + fall) / 2, 'rise_capacitance': rise,
                          'fall_capacitance': fall,
-                         'rise_capacitance_range': [min(c['rise']), max(c['rise'])],
-                         'fall_capacitance_range': [min(c['fall']), max(c['fall'])],
+                         'rise_capacitance_range': [min(every_rise), max(every_rise)],
+                         'fall_capacitance_range': [min(every_fall), max(every_fall)],
                          # not written to Liberty: charge over the input ramp only / VDD
                          'ramp_capacitance_mean': sum(c['ramp']) / len(c['ramp']),
                          'ramp_capacitance_range': [min(c['ramp']), max(c['ramp'])]}

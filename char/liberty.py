@@ -150,7 +150,8 @@ METHOD = """/* Made by Blat's characterizer (char/), ngspice with the kit's PSP 
    Qvss returned into VSS from the start of the input ramp until all settled, each less the
    static current; Cload*VDD only when the output switched. An output arc's energy is the
    whole event's; pin internal_power is for input toggles that switch no output (its when).
-   Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD.
+   Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD,
+   in the pin's heaviest input state (mean over that state's runs); range over all runs.
    Non-unate arcs: worst (max) of both senses per point, plus each sense with its when.
    Leakage = static power from all sources (VDD, and inputs held at VDD) per input state. */
 """

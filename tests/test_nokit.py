@@ -28,6 +28,10 @@ COMMANDS = [
                          '{repo}/views/verilog/blat.v']),
     ('signoff.sim', ['{tmp}/sim', 'blat_inv_1={repo}/views/cdl/blat.cdl']),
     ('signoff.dc', ['{repo}/views/cdl/blat.cdl', '{tmp}/dc']),
+    ('signoff.figures', ['report', '--gds', '{gds}', '--run-dir', '{tmp}/fig', '--out-dir', '{tmp}']),
+    ('signoff.figures', ['check']),
+    ('signoff.liberty', ['compare', '{repo}/views/lib/blat_typ_1p20V_25C.lib',
+                         '{repo}/views/lib/blat_typ_1p20V_25C.lib']),
 ]
 
 
@@ -40,7 +44,7 @@ def _kits(tmp_path):
     return {'absent': tmp_path / 'nothing', 'other kit': other, 'not sg13g2': fake}
 
 
-@pytest.mark.parametrize('module, args', COMMANDS, ids=[m for m, _ in COMMANDS])
+@pytest.mark.parametrize('module, args', COMMANDS, ids=[f'{m}-{a[0]}' for m, a in COMMANDS])
 def test_command_stops_with_nokit(module, args, tmp_path, repo, built_gds):
     for case, root in _kits(tmp_path).items():
         env = dict(os.environ, PDK_ROOT=str(root), PYTHONPATH=str(repo))

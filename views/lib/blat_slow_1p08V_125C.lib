@@ -4,7 +4,8 @@
    Qvss returned into VSS from the start of the input ramp until all settled, each less the
    static current; Cload*VDD only when the output switched. An output arc's energy is the
    whole event's; pin internal_power is for input toggles that switch no output (its when).
-   Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD.
+   Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD,
+   in the pin's heaviest input state (mean over that state's runs); range over all runs.
    Non-unate arcs: worst (max) of both senses per point, plus each sense with its when.
    Leakage = static power from all sources (VDD, and inputs held at VDD) per input state. */
 library (blat_slow_1p08V_125C) {
@@ -556,10 +557,10 @@ library (blat_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00295335;
-      rise_capacitance : 0.002954;
+      capacitance : 0.0037992;
+      rise_capacitance : 0.0038;
       rise_capacitance_range (0.000838724, 0.00380297);
-      fall_capacitance : 0.00295271;
+      fall_capacitance : 0.00379839;
       fall_capacitance_range (0.000836688, 0.00380283);
       internal_power () {
         when : "!B&!S";
@@ -587,10 +588,10 @@ library (blat_slow_1p08V_125C) {
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00291594;
-      rise_capacitance : 0.00291663;
+      capacitance : 0.00374753;
+      rise_capacitance : 0.0037484;
       rise_capacitance_range (0.000836927, 0.00375129);
-      fall_capacitance : 0.00291525;
+      fall_capacitance : 0.00374666;
       fall_capacitance_range (0.000834919, 0.00375124);
       internal_power () {
         when : "!A&S";
@@ -618,10 +619,10 @@ library (blat_slow_1p08V_125C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00309505;
-      rise_capacitance : 0.00311721;
+      capacitance : 0.00309815;
+      rise_capacitance : 0.00311777;
       rise_capacitance_range (0.00310884, 0.00313009);
-      fall_capacitance : 0.00307289;
+      fall_capacitance : 0.00307854;
       fall_capacitance_range (0.00300606, 0.00309745);
       internal_power () {
         when : "!A&!B";

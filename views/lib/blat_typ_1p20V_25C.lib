@@ -4,7 +4,8 @@
    Qvss returned into VSS from the start of the input ramp until all settled, each less the
    static current; Cload*VDD only when the output switched. An output arc's energy is the
    whole event's; pin internal_power is for input toggles that switch no output (its when).
-   Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD.
+   Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD,
+   in the pin's heaviest input state (mean over that state's runs); range over all runs.
    Non-unate arcs: worst (max) of both senses per point, plus each sense with its when.
    Leakage = static power from all sources (VDD, and inputs held at VDD) per input state. */
 library (blat_typ_1p20V_25C) {
@@ -556,10 +557,10 @@ library (blat_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0029935;
-      rise_capacitance : 0.00299351;
+      capacitance : 0.00386588;
+      rise_capacitance : 0.00386579;
       rise_capacitance_range (0.00081276, 0.00387209);
-      fall_capacitance : 0.00299349;
+      fall_capacitance : 0.00386597;
       fall_capacitance_range (0.000810501, 0.00387301);
       internal_power () {
         when : "!B&!S";
@@ -587,10 +588,10 @@ library (blat_typ_1p20V_25C) {
     pin (B) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00295615;
-      rise_capacitance : 0.0029563;
+      capacitance : 0.00381431;
+      rise_capacitance : 0.00381441;
       rise_capacitance_range (0.000810952, 0.00381886);
-      fall_capacitance : 0.00295601;
+      fall_capacitance : 0.00381421;
       fall_capacitance_range (0.000808733, 0.00382112);
       internal_power () {
         when : "!A&S";
@@ -618,10 +619,10 @@ library (blat_typ_1p20V_25C) {
     pin (S) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00322451;
-      rise_capacitance : 0.00324552;
+      capacitance : 0.00322583;
+      rise_capacitance : 0.00324643;
       rise_capacitance_range (0.00323251, 0.00326792);
-      fall_capacitance : 0.0032035;
+      fall_capacitance : 0.00320524;
       fall_capacitance_range (0.00317096, 0.00323246);
       internal_power () {
         when : "!A&!B";

@@ -1,0 +1,36 @@
+# Blat: build the library (GDS into build/, views regenerated) and run every gate.
+#   make build     the library: build/blat.gds, views/lef, views/lib, views/verilog, reports
+#   make check     all tests (DRC, LVS, extraction + simulation, views, block, damage, limits)
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
+export PYTHONPATH := $(CURDIR)
+JOBS ?= $(shell nproc)
+VENV := .venv
+KPEX := .venv-kpex/bin/kpex
+LIBS := views/lib/blat_typ_1p20V_25C.lib views/lib/blat_slow_1p08V_125C.lib
+
+.PHONY: build check kpex clean
+
+build: $(KPEX)
+	$(PYTHON_EXE) -m blat.build build/blat.gds
+	$(PYTHON_EXE) -m signoff.lef write build/blat.gds views/lef/blat.lef
+	$(PYTHON_EXE) -m char.views build/blat.gds views/lib run/build --jobs $(JOBS)
+	$(PYTHON_EXE) -m signoff.verilog write views/lib/blat_typ_1p20V_25C.lib views/verilog/blat.v
+	$(PYTHON_EXE) -m signoff.figures report --gds build/blat.gds --run-dir run/figures --jobs $(JOBS)
+	$(PYTHON_EXE) -m signoff.figures check
+
+check: $(VENV)/bin/pytest $(KPEX)
+	$(VENV)/bin/python -m pytest -p no:cacheprovider -q tests
+	$(PYTHON_EXE) -m signoff.figures check
+
+$(KPEX):
+	bash signoff/setup_kpex.sh
+
+# The tests' interpreter: the kit-facing Python (klayout module) plus pytest.
+$(VENV)/bin/pytest:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q pytest==8.3.4
+
+clean:
+	rm -rf build run

@@ -1,0 +1,766 @@
+"""Liberty gate: a small Liberty reader, the comparison of a committed Liberty file with a
+regenerated one, and an independent re-simulation of one arc per cell.
+
+    $PYTHON_EXE -m signoff.liberty compare COMMITTED.lib REGENERATED.lib
+    $PYTHON_EXE -m signoff.liberty resim LIB CORNER NETLIST CELL RUN_DIR
+Both print the problems found and exit 1 if there are any.
+
+compare(committed, regenerated) -> [problem, ...]
+  Same groups (cells, pins, arcs, power and leakage groups, templates) on both sides.
+  A measured figure (table values, pin capacitances and their ranges, leakage values,
+  cell_leakage_power, area) of the committed file lies within REL_TOL of the regenerated
+  one; a value of a delay or transition table (cell_rise, cell_fall, *_transition) within
+  REL_TOL or TIME_ABS_TOL_PS, whichever is larger. Everything else is a setting (units,
+  thresholds, nominal conditions, table indices, limits) or a name (function, timing_sense,
+  related_pin, when, footprint, template) and must be equal.
+
+resim_one_arc(lib, corner, netlist, cell, run_dir) -> [problem, ...]
+  Picks the cell's first unate arc, the side-input state that sensitizes it (the arc's
+  `when`, else the first one in binary counting order that the cell's function allows)
+  and an interior table point; simulates both output edges with a deck of its own (not
+  char/bench.py), with thresholds, slew derating and units read from the library itself;
+  cell_rise and cell_fall lie within RESIM_REL_TOL or RESIM_ABS_TOL_PS of the table.
+"""
+import argparse
+import itertools
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from blat import kit
+
+# ---------------------------------------------------------------- tolerances (the only place)
+
+REL_TOL = 0.01              # compare: every measured figure, relative to the regenerated one
+TIME_ABS_TOL_PS = 0.5       # compare: delay/transition table values, absolute, if larger
+RESIM_REL_TOL = 0.05        # resim: measured delay vs the table, relative to the table
+RESIM_ABS_TOL_PS = 2.0      # resim: absolute, if larger
+
+# Attributes whose numbers come out of simulation or layout (everything else must be equal).
+MEASURED_ATTRIBUTES = {'values', 'value', 'capacitance', 'rise_capacitance', 'fall_capacitance',
+                       'rise_capacitance_range', 'fall_capacitance_range', 'cell_leakage_power',
+                       'area'}
+TIME_TABLES = {'cell_rise', 'cell_fall', 'rise_transition', 'fall_transition'}
+# Attributes that tell two groups of one kind apart (e.g. the timing groups of one pin).
+GROUP_KEYS = ('related_pin', 'when')
+
+
+class LibertyError(ValueError):
+    """A Liberty file we cannot read, or a request it cannot answer."""
+
+
+# ---------------------------------------------------------------- reader
+
+@dataclass
+class Attribute:
+    name: str
+    values: list            # one string for `name : value;`, the arguments for `name (a, b);`
+    complex: bool
+    line: int
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attributes: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    def attr(self, name, default=None):
+        """Value (string) of the first attribute `name`."""
+        for a in self.attributes:
+            if a.name == name:
+                return a.values[0] if len(a.values) == 1 else ', '.join(a.values)
+        return default
+
+    def attribute(self, name):
+        for a in self.attributes:
+            if a.name == name:
+                return a
+        return None
+
+    def children(self, kind):
+        return [g for g in self.groups if g.kind == kind]
+
+    def child(self, kind, *args):
+        for g in self.groups:
+            if g.kind == kind and list(g.args[:len(args)]) == list(args):
+                return g
+        return None
+
+    def label(self):
+        keys = [f'{k}={self.attr(k)}' for k in GROUP_KEYS if self.attr(k) is not None]
+        return f'{self.kind}({", ".join(list(self.args) + keys)})'
+
+
+_TOKEN = re.compile(r'''
+    (?P<space>\s+|\\[ \t]*\r?\n)          # blanks, and a backslash ending a line
+  | (?P<comment>/\*.*?\*/)
+  | (?P<string>"(?:[^"\\]|\\.)*")
+  | (?P<punct>[(){}:;,])
+  | (?P<word>[^\s(){}:;,"]+)
+''', re.S | re.X)
+
+
+def _tokens(text, where):
+    """[(kind, text, line)]; kinds 'string', 'punct', 'word'."""
+    out, pos, line = [], 0, 1
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if m is None:
+            hint = 'unterminated comment' if text.startswith('/*', pos) else \
+                'unterminated string' if text[pos] == '"' else f'unexpected {text[pos]!r}'
+            raise LibertyError(f'{where}:{line}: {hint}')
+        kind = m.lastgroup
+        if kind == 'string':
+            body = re.sub(r'\\[ \t]*\r?\n\s*', ' ', m.group()[1:-1])
+            out.append(('string', body, line))
+        elif kind in ('punct', 'word'):
+            out.append((kind, m.group(), line))
+        line += m.group().count('\n')
+        pos = m.end()
+    return out
+
+
+class _Parser:
+    def __init__(self, tokens, where):
+        self.toks, self.where, self.i = tokens, where, 0
+
+    def peek(self, ahead=0):
+        k = self.i + ahead
+        return self.toks[k] if k < len(self.toks) else (None, None, self.toks[-1][2] if self.toks else 0)
+
+    def take(self, punct=None):
+        tok = self.peek()
+        if tok[0] is None:
+            raise LibertyError(f'{self.where}: unexpected end of file')
+        if punct is not None and tok[1] != punct:
+            raise LibertyError(f'{self.where}:{tok[2]}: expected {punct!r}, found {tok[1]!r}')
+        self.i += 1
+        return tok
+
+    def statement(self):
+        """One attribute or group; returns an Attribute or a Group."""
+        kind, name, line = self.take()
+        if kind != 'word':
+            raise LibertyError(f'{self.where}:{line}: expected a name, found {name!r}')
+        nxt = self.peek()
+        if nxt[1] == ':':
+            self.take()
+            parts = []
+            while self.peek()[1] not in (';', '}', None) and \
+                    (not parts or self.peek()[2] == line):   # ';' may be missing at a line end
+                parts.append(self.take()[1])
+            if self.peek()[1] == ';':
+                self.take()
+            if not parts:
+                raise LibertyError(f'{self.where}:{line}: attribute {name} has no value')
+            return Attribute(name, [' '.join(parts)], False, line)
+        if nxt[1] == '(':
+            args = self.arguments()
+            if self.peek()[1] == '{':
+                self.take()
+                group = Group(name, args, line)
+                while self.peek()[1] != '}':
+                    if self.peek()[0] is None:
+                        raise LibertyError(f'{self.where}: group {name} of line {line} '
+                                           'has no closing brace')
+                    item = self.statement()
+                    (group.groups if isinstance(item, Group) else group.attributes).append(item)
+                self.take('}')
+                return group
+            if self.peek()[1] == ';':
+                self.take()
+            return Attribute(name, args, True, line)
+        raise LibertyError(f'{self.where}:{line}: after {name!r} expected ":" or "(", found {nxt[1]!r}')
+
+    def arguments(self):
+        self.take('(')
+        args, current = [], []
+        while self.peek()[1] != ')':
+            kind, text, line = self.take()
+            if kind == 'punct' and text == ',':
+                args.append(' '.join(current))
+                current = []
+            elif kind == 'punct':
+                raise LibertyError(f'{self.where}:{line}: unexpected {text!r} in an argument list')
+            else:
+                current.append(text)
+        self.take(')')
+        if current or args:
+            args.append(' '.join(current))
+        return args
+
+
+def parse(text, where='<text>'):
+    """The top group (library) of a Liberty text."""
+    toks = _tokens(text, where)
+    if not toks:
+        raise LibertyError(f'{where}: empty Liberty file')
+    p = _Parser(toks, where)
+    top = p.statement()
+    if not isinstance(top, Group):
+        raise LibertyError(f'{where}: the file does not start with a group (library (...) {{ ... }})')
+    if p.peek()[0] is not None:
+        raise LibertyError(f'{where}:{p.peek()[2]}: text after the end of group {top.kind}')
+    return top
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f'no Liberty file {path}')
+    return parse(path.read_text(errors='replace'), str(path))
+
+
+def _library(lib):
+    return lib if isinstance(lib, Group) else read(lib)
+
+
+def numbers(attribute):
+    """Rows of floats of an attribute (one row per argument), or None if any is not a number."""
+    rows = []
+    for value in attribute.values:
+        row = []
+        for word in re.split(r'[\s,]+', value.strip()):
+            if not word:
+                continue
+            try:
+                row.append(float(word))
+            except ValueError:
+                return None
+        rows.append(row)
+    return rows
+
+
+def flat_numbers(attribute):
+    """All numbers of an attribute in one list, e.g. the two ends of a capacitance range."""
+    rows = numbers(attribute)
+    if rows is None:
+        raise LibertyError(f'attribute {attribute.name} (line {attribute.line}) is not numeric')
+    return [v for row in rows for v in row]
+
+
+# ---------------------------------------------------------------- lookups
+
+def cell(lib, name):
+    c = _library(lib).child('cell', name)
+    if c is None:
+        cells = [g.args[0] for g in _library(lib).children('cell')]
+        raise LibertyError(f'no cell {name!r} in the library; it has {cells}')
+    return c
+
+
+def pin(cell_group, name):
+    p = cell_group.child('pin', name)
+    if p is None:
+        raise LibertyError(f'cell {cell_group.args[0]} has no pin {name!r}')
+    return p
+
+
+def _match(group, kind, related_pin=None, when=None):
+    found = [g for g in group.children(kind)
+             if (related_pin is None or g.attr('related_pin') == related_pin)
+             and g.attr('when') == when]
+    if len(found) != 1:
+        raise LibertyError(f'{group.label()}: {len(found)} {kind} groups with related_pin='
+                           f'{related_pin!r} when={when!r}, expected 1')
+    return found[0]
+
+
+def timing(cell_group, output, related_pin, when=None):
+    return _match(pin(cell_group, output), 'timing', related_pin, when)
+
+
+def internal_power(cell_group, pin_name, related_pin=None, when=None):
+    return _match(pin(cell_group, pin_name), 'internal_power', related_pin, when)
+
+
+def leakage(cell_group, when):
+    return float(_match(cell_group, 'leakage_power', None, when).attr('value'))
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list            # rows, one per index_1 entry
+    variables: tuple        # (variable_1, variable_2) of the template
+
+
+def table(lib, group, name):
+    """The table `name` (e.g. cell_rise) of a timing/internal_power group."""
+    g = group.child(name)
+    if g is None:
+        raise LibertyError(f'{group.label()} has no table {name}')
+    template = _library(lib).child('lu_table_template', g.args[0]) or \
+        _library(lib).child('power_lut_template', g.args[0])
+    if template is None:
+        raise LibertyError(f'table {name} uses template {g.args[0]!r}, which the library lacks')
+
+    def index(k):
+        a = g.attribute(f'index_{k}') or template.attribute(f'index_{k}')
+        return numbers(a)[0] if a else []
+    rows = numbers(g.attribute('values'))
+    return Table(index(1), index(2), rows,
+                 (template.attr('variable_1'), template.attr('variable_2')))
+
+
+# ---------------------------------------------------------------- compare
+
+def _time_scale(lib):
+    """Seconds per time unit of the library."""
+    text = (lib.attr('time_unit') or '1ns').strip().lower()
+    m = re.fullmatch(r'([\d.]+)\s*(ps|ns|us)', text)
+    if not m:
+        raise LibertyError(f'time_unit {text!r} not understood')
+    return float(m.group(1)) * {'ps': 1e-12, 'ns': 1e-9, 'us': 1e-6}[m.group(2)]
+
+
+def _cap_scale(lib):
+    a = lib.attribute('capacitive_load_unit')
+    if a is None or len(a.values) != 2:
+        raise LibertyError('library has no capacitive_load_unit (N, unit)')
+    unit = {'ff': 1e-15, 'pf': 1e-12}.get(a.values[1].strip().lower())
+    if unit is None:
+        raise LibertyError(f'capacitive_load_unit {a.values} not understood')
+    return float(a.values[0]) * unit
+
+
+def within(value, reference, rel, absolute=0.0):
+    """|value - reference| <= max(rel * |reference|, absolute)."""
+    return abs(value - reference) <= max(rel * abs(reference), absolute)
+
+
+class _Comparison:
+    def __init__(self, time_abs):
+        self.time_abs = time_abs        # TIME_ABS_TOL_PS in the file's time unit
+        self.problems = []
+        self.figures = 0
+
+    def groups(self, a, b, path):
+        self.attributes(a, b, path)
+        for ga, gb in self._pairs(a.groups, b.groups, path):
+            self.groups(ga, gb, f'{path}/{ga.label()}')
+
+    def _pairs(self, left, right, path):
+        """Pair child groups: first by kind, arguments and key attributes; what is left of
+        one kind in order (its key attributes then show up as differences)."""
+        def key(g):
+            return (g.kind, tuple(g.args)) + tuple(g.attr(k) for k in GROUP_KEYS)
+        pairs, rest_a, rest_b = [], [], list(right)
+        for ga in left:
+            match = next((gb for gb in rest_b if key(gb) == key(ga)), None)
+            if match is None:
+                rest_a.append(ga)
+            else:
+                rest_b.remove(match)
+                pairs.append((ga, match))
+        for ga in list(rest_a):
+            match = next((gb for gb in rest_b if gb.kind == ga.kind and gb.args == ga.args), None)
+            if match is not None:
+                rest_a.remove(ga)
+                rest_b.remove(match)
+                pairs.append((ga, match))
+        self.problems += [f'{path}/{g.label()}: only in the committed file' for g in rest_a]
+        self.problems += [f'{path}/{g.label()}: only in the regenerated file' for g in rest_b]
+        return pairs
+
+    def attributes(self, a, b, path):
+        def indexed(group):
+            seen, out = {}, {}
+            for attr in group.attributes:
+                n = seen[attr.name] = seen.get(attr.name, 0) + 1
+                out[(attr.name, n)] = attr
+            return out
+        ia, ib = indexed(a), indexed(b)
+        for key in ia.keys() - ib.keys():
+            self.problems.append(f'{path}: attribute {key[0]} only in the committed file')
+        for key in ib.keys() - ia.keys():
+            self.problems.append(f'{path}: attribute {key[0]} only in the regenerated file')
+        for key in sorted(ia.keys() & ib.keys(), key=lambda k: (k[0], k[1])):
+            self.attribute(ia[key], ib[key], path, a.kind)
+
+    def attribute(self, a, b, path, kind):
+        where = f'{path}: {a.name}'
+        na, nb = numbers(a), numbers(b)
+        if a.name not in MEASURED_ATTRIBUTES:
+            same = na == nb if (na is not None and nb is not None) else \
+                [v.strip() for v in a.values] == [v.strip() for v in b.values]
+            if not same:
+                self.problems.append(f'{where}: committed {", ".join(a.values)!r}, '
+                                     f'regenerated {", ".join(b.values)!r} (must be equal)')
+            return
+        if na is None or nb is None:
+            self.problems.append(f'{where}: not a number ({a.values!r} vs {b.values!r})')
+            return
+        if [len(r) for r in na] != [len(r) for r in nb]:
+            self.problems.append(f'{where}: shape {[len(r) for r in na]} committed, '
+                                 f'{[len(r) for r in nb]} regenerated')
+            return
+        is_time = a.name == 'values' and kind in TIME_TABLES
+        absolute = self.time_abs if is_time else 0.0
+        flat = sum(len(r) for r in na) > 1 and a.name != 'values'
+        for i, (ra, rb) in enumerate(zip(na, nb)):
+            for j, (va, vb) in enumerate(zip(ra, rb)):
+                self.figures += 1
+                if not within(va, vb, REL_TOL, absolute):
+                    # a table value by row and column, a range end by its position
+                    at = f'[{i}][{j}]' if a.name == 'values' else (f'[{i + j}]' if flat else '')
+                    rel = f'{(va - vb) / vb:+.2%}' if vb else 'reference 0'
+                    limit = f'{REL_TOL:.0%}' + (f' or {TIME_ABS_TOL_PS:g} ps' if is_time else '')
+                    self.problems.append(f'{where}{at}: committed {va:.6g}, regenerated {vb:.6g} '
+                                         f'({rel}, {va - vb:+.3g}; limit {limit})')
+
+
+def compare(committed, regenerated, stats=None):
+    """Problems of a committed Liberty against a regenerated one (paths or parsed groups).
+
+    stats, if a dict, receives 'figures': the number of measured figures compared.
+    """
+    a, b = _library(committed), _library(regenerated)
+    c = _Comparison(TIME_ABS_TOL_PS * 1e-12 / _time_scale(b))
+    if (a.kind, a.args) != (b.kind, b.args):
+        c.problems.append(f'top group: committed {a.kind}({a.args}), regenerated {b.kind}({b.args})')
+    c.groups(a, b, f'{b.kind}({", ".join(b.args)})')
+    if stats is not None:
+        stats['figures'] = c.figures
+    return c.problems
+
+
+# ---------------------------------------------------------------- Liberty functions
+
+_FN_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
+
+
+def evaluate(expression, state):
+    """Value (0/1) of a Liberty function or `when` under {pin: 0/1}.
+
+    NOT (! prefix, ' postfix) binds tightest, then AND (&, *, or a blank), XOR (^), OR (|, +).
+    """
+    toks, pos, text = [], 0, expression.strip()
+    while pos < len(text):
+        m = _FN_TOKEN.match(text, pos)
+        if m is None:
+            raise LibertyError(f'function {expression!r}: cannot read {text[pos:]!r}')
+        toks.append(m.group(m.lastindex))
+        pos = m.end()
+    k = 0
+
+    def peek():
+        return toks[k] if k < len(toks) else None
+
+    def take():
+        nonlocal k
+        k += 1
+        return toks[k - 1]
+
+    def primary():
+        t = take() if peek() is not None else None
+        if t == '(':
+            v = disjunction()
+            if take() != ')':
+                raise LibertyError(f'function {expression!r}: missing ")"')
+        elif t == '!':
+            v = 1 - primary()
+        elif t in ('0', '1'):
+            v = int(t)
+        elif t is not None and re.fullmatch(r'[A-Za-z_]\w*', t):
+            if t not in state:
+                raise LibertyError(f'function {expression!r}: unknown pin {t!r}')
+            v = state[t]
+        else:
+            raise LibertyError(f'function {expression!r}: unexpected {t!r}')
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def conjunction():
+        v = primary()
+        while peek() in ('&', '*') or (peek() is not None and peek() not in ('|', '+', '^', ')', "'")):
+            if peek() in ('&', '*'):
+                take()
+            v &= primary()
+        return v
+
+    def exclusive():
+        v = conjunction()
+        while peek() == '^':
+            take()
+            v ^= conjunction()
+        return v
+
+    def disjunction():
+        v = exclusive()
+        while peek() in ('|', '+'):
+            take()
+            v |= exclusive()
+        return v
+
+    value = disjunction()
+    if k != len(toks):
+        raise LibertyError(f'function {expression!r}: trailing {toks[k]!r}')
+    return value
+
+
+# ---------------------------------------------------------------- resim: the arc and its point
+
+@dataclass
+class Arc:
+    cell: str
+    output: str
+    related: str
+    sense: str              # positive_unate / negative_unate
+    when: str
+    state: dict             # side inputs
+    group: Group
+    pins: list              # every signal pin of the cell
+
+
+def pick_arc(cell_group):
+    """First unate combinational arc of the cell and the side-input state that sensitizes it."""
+    pins = [g for g in cell_group.children('pin')]
+    inputs = [g.args[0] for g in pins if g.attr('direction') == 'input']
+    for out in (g for g in pins if g.attr('direction') == 'output' and g.attr('function')):
+        function = out.attr('function')
+        for t in out.children('timing'):
+            sense = t.attr('timing_sense')
+            if sense not in ('positive_unate', 'negative_unate') or \
+                    t.attr('timing_type', 'combinational') != 'combinational':
+                continue
+            related, when = t.attr('related_pin'), t.attr('when')
+            others = [p for p in inputs if p != related]
+            for bits in itertools.product((0, 1), repeat=len(others)):
+                state = dict(zip(others, bits))
+                if when is not None and not evaluate(when, {**state, related: 0}):
+                    continue
+                low = evaluate(function, {**state, related: 0})
+                high = evaluate(function, {**state, related: 1})
+                if low != high and high == (sense == 'positive_unate'):
+                    return Arc(cell_group.args[0], out.args[0], related, sense, when, state, t,
+                               [g.args[0] for g in pins])
+            raise LibertyError(f'cell {cell_group.args[0]}: arc {related}->{out.args[0]} '
+                               f'({sense}, when {when}) is sensitized by no input state of '
+                               f'function {function!r}')
+    raise LibertyError(f'cell {cell_group.args[0]} has no unate timing arc')
+
+
+def interior_point(tab):
+    """(i, j) in the middle of the table, away from every index end."""
+    n, m = len(tab.index_1), len(tab.index_2)
+    if n < 3 or m < 3:
+        raise LibertyError(f'a {n}x{m} table has no interior point')
+    return n // 2, m // 2
+
+
+def _slew_and_load(tab, point):
+    i, j = point
+    names = {tab.variables[0]: tab.index_1[i], tab.variables[1]: tab.index_2[j]}
+    try:
+        return names['input_net_transition'], names['total_output_net_capacitance']
+    except KeyError:
+        raise LibertyError(f'table variables {tab.variables} are not input_net_transition '
+                           'and total_output_net_capacitance') from None
+
+
+# ---------------------------------------------------------------- resim: the deck
+
+SETTLE_S = 1e-9                      # wait after an input ramp, plus ...
+SETTLE_PER_F = 40e-9 / 1e-12         # ... 40 ns per pF of load (several output time constants)
+STEP_FRACTION = 1 / 40               # max time step: this share of the faster of ramp and output edge
+STEP_BOUNDS = (0.1e-12, 2e-12)       # s
+SETTLED = 0.02                       # output within 2 % of a rail at each window end
+
+
+def _subckt_ports(netlist, cell_name):
+    """Port names of `.subckt cell_name` in the netlist, in order."""
+    text = Path(netlist).read_text(errors='replace')
+    text = re.sub(r'\n\+', ' ', text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == '.subckt' and words[1].lower() == cell_name.lower():
+            return [w for w in words[2:] if '=' not in w and w.lower() != 'params:']
+    raise LibertyError(f'netlist {netlist} has no .subckt {cell_name}')
+
+
+def _threshold(lib, name):
+    value = lib.attr(name)
+    if value is None:
+        raise LibertyError(f'library has no {name}')
+    return float(value) / 100
+
+
+def resim_deck(lib, corner, netlist, arc, slew, load):
+    """(deck text, {cell_rise/cell_fall: measurement}, output rails before / after each edge)
+    for the arc at one point; slew and load in library units.
+
+    The related input rises at t_a and falls at t_b, each a linear ramp whose time between the
+    library's slew thresholds is slew (times slew_derate_from_library); each window lasts
+    until the output has settled. Delays from the library's input to its output threshold.
+    Outputs other than the arc's carry no load.
+    """
+    lib = _library(lib)
+    ts, cs = _time_scale(lib), _cap_scale(lib)
+    vdd = corner['voltage']
+    derate = float(lib.attr('slew_derate_from_library', '1'))
+    ramp = {}                                            # 0-100 % of a linear ramp, per edge
+    for e in ('rise', 'fall'):
+        span = (_threshold(lib, f'slew_upper_threshold_pct_{e}')
+                - _threshold(lib, f'slew_lower_threshold_pct_{e}'))
+        ramp[e] = slew * ts * derate / span
+    load_f = load * cs
+    window = max(ramp.values()) + SETTLE_S + SETTLE_PER_F * load_f
+    t_a, t_b = 0.1e-9, 0.1e-9 + window
+    t_end = t_b + window
+    out_edge = 10e-12 + 4e-9 / 1e-12 * load_f
+    step = min(max(min(*ramp.values(), out_edge) * STEP_FRACTION, STEP_BOUNDS[0]), STEP_BOUNDS[1])
+
+    nets = {p: f'n_{p.lower()}' for p in arc.pins}
+    nets.update({'VDD': 'vdd', 'VSS': 'vss'})
+    ports = _subckt_ports(netlist, arc.cell)
+    unknown = [p for p in ports if p.upper() not in {k.upper() for k in nets}]
+    if unknown:
+        raise LibertyError(f'netlist {netlist}: ports {unknown} of {arc.cell} are neither supplies '
+                           f'nor pins of the cell')
+    upper_nets = {k.upper(): v for k, v in nets.items()}
+    rin, out = nets[arc.related], nets[arc.output]
+    positive = arc.sense == 'positive_unate'
+    edge_a, edge_b = ('rise', 'fall') if positive else ('fall', 'rise')   # output edges
+
+    def g(x):
+        return f'{x:.9g}'
+    lines = [f'* resim {arc.cell}: {arc.related} -> {arc.output} ({arc.sense}), side inputs '
+             f'{arc.state}, slew {slew:g}, load {load:g}, {corner["model"]}',
+             f'.lib cornerMOSlv.lib {corner["model"]}',
+             f'.temp {g(corner["temperature"])}',
+             f'.include {Path(netlist).resolve()}',
+             f'Vdd vdd 0 {g(vdd)}', 'Vss vss 0 0',
+             f'Vin {rin} 0 pwl(0 0 {g(t_a)} 0 {g(t_a + ramp["rise"])} {g(vdd)} {g(t_b)} {g(vdd)} '
+             f'{g(t_b + ramp["fall"])} 0)']
+    lines += [f'Vside_{p.lower()} {nets[p]} 0 {g(vdd * v)}' for p, v in arc.state.items()]
+    lines.append('Xdut ' + ' '.join(upper_nets[p.upper()] for p in ports) + f' {arc.cell}')
+    lines.append(f'Cload {out} 0 {g(load_f)}')
+    lines.append(f'.tran {g(step)} {g(t_end + 10 * step)} 0 {g(step)}')
+    v_in = {e: vdd * _threshold(lib, f'input_threshold_pct_{e}') for e in ('rise', 'fall')}
+    v_out = {e: vdd * _threshold(lib, f'output_threshold_pct_{e}') for e in ('rise', 'fall')}
+    lines += [
+        f'.meas tran d_a trig v({rin}) val={g(v_in["rise"])} td={g(t_a)} rise=1 '
+        f'targ v({out}) val={g(v_out[edge_a])} td={g(t_a)} {edge_a}=1',
+        f'.meas tran d_b trig v({rin}) val={g(v_in["fall"])} td={g(t_b)} fall=1 '
+        f'targ v({out}) val={g(v_out[edge_b])} td={g(t_b)} {edge_b}=1',
+        f'.meas tran v_0 find v({out}) at={g(t_a)}',
+        f'.meas tran v_a find v({out}) at={g(t_b)}',
+        f'.meas tran v_b find v({out}) at={g(t_end)}',
+        '.end']
+    # Output levels expected before the first edge, after edge a, after edge b.
+    rails = (0.0, vdd, 0.0) if positive else (vdd, 0.0, vdd)
+    delays = {f'cell_{edge_a}': 'd_a', f'cell_{edge_b}': 'd_b'}
+    return '\n'.join(lines) + '\n', delays, rails
+
+
+def resim_measure(lib, corner, netlist, cell_name, run_dir, point=None):
+    """Simulate the picked arc of a cell; returns a dict with the arc, point and, per
+    cell_rise / cell_fall, (measured, table) in the library's time unit, and 'problems'
+    for anything that kept the measurement from being made."""
+    from char import spice                      # the ngspice runner (not its decks)
+    from char.corners import corner as corner_entry
+
+    kit.root()
+    lib = _library(lib)
+    if _time_scale(lib) != 1e-9:
+        raise LibertyError('resim judges in ns; the library time_unit is not 1ns')
+    entry = corner_entry(corner)
+    problems = []
+    for attr, want in (('nom_voltage', entry['voltage']), ('nom_temperature', entry['temperature'])):
+        have = lib.attr(attr)
+        if have is None or float(have) != want:
+            problems.append(f'library {attr} {have} does not match corner {corner} ({want:g})')
+    c = cell(lib, cell_name)
+    arc = pick_arc(c)
+    tables = {n: table(lib, arc.group, n) for n in ('cell_rise', 'cell_fall')}
+    point = point or interior_point(tables['cell_rise'])
+    slew, load = _slew_and_load(tables['cell_rise'], point)
+    deck, delays, rails = resim_deck(lib, entry, netlist, arc, slew, load)
+    name = f'resim_{cell_name}'
+    values = spice.run(deck, name, Path(run_dir))
+    ts = _time_scale(lib)
+    result = {'cell': cell_name, 'arc': f'{arc.related}->{arc.output}', 'sense': arc.sense,
+              'state': arc.state, 'point': point, 'slew': slew, 'load': load,
+              'deck': str(Path(run_dir) / f'{name}.sp'), 'problems': problems}
+    vdd = entry['voltage']
+    for level, want in zip(('v_0', 'v_a', 'v_b'), rails):
+        if level not in values or abs(values[level] - want) > SETTLED * vdd:
+            problems.append(f'{cell_name} {result["arc"]}: output {values.get(level)} V at {level}, '
+                            f'expected {want:g} V (not switching or not settled); deck {result["deck"]}')
+    for liberty_name, meas in delays.items():
+        if meas not in values:
+            problems.append(f'{cell_name} {result["arc"]}: no {liberty_name} measured; '
+                            f'see {result["deck"]}')
+            continue
+        i, j = point
+        result[liberty_name] = (values[meas] / ts, tables[liberty_name].values[i][j])
+    return result
+
+
+def judge(result):
+    """Problems of a resim_measure() result: each delay within the resim tolerance of its table."""
+    problems = list(result['problems'])
+    absolute = RESIM_ABS_TOL_PS * 1e-3                    # ns (resim works in ns libraries)
+    for name in ('cell_rise', 'cell_fall'):
+        if name not in result:
+            continue
+        measured, tab = result[name]
+        if not within(measured, tab, RESIM_REL_TOL, absolute):
+            limit = max(RESIM_REL_TOL * abs(tab), absolute)
+            problems.append(f'{result["cell"]} {result["arc"]} {name} at slew {result["slew"]:g}, '
+                            f'load {result["load"]:g}: re-simulated {measured:.6g}, table {tab:.6g} '
+                            f'(re-simulation {(measured - tab) / tab:+.2%} of the table, '
+                            f'{abs(measured - tab) * 1e3:.3g} ps; limit {limit * 1e3:.3g} ps = '
+                            f'max({RESIM_REL_TOL:.0%}, {RESIM_ABS_TOL_PS:g} ps))')
+    return problems
+
+
+def resim_one_arc(lib, corner, netlist, cell_name, run_dir, point=None):
+    """Problems of one re-simulated arc of the cell (see the module text); point defaults to
+    the middle of the table."""
+    return judge(resim_measure(lib, corner, netlist, cell_name, run_dir, point))
+
+
+# ---------------------------------------------------------------- command line
+
+def main(argv=None):
+    kit.require()
+    ap = argparse.ArgumentParser(prog='python -m signoff.liberty', description=__doc__.split('\n')[0])
+    sub = ap.add_subparsers(dest='command', required=True)
+    cp = sub.add_parser('compare', help='committed Liberty vs a regenerated one')
+    cp.add_argument('committed')
+    cp.add_argument('regenerated')
+    rp = sub.add_parser('resim', help='re-simulate one arc of a cell')
+    for a in ('lib', 'corner', 'netlist', 'cell', 'run_dir'):
+        rp.add_argument(a)
+    args = ap.parse_args(argv)
+    try:
+        if args.command == 'compare':
+            stats = {}
+            problems = compare(args.committed, args.regenerated, stats)
+            summary = f'{stats["figures"]} measured figures compared'
+        else:
+            result = resim_measure(args.lib, args.corner, args.netlist, args.cell, args.run_dir)
+            problems = judge(result)
+            summary = (f'{args.cell} {result["arc"]} at slew {result["slew"]:g}, '
+                       f'load {result["load"]:g}: ') + \
+                ', '.join(f'{n} {result[n][0]:.6g} (table {result[n][1]:.6g})'
+                          for n in ('cell_rise', 'cell_fall') if n in result)
+    except (LibertyError, RuntimeError, KeyError, OSError) as e:     # RuntimeError: nokit, ngspice
+        sys.exit(f'signoff.liberty: {e}')
+    for p in problems:
+        print(p)
+    print(f'{"FAIL" if problems else "ok"}: {summary}; {len(problems)} problems')
+    return 1 if problems else 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
