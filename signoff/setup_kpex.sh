@@ -11,6 +11,8 @@
 #      newest versions/3.12.*/bin/python3.12
 #      (absolute path: the pyenv shims pick the *global* version, which is not 3.12 here)
 #   3. python3.12 on PATH, if it really runs as 3.12
+#   4. python3.13 or python3 on PATH (Debian's apt python3 is 3.13): kpex 0.6.12 and the
+#      pins below install and extract the same netlists under 3.13
 # Works with an empty HOME (nothing is read from ~).
 set -euo pipefail
 
@@ -24,6 +26,11 @@ die() { echo "setup_kpex: $*" >&2; exit 1; }
 is_py312() {  # $1 runs and reports version 3.12
     [ -n "$1" ] && [ -x "$1" ] &&
         "$1" -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 12) else 1)' 2>/dev/null
+}
+
+is_kpex_python() {  # $1 runs as 3.12 or 3.13, with venv
+    [ -n "$1" ] && [ -x "$1" ] &&
+        "$1" -c 'import sys, venv; sys.exit(0 if (3, 12) <= sys.version_info[:2] <= (3, 13) else 1)' 2>/dev/null
 }
 
 find_py312() {
@@ -48,6 +55,10 @@ find_py312() {
     done
     cand=$(command -v python3.12 2>/dev/null || true)
     if is_py312 "$cand"; then echo "$cand"; return; fi
+    for cand in python3.13 python3; do
+        cand=$(command -v "$cand" 2>/dev/null || true)
+        if is_kpex_python "$cand"; then echo "$cand"; return; fi
+    done
     die "no Python 3.12 found (klayout-pex $KPEX_VERSION needs >= 3.12): set PYTHON312=/path/to/python3.12, or install 3.12 with pyenv (looked in: ${roots[*]:-no pyenv root} and PATH)"
 }
 
@@ -57,7 +68,7 @@ installed_version() {
 }
 
 if [ "$(installed_version)" = "$KPEX_VERSION" ] && [ -x "$VENV/bin/kpex" ] \
-        && is_py312 "$VENV/bin/python"; then
+        && is_kpex_python "$VENV/bin/python"; then
     echo "setup_kpex: klayout-pex $KPEX_VERSION already in $VENV"
     exit 0
 fi

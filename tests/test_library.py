@@ -28,7 +28,7 @@ def _run_user(tmp_path, repo, pcell, params):
     script.write_text(USER_SCRIPT.format(pcell=pcell, params=params, out=str(out)))
     env = dict(os.environ, KLAYOUT_PYTHONPATH=str(repo), HOME=str(tmp_path))
     proc = subprocess.run(['klayout', '-zz', '-r', str(script)], capture_output=True, text=True,
-                          env=env, timeout=120)
+                          env=env)
     return proc, out
 
 

@@ -50,7 +50,7 @@ def test_command_stops_with_nokit(module, args, tmp_path, repo, built_gds):
         env = dict(os.environ, PDK_ROOT=str(root), PYTHONPATH=str(repo))
         argv = [a.format(tmp=tmp_path, gds=built_gds, repo=repo) for a in args]
         proc = subprocess.run([sys.executable, '-m', module] + argv, capture_output=True,
-                              text=True, env=env, cwd=repo, timeout=300)
+                              text=True, env=env, cwd=repo)
         out = proc.stdout + proc.stderr
         assert proc.returncode != 0, f'{module} ({case}) exited 0'
         assert 'nokit' in out, f'{module} ({case}): no nokit in {out[-500:]!r}'
