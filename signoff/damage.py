@@ -1,11 +1,13 @@
 """Damaged copies of built cells and views, each of which one gate must catch.
 
-  metal1_gap(layout, cell, gap)    the cell's Metal1 pair that sits exactly at M1.b is
+  metal1_gap(cell, gap)            the cell's Metal1 pair that sits exactly at M1.b is
                                    pulled to `gap` nm (DRC: 175 fails, 180 passes)
-  drop_only_contact(layout, cell, pin)  the single contact joining a gate pin's Metal1
+  metal1_width(cell, width)        a Metal1 line exactly M1.a wide is thinned to `width` nm
+                                   (DRC: 155 fails, 160 passes)
+  drop_only_contact(cell, pin)  the single contact joining a gate pin's Metal1
                                    to its GatPoly is removed (LVS)
-  swap_labels(layout, cell, a, b)  two input pins swapped in the layout (LVS)
-  cut_node(layout, cell, box)      a Metal1 wire of an inner node cut (LVS)
+  swap_labels(cell, a, b)    two input pins swapped in the layout (LVS)
+  cut_node(cell, box)        a Metal1 wire of an inner node cut (LVS)
   move_lef_pin(lef_text, macro, pin, dx)  a LEF pin rect moved off its shape (LEF check)
 
 Each works on a copy: the source layout is never changed.
@@ -52,6 +54,31 @@ def metal1_gap(cell, gap):
         raise ValueError(f'{cell.name}: Metal1 gap at {box} is not orthogonal')
     if grow > 0:
         cell.shapes(_li(cell, tech.Metal1)).insert(filler)
+    return box
+
+
+def metal1_width(cell, width):
+    """Thin the first Metal1 line that is exactly M1.a wide down to `width` nm; return its box."""
+    rule = tech.RULES['M1.a']
+    li = _li(cell, tech.Metal1)
+    metal1 = db.Region(cell.begin_shapes_rec(li)).merged()
+    conts = db.Region(cell.begin_shapes_rec(_li(cell, tech.Cont)))
+    pairs = metal1.width_check(rule + 1, False, db.Metrics.Projection).each()
+    # A bare wire (no contact under it), so only the width rule can object.
+    exact = sorted((p for p in pairs if p.distance() == rule
+                    and conts.interacting(db.Region(p.bbox().enlarged(tech.RULES['M1.c1']))).is_empty()),
+                   key=lambda p: (p.bbox().left, p.bbox().bottom))
+    if not exact:
+        raise ValueError(f'{cell.name}: no bare Metal1 line of exactly {rule} nm to thin')
+    box = exact[0].bbox()
+    cut = rule - width
+    if box.width() == rule:            # a vertical line: take the cut off its left side
+        sliver = db.Box(box.left, box.bottom, box.left + cut, box.top)
+    else:                              # a horizontal line: off its bottom
+        sliver = db.Box(box.left, box.bottom, box.right, box.bottom + cut)
+    if cut > 0:
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(metal1 - db.Region(sliver))
     return box
 
 

@@ -25,21 +25,26 @@ def _write(layout, path):
     return path
 
 
+# DRC limit cases: (cell name suffix, damage function, value); each just past and at the rule.
+LIMIT_CASES = [('m1gap175', damage.metal1_gap, 175), ('m1gap180', damage.metal1_gap, 180),
+               ('m1width155', damage.metal1_width, 155), ('m1width160', damage.metal1_width, 160)]
+
+
 @pytest.fixture(scope='session')
 def drc_gap_gds(built_gds, run_root):
-    """One top cell holding the mux with its M1.b gap at 175 nm and at 180 nm, far apart."""
+    """One top cell holding copies of the mux with a Metal1 space and a Metal1 width each
+    just past the rule (175, 155 nm) and at it (180, 160 nm), far apart."""
     src = db.Layout()
     src.read(str(built_gds))
     out = db.Layout()
     out.dbu = src.dbu
     top = out.create_cell('gap_cases')
     boxes = {}
-    for i, gap in enumerate((175, 180)):
-        name = f'{MUX}_m1gap{gap}'
-        cell = out.create_cell(name)
+    for i, (suffix, change, value) in enumerate(LIMIT_CASES):
+        cell = out.create_cell(f'{MUX}_{suffix}')
         cell.copy_tree(src.cell(MUX))
         cell.flatten(True)
-        boxes[gap] = damage.metal1_gap(cell, gap)
+        boxes[suffix] = change(cell, value)
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(i * 20000, 0)))
     path = run_root / 'damage' / 'gap_cases.gds'
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -73,15 +78,17 @@ def test_drc_abutment_array_clean(drc_results):
     assert dict(counts) == {}, f'DRC violations in the abutment array: {dict(counts.by_cell)}'
 
 
-def test_drc_gap_just_past_rule_fails_and_at_rule_passes(drc_results, drc_gap_gds):
+@pytest.mark.parametrize('past, at, rule', [('m1gap175', 'm1gap180', 'M1.b'),
+                                            ('m1width155', 'm1width160', 'M1.a')])
+def test_drc_just_past_rule_fails_and_at_rule_passes(drc_results, drc_gap_gds, past, at, rule):
     _, boxes = drc_gap_gds
     by_cell = drc_results['gaps'].by_cell
-    # Caught by M1.b and by nothing else (the deck may report the narrowed gap as more
-    # than one edge pair).
-    found = dict(by_cell.get(f'{MUX}_m1gap175', {}))
-    assert set(found) == {'M1.b'} and found['M1.b'] >= 1, dict(by_cell)
-    assert not by_cell.get(f'{MUX}_m1gap180'), dict(by_cell)
-    assert boxes[175] == boxes[180]           # the same place, 5 nm apart
+    # Caught by the rule and by nothing else (the deck may report one narrowed place as
+    # more than one edge pair).
+    found = dict(by_cell.get(f'{MUX}_{past}', {}))
+    assert set(found) == {rule} and found[rule] >= 1, dict(by_cell)
+    assert not by_cell.get(f'{MUX}_{at}'), dict(by_cell)
+    assert boxes[past] == boxes[at]           # the same place, 5 nm apart
 
 
 @pytest.fixture(scope='session')
@@ -109,14 +116,25 @@ def lvs_damage_gds(built_gds, run_root):
     return cases
 
 
+# LVS limit cases: the output NMOS width in the schematic one grid step off either way.
+W_LINE = 'MN10 X nb VSS VSS sg13_lv_nmos m=1 w=0.55u'
+W_CASES = {'w_plus5': '0.555u', 'w_minus5': '0.545u', 'w_exact': '0.55u'}
+
+
 @pytest.fixture(scope='session')
-def lvs_results(built_gds, lvs_damage_gds, run_root, repo):
+def lvs_results(built_gds, lvs_damage_gds, run_root, repo, jobs):
     cdl = repo / 'views' / 'cdl' / 'blat.cdl'
-    jobs = {c: (built_gds, c) for c in CELLS}
-    jobs.update({f'damage_{k}': (g, MUX) for k, g in lvs_damage_gds.items()})
-    with ThreadPoolExecutor(4) as pool:
-        futures = {k: pool.submit(lvs.run, g, top, cdl, run_root / 'lvs' / k)
-                   for k, (g, top) in jobs.items()}
+    runs = {c: (built_gds, c, cdl) for c in CELLS}
+    runs.update({f'damage_{k}': (g, MUX, cdl) for k, g in lvs_damage_gds.items()})
+    text = cdl.read_text()
+    assert W_LINE in text
+    for case, w in W_CASES.items():
+        changed = run_root / 'damage' / f'{case}.cdl'
+        changed.write_text(text.replace(W_LINE, W_LINE.replace('w=0.55u', f'w={w}')))
+        runs[case] = (built_gds, MUX, changed)
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {k: pool.submit(lvs.run, g, top, c, run_root / 'lvs' / k)
+                   for k, (g, top, c) in runs.items()}
         return {k: f.result() for k, f in futures.items()}
 
 
@@ -130,6 +148,15 @@ def test_lvs_matches_schematic(lvs_results, cell):
 def test_lvs_catches_damage(lvs_results, case):
     result = lvs_results[f'damage_{case}']
     assert not result.match, f'LVS matched a mux with damage {case}'
+
+
+@pytest.mark.parametrize('case', ['w_plus5', 'w_minus5'])
+def test_lvs_width_just_off_fails(lvs_results, case):
+    assert not lvs_results[case].match, f'LVS matched with the output NMOS at {W_CASES[case]}'
+
+
+def test_lvs_width_exact_passes(lvs_results):
+    assert lvs_results['w_exact'].match, lvs_results['w_exact'].reasons
 
 
 def test_no_cell_equals_a_kit_cell(built_gds):
