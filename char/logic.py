@@ -1,8 +1,8 @@
 """Liberty boolean functions: parse, evaluate, and find what sensitizes each input.
 
-Grammar (Liberty 'function' syntax): ! and postfix ' are NOT, & and * are AND,
-| and + are OR, ^ is XOR, parentheses, constants 0 and 1. Precedence, tightest
-first: NOT, AND, XOR, OR.
+Grammar (Liberty 'function' syntax): ! and postfix ' are NOT, & and * (or a blank
+between two operands: 'A B') are AND, | and + are OR, ^ is XOR, parentheses, constants
+0 and 1. Precedence, tightest first: NOT, AND, XOR, OR.
 """
 import itertools
 import re
@@ -57,26 +57,33 @@ class _Parser:
             raise FunctionError(f'function {self.text!r}: trailing {self.peek()[1]!r}')
         return node
 
+    # Liberty precedence, loosest first: OR (| +), AND (& * blank), XOR (^), NOT (! ').
     def or_(self):
-        node = self.xor()
+        node = self.and_()
         while self.peek() in (('op', '|'), ('op', '+')):
             self.take()
-            node = ('or', node, self.xor())
-        return node
-
-    def xor(self):
-        node = self.and_()
-        while self.peek() == ('op', '^'):
-            self.take()
-            node = ('xor', node, self.and_())
+            node = ('or', node, self.and_())
         return node
 
     def and_(self):
-        node = self.not_()
-        while self.peek() in (('op', '&'), ('op', '*')):
-            self.take()
-            node = ('and', node, self.not_())
+        node = self.xor()
+        while self.peek() in (('op', '&'), ('op', '*')) or self._operand_next():
+            if self.peek()[0] == 'op' and self.peek()[1] in '&*':
+                self.take()
+            node = ('and', node, self.xor())
         return node
+
+    def xor(self):
+        node = self.not_()
+        while self.peek() == ('op', '^'):
+            self.take()
+            node = ('xor', node, self.not_())
+        return node
+
+    def _operand_next(self):
+        """The next token starts an operand: two operands side by side are an AND."""
+        kind, val = self.peek()
+        return kind in ('name', 'const') or (kind, val) in (('op', '('), ('op', '!'))
 
     def not_(self):
         if self.peek() == ('op', '!'):

@@ -12,6 +12,7 @@ import sys
 import klayout.db as db
 
 from blat import catalog, kit, tech
+from signoff.gds import KIT_GDS
 
 KIT_NEIGHBOURS = ('sg13g2_inv_1', 'sg13g2_mux2_1', 'sg13g2_dfrbp_1', 'sg13g2_nand2_1')
 SHEET_GAP = 5000          # nm between cells on the sheet: no interaction
@@ -65,8 +66,7 @@ def abutment(blat_gds, rows=4):
     layout.dbu = tech.DBU_UM
     blat_names = list(catalog.ROW_CELLS)
     cells = _copy_cells(layout, blat_gds, blat_names)
-    cells.update(_copy_cells(layout, kit.path('libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'),
-                             KIT_NEIGHBOURS))
+    cells.update(_copy_cells(layout, kit.path(KIT_GDS), KIT_NEIGHBOURS))
     top = layout.create_cell('blat_abutment')
     h = tech.ROW_HEIGHT
     seq = row_sequence(blat_names, list(KIT_NEIGHBOURS))

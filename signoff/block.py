@@ -28,11 +28,10 @@ from pathlib import Path
 
 from blat import catalog, kit
 from signoff import block_spec, drc, lvs, netlist, sta
-from signoff.gds import cell_names
+from signoff.gds import KIT_GDS, cell_names
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_CDL = 'libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl'
-KIT_GDS = 'libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
 VIEWS = {
     'lef': 'views/lef/blat.lef',
     'lib_typ': 'views/lib/blat_typ_1p20V_25C.lib',

@@ -10,22 +10,12 @@
   cut_node(cell, box)        a Metal1 wire of an inner node cut (LVS)
   move_lef_pin(lef_text, macro, pin, dx)  a LEF pin rect moved off its shape (LEF check)
 
-Each works on a copy: the source layout is never changed.
+Each works on a copy (signoff.gds.flat_copy): the source layout is never changed.
 """
 import klayout.db as db
 
 from blat import tech
 from signoff import lef
-
-
-def copy_cell(src_layout, name, new_name):
-    """A layout holding a flat copy of `name`, renamed `new_name`."""
-    out = db.Layout()
-    out.dbu = src_layout.dbu
-    cell = out.create_cell(new_name)
-    cell.copy_tree(src_layout.cell(name))
-    cell.flatten(True)
-    return out, cell
 
 
 def _li(cell, layer):
@@ -123,22 +113,10 @@ def cut_node(cell, box):
 def move_lef_pin(lef_text, macro, pin, dx_um):
     """The LEF text with the first PORT RECT of macro/pin moved by dx_um in x."""
     lines = lef_text.splitlines(keepends=True)
-    current_macro = current_pin = None
-    in_port = False
-    for i, raw in enumerate(lines):
-        words = raw.split()
-        if not words:
-            continue
-        if words[0] == 'MACRO':
-            current_macro = words[1]
-        elif words[0] == 'PIN':
-            current_pin = words[1]
-        elif words[0] == 'PORT':
-            in_port = True
-        elif words[0] == 'END' and in_port:
-            in_port = False
-        elif words[0] == 'RECT' and in_port and (current_macro, current_pin) == (macro, pin):
-            x0, y0, x1, y1 = (float(w) for w in words[1:5])
+    for i, m, p, rect in lef.port_rects(lef_text):
+        if (m, p) == (macro, pin):
+            x0, y0, x1, y1 = rect
+            raw = lines[i]
             indent = raw[:len(raw) - len(raw.lstrip())]
             lines[i] = f'{indent}RECT {x0 + dx_um:g} {y0:g} {x1 + dx_um:g} {y1:g} ;\n'
             return ''.join(lines)

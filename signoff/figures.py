@@ -55,7 +55,8 @@ from blat import catalog, kit
 from char import bench, logic, netlist, spice
 from char.corners import corner as corner_entry
 from char.views import cell_area
-from signoff import pex
+from signoff import liberty, pex
+from signoff.gds import kit_cell_gds
 
 REPO = Path(__file__).resolve().parents[1]
 REPORT = REPO / 'reports' / 'figures.md'
@@ -63,7 +64,6 @@ UNMET = REPO / 'UNMET.md'
 
 CELL = 'blat_tgmux2_1'
 KIT_CELL = 'sg13g2_mux2_1'
-KIT_GDS = 'libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
 KIT_CDL = 'libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl'
 KIT_LIB = 'libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib'
 
@@ -127,34 +127,16 @@ class FiguresError(RuntimeError):
 
 # ---------------------------------------------------------------- netlists
 
-def kit_cell_gds(cell, out):
-    """The kit cell, flattened, alone in a GDS made at run time (never copied into the repo)."""
-    import klayout.db as kdb
-    src = kdb.Layout()
-    src.read(str(kit.path(KIT_GDS)))
-    if not src.has_cell(cell):
-        raise FiguresError(f'no cell {cell} in {kit.path(KIT_GDS)}')
-    dst = kdb.Layout()
-    dst.dbu = src.dbu
-    top = dst.create_cell(cell)
-    top.copy_tree(src.cell(cell))
-    top.flatten(True)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    dst.write(str(out))
-    return out
-
-
 def kit_function(cell=KIT_CELL):
     """The Liberty function of X of a kit cell, read from the kit's typ Liberty."""
-    text = kit.path(KIT_LIB).read_text(errors='replace')
-    m = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)', text)
-    if not m:
-        raise FiguresError(f'no cell {cell} in {kit.path(KIT_LIB)}')
-    f = re.search(r'\bfunction\s*:\s*"([^"]+)"', text[m.end():])
-    if not f:
-        raise FiguresError(f'no function for {cell} in {kit.path(KIT_LIB)}')
-    return f.group(1)
+    path = kit.path(KIT_LIB)
+    try:
+        function = liberty.pin(liberty.cell(liberty.read(path), cell), 'X').attr('function')
+    except liberty.LibertyError as e:
+        raise FiguresError(f'{path}: {e}') from None
+    if not function:
+        raise FiguresError(f'no function for {cell} in {path}')
+    return function
 
 
 def check_case(case, function):
@@ -717,7 +699,8 @@ def main(argv=None):
             gds.parent.mkdir(parents=True, exist_ok=True)
             build.main(['build', str(gds)])
         m = measure(gds, run_dir, jobs=args.jobs)
-    except (kit.NoKit, pex.PexError, spice.SpiceError, FiguresError, netlist.NetlistError) as e:
+    except (kit.NoKit, pex.PexError, spice.SpiceError, FiguresError, netlist.NetlistError,
+            KeyError) as e:
         sys.exit(f'figures: {e}')
     for path in write(m, args.out_dir):
         print(f'wrote {path}')

@@ -144,10 +144,11 @@ def lef_text(gds):
 
 # --- the gate ------------------------------------------------------------
 
-def parse_pins(text):
-    """{(macro, pin): [(x0, y0, x1, y1) um]} of every PIN PORT RECT in a LEF text."""
-    pins, macro_name, pin, in_port = {}, None, None, False
-    for raw in text.splitlines():
+def port_rects(text):
+    """(line index, macro, pin, (x0, y0, x1, y1) um) of every RECT in a PIN's PORT of a LEF
+    text, in file order; line index counts text.splitlines()."""
+    macro_name, pin, in_port = None, None, False
+    for i, raw in enumerate(text.splitlines()):
         words = raw.split()
         if not words:
             continue
@@ -160,7 +161,14 @@ def parse_pins(text):
         elif words[0] == 'END' and in_port:
             in_port = False
         elif words[0] == 'RECT' and in_port:
-            pins.setdefault((macro_name, pin), []).append(tuple(float(w) for w in words[1:5]))
+            yield i, macro_name, pin, tuple(float(w) for w in words[1:5])
+
+
+def parse_pins(text):
+    """{(macro, pin): [(x0, y0, x1, y1) um]} of every PIN PORT RECT in a LEF text."""
+    pins = {}
+    for _, macro_name, pin, rect in port_rects(text):
+        pins.setdefault((macro_name, pin), []).append(rect)
     return pins
 
 

@@ -1,5 +1,6 @@
-"""Liberty gate: a small Liberty reader, the comparison of a committed Liberty file with a
-regenerated one, and an independent re-simulation of one arc per cell.
+"""Liberty gate: THE Liberty reader of Blat (read, cell, pin, timing, table, timing_arcs; the
+functions and `when`s through char/logic.py), the comparison of a committed Liberty file with
+a regenerated one, and an independent re-simulation of one arc per cell.
 
     $PYTHON_EXE -m signoff.liberty compare COMMITTED.lib REGENERATED.lib
     $PYTHON_EXE -m signoff.liberty resim LIB CORNER NETLIST CELL RUN_DIR
@@ -22,13 +23,13 @@ resim_one_arc(lib, corner, netlist, cell, run_dir) -> [problem, ...]
   cell_rise and cell_fall lie within RESIM_REL_TOL or RESIM_ABS_TOL_PS of the table.
 """
 import argparse
-import itertools
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from blat import kit
+from char import logic
 
 # ---------------------------------------------------------------- tolerances (the only place)
 
@@ -289,6 +290,22 @@ class Table:
     values: list            # rows, one per index_1 entry
     variables: tuple        # (variable_1, variable_2) of the template
 
+    def interpolate(self, x1, x2):
+        """Bilinear at (index_1 = x1, index_2 = x2), extrapolating linearly past the edges."""
+        def bracket(axis, x):
+            k = 0
+            while k < len(axis) - 2 and x > axis[k + 1]:
+                k += 1
+            if len(axis) == 1:
+                return 0, 0, 0.0
+            return k, k + 1, (x - axis[k]) / (axis[k + 1] - axis[k])
+        i0, i1, fi = bracket(self.index_1, x1)
+        j0, j1, fj = bracket(self.index_2, x2)
+        v = self.values
+        low = v[i0][j0] + fj * (v[i0][j1] - v[i0][j0])
+        high = v[i1][j0] + fj * (v[i1][j1] - v[i1][j0])
+        return low + fi * (high - low)
+
 
 def table(lib, group, name):
     """The table `name` (e.g. cell_rise) of a timing/internal_power group."""
@@ -303,9 +320,48 @@ def table(lib, group, name):
     def index(k):
         a = g.attribute(f'index_{k}') or template.attribute(f'index_{k}')
         return numbers(a)[0] if a else []
-    rows = numbers(g.attribute('values'))
-    return Table(index(1), index(2), rows,
+    values = g.attribute('values')
+    if values is None:
+        raise LibertyError(f'{group.label()}: table {name} has no values')
+    return Table(index(1), index(2), numbers(values),
                  (template.attr('variable_1'), template.attr('variable_2')))
+
+
+def _full_table(lib, group, name):
+    """table(), which must hold len(index_1) rows of len(index_2) numbers."""
+    tab = table(lib, group, name)
+    n, m = len(tab.index_1), len(tab.index_2)
+    if not n or not m or tab.values is None or [len(row) for row in tab.values] != [m] * n:
+        raise LibertyError(f'{group.label()}: table {name} is not {n} x {m} numbers '
+                           '(index_1 x index_2)')
+    return tab
+
+
+@dataclass
+class TimingArc:
+    """One timing group of an output pin, its delay and transition tables read."""
+    output: str
+    related: str
+    sense: str
+    when: str               # '' for the unconditional arc
+    sdf_cond: str           # '' when it has none
+    tables: dict            # cell_rise / cell_fall (always), rise_ / fall_transition -> Table
+
+
+def timing_arcs(lib, cell_name):
+    """Every timing group of every pin of a cell, in file order."""
+    lib = _library(lib)
+    out = []
+    for p in cell(lib, cell_name).children('pin'):
+        for t in p.children('timing'):
+            names = [g.kind for g in t.groups if g.kind in TIME_TABLES]
+            if 'cell_rise' not in names or 'cell_fall' not in names:
+                raise LibertyError(f'{cell_name} pin {p.args[0]}: {t.label()} lacks '
+                                   'cell_rise/cell_fall')
+            out.append(TimingArc(p.args[0], t.attr('related_pin', ''), t.attr('timing_sense', ''),
+                                 t.attr('when', ''), t.attr('sdf_cond', ''),
+                                 {n: _full_table(lib, t, n) for n in names}))
+    return out
 
 
 # ---------------------------------------------------------------- compare
@@ -432,78 +488,12 @@ def compare(committed, regenerated, stats=None):
 
 # ---------------------------------------------------------------- Liberty functions
 
-_FN_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
-
-
-def evaluate(expression, state):
-    """Value (0/1) of a Liberty function or `when` under {pin: 0/1}.
-
-    NOT (! prefix, ' postfix) binds tightest, then AND (&, *, or a blank), XOR (^), OR (|, +).
-    """
-    toks, pos, text = [], 0, expression.strip()
-    while pos < len(text):
-        m = _FN_TOKEN.match(text, pos)
-        if m is None:
-            raise LibertyError(f'function {expression!r}: cannot read {text[pos:]!r}')
-        toks.append(m.group(m.lastindex))
-        pos = m.end()
-    k = 0
-
-    def peek():
-        return toks[k] if k < len(toks) else None
-
-    def take():
-        nonlocal k
-        k += 1
-        return toks[k - 1]
-
-    def primary():
-        t = take() if peek() is not None else None
-        if t == '(':
-            v = disjunction()
-            if take() != ')':
-                raise LibertyError(f'function {expression!r}: missing ")"')
-        elif t == '!':
-            v = 1 - primary()
-        elif t in ('0', '1'):
-            v = int(t)
-        elif t is not None and re.fullmatch(r'[A-Za-z_]\w*', t):
-            if t not in state:
-                raise LibertyError(f'function {expression!r}: unknown pin {t!r}')
-            v = state[t]
-        else:
-            raise LibertyError(f'function {expression!r}: unexpected {t!r}')
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    def conjunction():
-        v = primary()
-        while peek() in ('&', '*') or (peek() is not None and peek() not in ('|', '+', '^', ')', "'")):
-            if peek() in ('&', '*'):
-                take()
-            v &= primary()
-        return v
-
-    def exclusive():
-        v = conjunction()
-        while peek() == '^':
-            take()
-            v ^= conjunction()
-        return v
-
-    def disjunction():
-        v = exclusive()
-        while peek() in ('|', '+'):
-            take()
-            v |= exclusive()
-        return v
-
-    value = disjunction()
-    if k != len(toks):
-        raise LibertyError(f'function {expression!r}: trailing {toks[k]!r}')
-    return value
+def _logic_value(expression, state):
+    """Value (0/1) of a Liberty function or `when` under {pin: 0/1} (char/logic.py reads it)."""
+    try:
+        return logic.evaluate(logic.parse(expression), state)
+    except logic.FunctionError as e:
+        raise LibertyError(str(e)) from None
 
 
 # ---------------------------------------------------------------- resim: the arc and its point
@@ -533,12 +523,11 @@ def pick_arc(cell_group):
                 continue
             related, when = t.attr('related_pin'), t.attr('when')
             others = [p for p in inputs if p != related]
-            for bits in itertools.product((0, 1), repeat=len(others)):
-                state = dict(zip(others, bits))
-                if when is not None and not evaluate(when, {**state, related: 0}):
+            for state in logic.states(others):
+                if when is not None and not _logic_value(when, {**state, related: 0}):
                     continue
-                low = evaluate(function, {**state, related: 0})
-                high = evaluate(function, {**state, related: 1})
+                low = _logic_value(function, {**state, related: 0})
+                high = _logic_value(function, {**state, related: 1})
                 if low != high and high == (sense == 'positive_unate'):
                     return Arc(cell_group.args[0], out.args[0], related, sense, when, state, t,
                                [g.args[0] for g in pins])

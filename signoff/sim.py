@@ -40,7 +40,7 @@ from pathlib import Path
 
 from blat import catalog, kit
 from char import bench, corners, logic, spice
-from signoff import pex, verilog
+from signoff import liberty, pex, verilog
 
 REPO = Path(__file__).resolve().parents[1]
 TYP_LIB = REPO / 'views' / 'lib' / 'blat_typ_1p20V_25C.lib'
@@ -134,8 +134,7 @@ def _after_offset(arc, slew, load):
 
 def plan(cell, lib_path):
     """Stimulus and sample times of a cell, timed from one corner's Liberty file."""
-    lib = verilog.read_liberty(lib_path)
-    cell_arcs = verilog.arcs(lib, cell)
+    cell_arcs = liberty.timing_arcs(liberty.read(lib_path), cell)
     ins, outs = catalog.inputs(cell), catalog.outputs(cell)
     first = cell_arcs[0].tables['cell_rise']
     slew = first.index_1[verilog.nearest(first.index_1, SLEW_TARGET_NS)]
@@ -401,7 +400,7 @@ def main(argv=None):
     try:
         results = check_all(netlists, args.run_dir, args.jobs, args.corners, args.typ_lib,
                             args.slow_lib, args.verilog)
-    except (SimError, KeyError, kit.NoKit, verilog.VerilogError) as e:
+    except (SimError, KeyError, kit.NoKit, liberty.LibertyError) as e:
         print(f'sim: {e}', file=sys.stderr)
         return 1
     bad = 0

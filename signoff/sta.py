@@ -9,7 +9,6 @@ name the kit already uses.
 block_slack(): worst setup and hold slack per corner of the routed block, from its
 Verilog + SPEF with `sta`, or from its ODB (+ SPEF) with `openroad`.
 """
-import itertools
 import json
 import re
 import subprocess
@@ -18,6 +17,7 @@ import tempfile
 from pathlib import Path
 
 from blat import catalog, kit
+from char import logic
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_LIB_DIR = 'libs.ref/sg13g2_stdcell/lib'
@@ -51,27 +51,14 @@ def _tcl_list(paths):
 
 # ---------------------------------------------------------------- Liberty
 
-def _py_expr(func):
-    """A Liberty function as a Python boolean expression over its pin names."""
-    e = func.strip().strip('"')
-    e = re.sub(r"(\w+|\))\s*'", r'!\1', e)  # postfix ' -> prefix ! (single names only)
-    e = re.sub(r'(\w)\s+(?=[\w!(])', r'\1 & ', e)  # juxtaposition means AND
-    e = e.replace('!', ' not ').replace('*', ' and ').replace('&', ' and ')
-    e = e.replace('+', ' or ').replace('|', ' or ').replace('^', ' != ')
-    return re.sub(r'\b1\b', 'True', re.sub(r'\b0\b', 'False', e))
-
-
 def same_function(f1, f2, inputs):
-    """True when two Liberty functions agree on every input combination."""
-    e1, e2 = _py_expr(f1), _py_expr(f2)
-    for values in itertools.product((False, True), repeat=len(inputs)):
-        env = dict(zip(inputs, values))
-        try:
-            if bool(eval(e1, {'__builtins__': {}}, env)) != bool(eval(e2, {'__builtins__': {}}, env)):  # noqa: S307
-                return False
-        except (NameError, SyntaxError):
-            return False
-    return True
+    """True when two Liberty functions agree on every input combination (char/logic.py reads
+    them); False when either cannot be read or reads a pin that is not among `inputs`."""
+    try:
+        a, b = (logic.parse(f.strip().strip('"')) for f in (f1, f2))
+        return all(logic.evaluate(a, s) == logic.evaluate(b, s) for s in logic.states(inputs))
+    except logic.FunctionError:
+        return False
 
 
 def blat_libs(views_root=REPO):

@@ -31,11 +31,12 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from blat import kit, catalog
 from char import logic
+from signoff import liberty
 
 REPO = Path(__file__).resolve().parents[1]
 CDL = REPO / 'views' / 'cdl' / 'blat.cdl'
@@ -48,176 +49,10 @@ IVERILOG = 'iverilog'
 
 
 class VerilogError(ValueError):
-    """A Liberty or Verilog file we cannot read, or a cell it lacks."""
+    """A Verilog file we cannot read."""
 
 
-# ================================================================ Liberty reading
-
-@dataclass
-class Group:
-    """One Liberty group: `kind (args) { attrs; complex (...); groups }`."""
-    kind: str
-    args: list
-    attrs: dict = field(default_factory=dict)       # simple: name -> value (quotes removed)
-    complex: dict = field(default_factory=dict)     # complex: name -> list of values
-    groups: list = field(default_factory=list)
-
-    def sub(self, kind, arg=None):
-        return [g for g in self.groups if g.kind == kind and (arg is None or g.args[:1] == [arg])]
-
-
-_LIB_TOKEN = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([^\s(){};:,"]+)|([(){};:,]))')
-
-
-def _lib_tokens(text):
-    text = re.sub(r'/\*.*?\*/', ' ', text, flags=re.S)
-    text = re.sub(r'\\\r?\n', ' ', text)
-    pos, out = 0, []
-    while True:
-        m = _LIB_TOKEN.match(text, pos)
-        if not m or m.end() == pos:
-            break
-        out.append(next(g for g in m.groups() if g is not None))
-        pos = m.end()
-    if text[pos:].strip():
-        raise VerilogError(f'Liberty: cannot read from {text[pos:pos + 40]!r}')
-    return out
-
-
-def _unquote(tok):
-    return tok[1:-1] if tok.startswith('"') else tok
-
-
-def _parse_group(toks, i, group):
-    """Fill group from toks[i:] up to its closing '}'; return the index after it."""
-    while i < len(toks):
-        name = toks[i]
-        if name == '}':
-            return i + 1
-        if name == ';':
-            i += 1
-            continue
-        nxt = toks[i + 1] if i + 1 < len(toks) else None
-        if nxt == ':':
-            j = i + 2
-            value = []
-            while j < len(toks) and toks[j] not in (';', '}'):
-                value.append(_unquote(toks[j]))
-                j += 1
-            group.attrs[name] = ' '.join(value)
-            i = j
-        elif nxt == '(':
-            j = i + 2
-            args = []
-            while toks[j] != ')':
-                if toks[j] != ',':
-                    args.append(_unquote(toks[j]))
-                j += 1
-            j += 1
-            if j < len(toks) and toks[j] == '{':
-                child = Group(name, args)
-                i = _parse_group(toks, j + 1, child)
-                group.groups.append(child)
-            else:
-                group.complex[name] = args
-                i = j
-        else:
-            raise VerilogError(f'Liberty: unexpected {name!r} {nxt!r} in {group.kind} {group.args}')
-    return i
-
-
-def read_liberty(path):
-    """The library group of a Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f'Liberty file not found: {path}')
-    toks = _lib_tokens(path.read_text(encoding='utf-8', errors='replace'))
-    root = Group('file', [])
-    _parse_group(toks, 0, root)
-    libs = root.sub('library')
-    if len(libs) != 1:
-        raise VerilogError(f'{path}: expected one library group, found {len(libs)}')
-    return libs[0]
-
-
-def _floats(values):
-    return [float(x) for v in values for x in v.replace(',', ' ').split()]
-
-
-@dataclass
-class Table:
-    index_1: list     # input slew, ns
-    index_2: list     # output load, pF
-    values: list      # rows over index_1, columns over index_2
-
-    def at(self, i, j):
-        return self.values[i][j]
-
-    def interpolate(self, slew, load):
-        """Bilinear in the table (extrapolating linearly past its edges)."""
-        def bracket(axis, x):
-            k = 0
-            while k < len(axis) - 2 and x > axis[k + 1]:
-                k += 1
-            if len(axis) == 1:
-                return 0, 0, 0.0
-            return k, k + 1, (x - axis[k]) / (axis[k + 1] - axis[k])
-        i0, i1, fi = bracket(self.index_1, slew)
-        j0, j1, fj = bracket(self.index_2, load)
-        v = self.values
-        low = v[i0][j0] + fj * (v[i0][j1] - v[i0][j0])
-        high = v[i1][j0] + fj * (v[i1][j1] - v[i1][j0])
-        return low + fi * (high - low)
-
-
-@dataclass
-class Arc:
-    """One timing group of an output pin."""
-    output: str
-    related: str
-    sense: str
-    when: str            # '' for the unconditional arc
-    sdf_cond: str
-    tables: dict         # 'cell_rise' / 'cell_fall' / 'rise_transition' / 'fall_transition'
-
-
-def _table(group, templates):
-    tmpl = templates.get(group.args[0] if group.args else '', Group('', []))
-    idx1 = group.complex.get('index_1') or tmpl.complex.get('index_1')
-    idx2 = group.complex.get('index_2') or tmpl.complex.get('index_2')
-    if idx1 is None or idx2 is None or 'values' not in group.complex:
-        raise VerilogError(f'Liberty table {group.kind}: index_1/index_2/values missing')
-    i1, i2 = _floats(idx1), _floats(idx2)
-    rows = [_floats([r]) for r in group.complex['values']]
-    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
-        raise VerilogError(f'Liberty table {group.kind}: values are not {len(i1)} x {len(i2)}')
-    return Table(i1, i2, rows)
-
-
-def cell_group(lib, cell):
-    found = lib.sub('cell', cell)
-    if not found:
-        names = sorted(g.args[0] for g in lib.sub('cell'))
-        raise VerilogError(f'cell {cell!r} not in Liberty {lib.args}: has {", ".join(names)}')
-    return found[0]
-
-
-def arcs(lib, cell):
-    """Timing arcs of a cell of a read Liberty library, file order."""
-    templates = {g.args[0]: g for g in lib.sub('lu_table_template')}
-    out = []
-    for pin in cell_group(lib, cell).sub('pin'):
-        for t in pin.sub('timing'):
-            tables = {g.kind: _table(g, templates) for g in t.groups
-                      if g.kind in ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')}
-            if 'cell_rise' not in tables or 'cell_fall' not in tables:
-                raise VerilogError(f'{cell} pin {pin.args[0]}: timing from '
-                                   f'{t.attrs.get("related_pin")} lacks cell_rise/cell_fall')
-            out.append(Arc(pin.args[0], t.attrs.get('related_pin', ''),
-                           t.attrs.get('timing_sense', ''), t.attrs.get('when', ''),
-                           t.attrs.get('sdf_cond', ''), tables))
-    return out
-
+# ================================================================ the table point
 
 def nearest(axis, x):
     """Index of the axis value nearest x (absolute distance; first on a tie)."""
@@ -286,11 +121,11 @@ class Path_:
 
 def expected_paths(lib, cell):
     """The specify paths the view must hold for a cell, values formatted as written."""
-    cell_arcs = arcs(lib, cell)
+    cell_arcs = liberty.timing_arcs(lib, cell)
     out = []
     for arc in cell_arcs:
         i, j = specify_point(arc.tables['cell_rise'])
-        rise, fall = fmt(arc.tables['cell_rise'].at(i, j)), fmt(arc.tables['cell_fall'].at(i, j))
+        rise, fall = (fmt(arc.tables[t].values[i][j]) for t in ('cell_rise', 'cell_fall'))
         if arc.when:
             cond = condition(arc)
         else:
@@ -314,7 +149,7 @@ def _path_text(p):
 def module_text(lib, cell):
     entry = catalog.cell(cell)
     outs, ins = catalog.outputs(cell), catalog.inputs(cell)
-    probe = arcs(lib, cell)[0].tables['cell_rise']
+    probe = liberty.timing_arcs(lib, cell)[0].tables['cell_rise']
     i, j = specify_point(probe)
     lines = [f'// {cell}: ' + ', '.join(f'{o} = {entry["function"][o]}' for o in outs) + '\n',
              '`celldefine\n',
@@ -333,7 +168,7 @@ def module_text(lib, cell):
 
 
 def verilog_text(typ_lib_path):
-    lib = read_liberty(typ_lib_path)
+    lib = liberty.read(typ_lib_path)
     head = (f'// Blat standard cells: behavioural models, written by signoff/verilog.py from\n'
             f'// {Path(typ_lib_path).name} (library {lib.args[0]}). Do not edit by hand.\n'
             f'{TIMESCALE}\n\n')
@@ -432,9 +267,9 @@ def check(typ_lib_path, verilog_path, cdl=CDL):
     """Problems of the Verilog view against the catalog, the CDL and the typ Liberty file."""
     problems = []
     try:
-        lib = read_liberty(typ_lib_path)
+        lib = liberty.read(typ_lib_path)
         modules = read_verilog(verilog_path)
-    except VerilogError as e:
+    except (VerilogError, liberty.LibertyError) as e:
         return [str(e)]
     if TIMESCALE not in Path(verilog_path).read_text(encoding='utf-8', errors='replace'):
         problems.append(f'{verilog_path}: no {TIMESCALE} (delays are written in ns at 1 ps)')
@@ -463,7 +298,7 @@ def check(typ_lib_path, verilog_path, cdl=CDL):
                                 f'{function_expr(f)!r} (Liberty {f!r})')
         try:
             expected = expected_paths(lib, cell)
-        except VerilogError as e:
+        except liberty.LibertyError as e:
             problems.append(f'{cell}: {e}')
             continue
         have = {}
@@ -510,7 +345,7 @@ def main(argv=None):
             print(write(args.lib, args.out))
             return 0
         problems = check(args.lib, args.verilog)
-    except VerilogError as e:
+    except (VerilogError, liberty.LibertyError) as e:
         print(f'verilog: {e}', file=sys.stderr)
         return 1
     for p in problems:

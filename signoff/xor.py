@@ -17,9 +17,8 @@ import sys
 from pathlib import Path
 
 from blat import kit, tech
-from signoff.gds import read_layout
+from signoff.gds import KIT_GDS, read_layout
 
-KIT_STDCELL_GDS = 'libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
 
 # Compared layers, kit names -> (layer, datatype), from the project's layer table.
 COMPARED_LAYERS = {'Activ': tech.Activ, 'GatPoly': tech.GatPoly, 'Metal1': tech.Metal1}
@@ -88,7 +87,7 @@ def equal_in(ours, theirs):
 
 def equal_kit_cells(gds, kit_gds=None):
     """[(our_cell, kit_cell, orientation)] for every cell of gds equal to a kit stdcell."""
-    kit_gds = Path(kit_gds) if kit_gds else kit.path(KIT_STDCELL_GDS)
+    kit_gds = Path(kit_gds) if kit_gds else kit.path(KIT_GDS)
     ours, our_dbu = cell_shapes(gds)
     theirs, kit_dbu = cell_shapes(kit_gds)
     if abs(our_dbu - kit_dbu) > 1e-12:

@@ -99,6 +99,7 @@ def test_wrong_pin_direction_fails(tmp_path):
     ('!(A)', '!A', ['A'], True),
     ("A'", '!A', ['A'], True),
     ('A B', 'A&B', ['A', 'B'], True),
+    ("(A B)'", '!(A&B)', ['A', 'B'], True),
     ('A^B', '(A&!B)|(!A&B)', ['A', 'B'], True),
     ('(A*B)', 'A|B', ['A', 'B'], False),
     ('(S*B)+(!S*A)', '(A&S)|(B&!S)', ['A', 'B', 'S'], False),

@@ -2,7 +2,7 @@
 import pytest
 
 from blat import catalog, kit
-from signoff import block
+from signoff import block, gds
 
 
 def _macro(name, pins, power=('POWER', 'GROUND')):
@@ -40,7 +40,7 @@ def test_cdl_needs_every_row_cell():
 
 @pytest.fixture
 def kit_gds():
-    return kit.path(block.KIT_GDS)
+    return kit.path(gds.KIT_GDS)
 
 
 def _gds(path, names):

@@ -14,7 +14,7 @@ import pytest
 from blat import build, catalog, tech
 from blat.cells import tgmux2
 from blat.draw import TRACK
-from signoff import array, damage, drc, lvs, xor
+from signoff import array, damage, drc, gds, lvs, xor
 
 MUX = 'blat_tgmux2_1'
 CELLS = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
@@ -100,17 +100,17 @@ def lvs_damage_gds(built_gds, run_root):
     folder.mkdir(parents=True, exist_ok=True)
     cases = {}
     # The only contact joining pin S to the decode gates.
-    layout, cell = damage.copy_cell(src, MUX, MUX)
+    layout, cell = gds.flat_copy(src, MUX)
     damage.drop_only_contact(cell, 'S')
     cases['no_contact'] = _write(layout, folder / 'no_contact.gds')
     # Data inputs swapped in the layout.
-    layout, cell = damage.copy_cell(src, MUX, MUX)
+    layout, cell = gds.flat_copy(src, MUX)
     damage.swap_labels(cell, 'A', 'B')
     cases['swapped'] = _write(layout, folder / 'swapped.gds')
     # Inner node n cut: its Metal1 on track L1 between the A strip and INV1.
     x = tgmux2.columns()
     mid = (x['d9'] + x['d10']) // 2
-    layout, cell = damage.copy_cell(src, MUX, MUX)
+    layout, cell = gds.flat_copy(src, MUX)
     damage.cut_node(cell, db.Box(mid - 100, TRACK['L1'] - 200, mid + 100, TRACK['L1'] + 200))
     cases['node_cut'] = _write(layout, folder / 'node_cut.gds')
     return cases
@@ -166,8 +166,7 @@ def test_no_cell_equals_a_kit_cell(built_gds):
 def test_xor_sees_a_copy(tmp_path):
     """The XOR gate does find a kit cell that is renamed (it can fail)."""
     from blat import kit
-    src = db.Layout()
-    src.read(str(kit.path('libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')))
-    layout, _ = damage.copy_cell(src, 'sg13g2_inv_1', 'blat_inv_1')
+    src = gds.read_layout(kit.path(gds.KIT_GDS))
+    layout, _ = gds.flat_copy(src, 'sg13g2_inv_1', 'blat_inv_1')
     path = _write(layout, tmp_path / 'copy.gds')
     assert [(a, b) for a, b, _ in xor.equal_kit_cells(path)] == [('blat_inv_1', 'sg13g2_inv_1')]

@@ -46,6 +46,12 @@ def test_function_syntaxes_agree_and_bad_input_is_refused():
     assert logic.timing_sense(logic.sensitizations('!A', ['A'], 'A')) == 'negative_unate'
     assert logic.timing_sense(logic.sensitizations('A^B', ['A', 'B'], 'A')) == 'non_unate'
     assert logic.timing_sense(logic.sensitizations('A', ['A', 'B'], 'B')) is None
+    # Liberty precedence: XOR binds tighter than AND, AND tighter than OR.
+    for st in logic.states(['A', 'B', 'C']):
+        assert logic.evaluate(logic.parse('A&B^C'), st) == logic.evaluate(logic.parse('A&(B^C)'), st)
+        assert logic.evaluate(logic.parse('A^B|C'), st) == logic.evaluate(logic.parse('(A^B)|C'), st)
+    assert any(logic.evaluate(logic.parse('A&B^C'), st) != logic.evaluate(logic.parse('(A&B)^C'), st)
+               for st in logic.states(['A', 'B', 'C']))
     with pytest.raises(logic.FunctionError):
         logic.parse('A & (B')
     with pytest.raises(logic.FunctionError):

@@ -26,13 +26,12 @@ Cross-checks (each catches a factor of 2 in any figure by a wide margin):
   between the table's 19 and 97 ps slews.
 A damaged figure (x2, x0.5; delays of ours x1.1, x0.9; pin cap x1.05) fails these checks.
 """
-import re
+import functools
 
-import numpy as np
 import pytest
 
 from blat import kit
-from signoff import figures
+from signoff import figures, liberty
 
 LIB = 'views/lib/blat_typ_1p20V_25C.lib'
 
@@ -52,43 +51,21 @@ def measured(built_gds, extracted, run_root, jobs):
 
 # ---------------------------------------------------------------- Liberty look-up (cross-check)
 
-def _groups(text, kind):
-    """[(argument, body)] of each `kind (argument) { body }` group in text, nesting respected."""
-    out = []
-    for m in re.finditer(r'\b' + kind + r'\s*\(([^)]*)\)\s*\{', text):
-        depth, i = 1, m.end()
-        while depth:
-            depth += {'{': 1, '}': -1}.get(text[i], 0)
-            i += 1
-        out.append((m.group(1).strip().strip('"'), text[m.end():i - 1]))
-    return out
-
-
-def _attr(body, name):
-    m = re.search(r'\b' + name + r'\s*:\s*"?([^";]+)"?\s*;', body)
-    return m.group(1).strip() if m else None
-
-
-def _floats(text):
-    return [float(x) for x in re.findall(r'[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?', text)]
+@functools.lru_cache(maxsize=None)
+def _read(path):
+    return liberty.read(path)
 
 
 def liberty_value(path, cell, group, related_pin, table, slew_ns, load_pf):
     """Bilinear value of a table (cell_rise, rise_power ...) of the `group` (timing,
     internal_power) with related_pin and no `when`, at (slew, load)."""
-    text = path.read_text()
-    body = [b for name, b in _groups(text, 'cell') if name == cell]
-    assert len(body) == 1, f'{cell} in {path}'
-    found = [b for _, b in _groups(body[0], group)
-             if _attr(b, 'related_pin') == related_pin and _attr(b, 'when') is None]
+    lib = _read(path)
+    cells = [c for c in lib.children('cell') if c.args[:1] == [cell]]
+    assert len(cells) == 1, f'{cell} in {path}'
+    found = [g for p in cells[0].children('pin') for g in p.children(group)
+             if g.attr('related_pin') == related_pin and g.attr('when') is None]
     assert len(found) == 1, f'{group} of {related_pin} in {cell}'
-    (_, t), = [g for g in _groups(found[0], table)]
-    i1 = _floats(re.search(r'index_1\s*\(([^)]*)\)', t).group(1))
-    i2 = _floats(re.search(r'index_2\s*\(([^)]*)\)', t).group(1))
-    values = np.array(_floats(re.search(r'values\s*\((.*?)\)\s*;', t, re.S).group(1)))
-    values = values.reshape(len(i1), len(i2))
-    column = [np.interp(slew_ns, i1, values[:, j]) for j in range(len(i2))]
-    return float(np.interp(load_pf, i2, column))
+    return liberty.table(lib, found[0], table).interpolate(slew_ns, load_pf)
 
 
 def _at_bench(path, cell, pin, table, group):

@@ -117,39 +117,30 @@ def _s_arcs(lib):
             liberty.timing(c, 'X', 'S', '!A&B'))
 
 
-def test_cell_rise(lib, bench):
-    r = bench('lib_cell_rise')
-    settled(r, ['xp_0', 'xn_0'], 0, 'X before the edge')
-    settled(r, ['xp_1', 'xn_1'], VDD, 'X after the edge')
-    point = (1, 2)                                  # 0.0966 ns, 0.0648 pF
+def _check_s_delay(lib, bench, table, x_before, x_after, point):
+    """S->X `table` (cell_rise / cell_fall) against its bench lib_<table>: the unconditional
+    (worst) arc is the slower sense, each `when` arc its own sense."""
+    other = {'cell_rise': 'cell_fall', 'cell_fall': 'cell_rise'}[table]
+    r = bench(f'lib_{table}')
+    settled(r, ['xp_0', 'xn_0'], x_before, 'X before the edge')
+    settled(r, ['xp_1', 'xn_1'], x_after, 'X after the edge')
     worst, pos, neg = _s_arcs(lib)
     d_pos, d_neg = r['d_pos'] * 1e9, r['d_neg'] * 1e9
-    d_max = max(d_pos, d_neg)
-    check(d_max, value(lib, worst, 'cell_rise', point), 'cell_rise', 'S->X cell_rise (max)',
-          {'min of the senses': min(d_pos, d_neg),
-           'cell_fall': value(lib, worst, 'cell_fall', point)})
+    check(max(d_pos, d_neg), value(lib, worst, table, point), table, f'S->X {table} (max)',
+          {'min of the senses': min(d_pos, d_neg), other: value(lib, worst, other, point)})
     # The conditional tables: each sense on its own (a swapped sense swaps these two).
-    check(d_pos, value(lib, pos, 'cell_rise', point), 'cell_rise', 'S->X cell_rise when A&!B',
-          {'the other sense': value(lib, neg, 'cell_rise', point)})
-    check(d_neg, value(lib, neg, 'cell_rise', point), 'cell_rise', 'S->X cell_rise when !A&B',
-          {'the other sense': value(lib, pos, 'cell_rise', point)})
+    check(d_pos, value(lib, pos, table, point), table, f'S->X {table} when A&!B',
+          {'the other sense': value(lib, neg, table, point)})
+    check(d_neg, value(lib, neg, table, point), table, f'S->X {table} when !A&B',
+          {'the other sense': value(lib, pos, table, point)})
+
+
+def test_cell_rise(lib, bench):
+    _check_s_delay(lib, bench, 'cell_rise', 0, VDD, (1, 2))       # 0.0966 ns, 0.0648 pF
 
 
 def test_cell_fall(lib, bench):
-    r = bench('lib_cell_fall')
-    settled(r, ['xp_0', 'xn_0'], VDD, 'X before the edge')
-    settled(r, ['xp_1', 'xn_1'], 0, 'X after the edge')
-    point = (3, 3)                                  # 1.263 ns, 0.18 pF
-    worst, pos, neg = _s_arcs(lib)
-    d_pos, d_neg = r['d_pos'] * 1e9, r['d_neg'] * 1e9
-    check(max(d_pos, d_neg), value(lib, worst, 'cell_fall', point), 'cell_fall',
-          'S->X cell_fall (max)',
-          {'min of the senses': min(d_pos, d_neg),
-           'cell_rise': value(lib, worst, 'cell_rise', point)})
-    check(d_pos, value(lib, pos, 'cell_fall', point), 'cell_fall', 'S->X cell_fall when A&!B',
-          {'the other sense': value(lib, neg, 'cell_fall', point)})
-    check(d_neg, value(lib, neg, 'cell_fall', point), 'cell_fall', 'S->X cell_fall when !A&B',
-          {'the other sense': value(lib, pos, 'cell_fall', point)})
+    _check_s_delay(lib, bench, 'cell_fall', VDD, 0, (3, 3))       # 1.263 ns, 0.18 pF
 
 
 # ---------------------------------------------------------------- transitions: A -> X

@@ -10,10 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))  # repo root, for blat/ and signoff/
 
-import klayout.db as kdb  # noqa: E402
-
-from blat import kit  # noqa: E402
-from signoff import pex  # noqa: E402
+from signoff import gds, pex  # noqa: E402
 
 CELL = 'sg13g2_inv_1'
 
@@ -25,22 +22,9 @@ Y_CAP_MIN = 0.25e-15
 Y_CAP_MAX = 0.50e-15
 
 
-def _flat_cell_gds(cell, out):
-    """The kit cell, flattened, alone in a GDS (made at test time, never copied into the repo)."""
-    src = kdb.Layout()
-    src.read(str(kit.path('libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds')))
-    dst = kdb.Layout()
-    dst.dbu = src.dbu
-    top = dst.create_cell(cell)
-    top.copy_tree(src.cell(cell))
-    top.flatten(True)
-    dst.write(str(out))
-    return out
-
-
 @pytest.fixture(scope='module')
 def inv_gds(tmp_path_factory):
-    return _flat_cell_gds(CELL, tmp_path_factory.mktemp('gds') / 'inv_1.gds')
+    return gds.kit_cell_gds(CELL, tmp_path_factory.mktemp('gds') / 'inv_1.gds')
 
 
 @pytest.fixture(scope='module')

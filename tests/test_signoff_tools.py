@@ -16,7 +16,7 @@ sys.path.insert(0, str(REPO))
 import klayout.db as db  # noqa: E402
 
 from blat import kit, tech  # noqa: E402
-from signoff import drc, lvs, xor  # noqa: E402
+from signoff import drc, gds, lvs, xor  # noqa: E402
 
 CASES = REPO / 'tests' / 'cases'
 INV_CDL = CASES / 'sg13g2_inv_1.cdl'
@@ -32,7 +32,7 @@ INV_WIDTH = 1440                               # prBoundary (0,0;1440,3780)
 
 def kit_layout():
     layout = db.Layout()
-    layout.read(str(kit.path(xor.KIT_STDCELL_GDS)))
+    layout.read(str(kit.path(gds.KIT_GDS)))
     return layout
 
 
@@ -212,7 +212,7 @@ def test_xor_finds_kit_cells_and_mirrored_copy(cases):
 
 def test_xor_modified_copies_are_compared_but_differ(cases):
     ours, _ = xor.cell_shapes(cases['modified'])
-    theirs, _ = xor.cell_shapes(kit.path(xor.KIT_STDCELL_GDS))
+    theirs, _ = xor.cell_shapes(kit.path(gds.KIT_GDS))
     kit_inv = next(k for k in theirs if k.name == 'sg13g2_inv_1')
     assert xor.equal_in(kit_inv, kit_inv) == ['r0']
     assert {c.name for c in ours} == {'inv_1_m1gap175', 'inv_1_activ_shrunk'}

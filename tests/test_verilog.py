@@ -37,7 +37,7 @@ def _damaged(run_root, name, old, new):
 
 def _first_values_row(lib_text, cell, related, table):
     """values row 0 of `table` of the first timing group from `related` in `cell`,
-    read with a plain regex (independent of verilog.read_liberty)."""
+    read with a plain regex (independent of signoff.liberty, which writes the view)."""
     body = lib_text[lib_text.index(f'cell ({cell})'):]
     body = body[body.index(f'related_pin : "{related}";'):]
     body = body[body.index(f'{table} ('):]
