@@ -22,7 +22,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from blat import kit
-from signoff.gds import cell_names
+from signoff.gds import require_cell
 
 RUN_DRC = 'libs.tech/klayout/tech/drc/run_drc.py'
 # Decks run_drc.py runs with --no_density: main table set, then the extra ('maximal') rules.
@@ -124,11 +124,7 @@ def _check_complete(run_dir, names, output_text):
 def run(gds, topcell, run_dir):
     """Run the kit DRC on topcell of gds; returns DrcCounts (rule -> count, empty = clean)."""
     drc_script = kit.path(RUN_DRC)
-    gds = Path(gds).resolve()
-    if not gds.is_file():
-        raise FileNotFoundError(f'no GDS file {gds}')
-    if topcell not in cell_names(gds):
-        raise ValueError(f'cell {topcell!r} is not in {gds}')
+    gds = require_cell(gds, topcell)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
 

@@ -23,6 +23,16 @@ def cell_names(gds):
     return {layout.cell(i).name for i in layout.each_cell_bottom_up()}
 
 
+def require_cell(gds, cell):
+    """The resolved path of gds, checked to exist and to hold `cell` (a tool's input check)."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(f'no GDS file {gds}')
+    if cell not in cell_names(gds):
+        raise ValueError(f'cell {cell!r} is not in {gds}')
+    return gds
+
+
 def flat_copy(src_layout, name, new_name=None):
     """(layout, cell): a new layout holding a flat copy of cell `name`, renamed `new_name`."""
     import klayout.db as db

@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from blat import kit
-from signoff.gds import cell_names
+from signoff.gds import require_cell
 
 RUN_LVS = 'libs.tech/klayout/tech/lvs/run_lvs.py'
 MATCH_LINE = 'Congratulations! Netlists match.'
@@ -166,12 +166,10 @@ def _run_errors(output_text):
 def run(gds, topcell, cdl, run_dir):
     """Run the kit LVS of topcell in gds against cdl; returns LvsResult."""
     lvs_script = kit.path(RUN_LVS)
-    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
-    for f in (gds, cdl):
-        if not f.is_file():
-            raise FileNotFoundError(f'no such file {f}')
-    if topcell not in cell_names(gds):
-        raise ValueError(f'cell {topcell!r} is not in {gds}')
+    cdl = Path(cdl).resolve()
+    if not cdl.is_file():
+        raise FileNotFoundError(f'no such file {cdl}')
+    gds = require_cell(gds, topcell)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
 
