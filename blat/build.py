@@ -13,7 +13,7 @@ from blat import catalog, kit, tech
 ROOT = Path(__file__).resolve().parent.parent
 
 # Cells that are not row cells but are built for their own DC test and LVS.
-PRIMITIVES = {'blat_tg': ('tg', {'wn': '0.30u', 'wp': '0.30u'})}
+PRIMITIVES = catalog.PRIMITIVES
 
 
 def make_cell(layout, pcell, params, name):

@@ -1,26 +1,66 @@
 """The row cells of the library: one entry per cell, read by every view writer and gate.
 
 A row cell is a PCell with fixed parameters. Its CDL subcircuit in views/cdl/blat.cdl
-and its Verilog module carry the same name.
-"""
+and its Verilog module carry the same name. Primitives (not row cells, built alone in a
+row frame for their own DRC, LVS and DC test) have their CDL in views/cdl/primitives.cdl.
 
-# pins: name -> direction; function: Liberty syntax for each output.
+kind: 'combinational' (function: Liberty syntax for each output), 'latch' (a Liberty
+latch group: `latch` holds enable and data_in, the output function reads IQ), or
+'welltap' (no logic: ties only; its gate is a stated DC test, signoff/tap.py).
+anchor: the kit cell the figures bench sets it beside (None: the kit has no such cell).
+"""
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+CDL = REPO / 'views' / 'cdl' / 'blat.cdl'
+PRIMITIVES_CDL = REPO / 'views' / 'cdl' / 'primitives.cdl'
+
 ROW_CELLS = {
     'blat_inv_1': {
+        'kind': 'combinational',
         'pcell': 'inv',
         'params': {'drive': '1', 'wn': '0.62u', 'wp': '1.00u'},
         'pins': {'A': 'input', 'Y': 'output'},
         'function': {'Y': '!A'},
         'footprint': 'blat_inv',
+        'anchor': 'sg13g2_inv_1',
     },
     'blat_tgmux2_1': {
+        'kind': 'combinational',
         'pcell': 'tgmux2',
         'params': {'drive': '1', 'wn_out': '0.55u', 'wp_out': '0.84u'},
         # Thesis Table 1: S=1 passes A, S=0 passes B.
         'pins': {'A': 'input', 'B': 'input', 'S': 'input', 'X': 'output'},
         'function': {'X': '(A&S)|(B&!S)'},
         'footprint': 'blat_tgmux2',
+        'anchor': 'sg13g2_mux2_1',
     },
+    'blat_dlhq_1': {
+        'kind': 'latch',
+        'pcell': 'dlhq',
+        'params': {'drive': '1'},
+        # Transparent high: GATE=1 Q follows D; GATE falls, Q holds D.
+        'pins': {'D': 'input', 'GATE': 'input', 'Q': 'output'},
+        'function': {'Q': 'IQ'},
+        'latch': {'enable': 'GATE', 'data_in': 'D'},
+        'footprint': 'blat_dlhq',
+        'anchor': 'sg13g2_dlhq_1',
+    },
+    'blat_tap_1': {
+        'kind': 'welltap',
+        'pcell': 'welltie',
+        'params': {'sites': '1'},
+        'pins': {},
+        'function': {},
+        'footprint': 'blat_tap',
+        'anchor': None,
+    },
+}
+
+# Primitives: name -> (PCell, parameters). Built and checked, never placed by a user.
+PRIMITIVES = {
+    'blat_tg': ('tg', {'wn': '0.30u', 'wp': '0.30u'}),
+    'blat_cinv': ('cinv', {'wn': '0.30u', 'wp': '0.30u'}),
 }
 
 SUPPLY_PINS = ('VDD', 'VSS')
@@ -32,6 +72,28 @@ def cell(name):
         return ROW_CELLS[name]
     except KeyError:
         raise KeyError(f'unknown Blat cell {name!r}; known: {", ".join(sorted(ROW_CELLS))}') from None
+
+
+def kind(name):
+    return cell(name)['kind']
+
+
+def cells_of(*kinds):
+    """Row cells of the given kinds, in catalog order."""
+    return [n for n, e in ROW_CELLS.items() if e['kind'] in kinds]
+
+
+def logic_cells():
+    """Row cells with inputs and outputs (everything but well taps)."""
+    return cells_of('combinational', 'latch')
+
+
+def cdl_file(name):
+    """The hand-written CDL that holds the subcircuit of a row cell or a primitive."""
+    if name in PRIMITIVES:
+        return PRIMITIVES_CDL
+    cell(name)
+    return CDL
 
 
 def inputs(name):

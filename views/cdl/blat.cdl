@@ -1,14 +1,7 @@
 * Blat cell schematics, hand-written (never derived from the layout).
 * Devices as in the kit CDL: M-prefixed sg13_lv_nmos / sg13_lv_pmos, d g s b.
-
-************************************************************************
-* blat_tg: complementary transmission gate (primitive, not a row cell)
-************************************************************************
-.SUBCKT blat_tg A Y EN ENB VDD VSS
-*.PININFO A:B Y:B EN:I ENB:I VDD:B VSS:B
-MN0 A EN Y VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MP0 A ENB Y VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-.ENDS
+* Row cells only: this is the file a user passes to the flow (write_cdl -masters).
+* The primitives' test subcircuits are in primitives.cdl.
 
 ************************************************************************
 * blat_inv_1: Y = !A
@@ -54,4 +47,37 @@ MN9 nb n VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP9 nb n VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN10 X nb VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
 MP10 X nb VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+.ENDS
+
+************************************************************************
+* blat_dlhq_1: transparent-high D latch, Q = D while GATE = 1, holds while GATE = 0
+* Clock load: the two write NMOS only (no clock inverter, no clocked keeper).
+*   Db = !D (INV0); GATE = 1 joins D to M and Db to Mb (MN1, MN2): the side that
+*   goes low pulls its node down, the keeper pair (cross-coupled INV3/INV4:
+*   M = !Mb, Mb = !M) completes the flip and holds the state statically.
+*   Q = !Mb (INV5, the drive stage).
+************************************************************************
+.SUBCKT blat_dlhq_1 Q D GATE VDD VSS
+*.PININFO D:I GATE:I Q:O VDD:B VSS:B
+* INV0: Db = !D
+MN0 Db D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP0 Db D VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+* write pair, gated by GATE
+MN1 D GATE M VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN2 Db GATE Mb VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+* keeper: INV3 M = !Mb, INV4 Mb = !M
+MN3 M Mb VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP3 M Mb VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN4 Mb M VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP4 Mb M VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+* INV5: Q = !Mb
+MN5 Q Mb VSS VSS sg13_lv_nmos m=1 w=0.62u l=0.13u ng=1
+MP5 Q Mb VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+.ENDS
+
+************************************************************************
+* blat_tap_1: well tie alone (N+ in NWell to VDD, P+ in the substrate to VSS), no devices
+************************************************************************
+.SUBCKT blat_tap_1 VDD VSS
+*.PININFO VDD:B VSS:B
 .ENDS
