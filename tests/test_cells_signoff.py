@@ -123,8 +123,8 @@ W_CASES = {'w_plus5': '0.555u', 'w_minus5': '0.545u', 'w_exact': '0.55u'}
 
 @pytest.fixture(scope='session')
 def lvs_results(built_gds, lvs_damage_gds, run_root, repo, jobs):
-    cdl = repo / 'views' / 'cdl' / 'blat.cdl'
-    runs = {c: (built_gds, c, cdl) for c in CELLS}
+    cdl = catalog.CDL
+    runs = {c: (built_gds, c, catalog.cdl_file(c)) for c in CELLS}
     runs.update({f'damage_{k}': (g, MUX, cdl) for k, g in lvs_damage_gds.items()})
     text = cdl.read_text()
     assert W_LINE in text
