@@ -1,5 +1,7 @@
 """Reported figures of blat_tgmux2_1 beside the kit's sg13g2_mux2_1, the conflict-free select
-check, and the list of unmet targets (UNMET.md).
+check, and the list of unmet targets (UNMET.md). Each latch of the catalog (kind 'latch') gets
+a section of its own beside its anchor, the kit cell the catalog names: signoff/latch_figures.py
+measures it and writes that section and its rows.
 
     $PYTHON_EXE -m signoff.figures report [--gds GDS] [--run-dir D] [--jobs N] [--out-dir REPO]
         measure, write reports/figures.md and UNMET.md (no GDS: build one from source first)
@@ -399,11 +401,14 @@ def _pool(jobs, calls):
         return [f.result() for f in futures]
 
 
-def measure(gds, run_dir, netlist=None, jobs=1):
-    """All figures of blat_tgmux2_1 (from gds) and sg13g2_mux2_1 (from the kit), as a dict.
+def measure(gds, run_dir, netlist=None, jobs=1, netlists=None):
+    """All figures of blat_tgmux2_1 (from gds) and sg13g2_mux2_1 (from the kit), and of each
+    latch beside its anchor ('latches': signoff.latch_figures), as a dict.
 
-    netlist: blat_tgmux2_1's pex netlist when already extracted from gds (else extracted here).
+    netlist: blat_tgmux2_1's pex netlist when already extracted from gds (else extracted here);
+    netlists: {cell: pex netlist} of the latches, likewise.
     """
+    from signoff import latch_figures   # it reads this module's bench constants
     start = time.monotonic()
     kit.root()
     gds = Path(gds).resolve()
@@ -450,7 +455,8 @@ def measure(gds, run_dir, netlist=None, jobs=1):
                              'ours_ok': mine['conduction'] < CONFLICT_LIMIT,
                              'fault_ok': fault['conduction'] < CONFLICT_LIMIT})
     areas = {CELL: cell_area(gds, CELL), KIT_CELL: cell_area(kit_gds, KIT_CELL)}
-    return {'cases': cases, 'areas': areas, 'conflict': conflict,
+    latches = latch_figures.measure(gds, run_dir / 'latch', netlists, jobs)
+    return {'cases': cases, 'areas': areas, 'conflict': conflict, 'latches': latches,
             'targets': targets(cases), 'functions': {CELL: ours_fn, KIT_CELL: kit_fn},
             'netlists': {CELL: str(netlist), KIT_CELL: str(kit_netlist)},
             'seconds': time.monotonic() - start}
@@ -564,6 +570,9 @@ def report_text(m):
                    f'{num(r["fault"] / 1e-18)} | {num(r["ours_transient"] / 1e-18)} | '
                    f'{num(r["fault_transient"] / 1e-18)} | {"pass" if r["ours_ok"] else "FAIL"} | '
                    f'{"pass" if r["fault_ok"] else "FAIL"} |')
+    from signoff import latch_figures
+    for latch in m.get('latches', []):
+        out += ['', latch_figures.report_text(latch).rstrip('\n')]
     return '\n'.join(out) + '\n'
 
 
@@ -591,6 +600,9 @@ def unmet_rows(m):
                      f'<= {t["limit"]:.2f}x {KIT_CELL} {KIT_CASE.pin}',
                      f'{num(ours)} {unit} vs {num(kit_v)} {unit}',
                      num(t['ratio'])))
+    from signoff import latch_figures
+    for latch in m.get('latches', []):
+        rows += latch_figures.unmet_rows(latch)
     return rows
 
 
@@ -704,8 +716,7 @@ def main(argv=None):
         sys.exit(f'figures: {e}')
     for path in write(m, args.out_dir):
         print(f'wrote {path}')
-    print(f'figures: measured in {m["seconds"]:.0f} s; '
-          f'{sum(not t["met"] for t in m["targets"])} targets not met')
+    print(f'figures: measured in {m["seconds"]:.0f} s; {len(unmet_rows(m))} targets not met')
     return 0
 
 

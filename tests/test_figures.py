@@ -28,10 +28,13 @@ A damaged figure (x2, x0.5; delays of ours x1.1, x0.9; pin cap x1.05) fails thes
 """
 import functools
 
+import numpy as np
 import pytest
 
-from blat import kit
-from signoff import figures, liberty
+from blat import catalog, kit
+from char import spice
+from char.corners import corner as corner_entry
+from signoff import figures, latch_figures, liberty
 
 LIB = 'views/lib/blat_typ_1p20V_25C.lib'
 
@@ -46,7 +49,7 @@ def close(value, reference, rel, what=''):
 @pytest.fixture(scope='module')
 def measured(built_gds, extracted, run_root, jobs):
     return figures.measure(built_gds, run_root / 'figures', netlist=extracted[figures.CELL],
-                           jobs=jobs)
+                           jobs=jobs, netlists=extracted)
 
 
 # ---------------------------------------------------------------- Liberty look-up (cross-check)
@@ -187,9 +190,10 @@ def test_committed_unmet_equals_regenerated(measured, repo):
     committed = (repo / 'UNMET.md').read_text()
     diffs = figures.compare_text(committed, figures.unmet_text(measured, previous=committed))
     assert not diffs, 'UNMET.md is stale (python -m signoff.figures report):\n' + '\n'.join(diffs)
-    unmet = [t for t in measured['targets'] if not t['met']]
+    unmet = [t for t in measured['targets'] if not t['met']] + \
+        [t for latch in measured['latches'] for t in latch['targets'] if not t['met']]
     assert figures.has_rows(repo / 'UNMET.md') == bool(unmet)
-    assert len(figures.table_rows(committed)) == len(unmet)
+    assert len(figures.table_rows(committed)) == len(unmet) == len(figures.unmet_rows(measured))
 
 
 def test_compare_catches_a_two_percent_change_and_a_changed_word():
@@ -224,3 +228,225 @@ def test_unmet_list_rows_dates_and_check(tmp_path, capsys):
     assert not figures.has_rows(path)
     with pytest.raises(FileNotFoundError):
         figures.has_rows(tmp_path / 'missing.md')
+
+
+# ---------------------------------------------------------------- latch: blat_dlhq_1 beside sg13g2_dlhq_1
+#
+# Cross-checks of the latch bench (signoff/latch_figures.py), each by a deck written here:
+# - GATE pin C: the integral over V = 0..VDD of the small-signal C of GATE (AC at each DC point,
+#   the latch state pinned by .nodeset as in the bench), against the transient full-edge charge
+#   of the bench; charge is a state function, so both must agree (band 3 %).
+# - E_clk: a CMOS clock driver on a supply of its own drives GATE through whole cycles; E_clk =
+#   what the cell's VDD and the driver's supply deliver per cycle, less the same driver without
+#   the cell, less the cell's static charge (two held copies in the same deck). Another deck,
+#   another edge (the driver's RC edge, not a linear ramp), averaged over cycles: band 5 %
+#   (measured -0.4 % ours, -2.8 % kit: the kit's clock inverters burn a little less on that edge).
+# - the kit cell against the issue's own kpex figures (E per cycle 19.7 fJ, GATE pin 3.66 fF,
+#   E_clk 25.0 fJ, GATE->Q 202/212 ps; band 10 %) and the kit's Liberty (band 20 % / 15 %).
+
+LATCH = 'blat_dlhq_1'
+KIT_LATCH = catalog.cell(LATCH)['anchor']
+
+
+@pytest.fixture(scope='module')
+def latch(measured):
+    found = [x for x in measured['latches'] if x['cell'] == LATCH]
+    assert len(found) == 1, [x['cell'] for x in measured['latches']]
+    return found[0]
+
+
+def _probe(latch, which, folder):
+    """(Probe, Roles) of 'ours' or 'kit' on the netlist the bench used."""
+    roles = latch['roles'][which]
+    path = latch['netlists'][roles.cell]
+    net_file, _ = figures._spice_netlist(path, roles.cell, folder)
+    return latch_figures.probe(net_file, roles, folder / f'{roles.cell}.probe.sp'), roles
+
+
+def _nets(p, roles, **nodes):
+    """X line of the probe: D, GATE, Q, supplies, the probe port -> nodes[d, g, q, vdd, qn]."""
+    by = {roles.data: nodes['d'], roles.enable: nodes['g'], roles.output: nodes['q'],
+          'VDD': nodes['vdd'], 'VSS': 'vss', latch_figures.PROBE_PORT: nodes['qn']}
+    by = {k.upper(): v for k, v in by.items()}
+    return ' '.join(by[port.upper()] for port in p.sub.ports) + f' {p.sub.name}'
+
+
+def small_signal_gate_charge(p, roles, d, folder, points=121, freq=1e6):
+    """Charge (C) into GATE over a full edge: integral over V of C(V) = -Im(i(Vg)) / (2 pi f)."""
+    c = corner_entry('typ')
+    vdd = c['voltage']
+    lines = [f'* {roles.cell} GATE small-signal C, D={d}\n.lib cornerMOSlv.lib {c["model"]}\n'
+             f'.temp {c["temperature"]}\n.include {p.file}\n',
+             f'Vvdd vdd 0 {vdd}\nVvss vss 0 0\nVd d 0 {vdd * d}\nVg g 0 dc 0 ac 1\n',
+             f'Xdut {_nets(p, roles, d="d", g="g", q="q", vdd="vdd", qn="qn")}\n',
+             f'Cq q 0 {figures.LOAD}\n.nodeset v(q)={vdd * d} v(qn)={vdd * (1 - d)}\n.control\n']
+    volts = np.linspace(0.0, vdd, points)
+    for k, v in enumerate(volts):
+        lines.append(f'alter vg dc = {v:.6g}\nop\nlet q{k} = v(q)\necho "q{k} = $&q{k}"\n'
+                     f'ac lin 1 {freq} {freq}\nlet c{k} = -imag(i(vg)) / (2 * pi * {freq})\n'
+                     f'echo "c{k} = $&c{k}"\ndestroy all\n')
+    lines.append('.endc\n.end\n')
+    names = [f'{x}{k}' for k in range(points) for x in 'qc']
+    r = spice.run(''.join(lines), f'ac_gate_d{d}', folder, names)
+    assert all(abs(r[f'q{k}'] - vdd * d) < 0.1 * vdd for k in range(points)), 'state not pinned'
+    cs = np.array([r[f'c{k}'] for k in range(points)])
+    return float(np.sum((cs[1:] + cs[:-1]) * np.diff(volts)) / 2)
+
+
+DRIVER_R = 10e3     # ohm: the clock driver's on resistance (kit GATE: ~50 ps 20-80 %)
+CYCLE = 2e-9        # s; GATE high for half of it
+
+
+def driver_e_clk(p, roles, d, folder, cycles=2):
+    """E_clk (J) per GATE cycle from supply currents. The clock driver: a source stepping
+    between 0 and VDD in 0.1 ps behind DRIVER_R (a switch's on resistance); its energy is the
+    integral of its power v * i. E_clk = that + the cell's VDD energy, less the cell's static
+    charge (two copies in the same deck with GATE held at 1 and at 0), per cycle."""
+    c = corner_entry('typ')
+    vdd = c['voltage']
+    # the steps are short so that little charge flows while the source is between the rails
+    # (1 ps costs ~0.04 fJ per cycle, 0.1 ps ~0.004 fJ)
+    t0, step = 0.1e-9, 0.1e-12
+    start = t0 + CYCLE - 0.05e-9          # GATE low and settled for ~1 ns; ends likewise
+    lines = [f'* {roles.cell} E_clk by a clock driver, D={d}\n.lib cornerMOSlv.lib {c["model"]}\n'
+             f'.temp {c["temperature"]}\n.include {p.file}\n',
+             f'Vvss vss 0 0\nVd d 0 {vdd * d}\nVgs1 gs1 0 {vdd}\nVgs0 gs0 0 0\n'
+             f'Vclk clk 0 pulse(0 {vdd} {t0} {step} {step} {CYCLE / 2 - step} {CYCLE})\n'
+             f'Rdrv clk g {DRIVER_R}\nBpower pclk 0 v = -v(clk) * i(vclk)\n']
+    for name, gate in (('dut', 'g'), ('s1', 'gs1'), ('s0', 'gs0')):
+        nets = _nets(p, roles, d='d', g=gate, q=f'q_{name}', vdd=f'vdd_{name}', qn=f'qn_{name}')
+        lines += [f'Vvdd_{name} vdd_{name} 0 {vdd}\nX{name} {nets}\n',
+                  f'Cq_{name} q_{name} 0 {figures.LOAD}\n'
+                  f'.nodeset v(q_{name})={vdd * d} v(qn_{name})={vdd * (1 - d)}\n']
+    end = start + cycles * CYCLE
+    names = ['q_vvdd_dut', 'q_vvdd_s1', 'q_vvdd_s0', 'e_drv', 'qmin', 'qmax']
+    lines += [f'.tran 0.5p {end + 10e-12}\n']
+    lines += [f'.meas tran {name} integ i({name[2:]}) from={start} to={end}\n' for name in names[:3]]
+    lines += [f'.meas tran e_drv integ v(pclk) from={start} to={end}\n',
+              f'.meas tran qmin min v(q_dut) from=0 to={end}\n',
+              f'.meas tran qmax max v(q_dut) from=0 to={end}\n', '.end\n']
+    r = spice.run(''.join(lines), f'driver_d{d}', folder, names)
+    assert max(r['qmax'] - vdd * d, vdd * d - r['qmin']) < 0.1 * vdd, 'Q moved'
+    q_cell = -(r['q_vvdd_dut'] - (r['q_vvdd_s1'] + r['q_vvdd_s0']) / 2)
+    return (vdd * q_cell + r['e_drv']) / cycles
+
+
+def test_latch_bench_is_catalog_driven(measured, latch):
+    assert latch['anchor'] == KIT_LATCH == 'sg13g2_dlhq_1'
+    # one section for each latch of the catalog that has an anchor
+    assert [x['cell'] for x in measured['latches']] == \
+        [n for n in catalog.cells_of('latch') if catalog.cell(n)['anchor']]
+    ours, kit_r = latch['roles']['ours'], latch['roles']['kit']
+    assert (ours.data, ours.enable, ours.output) == ('D', 'GATE', 'Q')
+    assert (kit_r.data, kit_r.enable, kit_r.output) == ('D', 'GATE', 'Q')
+    # the kit Liberty's six leakage states: every (D, GATE, Q) with Q = D while GATE = 1
+    assert sorted(latch['states']) == sorted(latch_figures.STATIC_STATES)
+    assert len(latch['states']) == 6
+
+
+def test_kit_latch_matches_the_issue_figures(latch):
+    """Issue 5 measured the kit cell with kpex on this bench: E per cycle 19.7 fJ, GATE pin
+    3.66 fF, E_clk ~ 25.0 fJ, GATE->Q ~ 202/212 ps."""
+    k = latch['figures']['kit']
+    for d in (0, 1):
+        close(k[f'e_cycle_d{d}'], 19.7e-15, 0.1, f'E per cycle D={d}')
+        close(k[f'c_gate_rise_d{d}'], 3.66e-15, 0.1, f'C_GATE rise D={d}')
+        close(k[f'c_gate_fall_d{d}'], 3.66e-15, 0.1, f'C_GATE fall D={d}')
+    close(k['e_clk'], 25.0e-15, 0.1, 'E_clk')
+    close(k['d_gq_rise'], 202e-12, 0.1, 'GATE->Q rise')
+    close(k['d_gq_fall'], 212e-12, 0.1, 'GATE->Q fall')
+
+
+def test_kit_latch_agrees_with_kit_liberty(latch):
+    lib = kit.path(figures.KIT_LIB)
+    k = latch['figures']['kit']
+    g = liberty.internal_power(liberty.cell(_read(lib), KIT_LATCH), 'GATE', None, '(!D * !Q)')
+    tables = [liberty.table(_read(lib), g, t) for t in ('rise_power', 'fall_power')]
+    e_lib = sum(np.interp(figures.SLEW * 1e9, t.index_1, t.values[0]) for t in tables) * 1e-12
+    close(k['e_cycle_d0'], e_lib, 0.2, 'GATE energy per cycle, D=Q=0')
+    for key, pin, table in (('d_dq_rise', 'D', 'cell_rise'), ('d_dq_fall', 'D', 'cell_fall'),
+                            ('d_gq_rise', 'GATE', 'cell_rise'), ('d_gq_fall', 'GATE', 'cell_fall')):
+        arc = liberty.timing(liberty.cell(_read(lib), KIT_LATCH), 'Q', pin)
+        d_lib = liberty.table(_read(lib), arc, table).interpolate(figures.SLEW * 1e9,
+                                                                    figures.LOAD * 1e12)
+        close(k[key], d_lib * 1e-9, 0.15, key)
+
+
+def test_latch_gate_pin_capacitance_agrees_with_small_signal_route(latch, run_root):
+    folder = run_root / 'figures' / 'crosscheck_latch'
+    vdd = corner_entry('typ')['voltage']
+    for which in ('ours', 'kit'):
+        p, roles = _probe(latch, which, folder / which)
+        f = latch['figures'][which]
+        for d in (0, 1):
+            q = small_signal_gate_charge(p, roles, d, folder / which)
+            close(f[f'c_gate_rise_d{d}'], q / vdd, 0.03, f'{which} C_GATE rise D={d}')
+            close(f[f'c_gate_fall_d{d}'], q / vdd, 0.03, f'{which} C_GATE fall D={d}')
+
+
+def test_latch_e_clk_agrees_with_a_clock_driver_deck(latch, run_root):
+    folder = run_root / 'figures' / 'crosscheck_latch'
+    for which in ('ours', 'kit'):
+        p, roles = _probe(latch, which, folder / which)
+        for d in (0, 1):
+            e = driver_e_clk(p, roles, d, folder / which)
+            close(latch['figures'][which][f'e_clk_d{d}'], e, 0.05, f'{which} E_clk D={d}')
+
+
+def test_latch_deck_catches_a_latch_that_does_not_hold(latch, run_root):
+    """D held at 0 with Q pinned at 1 at the start: the GATE rising edge writes Q to 0, which
+    the GATE energy deck must refuse (Q must hold); the consistent state passes."""
+    folder = run_root / 'figures' / 'latch_hold_check'
+    p, roles = _probe(latch, 'ours', folder)
+    ok = latch_figures.run_toggle(p, roles, roles.enable, 0, 0, None, folder, 'consistent')
+    assert abs(ok['r']['vo1']) < 0.01
+    with pytest.raises(latch_figures.LatchFiguresError, match='Q left'):
+        latch_figures.run_toggle(p, roles, roles.enable, 0, 1, None, folder, 'inconsistent')
+
+
+def test_probe_finds_the_output_stage_input(tmp_path):
+    ours = figures._spice_netlist(catalog.cdl_file(LATCH), LATCH, tmp_path)[0]
+    kit_cdl = figures._spice_netlist(kit.path(figures.KIT_CDL), KIT_LATCH, tmp_path)[0]
+    for net_file, roles, net in ((ours, latch_figures.our_roles(LATCH), 'Mb'),
+                                 (kit_cdl, latch_figures.kit_roles(KIT_LATCH), 'qint_b')):
+        p = latch_figures.probe(net_file, roles, tmp_path / f'{roles.cell}.probe.sp')
+        assert p.sub.ports[-1] == latch_figures.PROBE_PORT
+        assert f'* {roles.cell} of {net_file}, output-stage input {net} ' in p.file.read_text()
+    inv = figures._spice_netlist(catalog.cdl_file('blat_inv_1'), 'blat_inv_1', tmp_path)[0]
+    with pytest.raises(latch_figures.LatchFiguresError, match='driven from port'):
+        latch_figures.probe(inv, latch_figures.Roles('blat_inv_1', 'A', 'A', 'Y'), tmp_path / 'x')
+
+
+def test_latch_target_limits_on_each_side():
+    assert latch_figures.target_met(5.0, 25.0, 0.2)
+    assert not latch_figures.target_met(5.01, 25.0, 0.2)
+    # a kit figure <= 0: ours <= kit + (limit - 1) * |kit|; -20 ps at 1.5x allows -10 ps
+    assert latch_figures.target_met(-10.0, -20.0, 1.5)
+    assert not latch_figures.target_met(-9.9, -20.0, 1.5)
+
+
+def _latch_unmet(latch, latch_targets):
+    """Unmet rows of the latch alone, its targets replaced."""
+    return figures.unmet_rows({'targets': [], 'latches': [{**latch, 'targets': latch_targets}]})
+
+
+def test_latch_unmet_rows_follow_the_targets(latch):
+    """Each target not met is a row of the unmet list (pending ones too); a met one is not."""
+    ours, kit_f = dict(latch['figures']['ours']), latch['figures']['kit']
+    for key, limit in (('e_clk', 0.2), ('c_gate_rise', 0.4), ('d_gq_fall', 1.05)):
+        label = next(f for f, k, _ in latch_figures.TARGETS if k == key)
+        for factor, listed in ((0.99, False), (1.01, True)):
+            ours[key] = kit_f[key] * limit * factor
+            found = [r for r in _latch_unmet(latch, latch_figures.targets(ours, kit_f))
+                     if r[0] == f'{LATCH}: {label}']
+            assert bool(found) == listed, (key, factor)
+            if listed:
+                assert found[0][1] == f'<= {limit:.2f}x {KIT_LATCH}'
+                assert found[0][3] == figures.num(limit * 1.01)
+    ours['leakage'] = None
+    found = [r for r in _latch_unmet(latch, latch_figures.targets(ours, kit_f))
+             if r[0] == f'{LATCH}: leakage, mean over the anchor\'s states']
+    assert len(found) == 1 and found[0][2].startswith('pending')
+    # the measured list holds exactly the measured targets not met
+    unmet = {f'{LATCH}: {t["figure"]}' for t in latch['targets'] if not t['met']}
+    assert unmet == {r[0] for r in _latch_unmet(latch, latch['targets'])}

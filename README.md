@@ -56,7 +56,8 @@ so the two gates never conduct together: the conflict-free rule of the reference
   tracks), `cells/` (one module per cell family), `library.py`, `catalog.py` (the row cells),
   `build.py`, `kit.py` (finds the kit; `nokit` otherwise).
 - `signoff/` one module per gate: `drc`, `lvs`, `pex`, `sim`, `dc`, `lef`, `liberty`,
-  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures`.
+  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures` (with `latch_figures`: each
+  latch beside the kit cell its catalog entry names as anchor).
 - `char/` the Liberty characterizer (ngspice, kit models).
 - `views/` committed views; `block/` the OpenROAD block; `tests/` pytest with `cases/`
   (inputs we wrote) and `fixtures/` (inputs taken from elsewhere).

@@ -49,3 +49,61 @@ Planted fault: the extracted blat_tgmux2_1 with TG_A gated by S / !S and TG_B by
 | rise | 0, 1 | 0.0186 | 464 | 115 | 280 | pass | FAIL |
 | fall | 1, 0 | 0.0180 | 506 | 158 | 333 | pass | FAIL |
 | fall | 0, 1 | 0.0160 | 424 | 120 | 201 | pass | FAIL |
+
+# blat_dlhq_1 beside the kit's sg13g2_dlhq_1
+
+Bench (signoff/latch_figures.py), one for all three columns: typ corner (mos_tt, 1.2 V, 25 C); linear input ramps, 50 ps 20-80 %; 5 fF on Q. Netlists: blat_dlhq_1 on its hand-written CDL (views/cdl/blat.cdl): its layout is not in the GDS yet; sg13g2_dlhq_1 extracted with klayout-pex 2.5D, mode CC (flattened out of the kit stdcell GDS at run time); the last column is the kit cell on its schematic netlist (kit CDL), a sanity column only. Pin roles: the catalog (latch enable GATE, data_in D, Q = IQ) and the kit Liberty's latch group. Each deck pins the latch state it starts in (.nodeset on Q and on the output stage's input) and checks that Q sat there and, where it must hold, stayed within 10% of VDD.
+
+Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a window (from the start of an input ramp to the next one), less the static current of the state the window ends in times the window length.
+
+- GATE rises, then falls, D held at d (Q = d throughout, so no load term): E_GATE,rise / E_GATE,fall = VDD * Q_VDD(window); energy per GATE cycle = their sum. Negative: charge the GATE edge couples into nodes held at VDD flows back into VDD (it returns on the other edge)
+- GATE pin capacitance = Q_GATE(rise window) / VDD and -Q_GATE(fall window) / VDD (full edge, Miller charge included)
+- E_clk = energy per GATE cycle + C_GATE,rise * VDD^2 (what the clock driver draws from its supply per cycle for the pin); the target takes the worse D level
+- D pin capacitance likewise, D rising then falling with GATE=1 (transparent; this deck also gives the D->Q delays) and with GATE=0, Q held at 0 and at 1
+- delays 50 % to 50 %; GATE->Q: GATE rises with D set long before (D=1, Q was 0: Q rises; D=0, Q was 1: Q falls)
+- setup, hold: char/latch.py's constraint search (criteria: LATCH_SPEC.md), 50 ps on D and GATE, 5 fF, at typ and slow (mos_ss, 1.08 V, 125 C); setup + hold = the window around the GATE fall in which D must not move
+- leakage: static power (VDD and inputs held at VDD) at the DC point of each of the kit Liberty's leakage states of sg13g2_dlhq_1 (!D&!GATE&!Q, !D&!GATE&Q, !D&GATE&!Q, D&!GATE&!Q, D&!GATE&Q, D&GATE&Q), mean; area = prBoundary
+
+| figure | unit | blat_dlhq_1 | sg13g2_dlhq_1 | ratio | target | verdict | sg13g2_dlhq_1, schematic CDL |
+|---|---|---|---|---|---|---|---|
+| GATE rising-edge energy, D=Q=0 | fJ | -0.493 | 8.34 | -0.0591 | - | - | 5.78 |
+| GATE falling-edge energy, D=Q=0 | fJ | 0.493 | 12.2 | 0.0404 | - | - | 9.15 |
+| energy per GATE cycle, D=Q=0 | fJ | 0.000 | 20.5 | 0.000 | - | - | 14.9 |
+| GATE pin capacitance, rising GATE, D=0 | fF | 0.880 | 3.66 | 0.240 | - | - | 3.22 |
+| GATE pin capacitance, falling GATE, D=0 | fF | 0.880 | 3.66 | 0.241 | - | - | 3.22 |
+| E_clk, D=0 | fJ | 1.27 | 25.8 | 0.0491 | - | - | 19.6 |
+| GATE rising-edge energy, D=Q=1 | fJ | -0.246 | 9.00 | -0.0274 | - | - | 5.93 |
+| GATE falling-edge energy, D=Q=1 | fJ | 0.246 | 11.5 | 0.0214 | - | - | 8.95 |
+| energy per GATE cycle, D=Q=1 | fJ | 0.000 | 20.5 | 0.000 | - | - | 14.9 |
+| GATE pin capacitance, rising GATE, D=1 | fF | 0.880 | 3.66 | 0.240 | - | - | 3.22 |
+| GATE pin capacitance, falling GATE, D=1 | fF | 0.880 | 3.66 | 0.241 | - | - | 3.22 |
+| E_clk, D=1 | fJ | 1.27 | 25.8 | 0.0492 | - | - | 19.5 |
+| E_clk = E per GATE cycle + C_GATE * VDD^2, worse D level | fJ | 1.27 | 25.8 | 0.0491 | <= 0.20x | met | 19.6 |
+| GATE pin capacitance, rising GATE, worse D level | fF | 0.880 | 3.66 | 0.240 | <= 0.40x | met | 3.22 |
+| GATE pin capacitance, falling GATE, worse D level | fF | 0.880 | 3.66 | 0.241 | <= 0.40x | met | 3.22 |
+| D pin capacitance, rising D, GATE=1, Q follows | fF | 7.16 | 3.31 | 2.17 | - | - | 2.80 |
+| D pin capacitance, falling D, GATE=1, Q follows | fF | 5.67 | 3.30 | 1.71 | - | - | 2.80 |
+| D pin capacitance, rising D, GATE=0, Q=0 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
+| D pin capacitance, falling D, GATE=0, Q=0 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
+| D pin capacitance, rising D, GATE=0, Q=1 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
+| D pin capacitance, falling D, GATE=0, Q=1 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
+| D->Q delay, rising D (GATE=1) | ps | 158 | 224 | 0.708 | <= 1.05x | met | 193 |
+| D->Q delay, falling D (GATE=1) | ps | 147 | 196 | 0.749 | <= 1.05x | met | 169 |
+| GATE->Q delay, Q rises (D=1) | ps | 151 | 198 | 0.764 | <= 1.05x | met | 168 |
+| GATE->Q delay, Q falls (D=0) | ps | 138 | 210 | 0.658 | <= 1.05x | met | 174 |
+| setup, rise D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| setup, fall D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| hold, rise D edge, typ | ps | pending | pending | - | - | - | - |
+| hold, fall D edge, typ | ps | pending | pending | - | - | - | - |
+| setup + hold, rise D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| setup + hold, fall D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| setup, rise D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| setup, fall D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| hold, rise D edge, slow | ps | pending | pending | - | - | - | - |
+| hold, fall D edge, slow | ps | pending | pending | - | - | - | - |
+| setup + hold, rise D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| setup + hold, fall D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| area (prBoundary) | um^2 | pending | 30.8 | - | <= 1.00x | NOT MET | - |
+| leakage, mean over the anchor's states | pW | 107 | 347 | 0.310 | <= 1.00x | met | 347 |
+
+pending: not measured yet; setup and hold wait for the characterizer's constraint search (char/latch.py); the area waits for the layout of blat_dlhq_1.
