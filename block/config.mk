@@ -23,6 +23,11 @@ export ADDITIONAL_TYP_LIBS = $(BLAT_VIEWS_ROOT)/views/lib/blat_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(BLAT_VIEWS_ROOT)/views/lib/blat_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(BLAT_VIEWS_ROOT)/build/blat.gds
 
+# Tap cells: blat_tap_1 in every row, at most BLAT_TAP_DISTANCE um apart (block/tapcell.tcl).
+export TAPCELL_TCL = $(BLAT_BLOCK_DIR)/tapcell.tcl
+export BLAT_TAP_CELL = blat_tap_1
+export BLAT_TAP_DISTANCE = 20
+
 # Two timing corners, both with the platform's setRC.tcl (it sets RC for all corners).
 export CORNERS = typ slow
 

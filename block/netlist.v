@@ -4,8 +4,12 @@
 // It uses every Blat row cell by name (blat/catalog.py) among kit cells:
 // - clock path: clk -> blat_inv_1 -> blat_inv_1 -> clk_b clocks the second flop bank,
 //   so CTS and STA must trace the clock through Blat cells;
-// - data path: flop bank A (clk) -> blat_tgmux2_1 -> blat_inv_1 -> xor/nand -> flop bank B (clk_b);
-//   bank B feeds back through the mux B inputs and drives the (inverted) outputs.
+// - data path: flop bank A (clk) -> blat_tgmux2_1 -> blat_inv_1 -> xor/nand -> blat_dlhq_1
+//   (transparent while clk is low: GATE = clk_n, a latch stage between the flop banks whose
+//   setup at the closing edge and GATE->Q from the opening edge are timed) -> flop bank B
+//   (clk_b); bank B feeds back through the mux B inputs and drives the (inverted) outputs.
+// - blat_tap_1 is not instantiated here: the floorplan's tapcell step places it in every row
+//   (block/tapcell.tcl), the way a user places a tap cell.
 // No cell here is dont_touch: dont_touch cells miss the PDN's global power connection.
 // No kit buffer either: ORFS's timing-driven global placement runs remove_buffers, which
 // strips every buffer of the netlist (hand-made or not); the drivers are inverters instead.
@@ -19,7 +23,7 @@ module blat_block (clk, rst_n, sel, d, q, par);
   output par;
 
   wire clk_n, clk_b, sel_n;
-  wire [3:0] a, an, b, m, mn, x, y;
+  wire [3:0] a, an, b, m, mn, x, y, yl;
   wire p01, p23, p;
 
   // clock path through the two Blat inverters
@@ -55,11 +59,17 @@ module blat_block (clk, rst_n, sel, d, q, par);
   sg13g2_nand2_1 u_nand2 (.A(x[2]), .B(a[0]), .Y(y[2]));
   sg13g2_nand2_1 u_nand3 (.A(x[3]), .B(a[1]), .Y(y[3]));
 
+  // latch stage, transparent while clk is low (GATE = clk_n)
+  blat_dlhq_1 u_lat0 (.D(y[0]), .GATE(clk_n), .Q(yl[0]));
+  blat_dlhq_1 u_lat1 (.D(y[1]), .GATE(clk_n), .Q(yl[1]));
+  blat_dlhq_1 u_lat2 (.D(y[2]), .GATE(clk_n), .Q(yl[2]));
+  blat_dlhq_1 u_lat3 (.D(y[3]), .GATE(clk_n), .Q(yl[3]));
+
   // flop bank B, clocked by clk_b (after the Blat clock inverters)
-  sg13g2_dfrbp_1 u_rb0 (.CLK(clk_b), .D(y[0]), .RESET_B(rst_n), .Q(b[0]), .Q_N());
-  sg13g2_dfrbp_1 u_rb1 (.CLK(clk_b), .D(y[1]), .RESET_B(rst_n), .Q(b[1]), .Q_N());
-  sg13g2_dfrbp_1 u_rb2 (.CLK(clk_b), .D(y[2]), .RESET_B(rst_n), .Q(b[2]), .Q_N());
-  sg13g2_dfrbp_1 u_rb3 (.CLK(clk_b), .D(y[3]), .RESET_B(rst_n), .Q(b[3]), .Q_N());
+  sg13g2_dfrbp_1 u_rb0 (.CLK(clk_b), .D(yl[0]), .RESET_B(rst_n), .Q(b[0]), .Q_N());
+  sg13g2_dfrbp_1 u_rb1 (.CLK(clk_b), .D(yl[1]), .RESET_B(rst_n), .Q(b[1]), .Q_N());
+  sg13g2_dfrbp_1 u_rb2 (.CLK(clk_b), .D(yl[2]), .RESET_B(rst_n), .Q(b[2]), .Q_N());
+  sg13g2_dfrbp_1 u_rb3 (.CLK(clk_b), .D(yl[3]), .RESET_B(rst_n), .Q(b[3]), .Q_N());
 
   sg13g2_inv_2 u_oinv0 (.A(b[0]), .Y(q[0]));
   sg13g2_inv_2 u_oinv1 (.A(b[1]), .Y(q[1]));

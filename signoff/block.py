@@ -96,10 +96,11 @@ def gds_problems(blat_gds, kit_gds, top):
 
 
 def netlist_problems(n):
-    """What keeps a block netlist from testing every Blat row cell."""
+    """What keeps a block netlist from testing every Blat row cell (well taps come from the
+    floorplan's tapcell step, block/tapcell.tcl, not from the netlist)."""
     problems = []
     used = netlist.master_counts(n)
-    for name in catalog.ROW_CELLS:
+    for name in catalog.logic_cells():
         if not used.get(name):
             problems.append(f'{name}: not instantiated')
     for inst, master, pins in n['instances']:
@@ -243,6 +244,8 @@ def run(run_dir, jobs, views_root=None):
                             verilog=results / '6_final.v', top=top, workdir=run_dir / 'sta')
     result['slack'] = {c: slack[c] for c in corners}
     result['sta_warnings'] = slack['warnings']
+    result['sequential'] = slack['sequential']
+    result['untimed_sequential'] = untimed_sequential(slack['sequential'], counts, list(corners))
     logs, _ = block_spec.run_paths(flow_dir, spec)
     metrics = json.loads((logs / '6_report.json').read_text())
     # ORFS's own final report: worst over all corners (a cross-check of the numbers above)
@@ -254,13 +257,32 @@ def run(run_dir, jobs, views_root=None):
     return result
 
 
+SEQ_PATHS = ('in_max', 'in_min', 'out_max', 'out_min')
+
+
+def untimed_sequential(sequential, counts, corners):
+    """'corner instance path' for every Blat latch path STA did not time (or a latch master
+    the final design holds fewer instances of than STA saw)."""
+    missing = []
+    for corner in corners:
+        seen = sequential.get(corner, {})
+        for master in catalog.cells_of('latch'):
+            placed = counts.get(master, 0)
+            if placed and len(seen) < placed:
+                missing.append(f'{corner}: {len(seen)} of {placed} {master} timed')
+        for inst, paths in sorted(seen.items()):
+            missing += [f'{corner} {inst} {k}' for k in SEQ_PATHS if k not in paths]
+    return missing
+
+
 def passed(result):
     """The gate's verdict: clean Liberty, DRC, LVS, timing at every corner, spec followed."""
     timing_met = all(v is not None and v >= 0 for c in result['slack'].values()
                      for k, v in c.items() if k in ('setup', 'hold'))
     return (not any(result['liberty_problems'].values()) and not result['drc']
             and result['lvs']['match'] and timing_met and not result['missing_blat_cells']
-            and not result['spec_differences'] and not result['sta_warnings'])
+            and not result['spec_differences'] and not result['sta_warnings']
+            and not result['untimed_sequential'])
 
 
 def summary(result):
@@ -275,6 +297,11 @@ def summary(result):
     for corner, s in result['slack'].items():
         lines.append(f'worst slack {corner}: setup {s["setup"]} ns ({s["setup_end"]}), '
                      f'hold {s["hold"]} ns ({s["hold_end"]})')
+    for corner, insts in result['sequential'].items():
+        for inst, paths in sorted(insts.items()):
+            lines.append(f'{corner} {inst}: ' + ', '.join(
+                f'{k} {v["slack"]:.3f} ns ({v["through"]})' for k, v in sorted(paths.items())))
+    lines.append(f'untimed Blat latch paths: {result["untimed_sequential"]}')
     lines.append(f'ORFS final report, worst over corners: {result["flow_worst_slack"]}')
     lines.append(f'spec differences: {result["spec_differences"]}')
     lines.append(f'seconds: {result["seconds"]} with {result["jobs"]} jobs')

@@ -184,6 +184,29 @@ foreach c {%(corners)s} {
 }
 '''
 
+# Paths into and out of every Blat sequential instance (latches: D is checked at the closing
+# edge, Q launches from the opening edge or passes D through), per corner. A path that STA
+# does not time prints no line: block_slack reports it as missing.
+_SEQ_TCL = '''
+foreach c {%(corners)s} {
+  foreach master {%(masters)s} {
+    foreach cell [get_cells -quiet -filter "ref_name == $master"] {
+      set name [get_full_name $cell]
+      foreach mm {max min} {
+        foreach p [find_timing_paths -scenes $c -path_delay $mm -to [get_pins $name/%(data)s]] {
+          puts "BLAT_SEQ $c $name in $mm [get_property $p slack] [get_full_name [get_property $p startpoint]]"
+        }
+        foreach p [find_timing_paths -scenes $c -path_delay $mm -through [get_pins $name/%(out)s]] {
+          puts "BLAT_SEQ $c $name out $mm [get_property $p slack] [get_full_name [get_property $p endpoint]]"
+        }
+      }
+    }
+  }
+}
+# Unclocked register/latch pins and unconstrained endpoints print Warning lines.
+check_setup -verbose -no_clock -unconstrained_endpoints
+'''
+
 
 def _corner_tcl(corners):
     lines = [f'define_corners {" ".join(corners)}']
@@ -196,7 +219,10 @@ def _corner_tcl(corners):
 
 
 def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', workdir=None):
-    """Worst slack per corner: {corner: {'setup': ns, 'hold': ns, 'setup_end': pin, 'hold_end': pin}}.
+    """Worst slack per corner: {corner: {'setup': ns, 'hold': ns, 'setup_end': pin, 'hold_end': pin}},
+    plus 'sequential': {corner: {instance: {'in_max'|'in_min'|'out_max'|'out_min':
+    {'slack': ns, 'through': start or end point}}}} for every Blat latch instance, and
+    'warnings' (STA's, including check_setup's unclocked / unconstrained pins).
 
     corners: {name: [Liberty files]}. Give verilog (read with sta) or odb (read with openroad).
     """
@@ -212,16 +238,23 @@ def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', wo
     else:
         tool = 'openroad'
         script += [f'read_db {{{Path(odb).resolve()}}}']
+    latches = catalog.cells_of('latch')
     script += [f'read_sdc {{{Path(sdc).resolve()}}}', f'read_spef {{{Path(spef).resolve()}}}',
                'set_propagated_clock [all_clocks]',
-               _SLACK_TCL % {'corners': ' '.join(corners)}]
+               _SLACK_TCL % {'corners': ' '.join(corners)},
+               _SEQ_TCL % {'corners': ' '.join(corners), 'masters': ' '.join(latches),
+                           'data': 'D', 'out': 'Q'}]
     with tempfile.TemporaryDirectory(prefix='blat_slack_') as tmp:
         wd = Path(workdir or tmp)
         wd.mkdir(parents=True, exist_ok=True)
         out = _run_tcl(tool, '\n'.join(script), wd)
     warnings = [l for l in out.splitlines() if re.match(r'\s*(\[WARNING|Warning|Error|\[ERROR)', l)]
-    result = {'warnings': warnings}
+    result = {'warnings': warnings, 'sequential': {}}
     for line in out.splitlines():
+        if line.startswith('BLAT_SEQ '):
+            _, corner, inst, side, mm, slack, other = line.split()
+            result['sequential'].setdefault(corner, {}).setdefault(inst, {})[f'{side}_{mm}'] = \
+                {'slack': float(slack), 'through': other}
         if line.startswith('BLAT_SLACK '):
             _, corner, mm, *rest = line.split()
             key = 'setup' if mm == 'max' else 'hold'

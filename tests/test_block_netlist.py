@@ -14,7 +14,7 @@ def block_netlist():
 
 def test_every_catalog_row_cell_is_instantiated(block_netlist):
     used = netlist.master_counts(block_netlist)
-    for name in catalog.ROW_CELLS:
+    for name in catalog.logic_cells():
         assert used[name] >= 1, name
     assert block.netlist_problems(block_netlist) == []
 

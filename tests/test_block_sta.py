@@ -6,6 +6,7 @@ import shutil
 
 import pytest
 
+from blat import catalog
 from signoff import sta
 
 HEADER = '''library (blat_typ_1p20V_25C) {
@@ -131,3 +132,15 @@ def test_routed_block_slack_from_spef_and_odb_agree(block_run):
     worst = {k: min(by_spef[c][k] for c in spec['corners']) for k in ('setup', 'hold')}
     assert worst['setup'] == pytest.approx(metrics['finish__timing__setup__ws'], abs=1e-3)
     assert worst['hold'] == pytest.approx(metrics['finish__timing__hold__ws'], abs=1e-3)
+
+
+def test_untimed_sequential_sees_missing_paths():
+    from signoff import block
+    full = {k: {'slack': 1.0, 'through': 'x'} for k in block.SEQ_PATHS}
+    seq = {'typ': {'u_lat0': dict(full)}, 'slow': {'u_lat0': dict(full)}}
+    master = catalog.cells_of('latch')[0]
+    assert block.untimed_sequential(seq, {master: 1}, ['typ', 'slow']) == []
+    # one instance more placed than STA timed, and one path missing
+    assert block.untimed_sequential(seq, {master: 2}, ['typ']) == [f'typ: 1 of 2 {master} timed']
+    del seq['slow']['u_lat0']['out_min']
+    assert block.untimed_sequential(seq, {master: 1}, ['slow']) == ['slow u_lat0 out_min']
