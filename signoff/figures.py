@@ -1,10 +1,8 @@
 """Reported figures of blat_tgmux2_1 beside the kit's sg13g2_mux2_1, the conflict-free select
-check, and the list of unmet targets (UNMET.md).
+check, and the unmet targets, written into the one list UNMET.md (signoff/unmet.py).
 
     $PYTHON_EXE -m signoff.figures report [--gds GDS] [--run-dir D] [--jobs N] [--out-dir REPO]
         measure, write reports/figures.md and UNMET.md (no GDS: build one from source first)
-    $PYTHON_EXE -m signoff.figures check [UNMET.md]
-        print the unmet list; exit 0 (the release script refuses while has_rows())
 
 Both cells are extracted the same way: klayout-pex 2.5D, mode CC (signoff/pex.py); the kit
 cell is flattened out of the kit's stdcell GDS into a GDS of its own at run time. The kit cell
@@ -24,7 +22,7 @@ do not depend on the window length; static currents from char.bench.leakage_deck
             per input cycle (it delivers Q_in at VDD on the rise, dumps it to VSS on the fall).
   C_in    = Q_in(rise window) / VDD  and  -Q_in(fall window) / VDD   (full edge, Miller included)
   delay   = 50 % input to 50 % output, rising and falling input.
-  area    = the prBoundary of the cell in the GDS.
+  area    = the prBoundary of the cell in the GDS (one target for the cell, not per case).
 
 Conflict check: S rises then falls (same 50 ps ramps) with A and B held at opposite levels;
 per S window, the conflict is the charge that runs from the high data input through TG_A and
@@ -40,7 +38,6 @@ Both are also taken on a planted fault: a copy of the extracted netlist whose TG
 S and by an added inverter of S directly (make-before-break), which must fail.
 """
 import argparse
-import datetime
 import math
 import re
 import sys
@@ -55,12 +52,11 @@ from blat import catalog, kit
 from char import bench, logic, netlist, spice
 from char.corners import corner as corner_entry
 from char.views import cell_area
-from signoff import liberty, pex
+from signoff import liberty, pex, unmet
 from signoff.gds import kit_cell_gds
 
 REPO = Path(__file__).resolve().parents[1]
 REPORT = REPO / 'reports' / 'figures.md'
-UNMET = REPO / 'UNMET.md'
 
 CELL = 'blat_tgmux2_1'
 KIT_CELL = 'sg13g2_mux2_1'
@@ -108,6 +104,7 @@ TARGETS = (('energy per cycle', 'e_cycle', 0.6),
            ('pin capacitance, falling input', 'c_fall', 0.7),
            ('delay, rising input', 'd_rise', 1.05),
            ('delay, falling input', 'd_fall', 1.05))
+AREA_TARGET = ('area (prBoundary)', 'area', 1.0)   # the cell's, against the kit cell's
 
 # Conflict: pass threshold on the conduction measure per S edge (aC = 1e-18 C). Measured:
 # blat_tgmux2_1 0.016..0.019 aC per window, which is the static series leakage of the TG that
@@ -451,27 +448,31 @@ def measure(gds, run_dir, netlist=None, jobs=1):
                              'fault_ok': fault['conduction'] < CONFLICT_LIMIT})
     areas = {CELL: cell_area(gds, CELL), KIT_CELL: cell_area(kit_gds, KIT_CELL)}
     return {'cases': cases, 'areas': areas, 'conflict': conflict,
-            'targets': targets(cases), 'functions': {CELL: ours_fn, KIT_CELL: kit_fn},
+            'targets': targets(cases, areas), 'functions': {CELL: ours_fn, KIT_CELL: kit_fn},
             'netlists': {CELL: str(netlist), KIT_CELL: str(kit_netlist)},
             'seconds': time.monotonic() - start}
 
 
-def targets(cases):
-    """[{'case', 'figure', 'key', 'limit', 'ours', 'kit', 'ratio', 'met'}] for our cases."""
+def _target(case, figure, key, limit, ours, kit_value):
+    ratio = ours / kit_value
+    return {'cell': CELL, 'anchor': KIT_CELL, 'case': case, 'figure': figure, 'key': key,
+            'limit': limit, 'ours': ours, 'kit': kit_value, 'ratio': ratio, 'met': ratio <= limit}
+
+
+def targets(cases, areas):
+    """[{'cell', 'anchor', 'case', 'figure', 'key', 'limit', 'ours', 'kit', 'ratio', 'met'}]
+    for our cases, then the area target of the cell (case None)."""
     kit_figs = cases[KIT_CASE.key]
-    out = []
-    for case in OUR_CASES:
-        for figure, key, limit in TARGETS:
-            ratio = cases[case.key][key] / kit_figs[key]
-            out.append({'case': case, 'figure': figure, 'key': key, 'limit': limit,
-                        'ours': cases[case.key][key], 'kit': kit_figs[key], 'ratio': ratio,
-                        'met': ratio <= limit})
+    out = [_target(case, figure, key, limit, cases[case.key][key], kit_figs[key])
+           for case in OUR_CASES for figure, key, limit in TARGETS]
+    figure, key, limit = AREA_TARGET
+    out.append(_target(None, figure, key, limit, areas[CELL], areas[KIT_CELL]))
     return out
 
 
 # ---------------------------------------------------------------- report text
 
-UNITS = {'e': (1e-15, 'fJ'), 'c': (1e-15, 'fF'), 'd': (1e-12, 'ps')}
+UNITS = {'e': (1e-15, 'fJ'), 'c': (1e-15, 'fF'), 'd': (1e-12, 'ps'), 'a': (1.0, 'um^2')}
 ROWS = (('energy, rising input (E_rise)', 'e_rise'),
         ('energy, falling input (E_fall)', 'e_fall'),
         ('energy per cycle from VDD (E_cycle)', 'e_cycle'),
@@ -533,13 +534,17 @@ def report_text(m):
     out += ['', f'## Targets ({CELL} / {KIT_CELL} extracted, {KIT_CASE.pin})', '',
             '| figure | target | ' + ' | '.join(f'{c.title}: ratio' for c in OUR_CASES) + ' |',
             '|---|---|' + '---|' * len(OUR_CASES)]
-    by = {(t['case'].key, t['key']): t for t in m['targets']}
+    by = {(t['case'].key, t['key']): t for t in m['targets'] if t['case']}
     for figure, key, limit in TARGETS:
         cells = []
         for c in OUR_CASES:
             t = by[(c.key, key)]
             cells.append(f'{num(t["ratio"])} {"met" if t["met"] else "NOT MET"}')
         out.append(f'| {figure} | <= {limit:.2f}x | ' + ' | '.join(cells) + ' |')
+    area = next(t for t in m['targets'] if t['key'] == AREA_TARGET[1])
+    out.append(f'| {area["figure"]}, the cell\'s | <= {area["limit"]:.2f}x | '
+               + ' | '.join(f'{num(area["ratio"])} {"met" if area["met"] else "NOT MET"}'
+                            for _ in OUR_CASES) + ' |')
     out += ['', '## Conflict-free select', '',
             'S rises, then falls (50 ps ramps) with A and B held at opposite levels (5 fF on X). '
             'Per S edge (window from the start of the S ramp to the next one), in aC (1e-18 C):', '',
@@ -567,70 +572,23 @@ def report_text(m):
     return '\n'.join(out) + '\n'
 
 
-# ---------------------------------------------------------------- UNMET.md
-
-UNMET_HEAD = ('# Unmet figures\n\n'
-              f'Targets of {CELL} against the kit\'s {KIT_CELL} that the measurement does not '
-              'meet, one row each. Written by `python -m signoff.figures report` from the '
-              'measurement (reports/figures.md has the bench); CI regenerates and compares it. '
-              'The release refuses while a row is here. date = the day the row was first '
-              'written (kept while it stays).\n\n')
-UNMET_COLUMNS = ('figure', 'target', 'measured', 'ratio', 'date')
-NO_ROWS = 'No unmet figures.'
-
+# ---------------------------------------------------------------- UNMET.md rows
 
 def unmet_rows(m):
-    """[(figure, target, measured, ratio)] of the targets not met."""
+    """[(figure, target, measured, ratio)] of the targets not met (signoff/unmet.py writes them)."""
     rows = []
     for t in m['targets']:
         if t['met']:
             continue
         ours, unit = _scaled(t['key'], t['ours'])
         kit_v, _ = _scaled(t['key'], t['kit'])
-        rows.append((f'{CELL} {t["case"].title}: {t["figure"]}',
-                     f'<= {t["limit"]:.2f}x {KIT_CELL} {KIT_CASE.pin}',
+        where = f' {t["case"].title}' if t['case'] else ''
+        pin = f' {KIT_CASE.pin}' if t['case'] else ''
+        rows.append((f'{CELL}{where}: {t["figure"]}',
+                     f'<= {t["limit"]:.2f}x {KIT_CELL}{pin}',
                      f'{num(ours)} {unit} vs {num(kit_v)} {unit}',
                      num(t['ratio'])))
     return rows
-
-
-def table_rows(text):
-    """Rows (lists of cell strings) of every markdown table in text, headers and rules left out."""
-    rows, head = [], True
-    for line in text.splitlines():
-        s = line.strip()
-        if not s.startswith('|'):
-            head = True
-            continue
-        cells = [c.strip() for c in s.strip('|').split('|')]
-        if head:          # the header line of a table
-            head = False
-            continue
-        if all(re.fullmatch(r':?-+:?', c) for c in cells):
-            continue
-        rows.append(cells)
-    return rows
-
-
-def unmet_text(m, previous=None, today=None):
-    """UNMET.md text; a row already in `previous` (UNMET.md text) keeps its date."""
-    dates = {r[0]: r[-1] for r in table_rows(previous or '') if len(r) == len(UNMET_COLUMNS)}
-    today = today or datetime.date.today().isoformat()
-    rows = unmet_rows(m)
-    if not rows:
-        return UNMET_HEAD + NO_ROWS + '\n'
-    lines = ['| ' + ' | '.join(UNMET_COLUMNS) + ' |', '|' + '---|' * len(UNMET_COLUMNS)]
-    for r in rows:
-        lines.append('| ' + ' | '.join(r + (dates.get(r[0], today),)) + ' |')
-    return UNMET_HEAD + '\n'.join(lines) + '\n'
-
-
-def has_rows(path=UNMET):
-    """True while UNMET.md lists an unmet figure (a missing file is an error, not 'none')."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f'no unmet list {path}')
-    return bool(table_rows(path.read_text()))
 
 
 # ---------------------------------------------------------------- comparing reports
@@ -659,15 +617,13 @@ def compare_text(committed, fresh, rel=0.01):
 # ---------------------------------------------------------------- CLI
 
 def write(m, out_dir=REPO):
-    """Write reports/figures.md and UNMET.md under out_dir; returns their paths."""
+    """Write reports/figures.md and UNMET.md (the whole list: signoff/unmet.py) under out_dir;
+    returns their paths."""
     out_dir = Path(out_dir)
     report = out_dir / 'reports' / 'figures.md'
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(report_text(m))
-    unmet = out_dir / 'UNMET.md'
-    previous = unmet.read_text() if unmet.is_file() else None
-    unmet.write_text(unmet_text(m, previous))
-    return report, unmet
+    return report, unmet.write(out_dir / 'UNMET.md', unmet_rows(m), m)
 
 
 def main(argv=None):
@@ -679,17 +635,7 @@ def main(argv=None):
     rep.add_argument('--run-dir', default=str(REPO / 'run' / 'figures'))
     rep.add_argument('--jobs', type=int, default=1)
     rep.add_argument('--out-dir', default=str(REPO), help='where reports/ and UNMET.md go')
-    chk = sub.add_parser('check', help='print the unmet list (exit 0)')
-    chk.add_argument('unmet', nargs='?', default=str(UNMET))
     args = ap.parse_args(argv)
-    if args.command == 'check':
-        path = Path(args.unmet)
-        if not path.is_file():
-            sys.exit(f'figures: no unmet list {path}')
-        print(path.read_text(), end='')
-        rows = table_rows(path.read_text())
-        print(f'figures: {len(rows)} unmet figure{"s" if len(rows) != 1 else ""}')
-        return 0
     try:
         run_dir = Path(args.run_dir)
         gds = args.gds

@@ -1,4 +1,4 @@
-"""signoff/figures.py: the reported figures, the conflict-free check, UNMET.md.
+"""signoff/figures.py: the reported figures, the conflict-free check, UNMET.md regenerated.
 
 The module runs once on the session's built GDS and its extracted blat_tgmux2_1 (conftest);
 it extracts the kit's sg13g2_mux2_1 itself. Needs the kit, klayout, .venv-kpex, ngspice;
@@ -31,7 +31,7 @@ import functools
 import pytest
 
 from blat import kit
-from signoff import figures, liberty
+from signoff import figures, liberty, unmet
 
 LIB = 'views/lib/blat_typ_1p20V_25C.lib'
 
@@ -184,12 +184,19 @@ def test_committed_report_equals_regenerated(measured, repo):
 
 
 def test_committed_unmet_equals_regenerated(measured, repo):
+    """The whole list regenerated: the brief's open rows (figure benches and proofs judged
+    from this measurement) and the unmet figures; dates kept from the committed list."""
     committed = (repo / 'UNMET.md').read_text()
-    diffs = figures.compare_text(committed, figures.unmet_text(measured, previous=committed))
+    lib = unmet.Library.current()
+    fresh = unmet.text(unmet.open_rows(lib, measured), figures.unmet_rows(measured),
+                       previous=committed)
+    diffs = figures.compare_text(committed, fresh)
     assert not diffs, 'UNMET.md is stale (python -m signoff.figures report):\n' + '\n'.join(diffs)
-    unmet = [t for t in measured['targets'] if not t['met']]
-    assert figures.has_rows(repo / 'UNMET.md') == bool(unmet)
-    assert len(figures.table_rows(committed)) == len(unmet)
+    assert unmet.honesty(committed, lib, measured) == []
+    not_met = [t for t in measured['targets'] if not t['met']]
+    figure_rows = [rows for head, rows in unmet.tables(committed)
+                   if head[0] == unmet.FIGURE_COLUMNS[0]]
+    assert len(figure_rows[0] if figure_rows else []) == len(not_met)
 
 
 def test_compare_catches_a_two_percent_change_and_a_changed_word():
@@ -201,26 +208,28 @@ def test_compare_catches_a_two_percent_change_and_a_changed_word():
     assert figures.compare_text(text, text + 'more\n')
 
 
-def test_unmet_list_rows_dates_and_check(tmp_path, capsys):
+def test_unmet_figure_rows():
     case = figures.OUR_CASES[0]
     targets = [{'case': case, 'figure': 'delay, rising input', 'key': 'd_rise', 'limit': 1.05,
                 'ours': 124e-12, 'kit': 111e-12, 'ratio': 124 / 111, 'met': False},
                {'case': case, 'figure': 'energy per cycle', 'key': 'e_cycle', 'limit': 0.6,
-                'ours': 9e-15, 'kit': 18e-15, 'ratio': 0.5, 'met': True}]
-    text = figures.unmet_text({'targets': targets}, today='2026-01-02')
-    rows = figures.table_rows(text)
-    assert rows == [[f'{figures.CELL} A (S=1, B=0): delay, rising input',
-                     f'<= 1.05x {figures.KIT_CELL} A0', '124 ps vs 111 ps', '1.12', '2026-01-02']]
-    # a row that stays keeps its first date
-    again = figures.unmet_text({'targets': targets}, previous=text, today='2026-03-04')
-    assert figures.table_rows(again)[0][-1] == '2026-01-02'
-    path = tmp_path / 'UNMET.md'
-    path.write_text(text)
-    assert figures.has_rows(path)
-    assert figures.main(['check', str(path)]) == 0
-    assert '124 ps vs 111 ps' in capsys.readouterr().out
-    targets[0]['met'] = True
-    path.write_text(figures.unmet_text({'targets': targets}))
-    assert not figures.has_rows(path)
-    with pytest.raises(FileNotFoundError):
-        figures.has_rows(tmp_path / 'missing.md')
+                'ours': 9e-15, 'kit': 18e-15, 'ratio': 0.5, 'met': True},
+               {'case': None, 'figure': 'area (prBoundary)', 'key': 'area', 'limit': 1.0,
+                'ours': 29.03, 'kit': 18.14, 'ratio': 29.03 / 18.14, 'met': False}]
+    assert figures.unmet_rows({'targets': targets}) == [
+        (f'{figures.CELL} A (S=1, B=0): delay, rising input', f'<= 1.05x {figures.KIT_CELL} A0',
+         '124 ps vs 111 ps', '1.12'),
+        (f'{figures.CELL}: area (prBoundary)', f'<= 1.00x {figures.KIT_CELL}',
+         '29.0 um^2 vs 18.1 um^2', '1.60')]
+
+
+def test_targets_hold_the_area_and_name_their_anchor():
+    cases = {c.key: {key: 1.0 for _, key, _ in figures.TARGETS}
+             for c in figures.OUR_CASES + (figures.KIT_CASE,)}
+    areas = {figures.CELL: 18.15, figures.KIT_CELL: 18.144}     # just past 1.0x
+    found = figures.targets(cases, areas)
+    assert {(t['cell'], t['anchor']) for t in found} == {(figures.CELL, figures.KIT_CELL)}
+    area = [t for t in found if t['key'] == 'area']
+    assert len(area) == 1 and area[0]['case'] is None and not area[0]['met']
+    areas[figures.CELL] = 18.144
+    assert [t['met'] for t in figures.targets(cases, areas) if t['key'] == 'area'] == [True]

@@ -29,7 +29,8 @@ COMMANDS = [
     ('signoff.sim', ['{tmp}/sim', 'blat_inv_1={repo}/views/cdl/blat.cdl']),
     ('signoff.dc', ['{repo}/views/cdl/blat.cdl', '{tmp}/dc']),
     ('signoff.figures', ['report', '--gds', '{gds}', '--run-dir', '{tmp}/fig', '--out-dir', '{tmp}']),
-    ('signoff.figures', ['check']),
+    ('signoff.unmet', ['check']),
+    ('signoff.unmet', ['release', '{repo}/UNMET.md']),
     ('signoff.liberty', ['compare', '{repo}/views/lib/blat_typ_1p20V_25C.lib',
                          '{repo}/views/lib/blat_typ_1p20V_25C.lib']),
 ]

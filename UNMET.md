@@ -1,6 +1,48 @@
-# Unmet figures
+# Not yet done
 
-Targets of blat_tgmux2_1 against the kit's sg13g2_mux2_1 that the measurement does not meet, one row each. Written by `python -m signoff.figures report` from the measurement (reports/figures.md has the bench); CI regenerates and compares it. The release refuses while a row is here. date = the day the row was first written (kept while it stays).
+The one list of what the brief asks and Blat does not have yet: every primitive, row cell, corner, figure bench and proof of the brief not yet built (blat/brief.py), then every figure target the measurement does not meet (reports/figures.md has the bench). Written by `python -m signoff.figures report` (signoff/unmet.py); CI regenerates and compares it. `make release` refuses while a row is here. date = the day the row was first written (kept while it stays).
+
+## Not yet built
+
+| row | kind | what | missing | date |
+|---|---|---|---|---|
+| clocked inverter | primitive | C2MOS / tristate inverter: EN, ENB, A, Y | PCell cinv not registered | 2026-12-16 |
+| well tie | primitive | N+ in NWell to VDD, P+ in the substrate to VSS; width in sites | PCell welltie not registered | 2026-12-16 |
+| blat_inv_2 | cell | inverter, drive 2 | not in the catalog | 2026-12-16 |
+| blat_inv_4 | cell | inverter, drive 4 | not in the catalog | 2026-12-16 |
+| blat_tgmux2_2 | cell | conflict-free TG mux, X = S ? A : B, drive 2 | not in the catalog | 2026-12-16 |
+| blat_tgmux2_4 | cell | conflict-free TG mux, X = S ? A : B, drive 4 | not in the catalog | 2026-12-16 |
+| blat_dlhq_1 | cell | transparent-high D latch, drive 1 | no LEF macro, Liberty typ, Liberty slow, Verilog module | 2026-12-16 |
+| blat_dlhq_2 | cell | transparent-high D latch, drive 2 | not in the catalog | 2026-12-16 |
+| blat_dlhq_4 | cell | transparent-high D latch, drive 4 | not in the catalog | 2026-12-16 |
+| blat_tap_1 | cell | well tap (CLASS CORE WELLTAP) | no LEF macro, Liberty typ, Liberty slow, Verilog module | 2026-12-16 |
+| blat_lgcp_1 | cell | integrated clock gate, drive 1 | not in the catalog | 2026-12-16 |
+| blat_lgcp_2 | cell | integrated clock gate, drive 2 | not in the catalog | 2026-12-16 |
+| blat_lgcp_4 | cell | integrated clock gate, drive 4 | not in the catalog | 2026-12-16 |
+| blat_slgcp_1 | cell | integrated clock gate with test enable, drive 1 | not in the catalog | 2026-12-16 |
+| blat_slgcp_2 | cell | integrated clock gate with test enable, drive 2 | not in the catalog | 2026-12-16 |
+| blat_slgcp_4 | cell | integrated clock gate with test enable, drive 4 | not in the catalog | 2026-12-16 |
+| blat_clkmux2_1 | cell | glitch-free two-input clock mux, drive 1 | not in the catalog | 2026-12-16 |
+| blat_clkmux2_2 | cell | glitch-free two-input clock mux, drive 2 | not in the catalog | 2026-12-16 |
+| blat_clkmux2_4 | cell | glitch-free two-input clock mux, drive 4 | not in the catalog | 2026-12-16 |
+| blat_dlhrq_1 | cell | transparent-high D latch with reset, drive 1 | not in the catalog | 2026-12-16 |
+| blat_dlhrq_2 | cell | transparent-high D latch with reset, drive 2 | not in the catalog | 2026-12-16 |
+| blat_dlhrq_4 | cell | transparent-high D latch with reset, drive 4 | not in the catalog | 2026-12-16 |
+| blat_dllq_1 | cell | negative-enable D latch, drive 1 | not in the catalog | 2026-12-16 |
+| blat_dllq_2 | cell | negative-enable D latch, drive 2 | not in the catalog | 2026-12-16 |
+| blat_dllq_4 | cell | negative-enable D latch, drive 4 | not in the catalog | 2026-12-16 |
+| blat_dllrq_1 | cell | negative-enable D latch with reset, drive 1 | not in the catalog | 2026-12-16 |
+| blat_dllrq_2 | cell | negative-enable D latch with reset, drive 2 | not in the catalog | 2026-12-16 |
+| blat_dllrq_4 | cell | negative-enable D latch with reset, drive 4 | not in the catalog | 2026-12-16 |
+| blat_sdlhq_1 | cell | scan latch (next release) | not in the catalog | 2026-12-16 |
+| blat_clkmux4_1 | cell | four-input clock mux (next release) | not in the catalog | 2026-12-16 |
+| fast corner | corner | Liberty at mos_ff, 1.32 V, -40 C | not in char/corners.py | 2026-12-16 |
+| figures beside sg13g2_dlhq_1 | figures | energy per clock edge and clock-pin capacitance of blat_dlhq_1 beside sg13g2_dlhq_1 | not measured yet | 2026-12-16 |
+| figures beside sg13g2_slgcp_1 | figures | energy per clock edge and clock-pin capacitance of blat_slgcp_1 beside sg13g2_slgcp_1 | not measured yet | 2026-12-16 |
+| clock-mux planted fault caught | proof | blat_clkmux2_1 with a select decode that lets both paths overlap fails its check | not run yet | 2026-12-16 |
+| clock-mux no two paths conduct | proof | ngspice: no supply current flows through two active paths of blat_clkmux2_1 at once | not run yet | 2026-12-16 |
+
+## Unmet figures
 
 | figure | target | measured | ratio | date |
 |---|---|---|---|---|
@@ -10,3 +52,4 @@ Targets of blat_tgmux2_1 against the kit's sg13g2_mux2_1 that the measurement do
 | blat_tgmux2_1 B (S=0, A=0): pin capacitance, rising input | <= 0.70x sg13g2_mux2_1 A0 | 3.82 fF vs 3.97 fF | 0.961 | 2026-12-16 |
 | blat_tgmux2_1 B (S=0, A=0): pin capacitance, falling input | <= 0.70x sg13g2_mux2_1 A0 | 3.82 fF vs 3.97 fF | 0.961 | 2026-12-16 |
 | blat_tgmux2_1 B (S=0, A=0): delay, rising input | <= 1.05x sg13g2_mux2_1 A0 | 122 ps vs 111 ps | 1.10 | 2026-12-16 |
+| blat_tgmux2_1: area (prBoundary) | <= 1.00x sg13g2_mux2_1 | 29.0 um^2 vs 18.1 um^2 | 1.60 | 2026-12-16 |

@@ -33,6 +33,7 @@ Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a windo
 | pin capacitance, falling input | <= 0.70x | 0.974 NOT MET | 0.961 NOT MET |
 | delay, rising input | <= 1.05x | 1.12 NOT MET | 1.10 NOT MET |
 | delay, falling input | <= 1.05x | 1.03 met | 1.04 met |
+| area (prBoundary), the cell's | <= 1.00x | 1.60 NOT MET | 1.60 NOT MET |
 
 ## Conflict-free select
 
