@@ -37,9 +37,10 @@ COMMANDS = [
 
 
 def _kits(tmp_path):
-    """PDK_ROOT values that hold no SG13G2 kit, and the path each one makes Blat look for."""
+    """PDK_ROOT values that hold no SG13G2 kit, and the path each one makes Blat look for.
+    The other kit is the made-up `nokit`: no kit but the one on this machine is named."""
     other = tmp_path / 'other_root'
-    (other / 'sky130A' / 'libs.tech').mkdir(parents=True)
+    (other / 'nokit' / 'libs.tech').mkdir(parents=True)
     fake = tmp_path / 'fake_root'
     (fake / kit.KIT_NAME / 'libs.tech').mkdir(parents=True)        # named right, not SG13G2
     return {'absent': tmp_path / 'nothing', 'other kit': other, 'not sg13g2': fake}
