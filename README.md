@@ -13,12 +13,19 @@ make build     # the library: build/blat.gds and the views regenerated from it
 make check     # every gate (what CI runs: .ci/run installs the packages, then this)
 ```
 
+`make build JOBS=N` runs at most N ngspice / klayout-pex processes at once (default: `nproc`,
+every core; on a shared machine pass fewer). The first `make build` or `make check` installs
+klayout-pex from the package registry (pip) into `.venv-kpex` (`signoff/setup_kpex.sh`; the
+pinned version, once); `make check` also makes `.venv` with pytest.
+`make release` refuses (exit 1, printing the rows) while `UNMET.md` holds a row.
+
 `make build` draws every cell from its PCell into `build/blat.gds` (never committed), writes
 `views/lef/blat.lef` from the layout, extracts each cell with klayout-pex and characterizes it
 with ngspice into `views/lib/blat_typ_1p20V_25C.lib` and `views/lib/blat_slow_1p08V_125C.lib`,
 writes `views/verilog/blat.v` with delays read from the typ Liberty, and regenerates
-`reports/figures.md` and `UNMET.md`. The CDL schematics in `views/cdl/blat.cdl` are written by
-hand, never derived from the layout.
+`reports/figures.md` and `UNMET.md`. The CDL schematics are written by hand, never derived
+from the layout: `views/cdl/blat.cdl` holds the row cells only (the file a user passes to the
+flow, e.g. `write_cdl -masters`), `views/cdl/primitives.cdl` the primitives' test subcircuits.
 
 ## Using the PCells
 
@@ -29,10 +36,19 @@ import blat                      # registers the library 'Blat'
 
 layout = db.Layout()
 layout.technology_name = 'sg13g2'
+top = layout.create_cell('TOP')
 mux = layout.create_cell('tgmux2', 'Blat', {'drive': '1', 'wn_out': '0.55u', 'wp_out': '0.84u'})
 inv = layout.create_cell('inv', 'Blat', {'drive': '2', 'wn': '0.62u', 'wp': '1.00u'})
+# A PCell variant is written only through an instance: place each one in a top cell.
+top.insert(db.CellInstArray(mux.cell_index(), db.Trans()))
+top.insert(db.CellInstArray(inv.cell_index(), db.Trans(mux.bbox().width(), 0)))
 layout.write('mine.gds')
 ```
+
+A PCell variant left alone as a top cell is not written: `layout.write` then makes an empty
+GDS and `klayout -zz` still exits 0. Place it (as above), or make it a static cell of its own
+(`static = layout.create_cell('mine'); static.copy_tree(mux)`, as `blat/build.py` does).
+`tests/test_readme.py` runs this very block under `klayout -zz` and reads the GDS back.
 
 Parameters are strings, like the kit's PCells. A bad one (an unknown drive, a width below
 one contact's 0.30 um or above the largest finger, a value that is not a string, a length off
@@ -45,6 +61,9 @@ or parameter name (plain `create_cell` returns `None` there).
 | `inv` | drive `1`/`2`/`4`, `wn`, `wp` (per finger) | `blat_inv_1` |
 | `tg` | `wn`, `wp` | (primitive `blat_tg`, not a row cell) |
 | `tgmux2` | drive `1`, `wn_out`, `wp_out` | `blat_tgmux2_1`: X = S ? A : B |
+| `cinv` | `wn`, `wp` | (primitive `blat_cinv`: clocked inverter, Y = !A while EN = 1 / ENB = 0) |
+| `dlhq` | drive `1` | `blat_dlhq_1`: transparent-high D latch, Q follows D while GATE = 1 |
+| `welltie` | `sites` | `blat_tap_1`: well tap (N+ to VDD in NWell, P+ to VSS); the row frame's ties |
 
 `blat_tgmux2_1` passes A or B through a complementary transmission gate into a node that two
 inverters restore. Its select decode is break-before-make (NAND/NOR with cross-fed inverters),
@@ -56,11 +75,14 @@ so the two gates never conduct together: the conflict-free rule of the reference
   tracks), `cells/` (one module per cell family), `library.py`, `catalog.py` (the row cells),
   `build.py`, `kit.py` (finds the kit; `nokit` otherwise).
 - `signoff/` one module per gate: `drc`, `lvs`, `pex`, `sim`, `dc`, `lef`, `liberty`,
-  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures`.
+  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures`, `unmet`.
 - `char/` the Liberty characterizer (ngspice, kit models).
 - `views/` committed views; `block/` the OpenROAD block; `tests/` pytest with `cases/`
   (inputs we wrote) and `fixtures/` (inputs taken from elsewhere).
-- `UNMET.md` the one list of figures not yet met; CI prints it, no release while it has a row.
+- `UNMET.md` the one list of everything not yet done: each row of the brief (`blat/brief.py`:
+  primitives, cells, corners, figure benches, proofs) not yet built, with what it lacks, and each
+  figure target not met. Written by `signoff/unmet.py` (called by `signoff.figures report`);
+  CI prints it and checks it both ways; `make release` refuses while it has a row.
 
 ## Tools and packages
 
