@@ -55,22 +55,18 @@ class Canvas:
 
     # --- row frame -------------------------------------------------------
     def frame(self, width):
-        """Rails, ties under the rails, NWell, pSD, prBoundary: abuts sg13g2_stdcell."""
+        """Rails, the well ties under them (blat.cells.welltie.draw_ties), pSD, prBoundary:
+        abuts sg13g2_stdcell."""
         if width % tech.SITE_WIDTH:
             raise ValueError(f'cell width {width} nm is not a multiple of the {tech.SITE_WIDTH} nm site')
+        from blat.cells.welltie import draw_ties    # the cells import this module
         h = tech.ROW_HEIGHT
         for y in (0, h):
             self.box(tech.Metal1, 0, y - tech.RAIL_HALF, width, y + tech.RAIL_HALF)
-            self.box(tech.Activ, 0, y - tech.TIE_HALF, width, y + tech.TIE_HALF)
-            for x in range(tech.TIE_CONT_PITCH // 2, width, tech.TIE_CONT_PITCH):
-                self.cont(x, y)
-        # Substrate tie is P+ (pSD); the NWell tie is N+ (no pSD).
-        self.box(tech.pSD, -tech.PSD_OVERHANG, -tech.PSD_TIE_HALF,
-                 width + tech.PSD_OVERHANG, tech.PSD_TIE_HALF)
+        draw_ties(self, width)
+        # pSD over the PMOS row.
         self.box(tech.pSD, -tech.PSD_OVERHANG, tech.PSD_TOP_BOTTOM,
                  width + tech.PSD_OVERHANG, tech.PSD_TOP)
-        self.box(tech.NWell, -tech.NWELL_OVERHANG, tech.NWELL_BOTTOM,
-                 width + tech.NWELL_OVERHANG, h + tech.TIE_HALF + R['NW.e'])
         self.box(tech.prBoundary, 0, 0, width, h)
         self.box(tech.Metal1_pin, 0, -tech.RAIL_HALF, width, tech.RAIL_HALF)
         self.box(tech.Metal1_pin, 0, h - tech.RAIL_HALF, width, h + tech.RAIL_HALF)

@@ -1,15 +1,19 @@
 """The Blat library: every PCell under one klayout.db Library named 'Blat'."""
 import klayout.db as db
 
+from blat.cells.cinv import Cinv
 from blat.cells.inv import Inv
 from blat.cells.tg import Tg
 from blat.cells.tgmux2 import TgMux2
+from blat.cells.welltie import WellTie
 
 LIBRARY_NAME = 'Blat'
 PCELLS = {
+    'cinv': Cinv,
     'inv': Inv,
     'tg': Tg,
     'tgmux2': TgMux2,
+    'welltie': WellTie,
 }
 
 

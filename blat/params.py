@@ -45,3 +45,12 @@ def length_nm(name, value, minimum, maximum=None):
         raise BadParameter(f'{name}={value!r} is above the largest single finger {maximum / 1000:g}u '
                            f'that fits the {tech.ROW_HEIGHT / 1000:g} um row')
     return grid
+
+
+def sites(value):
+    """A cell width in whole sites: a positive integer written as a string ('1', '4')."""
+    value = _string('sites', value).strip()
+    if not re.fullmatch(r'[0-9]+', value) or int(value) < 1:
+        raise BadParameter(f"sites={value!r} is not a whole number of "
+                           f"{tech.SITE_WIDTH / 1000:g} um sites (1 or more, e.g. '1')")
+    return int(value)

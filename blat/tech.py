@@ -42,6 +42,7 @@ RULES = {
     'pSD.c': 180,   # pSD enclosure of P+Activ in NWell
     'pSD.i': 300,   # pSD enclosure of PFET gate
     'pSD.j': 300,   # pSD space to NFET gate
+    'pSD.k': 250000,  # pSD area, nm2
 }
 
 
