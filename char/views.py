@@ -41,7 +41,7 @@ def spec(name, area):
 
 def extracted_netlists(gds, run_dir, names=None):
     """{cell: extracted netlist path}."""
-    return {n: pex.extract(gds, n, Path(run_dir) / 'pex' / n) for n in (names or catalog.ROW_CELLS)}
+    return {n: pex.extract(gds, n, Path(run_dir) / 'pex' / n) for n in (names or catalog.logic_cells())}
 
 
 def characterize_all(gds, netlists, run_dir, jobs, corners=None):
@@ -51,7 +51,7 @@ def characterize_all(gds, netlists, run_dir, jobs, corners=None):
         results[corner] = [
             characterize.characterize(str(path), name, spec(name, cell_area(gds, name)), corner,
                                       str(Path(run_dir) / 'char' / corner / name), jobs)
-            for name, path in netlists.items() if name in catalog.ROW_CELLS]
+            for name, path in netlists.items() if name in catalog.logic_cells()]
     return results
 
 

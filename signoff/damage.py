@@ -9,6 +9,10 @@
   swap_labels(cell, a, b)    two input pins swapped in the layout (LVS)
   cut_node(cell, box)        a Metal1 wire of an inner node cut (LVS)
   move_lef_pin(lef_text, macro, pin, dx)  a LEF pin rect moved off its shape (LEF check)
+  drop_tie(cell, rail)             the tie Activ under rail 'VDD' (N+) or 'VSS' (P+) and
+                                   its contacts removed (tie test, signoff.tap)
+  drop_tie_contacts(cell, rail, k) k contacts of that tie removed (tie resistance bound)
+  short_rails(cell)                a Metal1 strap from the VSS rail to the VDD rail (LVS)
 
 Each works on a copy (signoff.gds.flat_copy): the source layout is never changed.
 """
@@ -121,3 +125,60 @@ def move_lef_pin(lef_text, macro, pin, dx_um):
             lines[i] = f'{indent}RECT {x0 + dx_um:g} {y0:g} {x1 + dx_um:g} {y1:g} ;\n'
             return ''.join(lines)
     raise KeyError(f'LEF has no PORT RECT for {macro}/{pin}')
+
+
+RAIL_Y = {'VSS': 0, 'VDD': tech.ROW_HEIGHT}
+
+
+def _tie_shapes(cell, rail):
+    """The Activ shapes of a flat cell's tie under `rail`: the Activ across the rail's centre line."""
+    if rail not in RAIL_Y:
+        raise KeyError(f'rail {rail!r}: expected one of {", ".join(RAIL_Y)}')
+    y = RAIL_Y[rail]
+    shapes = cell.shapes(_li(cell, tech.Activ))
+    ties = [s for s in shapes.each() if s.bbox().bottom < y < s.bbox().top]
+    if not ties:
+        raise ValueError(f'{cell.name}: no tie Activ under the {rail} rail')
+    return shapes, ties
+
+
+def _tie_contacts(cell, ties):
+    conts = cell.shapes(_li(cell, tech.Cont))
+    tie = db.Region()
+    for s in ties:
+        tie.insert(s.polygon)
+    return conts, sorted((s for s in conts.each() if not db.Region(s.polygon).inside(tie).is_empty()),
+                         key=lambda s: (s.bbox().left, s.bbox().bottom))
+
+
+def drop_tie(cell, rail):
+    """Remove the tie Activ under `rail` and the contacts on it; return the Activ area (nm2)."""
+    shapes, ties = _tie_shapes(cell, rail)
+    conts, on_tie = _tie_contacts(cell, ties)
+    for s in on_tie:
+        conts.erase(s)
+    area = sum(s.polygon.area() for s in ties)
+    for s in ties:
+        shapes.erase(s)
+    return area
+
+
+def drop_tie_contacts(cell, rail, k):
+    """Remove the first k (left to right) contacts of the tie under `rail`; return how many
+    it has left."""
+    _, ties = _tie_shapes(cell, rail)
+    conts, on_tie = _tie_contacts(cell, ties)
+    if k > len(on_tie):
+        raise ValueError(f'{cell.name}: the {rail} tie has {len(on_tie)} contacts, cannot drop {k}')
+    for s in on_tie[:k]:
+        conts.erase(s)
+    return len(on_tie) - k
+
+
+def short_rails(cell):
+    """A Metal1 strap, M1.a wide, from the VSS rail to the VDD rail in the middle of the cell."""
+    x = cell.bbox_per_layer(_li(cell, tech.prBoundary)).center().x
+    half = tech.RULES['M1.a'] // 2
+    box = db.Box(x - half, RAIL_Y['VSS'], x + half, RAIL_Y['VDD'])
+    cell.shapes(_li(cell, tech.Metal1)).insert(box)
+    return box

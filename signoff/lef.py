@@ -97,7 +97,9 @@ def macro(cell):
     if set(pins) != expected:
         raise ValueError(f'{name}: labelled pins {sorted(pins)} differ from the catalog {sorted(expected)}')
     antenna = _antenna_areas(cell)
-    lines = [f'MACRO {name}', '  CLASS CORE ;', '  ORIGIN 0 0 ;', f'  FOREIGN {name} 0 0 ;',
+    # A well tap is CORE WELLTAP, so a placer can drop it in rows of tapless cells.
+    cls = 'CORE WELLTAP' if entry['kind'] == 'welltap' else 'CORE'
+    lines = [f'MACRO {name}', f'  CLASS {cls} ;', '  ORIGIN 0 0 ;', f'  FOREIGN {name} 0 0 ;',
              f'  SIZE {_fmt(box.width())} BY {_fmt(box.height())} ;', '  SYMMETRY X Y ;',
              '  SITE CoreSite ;']
     for pin in list(entry['pins']) + list(catalog.SUPPLY_PINS):

@@ -60,9 +60,10 @@ def built_gds(regen):
 
 @pytest.fixture(scope='session')
 def extracted(built_gds, run_root):
-    """{cell: klayout-pex netlist} for every row cell and the TG primitive."""
+    """{cell: klayout-pex netlist} for every row cell with devices (not the well taps:
+    their test is signoff.tap) and every primitive."""
     from signoff import pex
-    names = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
+    names = catalog.logic_cells() + list(build.PRIMITIVES)
     return {n: pex.extract(built_gds, n, run_root / 'pex' / n) for n in names}
 
 

@@ -2,8 +2,11 @@
 
 DRC: every cell on one sheet (counts per cell), the abutment array, and a copy of the mux
 whose Metal1 pair at exactly M1.b is narrowed to 175 nm beside one left at 180 nm.
-LVS: every cell against views/cdl/blat.cdl, and damaged copies (only contact removed,
-data inputs swapped, inner node cut) that must not match.
+LVS: every cell against views/cdl/blat.cdl (primitives: primitives.cdl), and damaged copies
+(only contact removed, data inputs swapped, inner node cut) that must not match. A well tap
+has no device, and the kit deck compares no device-less circuit (signoff/tap.py says why):
+it is checked in a row beside blat_inv_1 (signoff.tap.context_layout), where it must add no
+device and join no nets; the same with its rails strapped together must not match.
 XOR: no cell equal to a kit cell.
 """
 from concurrent.futures import ThreadPoolExecutor
@@ -14,10 +17,12 @@ import pytest
 from blat import build, catalog, tech
 from blat.cells import tgmux2
 from blat.draw import TRACK
-from signoff import array, damage, drc, gds, lvs, xor
+from signoff import array, damage, drc, gds, lvs, tap, xor
 
 MUX = 'blat_tgmux2_1'
 CELLS = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
+TAPS = catalog.cells_of('welltap')
+LVS_CELLS = [c for c in CELLS if c not in TAPS]
 
 
 def _write(layout, path):
@@ -124,7 +129,8 @@ W_CASES = {'w_plus5': '0.555u', 'w_minus5': '0.545u', 'w_exact': '0.55u'}
 @pytest.fixture(scope='session')
 def lvs_results(built_gds, lvs_damage_gds, run_root, repo, jobs):
     cdl = catalog.CDL
-    runs = {c: (built_gds, c, catalog.cdl_file(c)) for c in CELLS}
+    runs = {c: (built_gds, c, catalog.cdl_file(c)) for c in LVS_CELLS}
+    runs.update(_tap_context_runs(built_gds, run_root / 'lvs_context'))
     runs.update({f'damage_{k}': (g, MUX, cdl) for k, g in lvs_damage_gds.items()})
     text = cdl.read_text()
     assert W_LINE in text
@@ -138,10 +144,38 @@ def lvs_results(built_gds, lvs_damage_gds, run_root, repo, jobs):
         return {k: f.result() for k, f in futures.items()}
 
 
-@pytest.mark.parametrize('cell', CELLS)
+def _tap_context_runs(built_gds, folder):
+    """{case: (gds, top, cdl)}: each tap in a row beside the neighbour, and the same with
+    the tap's rails strapped together."""
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = {}
+    for name in TAPS:
+        for case in ('row', 'shorted'):
+            src = gds.read_layout(built_gds)
+            if case == 'shorted':
+                damage.short_rails(src.cell(name))
+            top = f'{name}_in_row'
+            layout, _ = tap.context_layout(src, name, top)
+            path = _write(layout, folder / f'{name}_{case}.gds')
+            runs[f'{name}_{case}'] = (path, top, tap.context_cdl(name, folder / f'{name}.cdl', top))
+    return runs
+
+
+@pytest.mark.parametrize('cell', LVS_CELLS)
 def test_lvs_matches_schematic(lvs_results, cell):
     result = lvs_results[cell]
     assert result.match, result.reasons
+
+
+@pytest.mark.parametrize('cell', TAPS)
+def test_lvs_tap_in_a_row_matches(lvs_results, cell):
+    result = lvs_results[f'{cell}_row']
+    assert result.match, result.reasons
+
+
+@pytest.mark.parametrize('cell', TAPS)
+def test_lvs_tap_with_rails_shorted_fails(lvs_results, cell):
+    assert not lvs_results[f'{cell}_shorted'].match, f'LVS matched {cell} with VDD strapped to VSS'
 
 
 @pytest.mark.parametrize('case', ['no_contact', 'swapped', 'node_cut'])

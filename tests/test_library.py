@@ -37,6 +37,7 @@ def _run_user(tmp_path, repo, pcell, params):
     ('inv', {'drive': '4', 'wn': '0.42u', 'wp': '640n'}),
     ('tg', {'wn': '0.30u', 'wp': '0.30u'}),
     ('tgmux2', {'drive': '1', 'wn_out': '0.55u', 'wp_out': '0.84u'}),
+    ('cinv', {'wn': '0.30u', 'wp': '0.30u'}),
 ])
 def test_user_script_makes_cells(tmp_path, repo, pcell, params):
     proc, out = _run_user(tmp_path, repo, pcell, params)
@@ -51,6 +52,36 @@ def test_user_script_makes_cells(tmp_path, repo, pcell, params):
     assert layout.find_layer(5, 0) is not None and layout.find_layer(8, 25) is not None
 
 
+@pytest.mark.parametrize('sites', ['1', '3'])
+def test_user_script_makes_well_ties(tmp_path, repo, sites):
+    proc, out = _run_user(tmp_path, repo, 'welltie', {'sites': sites})
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.cell('top')
+    boundary = top.bbox_per_layer(layout.find_layer(189, 4))
+    assert boundary.width() == 480 * int(sites) and boundary.height() == 3780
+    # One tie contact a site under each rail, no transistor.
+    assert top.bbox_per_layer(layout.find_layer(6, 0)).empty() is False
+    conts = sum(1 for _ in top.begin_shapes_rec(layout.find_layer(6, 0)).each())
+    assert conts == 2 * int(sites)
+    assert layout.find_layer(5, 0) is None
+
+
+@pytest.mark.parametrize('params, words', [
+    ({'sites': '0'}, "sites='0'"),                  # no width
+    ({'sites': '1.5'}, "sites='1.5'"),              # not whole sites
+    ({'sites': 'one'}, "sites='one'"),
+    ({'sites': 1}, 'must be a string'),
+])
+def test_user_script_bad_sites_fails_loudly(tmp_path, repo, params, words):
+    proc, out = _run_user(tmp_path, repo, 'welltie', params)
+    assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
+    assert words in proc.stderr, proc.stderr
+    assert not out.exists()
+
+
 @pytest.mark.parametrize('params, words', [
     ({'drive': '3'}, "drive='3'"),                 # unknown drive
     ({'drive': '1', 'wn': '0.29u'}, "wn='0.29u'"),  # just below one contact's width
@@ -60,6 +91,15 @@ def test_user_script_makes_cells(tmp_path, repo, pcell, params):
 ])
 def test_user_script_bad_parameter_fails_loudly(tmp_path, repo, params, words):
     proc, out = _run_user(tmp_path, repo, 'inv', params)
+    assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
+    assert words in proc.stderr, proc.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize('params, words', [({'wn': '0.305u'}, "wn='0.305u'"),
+                                            ({'wp': '0.295u'}, "wp='0.295u'")])
+def test_user_script_bad_cinv_width_fails_loudly(tmp_path, repo, params, words):
+    proc, out = _run_user(tmp_path, repo, 'cinv', params)
     assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
     assert words in proc.stderr, proc.stderr
     assert not out.exists()

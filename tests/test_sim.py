@@ -78,9 +78,9 @@ def test_level_thresholds():
 
 
 def test_all_row_cells_pass_typ_and_slow(extracted, run_root, jobs):
-    netlists = {c: extracted[c] for c in catalog.ROW_CELLS}
+    netlists = {c: extracted[c] for c in catalog.logic_cells()}
     runs = sim.simulate_all(netlists, run_root / 'sim' / 'good', _jobs(jobs))
-    assert set(runs) == {(c, k) for c in catalog.ROW_CELLS for k in sim.CORNERS}
+    assert set(runs) == {(c, k) for c in catalog.logic_cells() for k in sim.CORNERS}
     for (cell, corner), r in runs.items():
         assert r.problems == [], '\n'.join(r.problems)
         n = len(catalog.inputs(cell))

@@ -37,3 +37,15 @@ def test_lef_macros_are_row_cells(repo):
         assert 'CLASS CORE ;' in block and 'SITE CoreSite ;' in block and 'SYMMETRY X Y ;' in block
         assert f'FOREIGN {name} 0 0 ;' in block
         assert 'USE POWER ;' in block and 'USE GROUND ;' in block
+
+
+def test_lef_well_tap_is_a_welltap_with_supplies_only(repo):
+    from blat import catalog
+    text = (repo / 'views' / 'lef' / 'blat.lef').read_text()
+    for name in catalog.cells_of('welltap'):
+        block = text.split(f'MACRO {name}\n')[1].split(f'END {name}')[0]
+        assert 'CLASS CORE WELLTAP ;' in block and 'SITE CoreSite ;' in block
+        assert [w.split()[1] for w in block.splitlines() if w.strip().startswith('PIN ')] == ['VDD', 'VSS']
+    for name in catalog.logic_cells():
+        block = text.split(f'MACRO {name}\n')[1].split(f'END {name}')[0]
+        assert 'WELLTAP' not in block
