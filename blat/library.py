@@ -1,6 +1,7 @@
 """The Blat library: every PCell under one klayout.db Library named 'Blat'."""
 import klayout.db as db
 
+from blat.cells.dlhq import Dlhq
 from blat.cells.inv import Inv
 from blat.cells.tg import Tg
 from blat.cells.tgmux2 import TgMux2
@@ -10,6 +11,7 @@ PCELLS = {
     'inv': Inv,
     'tg': Tg,
     'tgmux2': TgMux2,
+    'dlhq': Dlhq,
 }
 
 

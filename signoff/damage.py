@@ -7,6 +7,9 @@
   drop_only_contact(cell, pin)  the single contact joining a gate pin's Metal1
                                    to its GatPoly is removed (LVS)
   swap_labels(cell, a, b)    two input pins swapped in the layout (LVS)
+  drop_diffusion_contact(cell, x, row)  the single contact of a diffusion column removed
+  keeper_cut(cell)           blat_dlhq: the one contact joining the keeper PMOS MP4's drain
+                             to Mb removed (LVS, hold test)
   cut_node(cell, box)        a Metal1 wire of an inner node cut (LVS)
   move_lef_pin(lef_text, macro, pin, dx)  a LEF pin rect moved off its shape (LEF check)
 
@@ -15,6 +18,7 @@ Each works on a copy (signoff.gds.flat_copy): the source layout is never changed
 import klayout.db as db
 
 from blat import tech
+from blat.cells import dlhq
 from signoff import lef
 
 
@@ -87,6 +91,35 @@ def drop_only_contact(cell, pin):
     box = hits[0].bbox()
     conts.erase(hits[0])
     return box
+
+
+def drop_diffusion_contact(cell, x, row):
+    """Remove the contact of the diffusion column at x (nm) in row 'n' or 'p'; there must be
+    exactly one, on Activ. Returns its box."""
+    if row == 'n':
+        y0, y1 = tech.N_TOP - tech.N_MAX_W, tech.N_TOP
+    elif row == 'p':
+        y0, y1 = tech.P_BOTTOM, tech.P_BOTTOM + tech.P_MAX_W
+    else:
+        raise ValueError(f"row {row!r}: 'n' or 'p'")
+    half = tech.RULES['Cnt.a'] // 2
+    column = db.Region(db.Box(x - half, y0, x + half, y1))
+    activ = db.Region(cell.begin_shapes_rec(_li(cell, tech.Activ)))
+    conts = cell.shapes(_li(cell, tech.Cont))
+    hits = [s for s in conts.each()
+            if not (db.Region(s.bbox()) & column).is_empty()
+            and not (db.Region(s.bbox()) & activ).is_empty()]
+    if len(hits) != 1:
+        raise ValueError(f'{cell.name}: {len(hits)} contacts in the {row} column at x={x}, want exactly 1')
+    box = hits[0].bbox()
+    conts.erase(hits[0])
+    return box
+
+
+def keeper_cut(cell):
+    """blat_dlhq: remove the one contact joining the keeper PMOS MP4's drain to Mb; its box."""
+    column, row = dlhq.KEEPER_DRAIN
+    return drop_diffusion_contact(cell, dlhq.columns()[column], row)
 
 
 def swap_labels(cell, a, b):

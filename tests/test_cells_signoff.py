@@ -2,8 +2,10 @@
 
 DRC: every cell on one sheet (counts per cell), the abutment array, and a copy of the mux
 whose Metal1 pair at exactly M1.b is narrowed to 175 nm beside one left at 180 nm.
-LVS: every cell against views/cdl/blat.cdl, and damaged copies (only contact removed,
-data inputs swapped, inner node cut) that must not match.
+LVS: every cell against views/cdl/blat.cdl, and damaged copies that must not match: of the
+mux (only contact removed, data inputs swapped, inner node cut) and of the latch (D and GATE
+swapped, keeper cut: the one contact joining MP4's drain to Mb removed), beside an undamaged
+copy made the same way that must match; device widths one grid step off either way.
 XOR: no cell equal to a kit cell.
 """
 from concurrent.futures import ThreadPoolExecutor
@@ -12,11 +14,12 @@ import klayout.db as db
 import pytest
 
 from blat import build, catalog, tech
-from blat.cells import tgmux2
+from blat.cells import dlhq, tgmux2
 from blat.draw import TRACK
 from signoff import array, damage, drc, gds, lvs, xor
 
 MUX = 'blat_tgmux2_1'
+LATCH = 'blat_dlhq_1'
 CELLS = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
 
 
@@ -93,45 +96,56 @@ def test_drc_just_past_rule_fails_and_at_rule_passes(drc_results, drc_gap_gds, p
 
 @pytest.fixture(scope='session')
 def lvs_damage_gds(built_gds, run_root):
-    """Damaged copies of the mux, one GDS each: {case: (gds, top)}."""
+    """Damaged copies of the mux and the latch, one GDS each: {case: (gds, top)}, and the
+    boxes the latch's damage removed: {case: box}."""
     src = db.Layout()
     src.read(str(built_gds))
     folder = run_root / 'damage'
     folder.mkdir(parents=True, exist_ok=True)
-    cases = {}
+    cases, boxes = {}, {}
+
+    def copy(case, top, change):
+        layout, cell = gds.flat_copy(src, top)
+        boxes[case] = change(cell)
+        cases[case] = (_write(layout, folder / f'{case}.gds'), top)
+
     # The only contact joining pin S to the decode gates.
-    layout, cell = gds.flat_copy(src, MUX)
-    damage.drop_only_contact(cell, 'S')
-    cases['no_contact'] = _write(layout, folder / 'no_contact.gds')
+    copy('no_contact', MUX, lambda c: damage.drop_only_contact(c, 'S'))
     # Data inputs swapped in the layout.
-    layout, cell = gds.flat_copy(src, MUX)
-    damage.swap_labels(cell, 'A', 'B')
-    cases['swapped'] = _write(layout, folder / 'swapped.gds')
+    copy('swapped', MUX, lambda c: damage.swap_labels(c, 'A', 'B'))
     # Inner node n cut: its Metal1 on track L1 between the A strip and INV1.
     x = tgmux2.columns()
     mid = (x['d9'] + x['d10']) // 2
-    layout, cell = gds.flat_copy(src, MUX)
-    damage.cut_node(cell, db.Box(mid - 100, TRACK['L1'] - 200, mid + 100, TRACK['L1'] + 200))
-    cases['node_cut'] = _write(layout, folder / 'node_cut.gds')
-    return cases
+    copy('node_cut', MUX, lambda c: damage.cut_node(
+        c, db.Box(mid - 100, TRACK['L1'] - 200, mid + 100, TRACK['L1'] + 200)))
+    # The latch: D and GATE swapped; the keeper cut; and a copy made the same way, undamaged.
+    copy('latch_swapped', LATCH, lambda c: damage.swap_labels(c, 'D', 'GATE'))
+    copy('latch_keeper_cut', LATCH, damage.keeper_cut)
+    copy('latch_intact', LATCH, lambda c: None)
+    return cases, boxes
 
 
-# LVS limit cases: the output NMOS width in the schematic one grid step off either way.
-W_LINE = 'MN10 X nb VSS VSS sg13_lv_nmos m=1 w=0.55u'
-W_CASES = {'w_plus5': '0.555u', 'w_minus5': '0.545u', 'w_exact': '0.55u'}
+# LVS limit cases: a device width in the schematic one grid step off either way, and exact
+# (the same rewrite): the mux's output NMOS and the latch's keeper PMOS MP4.
+W_LINES = {MUX: ('MN10 X nb VSS VSS sg13_lv_nmos m=1 w=0.55u', '0.55u'),
+           LATCH: ('MP4 Mb M VDD VDD sg13_lv_pmos m=1 w=0.30u', '0.30u')}
+W_CASES = {'w_plus5': (MUX, '0.555u'), 'w_minus5': (MUX, '0.545u'), 'w_exact': (MUX, '0.55u'),
+           'keeper_w_plus5': (LATCH, '0.305u'), 'keeper_w_minus5': (LATCH, '0.295u'),
+           'keeper_w_exact': (LATCH, '0.30u')}
 
 
 @pytest.fixture(scope='session')
 def lvs_results(built_gds, lvs_damage_gds, run_root, repo, jobs):
     cdl = catalog.CDL
     runs = {c: (built_gds, c, catalog.cdl_file(c)) for c in CELLS}
-    runs.update({f'damage_{k}': (g, MUX, cdl) for k, g in lvs_damage_gds.items()})
+    runs.update({f'damage_{k}': (g, top, cdl) for k, (g, top) in lvs_damage_gds[0].items()})
     text = cdl.read_text()
-    assert W_LINE in text
-    for case, w in W_CASES.items():
+    for case, (cell, w) in W_CASES.items():
+        line, drawn = W_LINES[cell]
+        assert text.count(line) == 1, line
         changed = run_root / 'damage' / f'{case}.cdl'
-        changed.write_text(text.replace(W_LINE, W_LINE.replace('w=0.55u', f'w={w}')))
-        runs[case] = (built_gds, MUX, changed)
+        changed.write_text(text.replace(line, line.replace(f'w={drawn}', f'w={w}')))
+        runs[case] = (built_gds, cell, changed)
     with ThreadPoolExecutor(jobs) as pool:
         futures = {k: pool.submit(lvs.run, g, top, c, run_root / 'lvs' / k)
                    for k, (g, top, c) in runs.items()}
@@ -144,19 +158,37 @@ def test_lvs_matches_schematic(lvs_results, cell):
     assert result.match, result.reasons
 
 
-@pytest.mark.parametrize('case', ['no_contact', 'swapped', 'node_cut'])
-def test_lvs_catches_damage(lvs_results, case):
+@pytest.mark.parametrize('case', ['no_contact', 'swapped', 'node_cut', 'latch_swapped',
+                                  'latch_keeper_cut'])
+def test_lvs_catches_damage(lvs_results, lvs_damage_gds, case):
     result = lvs_results[f'damage_{case}']
-    assert not result.match, f'LVS matched a mux with damage {case}'
+    top = lvs_damage_gds[0][case][1]
+    assert not result.match, f'LVS matched {top} with damage {case}'
 
 
-@pytest.mark.parametrize('case', ['w_plus5', 'w_minus5'])
+def test_lvs_undamaged_copy_matches(lvs_results):
+    """The latch copied the way its damaged copies are, with nothing removed, still matches."""
+    result = lvs_results['damage_latch_intact']
+    assert result.match, result.reasons
+
+
+def test_keeper_cut_is_the_mp4_drain_contact(lvs_damage_gds):
+    """The keeper cut removed one contact: the one on the PMOS row at MP4's drain column (d3)."""
+    box = lvs_damage_gds[1]['latch_keeper_cut']
+    column, row = dlhq.KEEPER_DRAIN
+    assert row == 'p' and box.center().x == dlhq.columns()[column]
+    assert tech.P_BOTTOM <= box.bottom and box.top <= tech.P_BOTTOM + tech.W_MIN
+
+
+@pytest.mark.parametrize('case', ['w_plus5', 'w_minus5', 'keeper_w_plus5', 'keeper_w_minus5'])
 def test_lvs_width_just_off_fails(lvs_results, case):
-    assert not lvs_results[case].match, f'LVS matched with the output NMOS at {W_CASES[case]}'
+    cell, w = W_CASES[case]
+    assert not lvs_results[case].match, f'LVS matched {cell} with {W_LINES[cell][0]} at w={w}'
 
 
-def test_lvs_width_exact_passes(lvs_results):
-    assert lvs_results['w_exact'].match, lvs_results['w_exact'].reasons
+@pytest.mark.parametrize('case', ['w_exact', 'keeper_w_exact'])
+def test_lvs_width_exact_passes(lvs_results, case):
+    assert lvs_results[case].match, lvs_results[case].reasons
 
 
 def test_no_cell_equals_a_kit_cell(built_gds):

@@ -37,6 +37,8 @@ def _run_user(tmp_path, repo, pcell, params):
     ('inv', {'drive': '4', 'wn': '0.42u', 'wp': '640n'}),
     ('tg', {'wn': '0.30u', 'wp': '0.30u'}),
     ('tgmux2', {'drive': '1', 'wn_out': '0.55u', 'wp_out': '0.84u'}),
+    ('dlhq', {'drive': '1'}),
+    ('dlhq', {'drive': '4'}),
 ])
 def test_user_script_makes_cells(tmp_path, repo, pcell, params):
     proc, out = _run_user(tmp_path, repo, pcell, params)
@@ -62,6 +64,17 @@ def test_user_script_bad_parameter_fails_loudly(tmp_path, repo, params, words):
     proc, out = _run_user(tmp_path, repo, 'inv', params)
     assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
     assert words in proc.stderr, proc.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize('params, words', [
+    ({'drive': '3'}, "drive='3'"),                 # between the drives the latch has
+    ({'drive': 2}, 'must be a string'),            # not a string
+])
+def test_latch_bad_drive_fails_loudly(tmp_path, repo, params, words):
+    proc, out = _run_user(tmp_path, repo, 'dlhq', params)
+    assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
+    assert words in proc.stderr and 'Dlhq' in proc.stderr, proc.stderr
     assert not out.exists()
 
 
