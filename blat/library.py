@@ -2,6 +2,7 @@
 import klayout.db as db
 
 from blat.cells.cinv import Cinv
+from blat.cells.dlhq import Dlhq
 from blat.cells.inv import Inv
 from blat.cells.tg import Tg
 from blat.cells.tgmux2 import TgMux2
@@ -14,6 +15,7 @@ PCELLS = {
     'tg': Tg,
     'tgmux2': TgMux2,
     'welltie': WellTie,
+    'dlhq': Dlhq,
 }
 
 
