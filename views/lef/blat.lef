@@ -143,6 +143,85 @@ MACRO blat_tgmux2_1
   END
 END blat_tgmux2_1
 
+MACRO blat_dlhq_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN blat_dlhq_1 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.1020 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.27 0.87 0.53 3.155 ;
+    END
+  END D
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.59 0.4 0.95 0.69 ;
+    END
+  END GATE
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5508 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.86 0.5 4.12 3.28 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.32 4 ;
+        RECT 1.29 2.37 1.55 3.56 ;
+        RECT 3.3 2.37 3.56 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 1.29 0.22 1.55 1.03 ;
+        RECT 3.3 0.22 3.56 1.03 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.78 0.87 1.04 1.03 ;
+      RECT 0.83 1.03 0.99 1.26 ;
+      RECT 0.83 1.26 1.51 1.42 ;
+      RECT 0.83 1.42 0.99 2.58 ;
+      RECT 1.17 1.87 1.33 1.92 ;
+      RECT 1.17 1.92 1.85 2.08 ;
+      RECT 1.17 2.08 1.33 2.13 ;
+      RECT 1.51 1.21 1.67 1.47 ;
+      RECT 1.85 0.82 2.01 2.58 ;
+      RECT 2.01 1.55 2.15 1.81 ;
+      RECT 2.36 0.82 2.52 2.58 ;
+      RECT 2.7 1.55 2.86 1.6 ;
+      RECT 2.7 1.6 3.52 1.76 ;
+      RECT 2.7 1.76 2.86 1.81 ;
+      RECT 3.52 1.55 3.68 1.81 ;
+  END
+END blat_dlhq_1
+
 MACRO blat_tap_1
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
