@@ -7,14 +7,22 @@
   drop_only_contact(cell, pin)  the single contact joining a gate pin's Metal1
                                    to its GatPoly is removed (LVS)
   swap_labels(cell, a, b)    two input pins swapped in the layout (LVS)
+  drop_diffusion_contact(cell, x, row)  the single contact of a diffusion column removed
+  keeper_cut(cell)           blat_dlhq: the one contact joining the keeper PMOS MP4's drain
+                             to Mb removed (LVS, hold test)
   cut_node(cell, box)        a Metal1 wire of an inner node cut (LVS)
   move_lef_pin(lef_text, macro, pin, dx)  a LEF pin rect moved off its shape (LEF check)
+  drop_tie(cell, rail)             the tie Activ under rail 'VDD' (N+) or 'VSS' (P+) and
+                                   its contacts removed (tie test, signoff.tap)
+  drop_tie_contacts(cell, rail, k) k contacts of that tie removed (tie resistance bound)
+  short_rails(cell)                a Metal1 strap from the VSS rail to the VDD rail (LVS)
 
 Each works on a copy (signoff.gds.flat_copy): the source layout is never changed.
 """
 import klayout.db as db
 
 from blat import tech
+from blat.cells import dlhq
 from signoff import lef
 
 
@@ -89,6 +97,35 @@ def drop_only_contact(cell, pin):
     return box
 
 
+def drop_diffusion_contact(cell, x, row):
+    """Remove the contact of the diffusion column at x (nm) in row 'n' or 'p'; there must be
+    exactly one, on Activ. Returns its box."""
+    if row == 'n':
+        y0, y1 = tech.N_TOP - tech.N_MAX_W, tech.N_TOP
+    elif row == 'p':
+        y0, y1 = tech.P_BOTTOM, tech.P_BOTTOM + tech.P_MAX_W
+    else:
+        raise ValueError(f"row {row!r}: 'n' or 'p'")
+    half = tech.RULES['Cnt.a'] // 2
+    column = db.Region(db.Box(x - half, y0, x + half, y1))
+    activ = db.Region(cell.begin_shapes_rec(_li(cell, tech.Activ)))
+    conts = cell.shapes(_li(cell, tech.Cont))
+    hits = [s for s in conts.each()
+            if not (db.Region(s.bbox()) & column).is_empty()
+            and not (db.Region(s.bbox()) & activ).is_empty()]
+    if len(hits) != 1:
+        raise ValueError(f'{cell.name}: {len(hits)} contacts in the {row} column at x={x}, want exactly 1')
+    box = hits[0].bbox()
+    conts.erase(hits[0])
+    return box
+
+
+def keeper_cut(cell):
+    """blat_dlhq: remove the one contact joining the keeper PMOS MP4's drain to Mb; its box."""
+    column, row = dlhq.KEEPER_DRAIN
+    return drop_diffusion_contact(cell, dlhq.columns()[column], row)
+
+
 def swap_labels(cell, a, b):
     texts = cell.shapes(_li(cell, tech.Metal1_text))
     found = {}
@@ -121,3 +158,60 @@ def move_lef_pin(lef_text, macro, pin, dx_um):
             lines[i] = f'{indent}RECT {x0 + dx_um:g} {y0:g} {x1 + dx_um:g} {y1:g} ;\n'
             return ''.join(lines)
     raise KeyError(f'LEF has no PORT RECT for {macro}/{pin}')
+
+
+RAIL_Y = {'VSS': 0, 'VDD': tech.ROW_HEIGHT}
+
+
+def _tie_shapes(cell, rail):
+    """The Activ shapes of a flat cell's tie under `rail`: the Activ across the rail's centre line."""
+    if rail not in RAIL_Y:
+        raise KeyError(f'rail {rail!r}: expected one of {", ".join(RAIL_Y)}')
+    y = RAIL_Y[rail]
+    shapes = cell.shapes(_li(cell, tech.Activ))
+    ties = [s for s in shapes.each() if s.bbox().bottom < y < s.bbox().top]
+    if not ties:
+        raise ValueError(f'{cell.name}: no tie Activ under the {rail} rail')
+    return shapes, ties
+
+
+def _tie_contacts(cell, ties):
+    conts = cell.shapes(_li(cell, tech.Cont))
+    tie = db.Region()
+    for s in ties:
+        tie.insert(s.polygon)
+    return conts, sorted((s for s in conts.each() if not db.Region(s.polygon).inside(tie).is_empty()),
+                         key=lambda s: (s.bbox().left, s.bbox().bottom))
+
+
+def drop_tie(cell, rail):
+    """Remove the tie Activ under `rail` and the contacts on it; return the Activ area (nm2)."""
+    shapes, ties = _tie_shapes(cell, rail)
+    conts, on_tie = _tie_contacts(cell, ties)
+    for s in on_tie:
+        conts.erase(s)
+    area = sum(s.polygon.area() for s in ties)
+    for s in ties:
+        shapes.erase(s)
+    return area
+
+
+def drop_tie_contacts(cell, rail, k):
+    """Remove the first k (left to right) contacts of the tie under `rail`; return how many
+    it has left."""
+    _, ties = _tie_shapes(cell, rail)
+    conts, on_tie = _tie_contacts(cell, ties)
+    if k > len(on_tie):
+        raise ValueError(f'{cell.name}: the {rail} tie has {len(on_tie)} contacts, cannot drop {k}')
+    for s in on_tie[:k]:
+        conts.erase(s)
+    return len(on_tie) - k
+
+
+def short_rails(cell):
+    """A Metal1 strap, M1.a wide, from the VSS rail to the VDD rail in the middle of the cell."""
+    x = cell.bbox_per_layer(_li(cell, tech.prBoundary)).center().x
+    half = tech.RULES['M1.a'] // 2
+    box = db.Box(x - half, RAIL_Y['VSS'], x + half, RAIL_Y['VDD'])
+    cell.shapes(_li(cell, tech.Metal1)).insert(box)
+    return box

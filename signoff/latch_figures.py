@@ -256,7 +256,8 @@ def run_toggle(p, roles, pin, held, q, sense, folder, name):
 
 
 def run_gate_to_q(p, roles, folder):
-    """GATE rising edge -> Q, D set long before: {'rise': s, 'fall': s} (D=1 Q was 0; D=0 Q was 1)."""
+    """GATE rising edge -> Q, D set long before: {'rise': s, 'fall': s}
+    (rise: D=1, Q was 0; fall: D=0, Q was 1)."""
     c = corner_entry(figures.CORNER)
     vdd = c['voltage']
     plan = bench.plan(figures.SLEW, figures.LOAD, figures.SETTLE_SCALE)
@@ -381,12 +382,15 @@ def target_met(ours, kit_value, limit):
     return ours <= kit_value + (limit - 1) * abs(kit_value)
 
 
-def targets(ours, kit_figs):
+def targets(ours, kit_figs, cell, anchor):
+    """[{'cell', 'anchor', 'figure', 'key', 'limit', 'ours', 'kit', 'ratio', 'met'}]; a figure
+    not measured (None) is not met."""
     out = []
     for figure, key, limit in TARGETS:
         a, b = ours.get(key), kit_figs.get(key)
         done = a is not None and b is not None
-        out.append({'figure': figure, 'key': key, 'limit': limit, 'ours': a, 'kit': b,
+        out.append({'cell': cell, 'anchor': anchor, 'figure': figure, 'key': key,
+                    'limit': limit, 'ours': a, 'kit': b,
                     'ratio': a / b if done and b else None,
                     'met': done and target_met(a, b, limit)})
     return out
@@ -430,7 +434,7 @@ def measure(gds, run_dir, netlists=None, jobs=1):
         out.append({'cell': name, 'anchor': anchor, 'source': source, 'states': states,
                     'roles': {'ours': roles, 'kit': kit_r}, 'figures': figs,
                     'netlists': {name: str(ours_file), anchor: str(kit_file)},
-                    'targets': targets(figs['ours'], figs['kit'])})
+                    'targets': targets(figs['ours'], figs['kit'], name, anchor)})
     return out
 
 

@@ -1,4 +1,4 @@
-"""signoff/figures.py: the reported figures, the conflict-free check, UNMET.md.
+"""signoff/figures.py: the reported figures, the conflict-free check, UNMET.md regenerated.
 
 The module runs once on the session's built GDS and its extracted blat_tgmux2_1 (conftest);
 it extracts the kit's sg13g2_mux2_1 itself. Needs the kit, klayout, .venv-kpex, ngspice;
@@ -34,7 +34,7 @@ import pytest
 from blat import catalog, kit
 from char import spice
 from char.corners import corner as corner_entry
-from signoff import figures, latch_figures, liberty
+from signoff import figures, latch_figures, liberty, unmet
 
 LIB = 'views/lib/blat_typ_1p20V_25C.lib'
 
@@ -187,13 +187,21 @@ def test_committed_report_equals_regenerated(measured, repo):
 
 
 def test_committed_unmet_equals_regenerated(measured, repo):
+    """The whole list regenerated: the brief's open rows (figure benches and proofs judged
+    from this measurement) and the unmet figures; dates kept from the committed list."""
     committed = (repo / 'UNMET.md').read_text()
-    diffs = figures.compare_text(committed, figures.unmet_text(measured, previous=committed))
+    lib = unmet.Library.current()
+    fresh = unmet.text(unmet.open_rows(lib, measured), figures.unmet_rows(measured),
+                       previous=committed)
+    diffs = figures.compare_text(committed, fresh)
     assert not diffs, 'UNMET.md is stale (python -m signoff.figures report):\n' + '\n'.join(diffs)
-    unmet = [t for t in measured['targets'] if not t['met']] + \
+    assert unmet.honesty(committed, lib, measured) == []
+    not_met = [t for t in measured['targets'] if not t['met']] + \
         [t for latch in measured['latches'] for t in latch['targets'] if not t['met']]
-    assert figures.has_rows(repo / 'UNMET.md') == bool(unmet)
-    assert len(figures.table_rows(committed)) == len(unmet) == len(figures.unmet_rows(measured))
+    figure_rows = [rows for head, rows in unmet.tables(committed)
+                   if head[0] == unmet.FIGURE_COLUMNS[0]]
+    assert len(figure_rows[0] if figure_rows else []) == len(not_met) == \
+        len(figures.unmet_rows(measured))
 
 
 def test_compare_catches_a_two_percent_change_and_a_changed_word():
@@ -205,41 +213,43 @@ def test_compare_catches_a_two_percent_change_and_a_changed_word():
     assert figures.compare_text(text, text + 'more\n')
 
 
-def test_unmet_list_rows_dates_and_check(tmp_path, capsys):
+def test_unmet_figure_rows():
     case = figures.OUR_CASES[0]
     targets = [{'case': case, 'figure': 'delay, rising input', 'key': 'd_rise', 'limit': 1.05,
                 'ours': 124e-12, 'kit': 111e-12, 'ratio': 124 / 111, 'met': False},
                {'case': case, 'figure': 'energy per cycle', 'key': 'e_cycle', 'limit': 0.6,
-                'ours': 9e-15, 'kit': 18e-15, 'ratio': 0.5, 'met': True}]
-    text = figures.unmet_text({'targets': targets}, today='2026-01-02')
-    rows = figures.table_rows(text)
-    assert rows == [[f'{figures.CELL} A (S=1, B=0): delay, rising input',
-                     f'<= 1.05x {figures.KIT_CELL} A0', '124 ps vs 111 ps', '1.12', '2026-01-02']]
-    # a row that stays keeps its first date
-    again = figures.unmet_text({'targets': targets}, previous=text, today='2026-03-04')
-    assert figures.table_rows(again)[0][-1] == '2026-01-02'
-    path = tmp_path / 'UNMET.md'
-    path.write_text(text)
-    assert figures.has_rows(path)
-    assert figures.main(['check', str(path)]) == 0
-    assert '124 ps vs 111 ps' in capsys.readouterr().out
-    targets[0]['met'] = True
-    path.write_text(figures.unmet_text({'targets': targets}))
-    assert not figures.has_rows(path)
-    with pytest.raises(FileNotFoundError):
-        figures.has_rows(tmp_path / 'missing.md')
+                'ours': 9e-15, 'kit': 18e-15, 'ratio': 0.5, 'met': True},
+               {'case': None, 'figure': 'area (prBoundary)', 'key': 'area', 'limit': 1.0,
+                'ours': 29.03, 'kit': 18.14, 'ratio': 29.03 / 18.14, 'met': False}]
+    assert figures.unmet_rows({'targets': targets}) == [
+        (f'{figures.CELL} A (S=1, B=0): delay, rising input', f'<= 1.05x {figures.KIT_CELL} A0',
+         '124 ps vs 111 ps', '1.12'),
+        (f'{figures.CELL}: area (prBoundary)', f'<= 1.00x {figures.KIT_CELL}',
+         '29.0 um^2 vs 18.1 um^2', '1.60')]
 
 
-# ---------------------------------------------------------------- latch: blat_dlhq_1 beside sg13g2_dlhq_1
+def test_targets_hold_the_area_and_name_their_anchor():
+    cases = {c.key: {key: 1.0 for _, key, _ in figures.TARGETS}
+             for c in figures.OUR_CASES + (figures.KIT_CASE,)}
+    areas = {figures.CELL: 18.15, figures.KIT_CELL: 18.144}     # just past 1.0x
+    found = figures.targets(cases, areas)
+    assert {(t['cell'], t['anchor']) for t in found} == {(figures.CELL, figures.KIT_CELL)}
+    area = [t for t in found if t['key'] == 'area']
+    assert len(area) == 1 and area[0]['case'] is None and not area[0]['met']
+    areas[figures.CELL] = 18.144
+    assert [t['met'] for t in figures.targets(cases, areas) if t['key'] == 'area'] == [True]
+
+
+# ---------------------------------------------------------------- latch beside its anchor
 #
 # Cross-checks of the latch bench (signoff/latch_figures.py), each by a deck written here:
 # - GATE pin C: the integral over V = 0..VDD of the small-signal C of GATE (AC at each DC point,
 #   the latch state pinned by .nodeset as in the bench), against the transient full-edge charge
 #   of the bench; charge is a state function, so both must agree (band 3 %).
-# - E_clk: a CMOS clock driver on a supply of its own drives GATE through whole cycles; E_clk =
-#   what the cell's VDD and the driver's supply deliver per cycle, less the same driver without
-#   the cell, less the cell's static charge (two held copies in the same deck). Another deck,
-#   another edge (the driver's RC edge, not a linear ramp), averaged over cycles: band 5 %
+# - E_clk: a clock driver (a source stepping between the rails behind an on resistance) drives
+#   GATE through whole cycles; E_clk = the driver's energy (integral of v * i) + the cell's VDD
+#   energy, per cycle, less the cell's static charge (two held copies in the same deck). Another
+#   deck, another edge (the driver's RC edge, not a linear ramp), averaged over cycles: band 5 %
 #   (measured -0.4 % ours, -2.8 % kit: the kit's clock inverters burn a little less on that edge).
 # - the kit cell against the issue's own kpex figures (E per cycle 19.7 fJ, GATE pin 3.66 fF,
 #   E_clk 25.0 fJ, GATE->Q 202/212 ps; band 10 %) and the kit's Liberty (band 20 % / 15 %).
@@ -321,7 +331,8 @@ def driver_e_clk(p, roles, d, folder, cycles=2):
     end = start + cycles * CYCLE
     names = ['q_vvdd_dut', 'q_vvdd_s1', 'q_vvdd_s0', 'e_drv', 'qmin', 'qmax']
     lines += [f'.tran 0.5p {end + 10e-12}\n']
-    lines += [f'.meas tran {name} integ i({name[2:]}) from={start} to={end}\n' for name in names[:3]]
+    lines += [f'.meas tran {name} integ i({name[2:]}) from={start} to={end}\n'
+              for name in names[:3]]
     lines += [f'.meas tran e_drv integ v(pclk) from={start} to={end}\n',
               f'.meas tran qmin min v(q_dut) from=0 to={end}\n',
               f'.meas tran qmax max v(q_dut) from=0 to={end}\n', '.end\n']
@@ -430,6 +441,10 @@ def _latch_unmet(latch, latch_targets):
     return figures.unmet_rows({'targets': [], 'latches': [{**latch, 'targets': latch_targets}]})
 
 
+def _targets(ours, kit_f):
+    return latch_figures.targets(ours, kit_f, LATCH, KIT_LATCH)
+
+
 def test_latch_unmet_rows_follow_the_targets(latch):
     """Each target not met is a row of the unmet list (pending ones too); a met one is not."""
     ours, kit_f = dict(latch['figures']['ours']), latch['figures']['kit']
@@ -437,16 +452,17 @@ def test_latch_unmet_rows_follow_the_targets(latch):
         label = next(f for f, k, _ in latch_figures.TARGETS if k == key)
         for factor, listed in ((0.99, False), (1.01, True)):
             ours[key] = kit_f[key] * limit * factor
-            found = [r for r in _latch_unmet(latch, latch_figures.targets(ours, kit_f))
+            found = [r for r in _latch_unmet(latch, _targets(ours, kit_f))
                      if r[0] == f'{LATCH}: {label}']
             assert bool(found) == listed, (key, factor)
             if listed:
                 assert found[0][1] == f'<= {limit:.2f}x {KIT_LATCH}'
                 assert found[0][3] == figures.num(limit * 1.01)
     ours['leakage'] = None
-    found = [r for r in _latch_unmet(latch, latch_figures.targets(ours, kit_f))
+    found = [r for r in _latch_unmet(latch, _targets(ours, kit_f))
              if r[0] == f'{LATCH}: leakage, mean over the anchor\'s states']
     assert len(found) == 1 and found[0][2].startswith('pending')
     # the measured list holds exactly the measured targets not met
-    unmet = {f'{LATCH}: {t["figure"]}' for t in latch['targets'] if not t['met']}
-    assert unmet == {r[0] for r in _latch_unmet(latch, latch['targets'])}
+    not_met = {f'{LATCH}: {t["figure"]}' for t in latch['targets'] if not t['met']}
+    assert not_met == {r[0] for r in _latch_unmet(latch, latch['targets'])}
+

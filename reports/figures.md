@@ -33,6 +33,7 @@ Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a windo
 | pin capacitance, falling input | <= 0.70x | 0.974 NOT MET | 0.961 NOT MET |
 | delay, rising input | <= 1.05x | 1.12 NOT MET | 1.10 NOT MET |
 | delay, falling input | <= 1.05x | 1.03 met | 1.04 met |
+| area (prBoundary), the cell's | <= 1.00x | 1.60 NOT MET | 1.60 NOT MET |
 
 ## Conflict-free select
 
@@ -52,7 +53,7 @@ Planted fault: the extracted blat_tgmux2_1 with TG_A gated by S / !S and TG_B by
 
 # blat_dlhq_1 beside the kit's sg13g2_dlhq_1
 
-Bench (signoff/latch_figures.py), one for all three columns: typ corner (mos_tt, 1.2 V, 25 C); linear input ramps, 50 ps 20-80 %; 5 fF on Q. Netlists: blat_dlhq_1 on its hand-written CDL (views/cdl/blat.cdl): its layout is not in the GDS yet; sg13g2_dlhq_1 extracted with klayout-pex 2.5D, mode CC (flattened out of the kit stdcell GDS at run time); the last column is the kit cell on its schematic netlist (kit CDL), a sanity column only. Pin roles: the catalog (latch enable GATE, data_in D, Q = IQ) and the kit Liberty's latch group. Each deck pins the latch state it starts in (.nodeset on Q and on the output stage's input) and checks that Q sat there and, where it must hold, stayed within 10% of VDD.
+Bench (signoff/latch_figures.py), one for all three columns: typ corner (mos_tt, 1.2 V, 25 C); linear input ramps, 50 ps 20-80 %; 5 fF on Q. Netlists: blat_dlhq_1 on klayout-pex 2.5D, mode CC, of the built GDS; sg13g2_dlhq_1 extracted with klayout-pex 2.5D, mode CC (flattened out of the kit stdcell GDS at run time); the last column is the kit cell on its schematic netlist (kit CDL), a sanity column only. Pin roles: the catalog (latch enable GATE, data_in D, Q = IQ) and the kit Liberty's latch group. Each deck pins the latch state it starts in (.nodeset on Q and on the output stage's input) and checks that Q sat there and, where it must hold, stayed within 10% of VDD.
 
 Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a window (from the start of an input ramp to the next one), less the static current of the state the window ends in times the window length.
 
@@ -66,31 +67,31 @@ Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a windo
 
 | figure | unit | blat_dlhq_1 | sg13g2_dlhq_1 | ratio | target | verdict | sg13g2_dlhq_1, schematic CDL |
 |---|---|---|---|---|---|---|---|
-| GATE rising-edge energy, D=Q=0 | fJ | -0.493 | 8.34 | -0.0591 | - | - | 5.78 |
-| GATE falling-edge energy, D=Q=0 | fJ | 0.493 | 12.2 | 0.0404 | - | - | 9.15 |
+| GATE rising-edge energy, D=Q=0 | fJ | -0.555 | 8.34 | -0.0665 | - | - | 5.78 |
+| GATE falling-edge energy, D=Q=0 | fJ | 0.555 | 12.2 | 0.0455 | - | - | 9.15 |
 | energy per GATE cycle, D=Q=0 | fJ | 0.000 | 20.5 | 0.000 | - | - | 14.9 |
-| GATE pin capacitance, rising GATE, D=0 | fF | 0.880 | 3.66 | 0.240 | - | - | 3.22 |
-| GATE pin capacitance, falling GATE, D=0 | fF | 0.880 | 3.66 | 0.241 | - | - | 3.22 |
-| E_clk, D=0 | fJ | 1.27 | 25.8 | 0.0491 | - | - | 19.6 |
-| GATE rising-edge energy, D=Q=1 | fJ | -0.246 | 9.00 | -0.0274 | - | - | 5.93 |
-| GATE falling-edge energy, D=Q=1 | fJ | 0.246 | 11.5 | 0.0214 | - | - | 8.95 |
+| GATE pin capacitance, rising GATE, D=0 | fF | 1.31 | 3.66 | 0.357 | - | - | 3.22 |
+| GATE pin capacitance, falling GATE, D=0 | fF | 1.31 | 3.66 | 0.357 | - | - | 3.22 |
+| E_clk, D=0 | fJ | 1.88 | 25.8 | 0.0730 | - | - | 19.6 |
+| GATE rising-edge energy, D=Q=1 | fJ | -0.322 | 9.00 | -0.0358 | - | - | 5.93 |
+| GATE falling-edge energy, D=Q=1 | fJ | 0.322 | 11.5 | 0.0280 | - | - | 8.95 |
 | energy per GATE cycle, D=Q=1 | fJ | 0.000 | 20.5 | 0.000 | - | - | 14.9 |
-| GATE pin capacitance, rising GATE, D=1 | fF | 0.880 | 3.66 | 0.240 | - | - | 3.22 |
-| GATE pin capacitance, falling GATE, D=1 | fF | 0.880 | 3.66 | 0.241 | - | - | 3.22 |
-| E_clk, D=1 | fJ | 1.27 | 25.8 | 0.0492 | - | - | 19.5 |
-| E_clk = E per GATE cycle + C_GATE * VDD^2, worse D level | fJ | 1.27 | 25.8 | 0.0491 | <= 0.20x | met | 19.6 |
-| GATE pin capacitance, rising GATE, worse D level | fF | 0.880 | 3.66 | 0.240 | <= 0.40x | met | 3.22 |
-| GATE pin capacitance, falling GATE, worse D level | fF | 0.880 | 3.66 | 0.241 | <= 0.40x | met | 3.22 |
-| D pin capacitance, rising D, GATE=1, Q follows | fF | 7.16 | 3.31 | 2.17 | - | - | 2.80 |
-| D pin capacitance, falling D, GATE=1, Q follows | fF | 5.67 | 3.30 | 1.71 | - | - | 2.80 |
-| D pin capacitance, rising D, GATE=0, Q=0 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
-| D pin capacitance, falling D, GATE=0, Q=0 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
-| D pin capacitance, rising D, GATE=0, Q=1 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
-| D pin capacitance, falling D, GATE=0, Q=1 | fF | 1.51 | 3.31 | 0.457 | - | - | 2.80 |
-| D->Q delay, rising D (GATE=1) | ps | 158 | 224 | 0.708 | <= 1.05x | met | 193 |
-| D->Q delay, falling D (GATE=1) | ps | 147 | 196 | 0.749 | <= 1.05x | met | 169 |
-| GATE->Q delay, Q rises (D=1) | ps | 151 | 198 | 0.764 | <= 1.05x | met | 168 |
-| GATE->Q delay, Q falls (D=0) | ps | 138 | 210 | 0.658 | <= 1.05x | met | 174 |
+| GATE pin capacitance, rising GATE, D=1 | fF | 1.31 | 3.66 | 0.357 | - | - | 3.22 |
+| GATE pin capacitance, falling GATE, D=1 | fF | 1.31 | 3.66 | 0.357 | - | - | 3.22 |
+| E_clk, D=1 | fJ | 1.88 | 25.8 | 0.0731 | - | - | 19.5 |
+| E_clk = E per GATE cycle + C_GATE * VDD^2, worse D level | fJ | 1.88 | 25.8 | 0.0730 | <= 0.20x | met | 19.6 |
+| GATE pin capacitance, rising GATE, worse D level | fF | 1.31 | 3.66 | 0.357 | <= 0.40x | met | 3.22 |
+| GATE pin capacitance, falling GATE, worse D level | fF | 1.31 | 3.66 | 0.357 | <= 0.40x | met | 3.22 |
+| D pin capacitance, rising D, GATE=1, Q follows | fF | 8.71 | 3.31 | 2.63 | - | - | 2.80 |
+| D pin capacitance, falling D, GATE=1, Q follows | fF | 7.37 | 3.30 | 2.23 | - | - | 2.80 |
+| D pin capacitance, rising D, GATE=0, Q=0 | fF | 2.33 | 3.31 | 0.704 | - | - | 2.80 |
+| D pin capacitance, falling D, GATE=0, Q=0 | fF | 2.33 | 3.31 | 0.703 | - | - | 2.80 |
+| D pin capacitance, rising D, GATE=0, Q=1 | fF | 2.33 | 3.31 | 0.704 | - | - | 2.80 |
+| D pin capacitance, falling D, GATE=0, Q=1 | fF | 2.33 | 3.31 | 0.703 | - | - | 2.80 |
+| D->Q delay, rising D (GATE=1) | ps | 185 | 224 | 0.826 | <= 1.05x | met | 193 |
+| D->Q delay, falling D (GATE=1) | ps | 167 | 196 | 0.855 | <= 1.05x | met | 169 |
+| GATE->Q delay, Q rises (D=1) | ps | 175 | 198 | 0.883 | <= 1.05x | met | 168 |
+| GATE->Q delay, Q falls (D=0) | ps | 158 | 210 | 0.755 | <= 1.05x | met | 174 |
 | setup, rise D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
 | setup, fall D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
 | hold, rise D edge, typ | ps | pending | pending | - | - | - | - |
@@ -103,7 +104,7 @@ Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a windo
 | hold, fall D edge, slow | ps | pending | pending | - | - | - | - |
 | setup + hold, rise D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
 | setup + hold, fall D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| area (prBoundary) | um^2 | pending | 30.8 | - | <= 1.00x | NOT MET | - |
+| area (prBoundary) | um^2 | 16.3 | 30.8 | 0.529 | <= 1.00x | met | - |
 | leakage, mean over the anchor's states | pW | 107 | 347 | 0.310 | <= 1.00x | met | 347 |
 
-pending: not measured yet; setup and hold wait for the characterizer's constraint search (char/latch.py); the area waits for the layout of blat_dlhq_1.
+pending: not measured yet; setup and hold wait for the characterizer's constraint search (char/latch.py).
