@@ -292,7 +292,7 @@ def run_constraint(net_file, roles, corner, kind, d_edge, folder):
     """Setup or hold (s) of one D edge by char.latch's search; None while it is not merged."""
     if char_latch is None:
         return None
-    ports = pex.ports(net_file, roles.cell)
+    ports = char_latch.Ports(d=roles.data, gate=roles.enable, q=roles.output)
     return char_latch.constraint(str(net_file), roles.cell, ports, corner, kind, d_edge,
                                  figures.SLEW, figures.SLEW, figures.LOAD, folder)
 
