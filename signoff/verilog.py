@@ -21,6 +21,31 @@ iverilog rejects `ifnone` on an edge path, so Blat writes level paths (same dela
 The condition text is the arc's sdf_cond, so an SDF IOPATH with that COND annotates it.
 Delays in ns with DECIMALS places under `timescale 1ns/1ps.
 
+Latches (catalog kind 'latch', e.g. blat_dlhq_1; the Liberty as LATCH_SPEC.md):
+  reg IQ;  always @* if (GATE) IQ = D;  assign Q = IQ;      (enable and data_in of the catalog)
+  (D => Q) = (...);                  Q related D, combinational: cell_rise, cell_fall
+  (posedge GATE => (Q : D)) = (...); Q related GATE, rising_edge: cell_rise, cell_fall (an edge
+                                     path, as the kit writes; iverilog takes it: no ifnone here)
+  $setup(D, negedge GATE, S);        S = max(rise_constraint, fall_constraint) of D related
+  $hold(negedge GATE, D, H);         GATE setup_falling / hold_falling, at the table point
+                                     nearest TYPICAL_SLEW_NS on both axes (D and GATE transition)
+  $width(posedge GATE, W);           W = GATE min_pulse_width rise_constraint (the high pulse)
+                                     at the index_1 point nearest TYPICAL_SLEW_NS
+  Checks carry no notifier. A negative setup or hold limit is written 0: IEEE 1364 asks a
+  non-negative $setup/$hold limit, and a window of length <= 0 flags nothing either way.
+  (A transparent-low latch, enable '!G', gets negedge/posedge swapped and the Liberty's
+  falling_edge, setup_rising, hold_rising and the fall_constraint pulse.)
+  iverilog -gspecify parses timing checks and ignores them, with the note TIMING_CHECK_NOTE
+  once per check; compile_problems() accepts that note and nothing else.
+
+Well taps (kind 'welltap', e.g. blat_tap_1): an empty module without ports, as the kit's
+physical-only cells (sg13g2_fill_*, sg13g2_decap_*). The flow does not need it: ORFS's
+final netlist leaves CORE WELLTAP masters out (write_verilog -remove_cells
+[find_physical_only_masters]), and yosys never sees a tap (tapcell places it after
+synthesis). A netlist written without -remove_cells still instantiates it (`blat_tap_1
+TAP_1 ();`), and iverilog/yosys need a module to elaborate that; supply pins are in no
+Blat or kit Verilog module, so it has no ports.
+
 CLI:
   $PYTHON_EXE -m signoff.verilog write LIB OUT      write the view from a typ Liberty file
   $PYTHON_EXE -m signoff.verilog check LIB V        list problems, exit 1 if any
@@ -46,6 +71,8 @@ DECIMALS = 3                      # 1 ps at 1 ns units: the timescale's precisio
 TYPICAL_SLEW_NS = 0.024
 TYPICAL_LOAD_PF = 0.006
 IVERILOG = 'iverilog'
+# What iverilog -gspecify says for each timing check it parses and ignores (see the module text).
+TIMING_CHECK_NOTE = 'warning: Timing checks are not supported.'
 
 
 class VerilogError(ValueError):
@@ -111,16 +138,32 @@ def fmt(ns):
 
 @dataclass
 class Path_:
-    """One specify path as written: condition None (plain), '' (ifnone) or text."""
+    """One specify path as written: condition None (plain), '' (ifnone) or text;
+    edge None (a level path) or 'posedge'/'negedge' with its data source."""
     cond: object
     source: str
     dest: str
     rise: str
     fall: str
+    edge: object = None
+    data: object = None
+
+
+@dataclass
+class Check:
+    """One timing check as written: $kind(args..., limit)."""
+    kind: str            # setup, hold, width
+    args: tuple          # the events, e.g. ('D', 'negedge GATE')
+    limit: str
 
 
 def expected_paths(lib, cell):
     """The specify paths the view must hold for a cell, values formatted as written."""
+    kind = catalog.kind(cell)
+    if kind == 'welltap':
+        return []
+    if kind == 'latch':
+        return latch_specify(lib, cell)[0]
     cell_arcs = liberty.timing_arcs(lib, cell)
     out = []
     for arc in cell_arcs:
@@ -138,7 +181,23 @@ def expected_paths(lib, cell):
     return out
 
 
+def expected_checks(lib, cell):
+    """The timing checks the view must hold for a cell (a latch's; none otherwise)."""
+    return latch_specify(lib, cell)[1] if catalog.kind(cell) == 'latch' else []
+
+
+def expected_latch(cell):
+    """(enable condition, 'IQ', data) of the latch's always block, or None."""
+    if catalog.kind(cell) != 'latch':
+        return None
+    entry = catalog.cell(cell)['latch']
+    return (function_expr(entry['enable']), 'IQ', function_expr(entry['data_in']))
+
+
 def _path_text(p):
+    if p.edge:
+        body = f'({p.edge} {p.source} => ({p.dest} : {p.data})) = ({p.rise}, {p.fall});'
+        return f'\t\t{body}\n'
     body = f'({p.source} => {p.dest}) = ({p.rise}, {p.fall});'
     if p.cond is None:
         return f'\t\t{body}\n'
@@ -146,7 +205,159 @@ def _path_text(p):
     return f'\t\t{head}\n\t\t\t{body}\n'
 
 
+# ================================================================ latches
+
+OPPOSITE = {'posedge': 'negedge', 'negedge': 'posedge'}
+
+
+@dataclass
+class LatchPins:
+    data: str
+    enable: str
+    open_edge: str       # 'posedge' for a transparent-high latch, 'negedge' for low
+    output: str          # the output whose function is IQ
+
+
+def latch_pins(cell):
+    entry = catalog.cell(cell)
+    node = logic.parse(entry['latch']['enable'])
+    if node[0] == 'pin':
+        enable, edge = node[1], 'posedge'
+    elif node[0] == 'not' and node[1][0] == 'pin':
+        enable, edge = node[1][1], 'negedge'
+    else:
+        raise VerilogError(f'{cell}: latch enable {entry["latch"]["enable"]!r} is not a pin '
+                           'or its negation')
+    outs = [o for o, f in entry['function'].items() if f.strip() == 'IQ']
+    if len(outs) != 1:
+        raise VerilogError(f'{cell}: {len(outs)} outputs with function IQ, expected 1')
+    return LatchPins(entry['latch']['data_in'], enable, edge, outs[0])
+
+
+@dataclass
+class LatchTiming:
+    """A latch's Liberty groups, tables read (signoff.liberty.Table)."""
+    pins: LatchPins
+    data_path: dict      # Q related data_in, combinational: cell_rise, cell_fall, *_transition
+    enable_path: dict    # Q related enable, rising_edge (falling_edge if transparent low)
+    setup: dict          # data_in related enable, setup_falling: rise_constraint, fall_constraint
+    hold: dict           # ... hold_falling
+    width: object        # enable min_pulse_width of the open level (1-D on its transition)
+
+
+def _timing_group(cell_group, pin_name, related, timing_type):
+    found = [t for t in liberty.pin(cell_group, pin_name).children('timing')
+             if t.attr('related_pin') == related and t.attr('when') is None
+             and t.attr('timing_type', 'combinational') == timing_type]
+    if len(found) != 1:
+        raise liberty.LibertyError(f'{cell_group.args[0]} pin {pin_name}: {len(found)} timing '
+                                   f'groups related {related} of type {timing_type}, expected 1')
+    return found[0]
+
+
+def _tables(lib, group, names):
+    return {n: liberty.table(lib, group, n) for n in names}
+
+
+def latch_timing(lib, cell):
+    lib = lib if isinstance(lib, liberty.Group) else liberty.read(lib)
+    pins = latch_pins(cell)
+    c = liberty.cell(lib, cell)
+    high = pins.open_edge == 'posedge'
+    close = 'falling' if high else 'rising'
+    delays = ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')
+    constraints = ('rise_constraint', 'fall_constraint')
+    mpw = _timing_group(c, pins.enable, pins.enable, 'min_pulse_width')
+    return LatchTiming(
+        pins,
+        _tables(lib, _timing_group(c, pins.output, pins.data, 'combinational'), delays),
+        _tables(lib, _timing_group(c, pins.output, pins.enable,
+                                   'rising_edge' if high else 'falling_edge'), delays),
+        _tables(lib, _timing_group(c, pins.data, pins.enable, f'setup_{close}'), constraints),
+        _tables(lib, _timing_group(c, pins.data, pins.enable, f'hold_{close}'), constraints),
+        liberty.table(lib, mpw, 'rise_constraint' if high else 'fall_constraint'))
+
+
+def constraint_point(table):
+    """(i, j) of the stated point of a constraint table: both axes are transitions."""
+    return nearest(table.index_1, TYPICAL_SLEW_NS), nearest(table.index_2, TYPICAL_SLEW_NS)
+
+
+def check_limit(tables):
+    """max(rise_constraint, fall_constraint) at the stated point; (value, i, j)."""
+    i, j = constraint_point(tables['rise_constraint'])
+    return max(tables[n].values[i][j] for n in ('rise_constraint', 'fall_constraint')), i, j
+
+
+def latch_specify(lib, cell):
+    """([Path_], [Check]) of a latch, values formatted as written."""
+    t = latch_timing(lib, cell)
+    p = t.pins
+    paths = []
+    for tables, edge in ((t.data_path, None), (t.enable_path, p.open_edge)):
+        i, j = specify_point(tables['cell_rise'])
+        rise, fall = (fmt(tables[n].values[i][j]) for n in ('cell_rise', 'cell_fall'))
+        source = p.enable if edge else p.data
+        paths.append(Path_(None, source, p.output, rise, fall, edge, p.data if edge else None))
+    close = f'{OPPOSITE[p.open_edge]} {p.enable}'
+    setup, hold = check_limit(t.setup)[0], check_limit(t.hold)[0]
+    width = t.width.values[0][nearest(t.width.index_1, TYPICAL_SLEW_NS)]
+    checks = [Check('setup', (p.data, close), fmt(max(0.0, setup))),
+              Check('hold', (close, p.data), fmt(max(0.0, hold))),
+              Check('width', (f'{p.open_edge} {p.enable}',), fmt(width))]
+    return paths, checks
+
+
+def _check_text(c):
+    return f'\t\t${c.kind}({", ".join(c.args)}, {c.limit});\n'
+
+
+def latch_module_text(lib, cell):
+    entry = catalog.cell(cell)
+    outs, ins = catalog.outputs(cell), catalog.inputs(cell)
+    t = latch_timing(lib, cell)
+    enable, target, data = expected_latch(cell)
+    paths, checks = latch_specify(lib, cell)
+    i, j = specify_point(t.data_path['cell_rise'])
+    ci, cj = constraint_point(t.setup['rise_constraint'])
+    wi = nearest(t.width.index_1, TYPICAL_SLEW_NS)
+    raw = ', '.join(f'{n} {check_limit(getattr(t, n))[0]:.3f}' for n in ('setup', 'hold'))
+    setup_table = t.setup['rise_constraint']
+    lines = [f'// {cell}: ' + ', '.join(f'{o} = {entry["function"][o]}' for o in outs)
+             + f'; latch enable {entry["latch"]["enable"]}, data_in {entry["latch"]["data_in"]}\n',
+             '`celldefine\n',
+             f'module {cell} ({", ".join(ports(cell))});\n\n',
+             f'\toutput {", ".join(outs)};\n',
+             f'\tinput {", ".join(ins)};\n',
+             f'\treg {target};\n\n',
+             '\t// Function: transparent while the enable holds, else IQ keeps its value\n',
+             f'\talways @*\n\t\tif ({enable}) {target} = {data};\n']
+    for o in outs:
+        lines.append(f'\tassign {o} = {function_expr(entry["function"][o])};\n')
+    lines += [f'\n\t// Timing (ns): paths = Liberty cell_rise, cell_fall at index_1[{i}] = '
+              f'{t.data_path["cell_rise"].index_1[i]:g} ns, index_2[{j}] = '
+              f'{t.data_path["cell_rise"].index_2[j]:g} pF;\n',
+              f'\t// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[{ci}] = '
+              f'{setup_table.index_1[ci]:g} ns, index_2[{cj}] = {setup_table.index_2[cj]:g} ns\n',
+              f'\t//   (Liberty {raw}; a limit < 0 is written 0); $width = min_pulse_width at '
+              f'index_1[{wi}] = {t.width.index_1[wi]:g} ns\n',
+              '\tspecify\n']
+    lines += [_path_text(q) for q in paths] + [_check_text(c) for c in checks]
+    lines.append('\tendspecify\n\nendmodule\n`endcelldefine\n')
+    return ''.join(lines)
+
+
+def welltap_module_text(cell):
+    return (f'// {cell}: well tie, physical only (no logic, no ports)\n`celldefine\n'
+            f'module {cell} ();\nendmodule\n`endcelldefine\n')
+
+
 def module_text(lib, cell):
+    kind = catalog.kind(cell)
+    if kind == 'latch':
+        return latch_module_text(lib, cell)
+    if kind == 'welltap':
+        return welltap_module_text(cell)
     entry = catalog.cell(cell)
     outs, ins = catalog.outputs(cell), catalog.inputs(cell)
     probe = liberty.timing_arcs(lib, cell)[0].tables['cell_rise']
@@ -192,11 +403,16 @@ class Module:
     inputs: list
     assigns: dict        # output -> expression text
     paths: list          # Path_ as read
+    checks: list         # Check as read
+    latch: list          # (condition, target, value) of each `always @* if (c) t = v;`
 
 
 _MODULE = re.compile(r'\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b', re.S)
-_PATH = re.compile(r'^(?:(ifnone)|if\s*\((.*)\))?\s*\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*'
+_PATH = re.compile(r'^(?:(ifnone)|if\s*\((.*)\))?\s*\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*=>\s*'
+                   r'(?:\(\s*(\w+)\s*:\s*(\w+)\s*\)|(\w+))\s*\)\s*=\s*'
                    r'\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)$', re.S)
+_CHECK = re.compile(r'^\$(setup|hold|width)\s*\((.*)\)$', re.S)
+_LATCH = re.compile(r'\balways\s*@\s*\*?\s*(?:\(\s*\*\s*\))?\s*if\s*\((.*?)\)\s*(\w+)\s*=\s*([^;]*);', re.S)
 
 
 def _names(text):
@@ -217,18 +433,28 @@ def read_verilog(path):
             (outs if kind == 'output' else ins).extend(_names(names))
         for lhs, rhs in re.findall(r'\bassign\s+(\w+)\s*=\s*([^;]*);', body):
             assigns[lhs] = ' '.join(rhs.split())
+        latch = [tuple(' '.join(g.split()) for g in lm.groups()) for lm in _LATCH.finditer(body)]
         spec = re.search(r'\bspecify\b(.*?)\bendspecify\b', body, re.S)
+        checks = []
         for stmt in (spec.group(1).split(';') if spec else []):
             stmt = ' '.join(stmt.split())
             if not stmt:
+                continue
+            cm = _CHECK.match(stmt)
+            if cm:
+                args = [' '.join(a.split()) for a in cm.group(2).split(',')]
+                checks.append(Check(cm.group(1), tuple(args[:-1]), args[-1]))
                 continue
             pm = _PATH.match(stmt)
             if not pm:
                 paths.append(Path_('?', '?', '?', stmt, ''))   # reported by check()
                 continue
             cond = '' if pm.group(1) else (pm.group(2).strip() if pm.group(2) is not None else None)
-            paths.append(Path_(cond, pm.group(3), pm.group(4), pm.group(5), pm.group(6)))
-        modules[m.group(1)] = Module(m.group(1), _names(m.group(2)), outs, ins, assigns, paths)
+            dest = pm.group(5) or pm.group(7)
+            paths.append(Path_(cond, pm.group(4), dest, pm.group(8), pm.group(9), pm.group(3),
+                               pm.group(6)))
+        modules[m.group(1)] = Module(m.group(1), _names(m.group(2)), outs, ins, assigns, paths,
+                                     checks, latch)
     return modules
 
 
@@ -246,6 +472,7 @@ def compile_problems(verilog_path):
     msg = (proc.stdout + proc.stderr).strip()
     if proc.returncode != 0:
         return [f'iverilog failed (exit {proc.returncode}) on {verilog_path}: {msg[:2000]}']
+    msg = '\n'.join(ln for ln in msg.splitlines() if not ln.strip().endswith(TIMING_CHECK_NOTE))
     if msg:
         return [f'iverilog warns on {verilog_path}: {msg[:2000]}']
     return []
@@ -260,7 +487,7 @@ def cdl_ports(cell, cdl=CDL):
 
 def _key(p):
     cond = p.cond if p.cond is None else ' '.join(p.cond.split())
-    return (p.source, p.dest, cond)
+    return (p.source, p.dest, cond, p.edge, p.data)
 
 
 def check(typ_lib_path, verilog_path, cdl=CDL):
@@ -292,12 +519,20 @@ def check(typ_lib_path, verilog_path, cdl=CDL):
         if mod.outputs != catalog.outputs(cell) or mod.inputs != catalog.inputs(cell):
             problems.append(f'{cell}: outputs {mod.outputs} inputs {mod.inputs}, expected '
                             f'{catalog.outputs(cell)} / {catalog.inputs(cell)}')
-        for o, f in catalog.cell(cell)['function'].items():
+        function = catalog.cell(cell)['function']
+        for o, f in function.items():
             if mod.assigns.get(o) != function_expr(f):
                 problems.append(f'{cell}: assign {o} = {mod.assigns.get(o)!r}, expected '
                                 f'{function_expr(f)!r} (Liberty {f!r})')
+        for o in sorted(set(mod.assigns) - set(function)):
+            problems.append(f'{cell}: assign {o} is not a function of the catalog')
+        want_latch = expected_latch(cell)
+        if mod.latch != ([want_latch] if want_latch else []):
+            problems.append(f'{cell}: latch statements {mod.latch}, expected '
+                            f'{[want_latch] if want_latch else "none"} (always @* if (c) IQ = d;)')
         try:
             expected = expected_paths(lib, cell)
+            problems.extend(_check_problems(cell, mod.checks, expected_checks(lib, cell)))
         except liberty.LibertyError as e:
             problems.append(f'{cell}: {e}')
             continue
@@ -322,8 +557,36 @@ def check(typ_lib_path, verilog_path, cdl=CDL):
     return problems
 
 
+LIBERTY_OF_CHECK = {'setup': 'setup max(rise_constraint, fall_constraint), < 0 as 0',
+                    'hold': 'hold max(rise_constraint, fall_constraint), < 0 as 0',
+                    'width': 'min_pulse_width'}
+
+
+def _check_problems(cell, have, want):
+    problems = []
+    got = {}
+    for c in have:
+        if (c.kind, c.args) in got:
+            problems.append(f'{cell}: ${c.kind}({", ".join(c.args)}) written twice')
+        got[(c.kind, c.args)] = c
+    for w in want:
+        c = got.pop((w.kind, w.args), None)
+        if c is None:
+            problems.append(f'{cell}: no ${w.kind}({", ".join(w.args)}, ...) (Liberty '
+                            f'{LIBERTY_OF_CHECK[w.kind]} {w.limit})')
+        elif c.limit != w.limit:
+            problems.append(f'{cell}: ${w.kind}({", ".join(w.args)}) limit {c.limit}, Liberty '
+                            f'{LIBERTY_OF_CHECK[w.kind]} gives {w.limit}')
+    for c in got.values():
+        problems.append(f'{cell}: ${c.kind}({", ".join(c.args)}, {c.limit}) has no Liberty '
+                        'constraint')
+    return problems
+
+
 def _describe(p):
     cond = '' if p.cond is None else ('ifnone ' if p.cond == '' else f'if ({p.cond}) ')
+    if p.edge:
+        return f'{cond}({p.edge} {p.source} => ({p.dest} : {p.data}))'
     return f'{cond}({p.source} => {p.dest})'
 
 

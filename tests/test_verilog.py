@@ -1,9 +1,12 @@
 """signoff/verilog.py: the Verilog view written from the typ Liberty file, and its check.
 
-Needs iverilog on PATH (the check compiles the view); no kit, no GDS.
+Needs iverilog on PATH (the check compiles the view) and, while the committed Liberty lacks
+blat_dlhq_1, the kit's Liberty (conftest.with_latch pastes its sg13g2_dlhq_1 group, renamed,
+into a run-time copy); no GDS.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +14,10 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
+import pytest  # noqa: E402
+
 from blat import catalog  # noqa: E402
+from conftest import group_text  # noqa: E402
 from signoff import verilog  # noqa: E402
 
 TYP_LIB = REPO / 'views' / 'lib' / 'blat_typ_1p20V_25C.lib'
@@ -19,16 +25,25 @@ COMMITTED = REPO / 'views' / 'verilog' / 'blat.v'
 PYTHON = os.environ.get('PYTHON_EXE', sys.executable)
 
 
-def _written(run_root):
+LATCH = 'blat_dlhq_1'
+
+
+@pytest.fixture(scope='module')
+def lib(latch_libs):
+    """The typ Liberty the view is written from: the committed one, holding the latch."""
+    return latch_libs['typ']
+
+
+def _written(run_root, lib):
     out = run_root / 'verilog' / 'blat.v'
     if not out.is_file():
-        verilog.write(TYP_LIB, out)
+        verilog.write(lib, out)
     return out
 
 
-def _damaged(run_root, name, old, new):
+def _damaged(run_root, lib, name, old, new):
     """A copy of the written view with one text edit (which must apply exactly once)."""
-    text = _written(run_root).read_text()
+    text = _written(run_root, lib).read_text()
     assert text.count(old) == 1, f'{old!r} occurs {text.count(old)} times'
     out = run_root / 'verilog' / f'{name}.v'
     out.write_text(text.replace(old, new))
@@ -38,37 +53,43 @@ def _damaged(run_root, name, old, new):
 def _first_values_row(lib_text, cell, related, table):
     """values row 0 of `table` of the first timing group from `related` in `cell`,
     read with a plain regex (independent of signoff.liberty, which writes the view)."""
-    body = lib_text[lib_text.index(f'cell ({cell})'):]
+    body = group_text(lib_text, f'cell ({cell})')
     body = body[body.index(f'related_pin : "{related}";'):]
     body = body[body.index(f'{table} ('):]
     row = re.search(r'values \( \\\s*"([^"]*)"', body).group(1)
     return [float(x) for x in row.split(',')]
 
 
-def test_written_view_checks_clean(run_root):
-    assert verilog.check(TYP_LIB, _written(run_root)) == []
+def test_written_view_checks_clean(run_root, lib):
+    assert verilog.check(lib, _written(run_root, lib)) == []
 
 
 def test_committed_view_is_the_written_one(run_root):
+    """Against the committed Liberty itself (no stand-in): fails until it holds every cell."""
     assert COMMITTED.is_file(), f'{COMMITTED} missing: run python -m signoff.verilog write'
-    assert COMMITTED.read_text() == _written(run_root).read_text()
-    assert verilog.check(TYP_LIB, COMMITTED) == []
+    out = run_root / 'verilog' / 'committed_lib.v'
+    verilog.write(TYP_LIB, out)
+    assert COMMITTED.read_text() == out.read_text()
+    assert verilog.check(lib, COMMITTED) == []
 
 
-def test_modules_ports_and_function(run_root):
-    mods = verilog.read_verilog(_written(run_root))
+def test_modules_ports_and_function(run_root, lib):
+    mods = verilog.read_verilog(_written(run_root, lib))
     assert sorted(mods) == sorted(catalog.ROW_CELLS)
+    assert mods[LATCH].ports == ['Q', 'D', 'GATE']                  # CDL: Q D GATE VDD VSS
+    assert mods[LATCH].assigns == {'Q': 'IQ'} and mods[LATCH].latch == [('GATE', 'IQ', 'D')]
+    assert mods['blat_tap_1'].ports == [] and not mods['blat_tap_1'].paths
     assert mods['blat_inv_1'].ports == ['Y', 'A']
     assert mods['blat_tgmux2_1'].ports == ['X', 'A', 'B', 'S']      # CDL: X A B S VDD VSS
     assert mods['blat_tgmux2_1'].assigns['X'] == '(A & S) | (B & ~S)'
     assert mods['blat_inv_1'].assigns['Y'] == '~A'
 
 
-def test_delays_are_the_liberty_table_point(run_root):
+def test_delays_are_the_liberty_table_point(run_root, lib):
     """Every path value is the Liberty cell_rise/cell_fall at index (0, 0): slew 0.0186 ns,
     load 0.001 pF (nearest the kit platform's 6 fF / ~24 ps net), to 1 ps."""
-    lib_text = TYP_LIB.read_text()
-    mods = verilog.read_verilog(_written(run_root))
+    lib_text = lib.read_text()
+    mods = verilog.read_verilog(_written(run_root, lib))
     paths = {(p.source, p.cond): p for p in mods['blat_tgmux2_1'].paths}
     for pin in ('A', 'B'):
         rise = _first_values_row(lib_text, 'blat_tgmux2_1', pin, 'cell_rise')[0]
@@ -82,62 +103,205 @@ def test_delays_are_the_liberty_table_point(run_root):
     inv = mods['blat_inv_1'].paths
     assert len(inv) == 1 and inv[0].rise == \
         f"{_first_values_row(lib_text, 'blat_inv_1', 'A', 'cell_rise')[0]:.3f}"
-    assert '`timescale 1ns/1ps' in _written(run_root).read_text()
+    assert '`timescale 1ns/1ps' in _written(run_root, lib).read_text()
 
 
-def test_delay_off_by_1ps_fails(run_root):
-    bad = _damaged(run_root, 'delay_1ps', '(A => X) = (0.095, 0.109);', '(A => X) = (0.096, 0.109);')
-    problems = verilog.check(TYP_LIB, bad)
+def test_delay_off_by_1ps_fails(run_root, lib):
+    bad = _damaged(run_root, lib, 'delay_1ps', '(A => X) = (0.095, 0.109);', '(A => X) = (0.096, 0.109);')
+    problems = verilog.check(lib, bad)
     assert len(problems) == 1 and '(A => X)' in problems[0] and '0.095' in problems[0], problems
 
 
-def test_conditional_delay_off_by_1ps_fails(run_root):
-    text = _written(run_root).read_text()
+def test_conditional_delay_off_by_1ps_fails(run_root, lib):
+    text = _written(run_root, lib).read_text()
     m = re.search(r"if \(A == 1'b1 && B == 1'b0\)\s*\(S => X\) = \((\d+\.\d+), ", text)
     old = m.group(0)
     new = old.replace(m.group(1), f'{float(m.group(1)) - 0.001:.3f}')
-    problems = verilog.check(TYP_LIB, _damaged(run_root, 'cond_1ps', old, new))
+    problems = verilog.check(lib, _damaged(run_root, lib, 'cond_1ps', old, new))
     assert len(problems) == 1 and "if (A == 1'b1 && B == 1'b0) (S => X)" in problems[0], problems
 
 
-def test_port_order_and_missing_path_fail(run_root):
-    swapped = _damaged(run_root, 'ports', 'module blat_tgmux2_1 (X, A, B, S);',
+def test_port_order_and_missing_path_fail(run_root, lib):
+    swapped = _damaged(run_root, lib, 'ports', 'module blat_tgmux2_1 (X, A, B, S);',
                        'module blat_tgmux2_1 (A, X, B, S);')
-    assert any('ports' in p for p in verilog.check(TYP_LIB, swapped))
-    text = _written(run_root).read_text()
+    assert any('ports' in p for p in verilog.check(lib, swapped))
+    text = _written(run_root, lib).read_text()
     ifnone = re.search(r'\t\tifnone\n\t\t\t\(S => X\)[^\n]*\n', text).group(0)
-    no_path = _damaged(run_root, 'no_ifnone', ifnone, '')
-    assert any('no specify path ifnone (S => X)' in p for p in verilog.check(TYP_LIB, no_path))
+    no_path = _damaged(run_root, lib, 'no_ifnone', ifnone, '')
+    assert any('no specify path ifnone (S => X)' in p for p in verilog.check(lib, no_path))
 
 
-def test_wrong_function_and_missing_module_fail(run_root):
-    wrong = _damaged(run_root, 'func', 'assign X = (A & S) | (B & ~S);',
+def test_wrong_function_and_missing_module_fail(run_root, lib):
+    wrong = _damaged(run_root, lib, 'func', 'assign X = (A & S) | (B & ~S);',
                      'assign X = (B & S) | (A & ~S);')
-    assert any('assign X' in p for p in verilog.check(TYP_LIB, wrong))
-    text = _written(run_root).read_text()
+    assert any('assign X' in p for p in verilog.check(lib, wrong))
+    text = _written(run_root, lib).read_text()
     start = text.index('// blat_inv_1:')
     end = text.index('`endcelldefine', start) + len('`endcelldefine\n')
-    gone = _damaged(run_root, 'no_inv', text[start:end], '')
-    assert 'blat_inv_1: no module' in verilog.check(TYP_LIB, gone)
+    gone = _damaged(run_root, lib, 'no_inv', text[start:end], '')
+    assert 'blat_inv_1: no module' in verilog.check(lib, gone)
 
 
-def test_iverilog_compiles_and_catches_a_syntax_error(run_root):
-    assert verilog.compile_problems(_written(run_root)) == []
-    broken = _damaged(run_root, 'syntax', 'assign Y = ~A;', 'assign Y = ~A')
+def test_iverilog_compiles_and_catches_a_syntax_error(run_root, lib):
+    assert verilog.compile_problems(_written(run_root, lib)) == []
+    broken = _damaged(run_root, lib, 'syntax', 'assign Y = ~A;', 'assign Y = ~A')
     problems = verilog.compile_problems(broken)
     assert len(problems) == 1 and 'iverilog failed' in problems[0]
 
 
-def test_cli_exit_codes(run_root):
+def test_cli_exit_codes(run_root, lib):
     out = run_root / 'verilog' / 'cli.v'
     env = dict(os.environ, PYTHONPATH=str(REPO))
-    w = subprocess.run([PYTHON, '-m', 'signoff.verilog', 'write', str(TYP_LIB), str(out)],
+    w = subprocess.run([PYTHON, '-m', 'signoff.verilog', 'write', str(lib), str(out)],
                        cwd=REPO, env=env, capture_output=True, text=True)
     assert w.returncode == 0, w.stderr
-    ok = subprocess.run([PYTHON, '-m', 'signoff.verilog', 'check', str(TYP_LIB), str(out)],
+    ok = subprocess.run([PYTHON, '-m', 'signoff.verilog', 'check', str(lib), str(out)],
                         cwd=REPO, env=env, capture_output=True, text=True)
     assert ok.returncode == 0 and 'verilog: OK' in ok.stdout, ok.stdout + ok.stderr
-    bad = _damaged(run_root, 'cli_bad', '(A => Y) = (0.021, 0.021);', '(A => Y) = (0.021, 0.022);')
-    fail = subprocess.run([PYTHON, '-m', 'signoff.verilog', 'check', str(TYP_LIB), str(bad)],
+    bad = _damaged(run_root, lib, 'cli_bad', '(A => Y) = (0.021, 0.021);', '(A => Y) = (0.021, 0.022);')
+    fail = subprocess.run([PYTHON, '-m', 'signoff.verilog', 'check', str(lib), str(bad)],
                           cwd=REPO, env=env, capture_output=True, text=True)
     assert fail.returncode == 1 and '1 problem(s)' in fail.stdout, fail.stdout + fail.stderr
+
+
+# ---------------------------------------------------------------- the latch and the tap
+
+def _timing_group(lib_text, cell, pin, related, timing_type):
+    """Text of the timing group of `pin` with this related_pin and timing_type, found with
+    plain text search (independent of signoff.liberty)."""
+    body = group_text(group_text(lib_text, f'cell ({cell})'), f'pin ({pin})')
+    found, pos = [], 0
+    while 'timing () {' in body[pos:]:
+        group = group_text(body[pos:], 'timing () {')
+        pos = body.index(group, pos) + len(group)
+        if f'related_pin : "{related}";' in group and f'timing_type : {timing_type};' in group:
+            found.append(group)
+    assert len(found) == 1, (pin, related, timing_type, len(found))
+    return found[0]
+
+
+def _values(group, table):
+    """Rows of floats of `table` in a timing group (plain regex)."""
+    text = group_text(group, f'{table} (')
+    block = re.search(r'values \((.*?)\);', text, re.S).group(1)
+    return [[float(x) for x in row.split(',')] for row in re.findall(r'"([^"]*)"', block)]
+
+
+def _latch_paths_and_checks(run_root, lib):
+    mod = verilog.read_verilog(_written(run_root, lib))[LATCH]
+    return ({(p.edge, p.source): p for p in mod.paths},
+            {c.kind: c for c in mod.checks})
+
+
+def test_latch_values_are_the_liberty_table_point(run_root, lib):
+    """Paths at (slew 0.0186 ns, load 0.001 pF); checks at (0.0186 ns, 0.0186 ns), the max of
+    rise and fall constraint, a negative limit written 0; $width at 0.0186 ns."""
+    text = lib.read_text()
+    paths, checks = _latch_paths_and_checks(run_root, lib)
+    assert set(paths) == {(None, 'D'), ('posedge', 'GATE')} and paths[('posedge', 'GATE')].data == 'D'
+    for key, related, ttype in (((None, 'D'), 'D', 'combinational'),
+                                (('posedge', 'GATE'), 'GATE', 'rising_edge')):
+        g = _timing_group(text, LATCH, 'Q', related, ttype)
+        assert (paths[key].rise, paths[key].fall) == \
+            (f"{_values(g, 'cell_rise')[0][0]:.3f}", f"{_values(g, 'cell_fall')[0][0]:.3f}")
+    for kind, ttype, args in (('setup', 'setup_falling', ('D', 'negedge GATE')),
+                              ('hold', 'hold_falling', ('negedge GATE', 'D'))):
+        g = _timing_group(text, LATCH, 'D', 'GATE', ttype)
+        limit = max(_values(g, 'rise_constraint')[0][0], _values(g, 'fall_constraint')[0][0])
+        assert checks[kind].args == args and checks[kind].limit == f'{max(0.0, limit):.3f}'
+    mpw = _values(_timing_group(text, LATCH, 'GATE', 'GATE', 'min_pulse_width'), 'rise_constraint')
+    assert checks['width'].args == ('posedge GATE',) and checks['width'].limit == f'{mpw[0][0]:.3f}'
+
+
+def _edited_lib(lib, out, pin, ttype, edit):
+    """A copy of the Liberty with edit(value) applied to every table value of one latch
+    timing group (by plain text)."""
+    text = lib.read_text()
+    group = _timing_group(text, LATCH, pin, 'GATE', ttype)
+
+    def rows(m):
+        return re.sub(r'-?\d+\.?\d*(?:e-?\d+)?', lambda v: f'{edit(float(v.group())):.6g}', m.group())
+    changed = re.sub(r'values \(.*?\);', rows, group, flags=re.S)
+    assert changed != group and text.count(group) == 1
+    out.write_text(text.replace(group, changed))
+    return out
+
+
+def test_halved_setup_in_the_liberty_fails(run_root, lib):
+    view = _written(run_root, lib)
+    halved = _edited_lib(lib, run_root / 'verilog' / 'setup_halved.lib', 'D', 'setup_falling',
+                         lambda v: v / 2)
+    problems = verilog.check(halved, view)
+    assert len(problems) == 1 and '$setup(D, negedge GATE)' in problems[0], problems
+    # a hold made positive (the stand-in's is negative, written 0) is caught too
+    later = _edited_lib(lib, run_root / 'verilog' / 'hold_later.lib', 'D', 'hold_falling',
+                        lambda v: v + 0.2)
+    problems = verilog.check(later, view)
+    assert len(problems) == 1 and '$hold(negedge GATE, D)' in problems[0], problems
+
+
+def test_latch_value_off_by_1ps_fails(run_root, lib):
+    """Each latch value as written passes (test_written_view_checks_clean); 1 ps off fails."""
+    paths, checks = _latch_paths_and_checks(run_root, lib)
+    edge = paths[('posedge', 'GATE')]
+    edits = {'edge path': (f'(posedge GATE => (Q : D)) = ({edge.rise}, {edge.fall});',
+                           f'(posedge GATE => (Q : D)) = ({edge.rise}, '
+                           f'{float(edge.fall) + 0.001:.3f});')}
+    for kind, c in checks.items():
+        old = f'${kind}({", ".join(c.args)}, {c.limit});'
+        edits[kind] = (old, old.replace(c.limit, f'{float(c.limit) + 0.001:.3f}'))
+    for name, (old, new) in edits.items():
+        problems = verilog.check(lib, _damaged(run_root, lib, f'latch_{name}', old, new))
+        assert len(problems) == 1, (name, problems)
+    missing = verilog.check(lib, _damaged(run_root, lib, 'no_width', edits['width'][0], ''))
+    assert len(missing) == 1 and 'no $width(posedge GATE' in missing[0], missing
+
+
+def test_wrong_latch_statement_fails(run_root, lib):
+    for name, new in (('transparent_low', 'if (~GATE) IQ = D;'), ('roles', 'if (D) IQ = GATE;')):
+        problems = verilog.check(lib, _damaged(run_root, lib, name, 'if (GATE) IQ = D;', new))
+        assert len(problems) == 1 and 'latch statements' in problems[0], problems
+
+
+def test_tap_module_is_empty_and_checked(run_root, lib):
+    text = _written(run_root, lib).read_text()
+    assert 'module blat_tap_1 ();\nendmodule' in text
+    ported = _damaged(run_root, lib, 'tap_port', 'module blat_tap_1 ();', 'module blat_tap_1 (VDD);')
+    assert any(p.startswith('blat_tap_1: ports') for p in verilog.check(lib, ported))
+
+
+def test_iverilog_timing_check_note_is_the_only_message_let_through(run_root, lib):
+    """The view's checks draw iverilog's 'not supported' note (accepted); any other warning
+    is a problem."""
+    exe = shutil.which('iverilog')
+    out = subprocess.run([exe, '-gspecify', '-Wall', '-o', str(run_root / 'verilog' / 'n.vvp'),
+                          str(_written(run_root, lib))], capture_output=True, text=True)
+    assert out.stderr.count(verilog.TIMING_CHECK_NOTE) == 3, out.stderr
+    assert verilog.compile_problems(_written(run_root, lib)) == []
+    implicit = _damaged(run_root, lib, 'implicit', 'assign Q = IQ;', 'assign Q = IQ;\n\tassign foo = D;')
+    problems = verilog.compile_problems(implicit)
+    assert len(problems) == 1 and "implicit definition of wire 'foo'" in problems[0], problems
+
+
+def test_latch_model_simulates_with_its_delays(run_root, lib):
+    """iverilog -gspecify runs the model: Q follows D while GATE = 1 after the D path delay,
+    holds while GATE = 0, and takes D on GATE rising after the edge path delay."""
+    paths, _ = _latch_paths_and_checks(run_root, lib)
+    tb = run_root / 'verilog' / 'tb_latch.v'
+    tb.write_text('`timescale 1ps/1ps\nmodule tb;\n\treg D, GATE;\n\twire Q;\n'
+                  '\tblat_dlhq_1 dut (.Q(Q), .D(D), .GATE(GATE));\n'
+                  '\talways @(Q) $display("Q %0d %b", $time, Q);\n'
+                  '\tinitial begin\n\t\tD = 0; GATE = 1;\n\t\t#1000 D = 1;\n\t\t#1000 D = 0;\n'
+                  '\t\t#1000 GATE = 0;\n\t\t#1000 D = 1;\n\t\t#1000 GATE = 1;\n\t\t#1000 $finish;\n'
+                  '\tend\nendmodule\n')
+    vvp = run_root / 'verilog' / 'tb_latch.vvp'
+    subprocess.run(['iverilog', '-gspecify', '-s', 'tb', '-o', str(vvp), str(tb),
+                    str(_written(run_root, lib))], check=True, capture_output=True)
+    run = subprocess.run(['vvp', '-n', str(vvp)], capture_output=True, text=True, check=True)
+    events = [(int(t), v) for _, t, v in (ln.split() for ln in run.stdout.splitlines()
+                                          if ln.startswith('Q '))]
+    ps = {k: round(float(v) * 1000) for k, v in (('d_rise', paths[(None, 'D')].rise),
+                                                 ('d_fall', paths[(None, 'D')].fall),
+                                                 ('g_rise', paths[('posedge', 'GATE')].rise))}
+    assert events == [(ps['d_fall'], '0'), (1000 + ps['d_rise'], '1'), (2000 + ps['d_fall'], '0'),
+                      (5000 + ps['g_rise'], '1')], events
