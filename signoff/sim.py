@@ -1,5 +1,5 @@
-"""Gate 3: the EXTRACTED netlist of each row cell, simulated with ngspice, must do what
-its Verilog model does, at typ and slow.
+"""Gate 3: the EXTRACTED netlist of each logic row cell, simulated with ngspice, must do
+what its Verilog model does, at typ and slow; a latch must also hold statically at slow.
 
 Stimulus (one long PWL per input, one ngspice run per cell per corner):
   the inputs start at all 0, then walk an Eulerian circuit of the input hypercube: each
@@ -22,10 +22,32 @@ The expected values are the Verilog model's: views/verilog/blat.v simulated by i
 (-gspecify, so its path delays act) on the same input sequence, with a generated
 testbench that $display's each output at the same sample times (rounded to 1 ps).
 
+Latches (catalog kind 'latch'; the Liberty groups as signoff.verilog.latch_timing reads them),
+transparent-high shown (GATE, D, Q), same slew and load; starting at D=0, GATE=1:
+  1. transparent: D rises, D falls (each: samples (a) after the D->Q arc, (b) settled);
+  2. capture 1: D rises s before GATE's falling 50 % point, D falls h after it; samples (a)
+     after both D edges (Q = 1, held) and (b); GATE rises with D=0 (the GATE->Q arc): (a), (b);
+  3. D rises (transparent), then capture 0 the same way (D falls s before, rises h after),
+     GATE rises with D=1: (a), (b).
+  s = the Liberty setup_falling constraint of that D edge (rise_constraint for D rising),
+  h = the hold_falling constraint of the later edge, both at (stimulus slew, stimulus slew),
+  each taken as 0 when negative (the Verilog model's window is the GATE edge itself), plus
+  MARGIN_CONSTRAINT_NS (20 ps). Step period as for the combinational cells.
+Static hold (latches, at HOLD_CORNER slow, 1.08 V 125 C; key (cell, 'hold')): two copies on
+  one GATE; copy k gets D=k written (D goes from !k to k with GATE=1), GATE falls
+  HOLD_WRITE_NS later, and HOLD_QUIET_NS after that D toggles every 5 ns (50 ps slews,
+  20-80 %) for HOLD_TOGGLE_NS = 1 us. Pass: in both copies Q stays within
+  HOLD_BOUND_FRACTION (1 %) of VDD of the rail of k for the whole 1 us (max and min of v(Q)
+  over the window). Measured on the CDL: a healthy latch stays within ~0.01 mV; the copy
+  with the keeper PMOS MP4's drain cut off Mb leaves Q far off (see tests/test_sim_latch.py).
+
 API: check_cell(netlist, cell, corner, run_dir, typ_lib, slow_lib, verilog) -> problems
      simulate_cell(...) -> CellRun (samples with times, levels, expected values)
-     simulate_all / check_all({cell: netlist}, run_dir, jobs, ...): every cell x corner,
-         `jobs` at once, each in run_dir/CELL_CORNER
+     hold_test(netlist, cell, run_dir) -> HoldRun (per written value: Q min, max, excursion);
+         judge_hold(run, bound_fraction) -> problems
+     simulate_all / check_all({cell: netlist}, run_dir, jobs, ...): every cell x corner and
+         every latch's hold test, `jobs` at once, each in run_dir/CELL_CORNER
+  A netlist is an extracted file or a CDL: the cell's subckt is read with char.netlist.
 CLI: $PYTHON_EXE -m signoff.sim RUN_DIR CELL=NETLIST [CELL=NETLIST ...]
          [--corners typ slow] [--jobs 2] [--typ-lib L] [--slow-lib L] [--verilog V]
 """
@@ -40,6 +62,7 @@ from pathlib import Path
 
 from blat import catalog, kit
 from char import bench, corners, logic, spice
+from char import netlist as char_netlist
 from signoff import liberty, pex, verilog
 
 REPO = Path(__file__).resolve().parents[1]
@@ -58,6 +81,16 @@ PERIOD_GRID_NS = 0.1
 HOLD_GUARD_NS = 0.010         # sample (b) this long before the next ramp starts
 FIRST_RAMP_NS = 1.0           # the initial state holds this long
 LEVEL_FRACTION = 0.10         # a 0 is <= 10 % of VDD, a 1 >= 90 %
+MARGIN_CONSTRAINT_NS = 0.020  # latch capture: D's edges this far outside the setup/hold window
+# Static hold of a latch (see the module text)
+HOLD_CORNER = 'slow'
+HOLD_SLEW_NS = 0.050          # D and the enable, 20-80 %
+HOLD_WRITE_NS = 2.0           # D written this long before the enable closes
+HOLD_QUIET_NS = 5.0           # the enable closed this long before D starts to toggle
+HOLD_PERIOD_NS = 10.0         # D toggle period ...
+HOLD_TOGGLE_NS = 1000.0       # ... for this long (100 periods, 200 edges)
+HOLD_BOUND_FRACTION = 0.01    # pass: Q within 1 % of VDD of its rail over the whole window
+HOLD_MAX_STEP_NS = 0.020      # ngspice's largest step (edges are breakpoints; 5 ps gives the same)
 TRAN_MAX_STEP_NS = 0.005
 IVERILOG, VVP = 'iverilog', 'vvp'
 
@@ -111,6 +144,10 @@ class Plan:
     steps: list                       # (input, state before {pin: 0/1}, ramp start ns)
     samples: list
     stop_ns: float
+    initial: dict = None              # {input: 0/1} before the first step; None: all 0
+
+    def start_state(self):
+        return dict(self.initial) if self.initial else {q: 0 for q in self.inputs}
 
 
 def _arc_for(cell_arcs, output, pin, state):
@@ -123,17 +160,27 @@ def _arc_for(cell_arcs, output, pin, state):
     return plain[0] if plain else None
 
 
-def _after_offset(arc, slew, load):
+def _after_offset(tables, slew, load):
     """Sample (a) offset after the input's 50 % point, ns: delay + margin."""
-    t = arc.tables
+    t = tables
     delay = max(t['cell_rise'].interpolate(slew, load), t['cell_fall'].interpolate(slew, load))
     trans = max([t[k].interpolate(slew, load) for k in ('rise_transition', 'fall_transition')
                  if k in t], default=0.0)
     return delay + MARGIN_TRANSITIONS * trans + MARGIN_NS
 
 
+def _period(latest, ramp):
+    """Step period: PERIOD_FACTOR x the latest sample (a) offset plus a ramp, on the grid."""
+    return max(PERIOD_MIN_NS,
+               math.ceil((PERIOD_FACTOR * latest + ramp) / PERIOD_GRID_NS - 1e-9) * PERIOD_GRID_NS)
+
+
 def plan(cell, lib_path):
     """Stimulus and sample times of a cell, timed from one corner's Liberty file."""
+    if catalog.kind(cell) == 'latch':
+        return latch_plan(cell, lib_path)
+    if catalog.kind(cell) != 'combinational':
+        raise SimError(f'{cell} is a {catalog.kind(cell)} cell: no logic to simulate')
     cell_arcs = liberty.timing_arcs(liberty.read(lib_path), cell)
     ins, outs = catalog.inputs(cell), catalog.outputs(cell)
     first = cell_arcs[0].tables['cell_rise']
@@ -150,12 +197,11 @@ def plan(cell, lib_path):
         for o in outs:
             arc = _arc_for(cell_arcs, o, pin, state)
             cands = [arc] if arc else [a for a in cell_arcs if a.output == o]
-            offsets[o] = max(_after_offset(a, slew, LOAD_PF) for a in cands)
+            offsets[o] = max(_after_offset(a.tables, slew, LOAD_PF) for a in cands)
         raw.append((pin, dict(state), offsets))
         state[pin] ^= 1
     latest = max((max(off.values()) for _, _, off in raw), default=0.0)
-    period = max(PERIOD_MIN_NS,
-                 math.ceil((PERIOD_FACTOR * latest + ramp) / PERIOD_GRID_NS - 1e-9) * PERIOD_GRID_NS)
+    period = _period(latest, ramp)
 
     samples, steps = [], []
 
@@ -183,13 +229,78 @@ def _state(state, order):
     return ','.join(f'{p}={state[p]}' for p in order)
 
 
+def latch_plan(cell, lib_path):
+    """Stimulus and samples of a latch (see the module text), timed from one corner's Liberty."""
+    t = verilog.latch_timing(liberty.read(lib_path), cell)
+    d, g, q = t.pins.data, t.pins.enable, t.pins.output
+    if set(catalog.inputs(cell)) != {d, g} or catalog.outputs(cell) != [q]:
+        raise SimError(f'{cell}: the latch bench drives {d}, {g} and reads {q} only')
+    axis = t.data_path['cell_rise'].index_1
+    slew = axis[verilog.nearest(axis, SLEW_TARGET_NS)]
+    ramp = slew / (bench.SLEW_HIGH - bench.SLEW_LOW)
+    after = {d: _after_offset(t.data_path, slew, LOAD_PF), g: _after_offset(t.enable_path, slew, LOAD_PF)}
+    period = _period(max(after.values()), ramp)
+    opened = 1 if t.pins.open_edge == 'posedge' else 0
+
+    def window(tables, edge):
+        """The Liberty setup/hold of one D edge at the stimulus slews, < 0 taken as 0 (the
+        model's own window is the enable edge itself), plus MARGIN_CONSTRAINT_NS."""
+        return max(0.0, tables[f'{edge}_constraint'].interpolate(slew, slew)) + MARGIN_CONSTRAINT_NS
+
+    state = {d: 0, g: opened}
+    initial = dict(state)
+    steps, samples = [], []
+
+    def add(time, kind, k, note):
+        samples.append(Sample(len(samples), time, kind, k, q, note))
+
+    def step(pin, t50, note, kinds, until=None):
+        """Toggle pin with its 50 % point at t50; samples of `kinds` ('after'; 'settled':
+        HOLD_GUARD_NS before `until`, the next ramp start, by default one period on)."""
+        start = t50 - ramp / 2
+        steps.append((pin, dict(state), start))
+        state[pin] ^= 1
+        k = len(steps) - 1
+        if 'after' in kinds:
+            add(t50 + after[pin], 'after', k, note)
+        if 'settled' in kinds:
+            add((until if until is not None else start + period) - HOLD_GUARD_NS, 'settled', k, note)
+
+    add(FIRST_RAMP_NS - HOLD_GUARD_NS, 'initial', -1, f'initial state {d}=0,{g}={opened}')
+    t50 = FIRST_RAMP_NS + ramp / 2
+    for level in (1, 0):
+        # transparent: both D edges pass
+        step(d, t50, f'{d} {"rise" if level else "fall"} while {g}={opened} (transparent)',
+             ('after', 'settled'))
+        t50 += period
+    for level in (1, 0):
+        # capture `level`: D goes to it just before the enable closes and leaves it just after
+        if state[d] == level:       # D must make an edge: bring it to !level first (transparent)
+            step(d, t50, f'{d} to {1 - level} while {g}={opened} (transparent)', ('after', 'settled'))
+            t50 += period
+        edge, back = ('rise', 'fall') if level else ('fall', 'rise')
+        setup, hold = window(t.setup, edge), window(t.hold, back)
+        close = t50 + setup
+        step(d, t50, f'{d} {edge} {setup * 1e3:.0f} ps before {g} closes', ('after',))
+        step(g, close, f'{g} closes holding {level}', ())
+        end = close + hold + period
+        step(d, close + hold, f'{d} {back} {hold * 1e3:.0f} ps after {g} closed (Q holds {level})',
+             ('after', 'settled'), until=end - ramp / 2)
+        # the enable opens again: Q takes D (the enable path)
+        t50 = end
+        step(g, t50, f'{g} opens with {d}={state[d]}', ('after', 'settled'))
+        t50 += period
+    stop = t50 - ramp / 2
+    return Plan(catalog.inputs(cell), [q], slew, ramp, period, steps, samples, stop, initial)
+
+
 # ---------------------------------------------------------------- Verilog side
 
 def testbench_text(cell, p):
     """Testbench driving the same sequence (inputs switch at their ramp's 50 % time)."""
     events = []   # (ps, order, statement)
-    for pin in p.inputs:
-        events.append((0, 0, f'{pin} = 1\'b0;'))
+    for pin, level in p.start_state().items():
+        events.append((0, 0, f"{pin} = 1'b{level};"))
     for pin, before, start in p.steps:
         events.append((round((start + p.ramp_ns / 2) * 1000), 0, f"{pin} = 1'b{1 - before[pin]};"))
     for s in p.samples:
@@ -241,25 +352,38 @@ def run_verilog(cell, p, verilog_path, folder):
 # ---------------------------------------------------------------- ngspice side
 
 def _pwl(points):
-    return 'pwl(' + ' '.join(f'{t:.6e} {v:.6g}' for t, v in points) + ')'
+    """A PWL source value, eight points a line (long stimuli use continuation lines)."""
+    pairs = [f'{t:.6e} {v:.6g}' for t, v in points]
+    return 'pwl(' + '\n+ '.join(' '.join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ')'
 
 
-def deck_text(cell, netlist, corner_name, p):
+def cell_netlist(path, cell, folder):
+    """The cell's subckt from a CDL or extracted file, written for ngspice into `folder`
+    (char.netlist: a CDL M line of a kit device becomes an X line); (file, ports)."""
+    try:
+        sub = char_netlist.read(path, cell)
+    except char_netlist.NetlistError as e:
+        raise SimError(str(e)) from None
+    out = Path(folder) / f'{cell}.sub.sp'
+    out.write_text(sub.text)
+    return out, sub.ports
+
+
+def deck_text(cell, netlist_file, port_list, corner_name, p):
     c = corners.corner(corner_name)
     vdd = c['voltage']
     nets = {q: q.lower() for q in p.inputs + p.outputs}
     nets.update({'VDD': 'vdd', 'VSS': 'vss'})
-    port_list = pex.ports(netlist, cell)
     unknown = [q for q in port_list if q not in nets]
     if unknown:
-        raise SimError(f'{netlist}: ports {unknown} of {cell} are not catalog pins or supplies')
+        raise SimError(f'{netlist_file}: ports {unknown} of {cell} are not catalog pins or supplies')
     missing = [q for q in nets if q not in port_list]
     if missing:
-        raise SimError(f'{netlist}: {cell} has no port {missing}')
-    lines = [bench.header(f'{cell} {corner_name}: logic vs Verilog', c, Path(netlist).resolve()),
+        raise SimError(f'{netlist_file}: {cell} has no port {missing}')
+    lines = [bench.header(f'{cell} {corner_name}: logic vs Verilog', c, Path(netlist_file).resolve()),
              f'Vvdd vdd 0 {vdd:g}\n', 'Vvss vss 0 0\n']
     for pin in p.inputs:
-        pts = [(0.0, 0.0)]
+        pts = [(0.0, vdd * p.start_state()[pin])]
         for q, before, start in p.steps:
             if q == pin:
                 pts.append((start * 1e-9, vdd * before[q]))
@@ -322,7 +446,8 @@ def simulate_cell(netlist, cell, corner, run_dir, typ_lib=TYP_LIB, slow_lib=SLOW
     result = CellRun(cell, corner, c['voltage'], p)
     expected = run_verilog(cell, p, verilog_path, folder)
     try:
-        deck = deck_text(cell, netlist, corner, p)
+        sub_file, port_list = cell_netlist(netlist, cell, folder)
+        deck = deck_text(cell, sub_file, port_list, corner, p)
         levels = spice.run(deck, f'{cell}_{corner}', folder,
                            expect=[f'm{s.index}' for s in p.samples])
     except (SimError, spice.SpiceError, pex.PexError) as e:
@@ -357,24 +482,138 @@ def check_cell(netlist, cell, corner, run_dir, typ_lib=TYP_LIB, slow_lib=SLOW_LI
     return simulate_cell(netlist, cell, corner, run_dir, typ_lib, slow_lib, verilog).problems
 
 
+# ---------------------------------------------------------------- static hold (latches)
+
+@dataclass
+class HoldRun:
+    cell: str
+    corner: str
+    vdd: float
+    window_ns: tuple              # (from, to): D toggles inside it
+    cases: dict                   # written value 0/1 -> {'max', 'min', 'start', 'excursion'} V
+    problems: list = field(default_factory=list)
+
+
+def hold_deck_text(cell, netlist_file, port_list, corner_name):
+    """Two copies of the latch on one enable: copy k gets D = k written (D from !k to k while
+    transparent), the enable closes, then D toggles for HOLD_TOGGLE_NS."""
+    c = corners.corner(corner_name)
+    vdd = c['voltage']
+    t = verilog.latch_pins(cell)
+    d, g, q = t.data, t.enable, t.output
+    opened = 1 if t.open_edge == 'posedge' else 0
+    ramp = HOLD_SLEW_NS / (bench.SLEW_HIGH - bench.SLEW_LOW)
+    write = FIRST_RAMP_NS
+    close = write + HOLD_WRITE_NS
+    first = close + HOLD_QUIET_NS
+    stop = first + HOLD_TOGGLE_NS
+    edges = [first + k * HOLD_PERIOD_NS / 2 for k in range(round(2 * HOLD_TOGGLE_NS / HOLD_PERIOD_NS))]
+    lines = [bench.header(f'{cell} {corner_name}: static hold', c, Path(netlist_file).resolve()),
+             f'Vvdd vdd 0 {vdd:g}\n', 'Vvss vss 0 0\n']
+    g_pts = [(0.0, vdd * opened), (close * 1e-9, vdd * opened), ((close + ramp) * 1e-9, vdd * (1 - opened))]
+    lines.append(f'V{g.lower()} {g.lower()} 0 {_pwl(g_pts)}\n')
+    for k in (0, 1):
+        level = 1 - k                              # D before the write
+        pts = [(0.0, vdd * level)]
+        for t0 in [write] + edges:
+            pts += [(t0 * 1e-9, vdd * level), ((t0 + ramp) * 1e-9, vdd * (1 - level))]
+            level = 1 - level
+        lines.append(f'V{d.lower()}{k} {d.lower()}{k} 0 {_pwl(pts)}\n')
+        nets = {d: f'{d.lower()}{k}', g: g.lower(), q: f'{q.lower()}{k}', 'VDD': 'vdd', 'VSS': 'vss'}
+        missing = [x for x in port_list if x not in nets]
+        if missing:
+            raise SimError(f'{netlist_file}: ports {missing} of {cell} are not latch pins or supplies')
+        lines.append(f'Xdut{k} ' + ' '.join(nets[x] for x in port_list) + f' {cell}\n')
+        lines.append(f'Cload{k} {q.lower()}{k} 0 {LOAD_PF * 1e-12:g}\n')
+    lines.append(f'.tran 1e-12 {(stop + 0.05) * 1e-9:.6e} 0 {HOLD_MAX_STEP_NS * 1e-9:g}\n')
+    for k in (0, 1):
+        v = f'v({q.lower()}{k})'
+        lines += [f'.meas tran q{k}_max max {v} from={first * 1e-9:.6e} to={stop * 1e-9:.6e}\n',
+                  f'.meas tran q{k}_min min {v} from={first * 1e-9:.6e} to={stop * 1e-9:.6e}\n',
+                  f'.meas tran q{k}_start find {v} at={first * 1e-9:.6e}\n']
+    lines.append('.end\n')
+    return ''.join(lines), (first, stop)
+
+
+def judge_hold(run, bound_fraction=HOLD_BOUND_FRACTION):
+    """Problems of a HoldRun: in each case Q stays within bound_fraction x VDD of the rail
+    of the written value for the whole window."""
+    bound = bound_fraction * run.vdd
+    problems = []
+    for k, m in sorted(run.cases.items()):
+        if not m['excursion'] <= bound:
+            problems.append(f'{run.cell} {run.corner} static hold: D={k} written, D toggling '
+                            f'{run.window_ns[0]:.0f}-{run.window_ns[1]:.0f} ns: Q off its rail by '
+                            f'{m["excursion"] * 1e3:.3f} mV (Q {m["min"]:.4f}..{m["max"]:.4f} V), '
+                            f'bound {bound * 1e3:.3f} mV ({bound_fraction:.1%} of VDD)')
+    return problems
+
+
+def hold_test(netlist, cell, run_dir, corner=HOLD_CORNER, bound_fraction=HOLD_BOUND_FRACTION):
+    """The static hold test of a latch netlist (CDL or extracted): HoldRun, problems judged."""
+    kit.root()
+    if catalog.kind(cell) != 'latch':
+        raise SimError(f'{cell} is not a latch: no static hold test')
+    c = corners.corner(corner)
+    folder = Path(run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise SimError(f'netlist not found: {netlist}')
+    run = HoldRun(cell, corner, c['voltage'], (0.0, 0.0), {})
+    try:
+        sub_file, port_list = cell_netlist(netlist, cell, folder)
+        deck, run.window_ns = hold_deck_text(cell, sub_file, port_list, corner)
+        names = [f'q{k}_{m}' for k in (0, 1) for m in ('max', 'min', 'start')]
+        values = spice.run(deck, f'{cell}_{corner}_hold', folder, expect=names)
+    except (SimError, spice.SpiceError) as e:
+        run.problems.append(f'{cell} {corner} static hold: simulation failed: {e}')
+        return run
+    for k in (0, 1):
+        rail = run.vdd * k
+        m = {n: values[f'q{k}_{n}'] for n in ('max', 'min', 'start')}
+        m['excursion'] = max(m['max'] - rail, rail - m['min'])
+        run.cases[k] = m
+    run.problems = judge_hold(run, bound_fraction)
+    lines = [f'# {cell} {corner} static hold: VDD {run.vdd} V, D toggles every '
+             f'{HOLD_PERIOD_NS / 2:g} ns ({HOLD_SLEW_NS} ns slews) from {run.window_ns[0]:g} to '
+             f'{run.window_ns[1]:g} ns; bound {bound_fraction:.1%} of VDD',
+             '# written Q_start_V Q_min_V Q_max_V excursion_mV']
+    lines += [f'{k} {m["start"]:.6f} {m["min"]:.6f} {m["max"]:.6f} {m["excursion"] * 1e3:.4f}'
+              for k, m in sorted(run.cases.items())]
+    lines += [f'# PROBLEM {q}' for q in run.problems]
+    (folder / 'hold.txt').write_text('\n'.join(lines) + '\n')
+    return run
+
+
 def simulate_all(netlists, run_dir, jobs, corners_=CORNERS, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
                  verilog=VERILOG):
-    """simulate_cell for every (cell, corner), `jobs` at once, each in run_dir/CELL_CORNER.
+    """simulate_cell for every (cell, corner), and hold_test (key (cell, 'hold')) for every
+    latch, `jobs` at once, each in run_dir/CELL_CORNER (run_dir/CELL_hold).
 
     Threads only wait here: each ngspice / vvp is its own process with one thread.
     """
     run_dir = Path(run_dir)
+    for cell in netlists:
+        if catalog.kind(cell) not in ('combinational', 'latch'):
+            raise SimError(f'{cell} is a {catalog.kind(cell)} cell: no logic to simulate')
     tasks = [(cell, corner) for cell in netlists for corner in corners_]
+    tasks += [(cell, 'hold') for cell in netlists if catalog.kind(cell) == 'latch']
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {t: pool.submit(simulate_cell, netlists[t[0]], t[0], t[1],
-                                  run_dir / f'{t[0]}_{t[1]}', typ_lib, slow_lib, verilog)
-                   for t in tasks}
+        futures = {}
+        for cell, corner in tasks:
+            folder = run_dir / f'{cell}_{corner}'
+            if corner == 'hold':
+                futures[(cell, corner)] = pool.submit(hold_test, netlists[cell], cell, folder)
+            else:
+                futures[(cell, corner)] = pool.submit(simulate_cell, netlists[cell], cell, corner,
+                                                      folder, typ_lib, slow_lib, verilog)
         return {t: f.result() for t, f in futures.items()}
 
 
 def check_all(netlists, run_dir, jobs, corners_=CORNERS, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
               verilog=VERILOG):
-    """{(cell, corner): problems} of simulate_all."""
+    """{(cell, corner or 'hold'): problems} of simulate_all."""
     runs = simulate_all(netlists, run_dir, jobs, corners_, typ_lib, slow_lib, verilog)
     return {t: r.problems for t, r in runs.items()}
 
@@ -398,14 +637,20 @@ def main(argv=None):
         cell, path = item.split('=', 1)
         netlists[cell] = path
     try:
-        results = check_all(netlists, args.run_dir, args.jobs, args.corners, args.typ_lib,
+        runs = simulate_all(netlists, args.run_dir, args.jobs, args.corners, args.typ_lib,
                             args.slow_lib, args.verilog)
-    except (SimError, KeyError, kit.NoKit, liberty.LibertyError) as e:
+    except (SimError, KeyError, kit.NoKit, liberty.LibertyError, verilog.VerilogError) as e:
         print(f'sim: {e}', file=sys.stderr)
         return 1
     bad = 0
-    for (cell, corner), problems in results.items():
-        print(f'{cell} {corner}: {"PASS" if not problems else f"FAIL ({len(problems)})"}')
+    for (cell, corner), run in runs.items():
+        problems = run.problems
+        detail = ''
+        if isinstance(run, HoldRun) and run.cases:
+            detail = ' (Q off its rail: ' + ', '.join(
+                f'D={k} {m["excursion"] * 1e3:.3f} mV' for k, m in sorted(run.cases.items())) + \
+                f'; bound {HOLD_BOUND_FRACTION * run.vdd * 1e3:.1f} mV)'
+        print(f'{cell} {corner}: {"PASS" if not problems else f"FAIL ({len(problems)})"}{detail}')
         for q in problems:
             print(f'  {q}')
         bad += len(problems)

@@ -7,6 +7,8 @@ Needs the kit, ngspice, iverilog/vvp, kpex (through the conftest `extracted` fix
 import sys
 from pathlib import Path
 
+import pytest
+
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
@@ -68,6 +70,12 @@ def test_sample_times_follow_the_liberty(run_root):
         assert abs(b.time_ns - (start + p.period_ns - sim.HOLD_GUARD_NS)) < 1e-9
 
 
+def test_a_well_tap_has_nothing_to_simulate(run_root):
+    with pytest.raises(sim.SimError, match='welltap'):
+        sim.simulate_all({'blat_tap_1': str(sim.REPO / 'views' / 'cdl' / 'blat.cdl')},
+                         run_root / 'sim' / 'tap', 1)
+
+
 def test_level_thresholds():
     vdd = 1.2
     assert sim.level_problem(0.9 * vdd + 1e-4, '1', vdd) == ''
@@ -77,10 +85,12 @@ def test_level_thresholds():
     assert sim.level_problem(0.0, 'x', vdd) != ''
 
 
-def test_all_row_cells_pass_typ_and_slow(extracted, run_root, jobs):
-    netlists = {c: extracted[c] for c in catalog.ROW_CELLS}
+def test_all_combinational_cells_pass_typ_and_slow(extracted, run_root, jobs):
+    """Every combinational row cell (the latch: tests/test_sim_latch.py; a well tap has no logic)."""
+    cells = catalog.cells_of('combinational')
+    netlists = {c: extracted[c] for c in cells}
     runs = sim.simulate_all(netlists, run_root / 'sim' / 'good', _jobs(jobs))
-    assert set(runs) == {(c, k) for c in catalog.ROW_CELLS for k in sim.CORNERS}
+    assert set(runs) == {(c, k) for c in cells for k in sim.CORNERS}
     for (cell, corner), r in runs.items():
         assert r.problems == [], '\n'.join(r.problems)
         n = len(catalog.inputs(cell))
