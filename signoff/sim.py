@@ -238,7 +238,8 @@ def latch_plan(cell, lib_path):
     axis = t.data_path['cell_rise'].index_1
     slew = axis[verilog.nearest(axis, SLEW_TARGET_NS)]
     ramp = slew / (bench.SLEW_HIGH - bench.SLEW_LOW)
-    after = {d: _after_offset(t.data_path, slew, LOAD_PF), g: _after_offset(t.enable_path, slew, LOAD_PF)}
+    after = {d: _after_offset(t.data_path, slew, LOAD_PF),
+             g: _after_offset(t.enable_path, slew, LOAD_PF)}
     period = _period(max(after.values()), ramp)
     opened = 1 if t.pins.open_edge == 'posedge' else 0
 
@@ -510,7 +511,8 @@ def hold_deck_text(cell, netlist_file, port_list, corner_name):
     edges = [first + k * HOLD_PERIOD_NS / 2 for k in range(round(2 * HOLD_TOGGLE_NS / HOLD_PERIOD_NS))]
     lines = [bench.header(f'{cell} {corner_name}: static hold', c, Path(netlist_file).resolve()),
              f'Vvdd vdd 0 {vdd:g}\n', 'Vvss vss 0 0\n']
-    g_pts = [(0.0, vdd * opened), (close * 1e-9, vdd * opened), ((close + ramp) * 1e-9, vdd * (1 - opened))]
+    g_pts = [(0.0, vdd * opened), (close * 1e-9, vdd * opened),
+             ((close + ramp) * 1e-9, vdd * (1 - opened))]
     lines.append(f'V{g.lower()} {g.lower()} 0 {_pwl(g_pts)}\n')
     for k in (0, 1):
         level = 1 - k                              # D before the write

@@ -412,7 +412,8 @@ _PATH = re.compile(r'^(?:(ifnone)|if\s*\((.*)\))?\s*\(\s*(?:(posedge|negedge)\s+
                    r'(?:\(\s*(\w+)\s*:\s*(\w+)\s*\)|(\w+))\s*\)\s*=\s*'
                    r'\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)$', re.S)
 _CHECK = re.compile(r'^\$(setup|hold|width)\s*\((.*)\)$', re.S)
-_LATCH = re.compile(r'\balways\s*@\s*\*?\s*(?:\(\s*\*\s*\))?\s*if\s*\((.*?)\)\s*(\w+)\s*=\s*([^;]*);', re.S)
+_LATCH = re.compile(r'\balways\s*@\s*(?:\*|\(\s*\*\s*\))\s*if\s*\((.*?)\)\s*(\w+)\s*=\s*([^;]*);',
+                    re.S)
 
 
 def _names(text):

@@ -139,3 +139,31 @@ def latch_libs(run_root):
     return {c: with_latch(REPO / 'views' / 'lib' / f'{e["library"]}.lib',
                           run_root / 'latch_lib' / f'{e["library"]}.lib')
             for c, e in corners.CORNERS.items()}
+
+
+def timing_group(lib_text, cell, pin, related, timing_type):
+    """Text of the timing group of `pin` with this related_pin and timing_type, found with
+    plain text search (independent of signoff.liberty)."""
+    body = group_text(group_text(lib_text, f'cell ({cell})'), f'pin ({pin})')
+    found, pos = [], 0
+    while 'timing () {' in body[pos:]:
+        group = group_text(body[pos:], 'timing () {')
+        pos = body.index(group, pos) + len(group)
+        if f'related_pin : "{related}";' in group and f'timing_type : {timing_type};' in group:
+            found.append(group)
+    assert len(found) == 1, (pin, related, timing_type, len(found))
+    return found[0]
+
+
+def edited_latch_lib(lib, out, pin, ttype, edit):
+    """A copy of the Liberty with edit(value) applied to every table value of one latch
+    timing group (by plain text)."""
+    text = lib.read_text()
+    group = timing_group(text, LATCH, pin, 'GATE', ttype)
+
+    def rows(m):
+        return re.sub(r'-?\d+\.?\d*(?:e-?\d+)?', lambda v: f'{edit(float(v.group())):.6g}', m.group())
+    changed = re.sub(r'values \(.*?\);', rows, group, flags=re.S)
+    assert changed != group and text.count(group) == 1
+    out.write_text(text.replace(group, changed))
+    return out

@@ -17,6 +17,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
+from conftest import edited_latch_lib  # noqa: E402
 from signoff import sim, verilog  # noqa: E402
 
 LATCH = 'blat_dlhq_1'
@@ -71,6 +72,21 @@ def test_capture_edges_sit_outside_the_liberty_window(latch_libs):
             hold = t.hold[f'{edge_out}_constraint'].interpolate(p.slew_ns, p.slew_ns)
             assert abs((g - d_in) - (max(0.0, setup) + 0.020)) < 1e-9, corner
             assert abs((d_out - g) - (max(0.0, hold) + 0.020)) < 1e-9, corner
+
+
+def test_setup_of_zero_fails_the_capture(latch_netlist, latch_libs, model, run_root):
+    """The capture samples see the setup: a Liberty whose setup_falling is 0 puts D's edge
+    only the 20 ps margin before GATE's 50 % point, inside this latch's real setup (D must
+    flip M/Mb through the write NMOS first; the CDL latch missed D rising even 80 ps before,
+    at typ), so Q keeps the old value where the model (window at the GATE edge) took the new."""
+    for corner in sim.CORNERS:
+        lib = edited_latch_lib(latch_libs[corner], run_root / 'sim_latch' / f'setup0_{corner}.lib',
+                               'D', 'setup_falling', lambda v: 0.0)
+        libs = {'typ': latch_libs['typ'], 'slow': latch_libs['slow'], corner: lib}
+        problems = sim.check_cell(latch_netlist, LATCH, corner,
+                                  run_root / 'sim_latch' / f'setup0_{corner}', libs['typ'],
+                                  libs['slow'], model)
+        assert any('20 ps before GATE closes' in q for q in problems), problems
 
 
 def test_latch_passes_typ_and_slow_and_holds(healthy):

@@ -17,7 +17,7 @@ sys.path.insert(0, str(REPO))
 import pytest  # noqa: E402
 
 from blat import catalog  # noqa: E402
-from conftest import group_text  # noqa: E402
+from conftest import edited_latch_lib, group_text, timing_group  # noqa: E402
 from signoff import verilog  # noqa: E402
 
 TYP_LIB = REPO / 'views' / 'lib' / 'blat_typ_1p20V_25C.lib'
@@ -166,20 +166,6 @@ def test_cli_exit_codes(run_root, lib):
 
 # ---------------------------------------------------------------- the latch and the tap
 
-def _timing_group(lib_text, cell, pin, related, timing_type):
-    """Text of the timing group of `pin` with this related_pin and timing_type, found with
-    plain text search (independent of signoff.liberty)."""
-    body = group_text(group_text(lib_text, f'cell ({cell})'), f'pin ({pin})')
-    found, pos = [], 0
-    while 'timing () {' in body[pos:]:
-        group = group_text(body[pos:], 'timing () {')
-        pos = body.index(group, pos) + len(group)
-        if f'related_pin : "{related}";' in group and f'timing_type : {timing_type};' in group:
-            found.append(group)
-    assert len(found) == 1, (pin, related, timing_type, len(found))
-    return found[0]
-
-
 def _values(group, table):
     """Rows of floats of `table` in a timing group (plain regex)."""
     text = group_text(group, f'{table} (')
@@ -201,40 +187,26 @@ def test_latch_values_are_the_liberty_table_point(run_root, lib):
     assert set(paths) == {(None, 'D'), ('posedge', 'GATE')} and paths[('posedge', 'GATE')].data == 'D'
     for key, related, ttype in (((None, 'D'), 'D', 'combinational'),
                                 (('posedge', 'GATE'), 'GATE', 'rising_edge')):
-        g = _timing_group(text, LATCH, 'Q', related, ttype)
+        g = timing_group(text, LATCH, 'Q', related, ttype)
         assert (paths[key].rise, paths[key].fall) == \
             (f"{_values(g, 'cell_rise')[0][0]:.3f}", f"{_values(g, 'cell_fall')[0][0]:.3f}")
     for kind, ttype, args in (('setup', 'setup_falling', ('D', 'negedge GATE')),
                               ('hold', 'hold_falling', ('negedge GATE', 'D'))):
-        g = _timing_group(text, LATCH, 'D', 'GATE', ttype)
+        g = timing_group(text, LATCH, 'D', 'GATE', ttype)
         limit = max(_values(g, 'rise_constraint')[0][0], _values(g, 'fall_constraint')[0][0])
         assert checks[kind].args == args and checks[kind].limit == f'{max(0.0, limit):.3f}'
-    mpw = _values(_timing_group(text, LATCH, 'GATE', 'GATE', 'min_pulse_width'), 'rise_constraint')
+    mpw = _values(timing_group(text, LATCH, 'GATE', 'GATE', 'min_pulse_width'), 'rise_constraint')
     assert checks['width'].args == ('posedge GATE',) and checks['width'].limit == f'{mpw[0][0]:.3f}'
-
-
-def _edited_lib(lib, out, pin, ttype, edit):
-    """A copy of the Liberty with edit(value) applied to every table value of one latch
-    timing group (by plain text)."""
-    text = lib.read_text()
-    group = _timing_group(text, LATCH, pin, 'GATE', ttype)
-
-    def rows(m):
-        return re.sub(r'-?\d+\.?\d*(?:e-?\d+)?', lambda v: f'{edit(float(v.group())):.6g}', m.group())
-    changed = re.sub(r'values \(.*?\);', rows, group, flags=re.S)
-    assert changed != group and text.count(group) == 1
-    out.write_text(text.replace(group, changed))
-    return out
 
 
 def test_halved_setup_in_the_liberty_fails(run_root, lib):
     view = _written(run_root, lib)
-    halved = _edited_lib(lib, run_root / 'verilog' / 'setup_halved.lib', 'D', 'setup_falling',
+    halved = edited_latch_lib(lib, run_root / 'verilog' / 'setup_halved.lib', 'D', 'setup_falling',
                          lambda v: v / 2)
     problems = verilog.check(halved, view)
     assert len(problems) == 1 and '$setup(D, negedge GATE)' in problems[0], problems
     # a hold made positive (the stand-in's is negative, written 0) is caught too
-    later = _edited_lib(lib, run_root / 'verilog' / 'hold_later.lib', 'D', 'hold_falling',
+    later = edited_latch_lib(lib, run_root / 'verilog' / 'hold_later.lib', 'D', 'hold_falling',
                         lambda v: v + 0.2)
     problems = verilog.check(later, view)
     assert len(problems) == 1 and '$hold(negedge GATE, D)' in problems[0], problems
