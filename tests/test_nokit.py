@@ -29,16 +29,18 @@ COMMANDS = [
     ('signoff.sim', ['{tmp}/sim', 'blat_inv_1={repo}/views/cdl/blat.cdl']),
     ('signoff.dc', ['{repo}/views/cdl/blat.cdl', '{tmp}/dc']),
     ('signoff.figures', ['report', '--gds', '{gds}', '--run-dir', '{tmp}/fig', '--out-dir', '{tmp}']),
-    ('signoff.figures', ['check']),
+    ('signoff.unmet', ['check']),
+    ('signoff.unmet', ['release', '{repo}/UNMET.md']),
     ('signoff.liberty', ['compare', '{repo}/views/lib/blat_typ_1p20V_25C.lib',
                          '{repo}/views/lib/blat_typ_1p20V_25C.lib']),
 ]
 
 
 def _kits(tmp_path):
-    """PDK_ROOT values that hold no SG13G2 kit, and the path each one makes Blat look for."""
+    """PDK_ROOT values that hold no SG13G2 kit, and the path each one makes Blat look for.
+    The other kit is the made-up `nokit`: no kit but the one on this machine is named."""
     other = tmp_path / 'other_root'
-    (other / 'sky130A' / 'libs.tech').mkdir(parents=True)
+    (other / 'nokit' / 'libs.tech').mkdir(parents=True)
     fake = tmp_path / 'fake_root'
     (fake / kit.KIT_NAME / 'libs.tech').mkdir(parents=True)        # named right, not SG13G2
     return {'absent': tmp_path / 'nothing', 'other kit': other, 'not sg13g2': fake}
