@@ -38,8 +38,10 @@ Static hold (latches, at HOLD_CORNER slow, 1.08 V 125 C; key (cell, 'hold')): tw
   HOLD_WRITE_NS later, and HOLD_QUIET_NS after that D toggles every 5 ns (50 ps slews,
   20-80 %) for HOLD_TOGGLE_NS = 1 us. Pass: in both copies Q stays within
   HOLD_BOUND_FRACTION (1 %) of VDD of the rail of k for the whole 1 us (max and min of v(Q)
-  over the window). Measured on the CDL: a healthy latch stays within ~0.01 mV; the copy
-  with the keeper PMOS MP4's drain cut off Mb leaves Q far off (see tests/test_sim_latch.py).
+  over the window). Measured (slow): the extracted latch 2.0 mV (D=0) and 2.2 mV (D=1), the
+  D edges coupling into Q (the CDL: 0.01 mV); with the keeper PMOS MP4's drain cut off Mb
+  (one contact, signoff.damage.keeper_cut) Mb floats after the D=0 write: Q starts 0.49 V off
+  and ends at VDD (see tests/test_sim_latch.py).
 
 API: check_cell(netlist, cell, corner, run_dir, typ_lib, slow_lib, verilog) -> problems
      simulate_cell(...) -> CellRun (samples with times, levels, expected values)
@@ -90,7 +92,7 @@ HOLD_QUIET_NS = 5.0           # the enable closed this long before D starts to t
 HOLD_PERIOD_NS = 10.0         # D toggle period ...
 HOLD_TOGGLE_NS = 1000.0       # ... for this long (100 periods, 200 edges)
 HOLD_BOUND_FRACTION = 0.01    # pass: Q within 1 % of VDD of its rail over the whole window
-HOLD_MAX_STEP_NS = 0.020      # ngspice's largest step (edges are breakpoints; 5 ps gives the same)
+HOLD_MAX_STEP_NS = 0.010      # ngspice's largest step: Q's excursion within 1 % of a 2 ps run
 TRAN_MAX_STEP_NS = 0.005
 IVERILOG, VVP = 'iverilog', 'vvp'
 

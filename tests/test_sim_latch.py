@@ -1,24 +1,27 @@
-"""signoff/sim.py (gate 3) for the latch blat_dlhq_1: the netlist under ngspice vs the Verilog
-model under iverilog at typ and slow (transparent pass, capture on GATE falling), the static
-hold test at slow, and that a keeper cut, a wrong Verilog model and a bound just past the
-measured excursion fail.
+"""signoff/sim.py (gate 3) for the latch blat_dlhq_1: the extracted netlist under ngspice vs
+the Verilog model under iverilog at typ and slow (transparent pass, capture on GATE falling),
+the static hold test at slow, and that the keeper cut (one contact removed in a copy of the
+layout, signoff.damage.keeper_cut; and the same cut in the CDL), a wrong Verilog model, a
+Liberty setup of 0 and a bound just past the measured excursion fail.
 
-Interim, until the layout and the characterizer land: the netlist is the hand-written CDL
-(char.netlist turns its M lines into kit X lines), the keeper cut a CDL copy with MP4's drain
-on a dangling node, and the Liberty the committed one holding the latch (conftest.with_latch:
-the kit's sg13g2_dlhq_1 group, renamed, pasted in at run time).
-Needs the kit, ngspice, iverilog/vvp.
+Interim, until the characterizer writes the latch's Liberty group: the Liberty is the
+committed one with the kit's sg13g2_dlhq_1 group, renamed, pasted in at run time
+(conftest.with_latch). Its setup is the kit latch's, shorter than this latch's: the capture
+comparison fails on it (see test_latch_passes_typ_and_slow) until the real group lands.
+Needs the kit, ngspice, iverilog/vvp, kpex.
 """
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from conftest import edited_latch_lib  # noqa: E402
-from signoff import sim, verilog  # noqa: E402
+from signoff import damage, gds, pex, sim, verilog  # noqa: E402
 
 LATCH = 'blat_dlhq_1'
 CDL = REPO / 'views' / 'cdl' / 'blat.cdl'
@@ -26,9 +29,9 @@ KEEPER = 'MP4 Mb M VDD VDD'            # the keeper PMOS: drain Mb, gate M (view
 
 
 @pytest.fixture(scope='module')
-def latch_netlist():
-    """The latch netlist under test (the hand-written CDL until the layout lands)."""
-    return CDL
+def latch_netlist(extracted):
+    """The latch netlist under test: extracted from the GDS built this session."""
+    return extracted[LATCH]
 
 
 @pytest.fixture(scope='module')
@@ -44,14 +47,33 @@ def healthy(latch_netlist, latch_libs, model, run_root, jobs):
                             typ_lib=latch_libs['typ'], slow_lib=latch_libs['slow'], verilog=model)
 
 
+def _layout_copy(src, case, change, folder):
+    """Extracted netlist of a flat copy of the latch with `change` applied to it."""
+    layout, cell = gds.flat_copy(src, LATCH)
+    change(cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f'{case}.gds'))
+    return pex.extract(folder / f'{case}.gds', LATCH, folder / 'pex')
+
+
 @pytest.fixture(scope='module')
-def keeper_cut(run_root):
-    """Static hold run of a CDL copy whose keeper PMOS MP4 has its drain on a dangling node."""
+def faults(built_gds, run_root, jobs):
+    """Static hold runs: {'layout': the keeper cut in a copy of the layout (one contact),
+    'intact': a copy made the same way with nothing removed, 'cdl': the CDL with MP4's drain
+    on a dangling node}."""
+    src = db.Layout()
+    src.read(str(built_gds))
+    root = run_root / 'sim_latch' / 'faults'
+    netlists = {case: _layout_copy(src, case, change, root / case)
+                for case, change in (('layout', damage.keeper_cut), ('intact', lambda c: None))}
     text = CDL.read_text()
     assert text.count(KEEPER) == 1
-    bad = run_root / 'sim_latch' / 'keeper_cut.cdl'
-    bad.write_text(text.replace(KEEPER, 'MP4 Mb_keeper_cut M VDD VDD'))
-    return sim.hold_test(bad, LATCH, run_root / 'sim_latch' / 'keeper_cut')
+    netlists['cdl'] = root / 'keeper_cut.cdl'
+    netlists['cdl'].write_text(text.replace(KEEPER, 'MP4 Mb_keeper_cut M VDD VDD'))
+    with ThreadPoolExecutor(max_workers=min(2, jobs)) as pool:
+        runs = {case: pool.submit(sim.hold_test, n, LATCH, root / f'{case}_hold')
+                for case, n in netlists.items()}
+        return {case: r.result() for case, r in runs.items()}
 
 
 def test_capture_edges_sit_outside_the_liberty_window(latch_libs):
@@ -77,8 +99,9 @@ def test_capture_edges_sit_outside_the_liberty_window(latch_libs):
 def test_setup_of_zero_fails_the_capture(latch_netlist, latch_libs, model, run_root):
     """The capture samples see the setup: a Liberty whose setup_falling is 0 puts D's edge
     only the 20 ps margin before GATE's 50 % point, inside this latch's real setup (D must
-    flip M/Mb through the write NMOS first; the CDL latch missed D rising even 80 ps before,
-    at typ), so Q keeps the old value where the model (window at the GATE edge) took the new."""
+    flip M/Mb through the write NMOS first; the extracted latch missed D rising even 123 ps
+    before at typ, 170 ps at slow), so Q keeps the old value where the model (window at the
+    GATE edge) took the new."""
     for corner in sim.CORNERS:
         lib = edited_latch_lib(latch_libs[corner], run_root / 'sim_latch' / f'setup0_{corner}.lib',
                                'D', 'setup_falling', lambda v: 0.0)
@@ -89,8 +112,7 @@ def test_setup_of_zero_fails_the_capture(latch_netlist, latch_libs, model, run_r
         assert any('20 ps before GATE closes' in q for q in problems), problems
 
 
-def test_latch_passes_typ_and_slow_and_holds(healthy):
-    assert set(healthy) == {(LATCH, 'typ'), (LATCH, 'slow'), (LATCH, 'hold')}
+def test_latch_passes_typ_and_slow(healthy):
     for corner in sim.CORNERS:
         r = healthy[(LATCH, corner)]
         assert r.problems == [], '\n'.join(r.problems)
@@ -98,32 +120,42 @@ def test_latch_passes_typ_and_slow_and_holds(healthy):
         assert len(samples) == 17 and {s.expected for s in samples} == {'0', '1'}
         held = [s for s in samples if 'after GATE closed' in s.note]
         assert {s.expected for s in held} == {'0', '1'} and len(held) == 4
+
+
+def test_latch_holds_at_slow(healthy):
     hold = healthy[(LATCH, 'hold')]
+    assert set(healthy) == {(LATCH, 'typ'), (LATCH, 'slow'), (LATCH, 'hold')}
     assert hold.problems == [] and hold.corner == 'slow' and hold.vdd == 1.08
     assert hold.window_ns[1] - hold.window_ns[0] == pytest.approx(1000.0)
     bound = sim.HOLD_BOUND_FRACTION * hold.vdd
     for k in (0, 1):
-        # measured ~0.01 mV: a thousand times inside the 10.8 mV bound
-        assert hold.cases[k]['excursion'] < bound / 100, hold.cases
+        # measured 2.0 / 2.2 mV (D edges coupling into Q): about a fifth of the 10.8 mV bound
+        assert hold.cases[k]['excursion'] < bound / 2, hold.cases
 
 
-def test_keeper_cut_fails_the_hold_test(keeper_cut):
-    bound = sim.HOLD_BOUND_FRACTION * keeper_cut.vdd
-    assert len(keeper_cut.problems) == 1 and 'D=0 written' in keeper_cut.problems[0], keeper_cut.problems
-    assert keeper_cut.cases[0]['excursion'] > 10 * bound        # Mb floats: Q leaves 0
-    assert keeper_cut.cases[1]['excursion'] < bound             # Mb = 0 is driven by MN4
+def test_keeper_cut_fails_the_hold_test(faults):
+    """The keeper cut, in the layout and in the CDL: after the D=0 write Mb is only charged
+    through the write NMOS and then floats, so Q leaves 0; D=1 (Mb = 0, held by MN4) holds.
+    A copy of the layout made the same way, with nothing removed, passes."""
+    assert faults['intact'].problems == [], faults['intact'].problems
+    for case in ('layout', 'cdl'):
+        run = faults[case]
+        bound = sim.HOLD_BOUND_FRACTION * run.vdd
+        assert len(run.problems) == 1 and 'D=0 written' in run.problems[0], (case, run.problems)
+        assert run.cases[0]['excursion'] > 10 * bound, case
+        assert run.cases[1]['excursion'] < bound, case
 
 
-def test_hold_bound_just_past_each_measured_excursion(healthy, keeper_cut):
+def test_hold_bound_just_past_each_measured_excursion(healthy, faults):
     """The same runs judged with the bound just below / just above the measured excursion."""
-    for run in (healthy[(LATCH, 'hold')], keeper_cut):
+    for run in (healthy[(LATCH, 'hold')], faults['layout']):
         worst = max(m['excursion'] for m in run.cases.values()) / run.vdd
         assert sim.judge_hold(run, worst * (1 - 1e-3)) != []
         assert sim.judge_hold(run, worst * (1 + 1e-3)) == []
 
 
 @pytest.mark.parametrize('name, statement, mismatch', [
-    ('transparent_low', 'if (~GATE) IQ = D;', 'Q holds 1'),
+    ('transparent_low', 'if (~GATE) IQ = D;', 'D to 1 while GATE=1 (transparent)'),
     ('roles_swapped', 'if (D) IQ = GATE;', 'D fall while GATE=1 (transparent)')])
 def test_wrong_verilog_model_fails(name, statement, mismatch, latch_netlist, latch_libs, model,
                                    run_root):
