@@ -52,22 +52,22 @@ def plan(slew, load, settle_scale=1.0):
     return EdgePlan(ramp=ramp, t1=t1, t2=t1 + hold, t3=t1 + 2 * hold, step=step)
 
 
-def _num(x):
+def num(x):
     return f'{x:.6g}'
 
 
 def header(title, corner, netlist_file):
     return (f'* {title}\n'
             f'.lib cornerMOSlv.lib {corner["model"]}\n'
-            f'.temp {_num(corner["temperature"])}\n'
+            f'.temp {num(corner["temperature"])}\n'
             f'.include {netlist_file}\n')
 
 
-def _supplies(vdd):
-    return f'Vvdd vdd 0 {_num(vdd)}\nVvss vss 0 0\n'
+def supplies(vdd):
+    return f'Vvdd vdd 0 {num(vdd)}\nVvss vss 0 0\n'
 
 
-def _dut(subckt, pins):
+def dut(subckt, pins):
     nets = {p: p.lower() for p in pins}
     nets.update({'VDD': 'vdd', 'VSS': 'vss'})
     return subckt.instance('dut', nets) + '\n'
@@ -83,41 +83,53 @@ def edge_deck(title, corner, netlist_file, subckt, pins, switching, state, outpu
     """
     vdd = corner['voltage']
     p = plan(slew, load, settle_scale)
-    lines = [header(title, corner, netlist_file), _supplies(vdd)]
+    lines = [header(title, corner, netlist_file), supplies(vdd)]
     for pin, direction in pins.items():
         if direction != 'input':
             continue
         if pin == switching:
-            lines.append(f'Vsw {pin.lower()} 0 pwl(0 0 {_num(p.t1)} 0 {_num(p.t1 + p.ramp)} '
-                         f'{_num(vdd)} {_num(p.t2)} {_num(vdd)} {_num(p.t2 + p.ramp)} 0)\n')
+            lines.append(f'Vsw {pin.lower()} 0 pwl(0 0 {num(p.t1)} 0 {num(p.t1 + p.ramp)} '
+                         f'{num(vdd)} {num(p.t2)} {num(vdd)} {num(p.t2 + p.ramp)} 0)\n')
         else:
-            lines.append(f'Vs_{pin.lower()} {pin.lower()} 0 {_num(vdd * state[pin])}\n')
-    lines.append(_dut(subckt, pins))
+            lines.append(f'Vs_{pin.lower()} {pin.lower()} 0 {num(vdd * state[pin])}\n')
+    lines.append(dut(subckt, pins))
     for pin, direction in pins.items():
         if direction == 'output':
             cap = load if pin == output else OTHER_OUTPUT_LOAD
-            lines.append(f'Cload_{pin.lower()} {pin.lower()} 0 {_num(cap)}\n')
+            lines.append(f'Cload_{pin.lower()} {pin.lower()} 0 {num(cap)}\n')
     # Run a little past t3: `find ... at=` fails exactly at the final time point.
-    lines.append(f'.tran {_num(p.step)} {_num(p.t3 + 2 * p.step)}\n')
-    vin, vout = f'v({switching.lower()})', f'v({output.lower()})'
+    lines.append(f'.tran {num(p.step)} {num(p.t3 + 2 * p.step)}\n')
     expect = []
     for k, (start, end, in_dir) in enumerate(((p.t1, p.t2, 'rise'), (p.t2, p.t3, 'fall')), 1):
-        meas = []
+        out_dir = None
         if out_sense is not None:
             out_dir = in_dir if out_sense == 'positive' else ('fall' if in_dir == 'rise' else 'rise')
-            lo, hi = (SLEW_LOW, SLEW_HIGH) if out_dir == 'rise' else (SLEW_HIGH, SLEW_LOW)
-            meas.append(f'dly{k} trig {vin} val={_num(DELAY_AT * vdd)} td={_num(start)} {in_dir}=1 '
-                        f'targ {vout} val={_num(DELAY_AT * vdd)} td={_num(start)} {out_dir}=1')
-            meas.append(f'tr{k} trig {vout} val={_num(lo * vdd)} td={_num(start)} {out_dir}=1 '
-                        f'targ {vout} val={_num(hi * vdd)} td={_num(start)} {out_dir}=1')
-        for q, src in (('qdd', 'vvdd'), ('qss', 'vvss'), ('qin', 'vsw')):
-            meas.append(f'{q}{k} integ i({src}) from={_num(start)} to={_num(end)}')
-        meas.append(f'qinr{k} integ i(vsw) from={_num(start)} to={_num(start + p.ramp)}')
-        meas.append(f'vo{k} find {vout} at={_num(end)}')
+        meas = window_measures(k, start, end, p.ramp, switching, in_dir, output, out_dir, vdd)
         lines.extend(f'.meas tran {m}\n' for m in meas)
         expect.extend(m.split()[0] for m in meas)
     lines.append('.end\n')
     return ''.join(lines), expect, p
+
+
+def window_measures(k, start, end, ramp, switching, in_dir, output, out_dir, vdd, source='vsw'):
+    """The .meas lines (without '.meas tran') of window k of an edge bench (see the module text).
+
+    switching: the input whose edge starts the window (driven by `source`); out_dir: 'rise' /
+    'fall' for the output edge to time, None when the output must stay put.
+    """
+    vin, vout = f'v({switching.lower()})', f'v({output.lower()})'
+    meas = []
+    if out_dir is not None:
+        lo, hi = (SLEW_LOW, SLEW_HIGH) if out_dir == 'rise' else (SLEW_HIGH, SLEW_LOW)
+        meas.append(f'dly{k} trig {vin} val={num(DELAY_AT * vdd)} td={num(start)} {in_dir}=1 '
+                    f'targ {vout} val={num(DELAY_AT * vdd)} td={num(start)} {out_dir}=1')
+        meas.append(f'tr{k} trig {vout} val={num(lo * vdd)} td={num(start)} {out_dir}=1 '
+                    f'targ {vout} val={num(hi * vdd)} td={num(start)} {out_dir}=1')
+    for q, src in (('qdd', 'vvdd'), ('qss', 'vvss'), ('qin', source)):
+        meas.append(f'{q}{k} integ i({src}) from={num(start)} to={num(end)}')
+    meas.append(f'qinr{k} integ i({source}) from={num(start)} to={num(start + ramp)}')
+    meas.append(f'vo{k} find {vout} at={num(end)}')
+    return meas
 
 
 def leakage_deck(title, corner, netlist_file, subckt, pins, input_states):
@@ -128,14 +140,14 @@ def leakage_deck(title, corner, netlist_file, subckt, pins, input_states):
     """
     vdd = corner['voltage']
     inputs = [p for p, d in pins.items() if d == 'input']
-    lines = [header(title, corner, netlist_file), _supplies(vdd)]
+    lines = [header(title, corner, netlist_file), supplies(vdd)]
     lines.extend(f'Vs_{p.lower()} {p.lower()} 0 dc 0\n' for p in inputs)
-    lines.append(_dut(subckt, pins))
+    lines.append(dut(subckt, pins))
     lines.append('.control\n')
     names = []
     for i, st in enumerate(input_states):
         for pin in inputs:
-            lines.append(f'alter vs_{pin.lower()} dc = {_num(vdd * st[pin])}\n')
+            lines.append(f'alter vs_{pin.lower()} dc = {num(vdd * st[pin])}\n')
         lines.append('op\n')
         found = {}
         for key, src in [('vdd', 'vvdd'), ('vss', 'vvss')] + [(p, f'vs_{p.lower()}') for p in inputs]:

@@ -61,6 +61,8 @@ class CellSpec:
     function: dict             # output -> Liberty expression
     footprint: str
     area: float
+    kind: str = 'combinational'  # blat.catalog kind: combinational, latch, welltap
+    latch: dict = None          # kind 'latch': {'enable': pin, 'data_in': pin}
 
     @property
     def inputs(self):
@@ -83,6 +85,13 @@ def _init_worker(run_dir, counter):
         index = counter.value
         counter.value += 1
     _FOLDER = spice.prepare(Path(run_dir) / f'w{index}')
+
+
+def worker_folder():
+    """This pool worker's own run folder (set by _init_worker)."""
+    if _FOLDER is None:
+        raise CharError('not in a characterizer pool worker (no run folder)')
+    return _FOLDER
 
 
 def _run_task(task):
@@ -184,7 +193,8 @@ def plan_passive(spec):
     return found
 
 
-def _check(spec, sub):
+def check_ports(spec, sub):
+    """The subcircuit's ports are exactly the cell's pins and VDD, VSS."""
     bad = [p for p, d in spec.pins.items() if d not in ('input', 'output')]
     if bad:
         raise CharError(f'cell {spec.name}: pins {bad} are neither input nor output')
@@ -205,7 +215,7 @@ def characterize(netlist_path, subckt_name, spec, corner_name, run_dir, jobs,
         raise CharError(f'jobs must be at least 1, not {jobs}')
     corner = corner_entry(corner_name)
     sub = netlist.read(netlist_path, subckt_name)
-    _check(spec, sub)
+    check_ports(spec, sub)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     net_file = run_dir / f'{spec.name}.net.sp'
@@ -257,6 +267,15 @@ def characterize(netlist_path, subckt_name, spec, corner_name, run_dir, jobs,
                      slews, loads, vdd, len(tasks), seconds)
 
 
+def physical_result(spec, corner_name):
+    """The result of a cell without logic (kind 'welltap'): nothing to simulate."""
+    corner = corner_entry(corner_name)
+    return {'cell': spec.name, 'kind': spec.kind, 'corner': corner_name,
+            'voltage': corner['voltage'], 'temperature': corner['temperature'],
+            'model': corner['model'], 'area': spec.area, 'footprint': spec.footprint,
+            'runs': 0, 'seconds': 0.0}
+
+
 # ---------------------------------------------------------------- assembly
 
 _TIMING_TABLES = (('cell_rise', 'out_rise', 'delay'), ('rise_transition', 'out_rise', 'transition'),
@@ -289,6 +308,25 @@ def _add_caps(cap, r, vdd, state):
     cap['rise'].setdefault(state, []).append(r['in_rise']['q_in'] / vdd * 1e12)
     cap['fall'].setdefault(state, []).append(-r['in_fall']['q_in'] / vdd * 1e12)
     cap['ramp'] += [r['in_rise']['q_in_ramp'] / vdd * 1e12, -r['in_fall']['q_in_ramp'] / vdd * 1e12]
+
+
+def pin_capacitance(cell, pin, c):
+    """Liberty pin capacitances (pF) from the samples _add_caps gathered for one pin."""
+    if not c['rise']:
+        raise CharError(f'cell {cell}: input {pin} never switched in any run')
+    # The pin's value is its heaviest state (e.g. a mux data input while selected):
+    # the mean within each state, the largest over states.
+    rise = max(sum(v) / len(v) for v in c['rise'].values())
+    fall = max(sum(v) / len(v) for v in c['fall'].values())
+    every_rise = [x for v in c['rise'].values() for x in v]
+    every_fall = [x for v in c['fall'].values() for x in v]
+    return {'capacitance': (rise + fall) / 2, 'rise_capacitance': rise,
+            'fall_capacitance': fall,
+            'rise_capacitance_range': [min(every_rise), max(every_rise)],
+            'fall_capacitance_range': [min(every_fall), max(every_fall)],
+            # not written to Liberty: charge over the input ramp only / VDD
+            'ramp_capacitance_mean': sum(c['ramp']) / len(c['ramp']),
+            'ramp_capacitance_range': [min(c['ramp']), max(c['ramp'])]}
 
 
 def _assemble(spec, corner_name, corner, arcs, passive, leak_states, results, slews, loads,
@@ -330,23 +368,7 @@ def _assemble(spec, corner_name, corner, arcs, passive, leak_states, results, sl
                             'fall_power': [r['in_fall']['energy'] * 1e12 for r in rows]})
         for r in rows:
             _add_caps(caps[pin], r, vdd, logic.when(state, spec.inputs))
-    pin_caps = {}
-    for pin, c in caps.items():
-        if not c['rise']:
-            raise CharError(f'cell {spec.name}: input {pin} never switched in any run')
-        # The pin's value is its heaviest state (e.g. a mux data input while selected):
-        # the mean within each state, the largest over states.
-        rise = max(sum(v) / len(v) for v in c['rise'].values())
-        fall = max(sum(v) / len(v) for v in c['fall'].values())
-        every_rise = [x for v in c['rise'].values() for x in v]
-        every_fall = [x for v in c['fall'].values() for x in v]
-        pin_caps[pin] = {'capacitance': (rise + fall) / 2, 'rise_capacitance': rise,
-                         'fall_capacitance': fall,
-                         'rise_capacitance_range': [min(every_rise), max(every_rise)],
-                         'fall_capacitance_range': [min(every_fall), max(every_fall)],
-                         # not written to Liberty: charge over the input ramp only / VDD
-                         'ramp_capacitance_mean': sum(c['ramp']) / len(c['ramp']),
-                         'ramp_capacitance_range': [min(c['ramp']), max(c['ramp'])]}
+    pin_caps = {pin: pin_capacitance(spec.name, pin, c) for pin, c in caps.items()}
     powers = results[('leakage',)]['powers']
     leakage = [{'when': logic.when(st, spec.inputs), 'value': w * 1e12}
                for st, w in zip(leak_states, powers)]
