@@ -1,6 +1,7 @@
-"""Liberty gate: THE Liberty reader of Blat (read, cell, pin, timing, table, timing_arcs; the
-functions and `when`s through char/logic.py), the comparison of a committed Liberty file with
-a regenerated one, and an independent re-simulation of one arc per cell.
+"""Liberty gate: THE Liberty reader of Blat (read, cell, pin, timing, table, timing_arcs,
+constraint_arcs, latch, clock_pins; the functions and `when`s through char/logic.py), the
+comparison of a committed Liberty file with a regenerated one, and an independent
+re-simulation of one arc per cell.
 
     $PYTHON_EXE -m signoff.liberty compare COMMITTED.lib REGENERATED.lib
     $PYTHON_EXE -m signoff.liberty resim LIB CORNER NETLIST CELL RUN_DIR
@@ -10,15 +11,19 @@ compare(committed, regenerated) -> [problem, ...]
   Same groups (cells, pins, arcs, power and leakage groups, templates) on both sides.
   A measured figure (table values, pin capacitances and their ranges, leakage values,
   cell_leakage_power, area) of the committed file lies within REL_TOL of the regenerated
-  one; a value of a delay or transition table (cell_rise, cell_fall, *_transition) within
+  one; a value of a time table (cell_rise, cell_fall, *_transition, and the constraint
+  tables rise_constraint / fall_constraint of setup, hold and min_pulse_width) within
   REL_TOL or TIME_ABS_TOL_PS, whichever is larger. Everything else is a setting (units,
-  thresholds, nominal conditions, table indices, limits) or a name (function, timing_sense,
-  related_pin, when, footprint, template) and must be equal.
+  thresholds, nominal conditions, table indices, limits, clock) or a name (function,
+  timing_sense, timing_type, sdf_edges, related_pin, when, footprint, template, the latch
+  group's data_in / enable) and must be equal. Groups pair by kind, arguments, related_pin,
+  when and timing_type (a pin's setup and hold groups share related_pin and when).
 
 resim_one_arc(lib, corner, netlist, cell, run_dir) -> [problem, ...]
-  Picks the cell's first unate arc, the side-input state that sensitizes it (the arc's
-  `when`, else the first one in binary counting order that the cell's function allows)
-  and an interior table point; simulates both output edges with a deck of its own (not
+  Picks the cell's first unate combinational arc, the side-input state that sensitizes it
+  (the arc's `when`, else the first one in binary counting order that the cell's function
+  allows; for a latch, IQ reads data_in while the enable is 1, and enable=0 states are
+  skipped) and an interior table point; simulates both output edges with a deck of its own (not
   char/bench.py), with thresholds, slew derating and units read from the library itself;
   cell_rise and cell_fall lie within RESIM_REL_TOL or RESIM_ABS_TOL_PS of the table.
 """
@@ -43,8 +48,9 @@ MEASURED_ATTRIBUTES = {'values', 'value', 'capacitance', 'rise_capacitance', 'fa
                        'rise_capacitance_range', 'fall_capacitance_range', 'cell_leakage_power',
                        'area'}
 TIME_TABLES = {'cell_rise', 'cell_fall', 'rise_transition', 'fall_transition'}
+CONSTRAINT_TABLES = {'rise_constraint', 'fall_constraint'}   # setup, hold, min_pulse_width: times
 # Attributes that tell two groups of one kind apart (e.g. the timing groups of one pin).
-GROUP_KEYS = ('related_pin', 'when')
+GROUP_KEYS = ('related_pin', 'when', 'timing_type')
 
 
 class LibertyError(ValueError):
@@ -299,6 +305,10 @@ class Table:
             if len(axis) == 1:
                 return 0, 0, 0.0
             return k, k + 1, (x - axis[k]) / (axis[k + 1] - axis[k])
+        if not self.index_2:                # a 1-D table: one row of values along index_1
+            k0, k1, f = bracket(self.index_1, x1)
+            row = self.values[0]
+            return row[k0] + f * (row[k1] - row[k0])
         i0, i1, fi = bracket(self.index_1, x1)
         j0, j1, fj = bracket(self.index_2, x2)
         v = self.values
@@ -346,22 +356,90 @@ class TimingArc:
     when: str               # '' for the unconditional arc
     sdf_cond: str           # '' when it has none
     tables: dict            # cell_rise / cell_fall (always), rise_ / fall_transition -> Table
+    timing_type: str = 'combinational'      # or rising_edge (a latch's enable -> output), ...
+
+
+def _is_constraint(timing_group):
+    return any(g.kind in CONSTRAINT_TABLES for g in timing_group.groups)
 
 
 def timing_arcs(lib, cell_name):
-    """Every timing group of every pin of a cell, in file order."""
+    """Every delay timing group (not a constraint) of every pin of a cell, in file order."""
     lib = _library(lib)
     out = []
     for p in cell(lib, cell_name).children('pin'):
         for t in p.children('timing'):
+            if _is_constraint(t):
+                continue
             names = [g.kind for g in t.groups if g.kind in TIME_TABLES]
             if 'cell_rise' not in names or 'cell_fall' not in names:
                 raise LibertyError(f'{cell_name} pin {p.args[0]}: {t.label()} lacks '
                                    'cell_rise/cell_fall')
             out.append(TimingArc(p.args[0], t.attr('related_pin', ''), t.attr('timing_sense', ''),
                                  t.attr('when', ''), t.attr('sdf_cond', ''),
-                                 {n: _full_table(lib, t, n) for n in names}))
+                                 {n: _full_table(lib, t, n) for n in names},
+                                 t.attr('timing_type', 'combinational')))
     return out
+
+
+@dataclass
+class ConstraintArc:
+    """One constraint timing group of an input pin (setup_falling, hold_falling, min_pulse_width, ...)."""
+    pin: str                # the constrained pin
+    related: str
+    timing_type: str
+    sdf_edges: str          # '' when it has none
+    tables: dict            # rise_constraint / fall_constraint -> Table (1-D: index_2 empty)
+
+
+def _constraint_table(lib, group, name):
+    """A constraint table: index_1 x index_2 numbers, or one row along index_1 (1-D)."""
+    tab = table(lib, group, name)
+    n, m = len(tab.index_1), len(tab.index_2)
+    shape = [len(row) for row in tab.values]
+    if not n or shape != ([m] * n if m else [n]):
+        raise LibertyError(f'{group.label()}: table {name} is not {n} x {m or 1} numbers')
+    return tab
+
+
+def constraint_arcs(lib, cell_name):
+    """Every constraint timing group of every pin of a cell, in file order."""
+    lib = _library(lib)
+    out = []
+    for p in cell(lib, cell_name).children('pin'):
+        for t in p.children('timing'):
+            if _is_constraint(t):
+                names = [g.kind for g in t.groups if g.kind in CONSTRAINT_TABLES]
+                out.append(ConstraintArc(p.args[0], t.attr('related_pin', ''),
+                                         t.attr('timing_type', ''), t.attr('sdf_edges', ''),
+                                         {n: _constraint_table(lib, t, n) for n in names}))
+    return out
+
+
+def constraint(lib, cell_name, pin_name, timing_type):
+    """The one constraint arc of a pin with this timing_type (e.g. 'setup_falling')."""
+    found = [a for a in constraint_arcs(lib, cell_name)
+             if a.pin == pin_name and a.timing_type == timing_type]
+    if len(found) != 1:
+        raise LibertyError(f'{cell_name} pin {pin_name}: {len(found)} {timing_type} groups, expected 1')
+    return found[0]
+
+
+def latch(lib, cell_name):
+    """{'data_in', 'enable', 'names'} of the cell's latch group, or None (not a latch)."""
+    c = cell(lib, cell_name)
+    groups = c.children('latch')
+    if not groups:
+        return None
+    if len(groups) != 1:
+        raise LibertyError(f'cell {cell_name}: {len(groups)} latch groups')
+    g = groups[0]
+    return {'data_in': g.attr('data_in'), 'enable': g.attr('enable'), 'names': list(g.args)}
+
+
+def clock_pins(lib, cell_name):
+    """Names of the cell's pins with `clock : true`."""
+    return [p.args[0] for p in cell(lib, cell_name).children('pin') if p.attr('clock') == 'true']
 
 
 # ---------------------------------------------------------------- compare
@@ -456,7 +534,7 @@ class _Comparison:
             self.problems.append(f'{where}: shape {[len(r) for r in na]} committed, '
                                  f'{[len(r) for r in nb]} regenerated')
             return
-        is_time = a.name == 'values' and kind in TIME_TABLES
+        is_time = a.name == 'values' and kind in TIME_TABLES | CONSTRAINT_TABLES
         absolute = self.time_abs if is_time else 0.0
         flat = sum(len(r) for r in na) > 1 and a.name != 'values'
         for i, (ra, rb) in enumerate(zip(na, nb)):
@@ -510,10 +588,23 @@ class Arc:
     pins: list              # every signal pin of the cell
 
 
+def _output_value(function, state, latch_group):
+    """Value of an output's function under {input: 0/1}: a latch's IQ / IQN read data_in
+    while its enable is 1; None while the enable is 0 (the output holds, no arc)."""
+    if latch_group is not None:
+        if not _logic_value(latch_group.attr('enable'), state):
+            return None
+        d = _logic_value(latch_group.attr('data_in'), state)
+        iq, iqn = (list(latch_group.args) + ['IQN'])[:2]
+        state = {**state, iq: d, iqn: 1 - d}
+    return _logic_value(function, state)
+
+
 def pick_arc(cell_group):
     """First unate combinational arc of the cell and the side-input state that sensitizes it."""
     pins = [g for g in cell_group.children('pin')]
     inputs = [g.args[0] for g in pins if g.attr('direction') == 'input']
+    latch_group = cell_group.child('latch')
     for out in (g for g in pins if g.attr('direction') == 'output' and g.attr('function')):
         function = out.attr('function')
         for t in out.children('timing'):
@@ -526,9 +617,10 @@ def pick_arc(cell_group):
             for state in logic.states(others):
                 if when is not None and not _logic_value(when, {**state, related: 0}):
                     continue
-                low = _logic_value(function, {**state, related: 0})
-                high = _logic_value(function, {**state, related: 1})
-                if low != high and high == (sense == 'positive_unate'):
+                low = _output_value(function, {**state, related: 0}, latch_group)
+                high = _output_value(function, {**state, related: 1}, latch_group)
+                if low is not None and high is not None and low != high and \
+                        high == (sense == 'positive_unate'):
                     return Arc(cell_group.args[0], out.args[0], related, sense, when, state, t,
                                [g.args[0] for g in pins])
             raise LibertyError(f'cell {cell_group.args[0]}: arc {related}->{out.args[0]} '
