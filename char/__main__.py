@@ -4,8 +4,10 @@
       [--json F.json] [--pins A:input,Y:output --function 'Y=!A' --footprint inv]
       [--slews 0.0186,...] [--loads 0.001,...]
 
-CELL is a Blat catalog cell (pins, function, footprint from blat/catalog.py), or any name
-when --pins and --function describe it (e.g. a kit cell for validation).
+CELL is a Blat catalog cell (kind, pins, function, latch, footprint from blat/catalog.py),
+characterized by its kind (combinational: characterize.py, latch: latch.py, welltap: a
+physical-only cell), or any combinational cell that --pins and --function describe (e.g. a
+kit cell for validation).
 Several JSON results make one library with `$PYTHON_EXE -m char.merge`.
 """
 import argparse
@@ -15,7 +17,7 @@ from pathlib import Path
 
 from blat import catalog, kit
 
-from . import characterize, liberty, logic, netlist, spice
+from . import characterize, liberty, logic, netlist, spice, views
 from .corners import CORNERS
 
 
@@ -58,7 +60,8 @@ def spec_from_args(args):
     except KeyError as e:
         sys.exit(f'{e.args[0]}; or describe the cell with --pins and --function')
     return characterize.CellSpec(args.cell, dict(entry['pins']), dict(entry['function']),
-                                 args.footprint or entry['footprint'], args.area)
+                                 args.footprint or entry['footprint'], args.area, entry['kind'],
+                                 dict(entry['latch']) if entry.get('latch') else None)
 
 
 def main(argv=None):
@@ -81,8 +84,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     spec = spec_from_args(args)
     try:
-        result = characterize.characterize(args.netlist, args.subckt, spec, args.corner,
-                                           args.run_dir, args.jobs, args.slews, args.loads)
+        result = views.characterize_cell(args.netlist, args.subckt, spec, args.corner,
+                                         args.run_dir, args.jobs, slews=args.slews, loads=args.loads)
     except (characterize.CharError, spice.SpiceError, netlist.NetlistError, logic.FunctionError,
             kit.NoKit) as e:
         sys.exit(f'char: {e}')

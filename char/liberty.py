@@ -4,7 +4,14 @@ Units as sg13g2_stdcell_typ_1p20V_25C.lib: time ns, capacitance pF, leakage pW, 
 current uA, internal energy pJ. Delay at 50 %, slew 20-80 %.
 The text depends on the results only (no date, fixed 6 significant digits, fixed order),
 so the same results always give the same file.
+
+Cell groups by the result's kind: 'combinational' (characterize.py), 'latch' (latch.py: the
+kit's sg13g2_dlhq_1 layout: rising_edge arc, setup/hold constraints, min_pulse_width, clock
+pin, when-conditioned pin power, a latch group) and 'welltap' (a physical-only cell, written
+as the kit writes its fill and decap cells: area, no pins, dont_touch, dont_use).
 """
+from . import latch
+
 DIGITS = 6
 
 
@@ -24,9 +31,12 @@ def _shape(result):
 
 def _templates(results):
     """lu_table_template / power_lut_template groups, one per table shape (first cell's indices)."""
-    seen = {}
+    seen, constraint = {}, {}
     for r in results:
-        seen.setdefault(_shape(r), r)
+        if 'slews' in r:
+            seen.setdefault(_shape(r), r)
+        if 'constraint_slews' in r:
+            constraint.setdefault(len(r['constraint_slews']), r['constraint_slews'])
     out = []
     for (n, m), r in sorted(seen.items()):
         out += [f'  lu_table_template (delay_template_{n}x{m}) {{',
@@ -44,6 +54,17 @@ def _templates(results):
                 f'  power_lut_template (passive_power_template_{n}) {{',
                 '    variable_1 : input_transition_time;',
                 f'    index_1 ({_list(r["slews"])});',
+                '  }']
+    for n, slews in sorted(constraint.items()):
+        out += [f'  lu_table_template (constraint_template_{n}x{n}) {{',
+                '    variable_1 : constrained_pin_transition;',
+                '    variable_2 : related_pin_transition;',
+                f'    index_1 ({_list(slews)});',
+                f'    index_2 ({_list(slews)});',
+                '  }',
+                f'  lu_table_template (mpw_constraint_template_{n}) {{',
+                '    variable_1 : constrained_pin_transition;',
+                f'    index_1 ({_list(slews)});',
                 '  }']
     return out
 
@@ -67,8 +88,36 @@ def _table1(name, template, slews, values, indent):
             f'{pad}}}']
 
 
+def _constraint_text(c, slews):
+    """A setup/hold (2-D) or min_pulse_width (1-D) timing group of an input pin."""
+    n = len(slews)
+    out = ['      timing () {', f'        related_pin : "{c["related_pin"]}";']
+    if c['timing_type'] != 'min_pulse_width':
+        out.append('        sdf_edges : both_edges;')
+    out.append(f'        timing_type : {c["timing_type"]};')
+    for name in ('rise_constraint', 'fall_constraint'):
+        if name not in c:
+            continue
+        if c['timing_type'] == 'min_pulse_width':
+            out += _table1(name, f'mpw_constraint_template_{n}', slews, c[name], 8)
+        else:
+            out += _table2(name, f'constraint_template_{n}x{n}', slews, slews, c[name], 8)
+    out.append('      }')
+    return out
+
+
+def physical_cell_text(r):
+    """A cell without logic (well tap): as the kit's fill and decap cells."""
+    return '\n'.join([f'  cell ({r["cell"]}) {{', f'    area : {num(r["area"])};',
+                      f'    cell_footprint : "{r["footprint"]}";',
+                      '    cell_leakage_power : 0;', '    dont_touch : true;',
+                      '    dont_use : true;', '  }']) + '\n'
+
+
 def cell_text(r):
     """The cell group of one result."""
+    if r.get('kind') == 'welltap':
+        return physical_cell_text(r)
     n, m = _shape(r)
     delay_t, power_t, passive_t = f'delay_template_{n}x{m}', f'power_template_{n}x{m}', \
         f'passive_power_template_{n}'
@@ -90,9 +139,11 @@ def cell_text(r):
         for t in r['timing']:
             if t['output'] != pin:
                 continue
-            out += ['      timing () {', f'        related_pin : "{t["related_pin"]}";',
-                    f'        timing_sense : {t["timing_sense"]};',
-                    '        timing_type : combinational;']
+            out += ['      timing () {', f'        related_pin : "{t["related_pin"]}";']
+            if t.get('sdf_edges'):
+                out.append(f'        sdf_edges : {t["sdf_edges"]};')
+            out += [f'        timing_sense : {t["timing_sense"]};',
+                    f'        timing_type : {t.get("timing_type", "combinational")};']
             several = len(t['states']) > 1
             if several:
                 out.append('        /* worst (max) per point of the conditional arcs below */')
@@ -123,7 +174,10 @@ def cell_text(r):
         if direction != 'input':
             continue
         c = r['pin_caps'][pin]
-        out += [f'    pin ({pin}) {{', '      direction : "input";',
+        out.append(f'    pin ({pin}) {{')
+        if pin in r.get('clock_pins', ()):
+            out.append('      clock : true;')
+        out += ['      direction : "input";',
                 f'      max_transition : {num(slews[-1])};',
                 f'      capacitance : {num(c["capacitance"])};',
                 f'      rise_capacitance : {num(c["rise_capacitance"])};',
@@ -132,6 +186,9 @@ def cell_text(r):
                 f'      fall_capacitance : {num(c["fall_capacitance"])};',
                 f'      fall_capacitance_range ({num(c["fall_capacitance_range"][0])}, '
                 f'{num(c["fall_capacitance_range"][1])});']
+        for con in r.get('constraints', ()):
+            if con['pin'] == pin:
+                out += _constraint_text(con, r['constraint_slews'])
         for p in r['input_power']:
             if p['pin'] != pin:
                 continue
@@ -140,6 +197,9 @@ def cell_text(r):
                 out += _table1(name, passive_t, slews, p[name], 8)
             out.append('      }')
         out.append('    }')
+    if r.get('latch'):
+        out += ['    latch (IQ,IQN) {', f'      data_in : "{r["latch"]["data_in"]}";',
+                f'      enable : "{r["latch"]["enable"]}";', '    }']
     out.append('  }')
     return '\n'.join(out) + '\n'
 
@@ -153,8 +213,24 @@ METHOD = """/* Made by Blat's characterizer (char/), ngspice with the kit's PSP 
    Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD,
    in the pin's heaviest input state (mean over that state's runs); range over all runs.
    Non-unate arcs: worst (max) of both senses per point, plus each sense with its when.
-   Leakage = static power from all sources (VDD, and inputs held at VDD) per input state. */
+   Leakage = static power from all sources (VDD, and inputs held at VDD) per input state.
+   Latches (char/latch.py): the stored state is written by a transient from the unique DC
+   point at enable=1 (leakage per D, GATE, Q state likewise, averaged after it settled).
+   Constraints: Q load {load} pF, times at 50 % VDD, searches to {res} ps (batched copies).
+   setup_falling: D's edge s before GATE's falling edge (GATE high before, Q = old D);
+     passes when Q ends at the new value (within {band} % of the rail to the end of the
+     window) and Q's 50 % comes no later than {push} x d_ref after D's 50 %, d_ref = the
+     same edge's D->Q delay with D long before the GATE edge; setup = smallest passing s.
+   hold_falling: D's edge h after GATE's falling edge (h may be < 0); passes when Q never
+     leaves the old value by more than {band} % of VDD; hold = smallest passing h.
+   min_pulse_width: D opposite to Q long before; a GATE high pulse of width w (50 %-50 %)
+     passes when Q ends and stays at the new value (within {band} % of the rail);
+     mpw = smallest passing w, the max over D=1 and D=0.
+   rising_edge: GATE rising 50 % -> Q 50 %, D set long before (D=1 cell_rise, D=0 cell_fall).
+   Well taps: physical only (no pins): area, leakage 0, dont_touch, dont_use. */
 """
+METHOD = METHOD.format(load=num(latch.CONSTRAINT_LOAD * 1e12), res=num(latch.RESOLUTION * 1e12),
+                       band=num(latch.PASS_BAND * 100), push=num(latch.PUSH_OUT))
 
 
 def library_text(results, library_name):
@@ -169,7 +245,7 @@ def library_text(results, library_name):
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
         raise ValueError(f'cells given twice: {dup}')
-    max_slew = max(r['slews'][-1] for r in results)
+    max_slew = max(r['slews'][-1] for r in results if 'slews' in r)
     head = [f'library ({library_name}) {{',
             '  delay_model : table_lookup;',
             '  capacitive_load_unit (1,pf);',

@@ -2,9 +2,13 @@
 
     $PYTHON_EXE -m char.views GDS OUT_DIR RUN_DIR [--jobs N]
 
-Each row cell is extracted with klayout-pex (signoff.pex), characterized on that
-netlist at every corner, and the corners are written as
-OUT_DIR/blat_typ_1p20V_25C.lib and OUT_DIR/blat_slow_1p08V_125C.lib.
+Each row cell is characterized by its catalog kind at every corner, and the corners are
+written as OUT_DIR/blat_typ_1p20V_25C.lib and OUT_DIR/blat_slow_1p08V_125C.lib:
+  combinational, latch: extracted with klayout-pex (signoff.pex), characterized on that
+    netlist (char/characterize.py, char/latch.py);
+  welltap: no logic, nothing to simulate: a physical-only cell group (area from the GDS,
+    dont_touch, dont_use), as the kit lists its fill and decap cells, so that a netlist
+    holding taps links in any Liberty-based tool and synthesis never picks one.
 """
 import argparse
 import os
@@ -16,7 +20,7 @@ import klayout.db as db
 from blat import catalog, kit, tech
 from signoff import pex
 
-from . import characterize, liberty
+from . import characterize, latch, liberty
 from .corners import CORNERS
 
 LIBRARY_FILES = {name: f'{c["library"]}.lib' for name, c in CORNERS.items()}
@@ -36,22 +40,39 @@ def cell_area(gds, name):
 
 def spec(name, area):
     e = catalog.cell(name)
-    return characterize.CellSpec(name, dict(e['pins']), dict(e['function']), e['footprint'], area)
+    return characterize.CellSpec(name, dict(e['pins']), dict(e['function']), e['footprint'], area,
+                                 e['kind'], dict(e['latch']) if e.get('latch') else None)
+
+
+def characterize_cell(netlist, subckt, cell_spec, corner, run_dir, jobs, **tables):
+    """The result of one cell by its kind (tables: slews, loads, ... of the characterizer;
+    a well tap has no netlist to read and no tables)."""
+    if cell_spec.kind == 'welltap':
+        return characterize.physical_result(cell_spec, corner)
+    module = {'combinational': characterize, 'latch': latch}.get(cell_spec.kind)
+    if module is None:
+        raise characterize.CharError(f'cell {cell_spec.name}: kind {cell_spec.kind!r} has no '
+                                     'characterizer')
+    return module.characterize(str(netlist), subckt, cell_spec, corner, str(run_dir), jobs, **tables)
 
 
 def extracted_netlists(gds, run_dir, names=None):
-    """{cell: extracted netlist path}."""
-    return {n: pex.extract(gds, n, Path(run_dir) / 'pex' / n) for n in (names or catalog.ROW_CELLS)}
+    """{cell: extracted netlist path} of the cells with logic (well taps need none)."""
+    return {n: pex.extract(gds, n, Path(run_dir) / 'pex' / n) for n in (names or catalog.logic_cells())}
 
 
 def characterize_all(gds, netlists, run_dir, jobs, corners=None):
-    """{corner: [cell results]} for the row cells, from their extracted netlists {cell: path}."""
+    """{corner: [cell results]} for every row cell, by kind, from the extracted netlists
+    {cell: path} (a netlist for every cell with logic; other entries are ignored)."""
+    missing = [n for n in catalog.logic_cells() if n not in netlists]
+    if missing:
+        raise characterize.CharError(f'no extracted netlist for {missing}')
     results = {}
     for corner in corners or CORNERS:
         results[corner] = [
-            characterize.characterize(str(path), name, spec(name, cell_area(gds, name)), corner,
-                                      str(Path(run_dir) / 'char' / corner / name), jobs)
-            for name, path in netlists.items() if name in catalog.ROW_CELLS]
+            characterize_cell(netlists.get(name), name, spec(name, cell_area(gds, name)), corner,
+                              Path(run_dir) / 'char' / corner / name, jobs)
+            for name in catalog.ROW_CELLS]
     return results
 
 

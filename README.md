@@ -69,3 +69,52 @@ klayout-pex 0.6.12 (in `.venv-kpex`, Python 3.12, made by `signoff/setup_kpex.sh
 ngspice, OpenROAD-flow-scripts (platform ihp-sg13g2), OpenSTA, iverilog, pytest.
 The Liberty characterizer is our own (`char/`): lctime is not served by the registry here, and
 charlib has no power or latch support.
+
+## Characterization (`char/`)
+
+`python -m char.views` (run by `make build`) characterizes every catalog cell by its kind, at
+typ (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C):
+
+- `combinational` (`char/characterize.py`): NLDM delay/transition, internal power, pin
+  capacitance, leakage per input state, from the klayout-pex netlist.
+- `latch` (`char/latch.py`, e.g. `blat_dlhq_1`): the kit's `sg13g2_dlhq_1` structure: D->Q
+  `combinational` (GATE=1), GATE->Q `rising_edge`, D `setup_falling` / `hold_falling`
+  (rise/fall constraint, D slew x GATE slew on 0.0186, 0.3294, 1.263 ns), GATE `clock : true`
+  and `min_pulse_width`, Q power related D and GATE, GATE passive power under `!D&!Q` / `D&Q`,
+  D passive power under `!GATE&!Q` / `!GATE&Q`, leakage of the six D, GATE, Q states, a
+  `latch (IQ,IQN)` group. The netlist is read by port name (CDL or extracted).
+- `welltap` (`blat_tap_1`): nothing to simulate; a physical-only cell group (area, leakage 0,
+  `dont_touch`, `dont_use`, no pins), the way the kit lists its fill and decap cells, so a
+  netlist that holds taps links in OpenSTA and synthesis never picks one.
+
+One cell from any netlist: `$PYTHON_EXE -m char views/cdl/blat.cdl blat_dlhq_1 blat_dlhq_1
+--corner typ --area A --out F.lib --run-dir D --jobs N`. Others call
+`char.latch.constraint(netlist, subckt, Ports('D', 'GATE', 'Q'), corner, 'setup'|'hold'|'mpw',
+'rise'|'fall', d_slew, gate_slew, load, run_dir)` (seconds) for a kit latch the same way.
+
+Latch constraint criteria (also in every Liberty header): Q load 5 fF, times at 50 % VDD,
+resolution 1 ps. Setup: D's edge s before GATE's falling edge passes when Q ends at the new
+value (within 10 % of the rail) and Q's 50 % comes no later than 1.10 x the D->Q delay of the
+same edge with D long before; setup = the smallest passing s. Hold: D's edge h after GATE
+falls passes when Q never leaves the old value by more than 10 % of VDD; hold = the smallest
+passing h. Minimum pulse width: a GATE high pulse of width w (50 %-50 %) with D opposite to Q
+passes when Q ends and stays at the new value; the max over D=1, D=0. A latch's stored state
+is written by a transient from the unique DC point at GATE=1 (a DC op cannot pick it).
+
+Throughput: each search step is one ngspice run holding several copies of the cell, each
+with its own D (or GATE) offset, plus a reference copy; the rounds are counted in advance
+from the bracket and the 1 ps resolution (never a time limit). Measured on `blat_dlhq_1`
+(hand-written CDL, 8-core machine shared with other work):
+
+| search decks | runs typ / slow | wall typ / slow, `--jobs 2` | wall typ + slow, 8 jobs |
+|---|---|---|---|
+| 3 copies a point (default) | 329 / 333 | 119 s / 119 s | not measured |
+| 16 copies a point | 200 / 202 | 221 s / 223 s | 56 s + 59 s |
+| 1 copy a point (plain bisection) | 628 / - | 120 s / - | - |
+| 7 copies a point | 245 / - | 139 s / - | - |
+| 3 copies, a table column a deck | 161 / 163 | 134 s / 126 s | - |
+
+A copy costs about as much ngspice time as starting ngspice (0.1 s a copy and deck, 0.13 s a
+start), so more copies a deck cut runs but not time; the default takes the least time. All
+settings give the same tables within the 1 ps resolution; the largest time step of a search
+deck is 5 ps (within 0.5 ps of 1 ps steps). The runs are counted (`runs` in the JSON result).
