@@ -93,10 +93,9 @@ def block_run(regen_lef, regen_libs, built_gds, regen, run_root, jobs):
     return block.run(run_root / 'block', jobs, views_root=regen)
 
 
-# ---------------------------------------------------------------- latch Liberty (interim)
+# ---------------------------------------------------------------- latch Liberty helpers
 
 LATCH = 'blat_dlhq_1'
-KIT_LATCH = 'sg13g2_dlhq_1'
 
 
 def group_text(text, head):
@@ -110,36 +109,14 @@ def group_text(text, head):
     raise ValueError(f'group {head!r} is not closed')
 
 
-def with_latch(blat_lib, out):
-    """A copy of a Blat Liberty file that holds blat_dlhq_1: the file itself when it does,
-    else with the kit's sg13g2_dlhq_1 group of the same corner renamed blat_dlhq_1 (and the
-    kit templates it uses) pasted in, made here at run time: no kit text is committed.
-    An interim stand-in until the characterizer writes the latch's own group."""
-    from signoff import sta
-    text = Path(blat_lib).read_text()
-    if f'cell ({LATCH})' not in text:
-        kit_text = sta.kit_lib_for(blat_lib).read_text()
-        group = group_text(kit_text, f'  cell ({KIT_LATCH}) {{').replace(KIT_LATCH, LATCH)
-        templates = []
-        for kind, name in sorted(set(re.findall(r'\n\s*(\w+) \((\w+)\) \{', group))):
-            for tkind in ('lu_table_template', 'power_lut_template'):
-                head = f'  {tkind} ({name}) {{'
-                if head in kit_text and head not in text:
-                    templates.append(group_text(kit_text, head))
-        end = text.rindex('}')
-        text = text[:end] + '\n'.join(templates + [group]) + '\n' + text[end:]
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(text)
-    return Path(out)
-
-
 @pytest.fixture(scope='session')
-def latch_libs(run_root):
-    """{corner: Liberty path} of the committed views/lib files, each holding blat_dlhq_1."""
+def latch_libs():
+    """{corner: Liberty path} of the committed views/lib files (they hold blat_dlhq_1)."""
     from char import corners
-    return {c: with_latch(REPO / 'views' / 'lib' / f'{e["library"]}.lib',
-                          run_root / 'latch_lib' / f'{e["library"]}.lib')
-            for c, e in corners.CORNERS.items()}
+    libs = {c: REPO / 'views' / 'lib' / f'{e["library"]}.lib' for c, e in corners.CORNERS.items()}
+    for path in libs.values():
+        assert f'cell ({LATCH})' in path.read_text(), f'{path} has no {LATCH}: run make build'
+    return libs
 
 
 def timing_group(lib_text, cell, pin, related, timing_type):

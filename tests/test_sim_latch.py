@@ -4,10 +4,7 @@ the static hold test at slow, and that the keeper cut (one contact removed in a 
 layout, signoff.damage.keeper_cut; and the same cut in the CDL), a wrong Verilog model, a
 Liberty setup of 0 and a bound just past the measured excursion fail.
 
-Interim, until the characterizer writes the latch's Liberty group: the Liberty is the
-committed one with the kit's sg13g2_dlhq_1 group, renamed, pasted in at run time
-(conftest.with_latch). Its setup is the kit latch's, shorter than this latch's: the capture
-comparison fails on it (see test_latch_passes_typ_and_slow) until the real group lands.
+The Liberty and the Verilog model are the committed views (conftest.latch_libs).
 Needs the kit, ngspice, iverilog/vvp, kpex.
 """
 import sys

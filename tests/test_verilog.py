@@ -1,8 +1,6 @@
 """signoff/verilog.py: the Verilog view written from the typ Liberty file, and its check.
 
-Needs iverilog on PATH (the check compiles the view) and, while the committed Liberty lacks
-blat_dlhq_1, the kit's Liberty (conftest.with_latch pastes its sg13g2_dlhq_1 group, renamed,
-into a run-time copy); no GDS.
+Needs iverilog on PATH (the check compiles the view) and the committed Liberty; no GDS.
 """
 import os
 import re

@@ -7,7 +7,21 @@
    Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD,
    in the pin's heaviest input state (mean over that state's runs); range over all runs.
    Non-unate arcs: worst (max) of both senses per point, plus each sense with its when.
-   Leakage = static power from all sources (VDD, and inputs held at VDD) per input state. */
+   Leakage = static power from all sources (VDD, and inputs held at VDD) per input state.
+   Latches (char/latch.py): the stored state is written by a transient from the unique DC
+   point at enable=1 (leakage per D, GATE, Q state likewise, averaged after it settled).
+   Constraints: Q load 0.005 pF, times at 50 % VDD, searches to 1 ps (batched copies).
+   setup_falling: D's edge s before GATE's falling edge (GATE high before, Q = old D);
+     passes when Q ends at the new value (within 10 % of the rail to the end of the
+     window) and Q's 50 % comes no later than 1.1 x d_ref after D's 50 %, d_ref = the
+     same edge's D->Q delay with D long before the GATE edge; setup = smallest passing s.
+   hold_falling: D's edge h after GATE's falling edge (h may be < 0); passes when Q never
+     leaves the old value by more than 10 % of VDD; hold = smallest passing h.
+   min_pulse_width: D opposite to Q long before; a GATE high pulse of width w (50 %-50 %)
+     passes when Q ends and stays at the new value (within 10 % of the rail);
+     mpw = smallest passing w, the max over D=1 and D=0.
+   rising_edge: GATE rising 50 % -> Q 50 %, D set long before (D=1 cell_rise, D=0 cell_fall).
+   Well taps: physical only (no pins): area, leakage 0, dont_touch, dont_use. */
 library (blat_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -57,6 +71,321 @@ library (blat_slow_1p08V_125C) {
   power_lut_template (passive_power_template_5) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+  }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  lu_table_template (mpw_constraint_template_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+  }
+  cell (blat_dlhq_1) {
+    area : 16.3296;
+    cell_footprint : "blat_dlhq";
+    cell_leakage_power : 509.126;
+    leakage_power () {
+      value : 609.751;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 362.361;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 610.601;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 753.35;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 358.916;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 359.778;
+      when : "D&GATE&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.247108, 0.380193, 0.579543, 1.13436, 1.7122", \
+            "0.282004, 0.415118, 0.614494, 1.16913, 1.74687", \
+            "0.391806, 0.524723, 0.724131, 1.27907, 1.85696", \
+            "0.814596, 0.951482, 1.1505, 1.70518, 2.28314", \
+            "1.30321, 1.44497, 1.64336, 2.19788, 2.77584" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.058159, 0.183345, 0.463554, 1.25757, 2.08486", \
+            "0.0581589, 0.183348, 0.46357, 1.2576, 2.08488", \
+            "0.0581454, 0.18341, 0.463564, 1.25762, 2.0849", \
+            "0.0689638, 0.185016, 0.463754, 1.25762, 2.08488", \
+            "0.0797464, 0.186961, 0.4641, 1.25788, 2.08501" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.207547, 0.339232, 0.526686, 1.03955, 1.57296", \
+            "0.252928, 0.38246, 0.570033, 1.08282, 1.61627", \
+            "0.394194, 0.523542, 0.711297, 1.22446, 1.75814", \
+            "0.920038, 1.05445, 1.24251, 1.75619, 2.29029", \
+            "1.53508, 1.67507, 1.86395, 2.37808, 2.91216" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0487702, 0.173022, 0.4142, 1.10284, 1.82179", \
+            "0.0487744, 0.17304, 0.414213, 1.10285, 1.82179", \
+            "0.0488143, 0.173107, 0.41421, 1.10288, 1.8218", \
+            "0.0579049, 0.17651, 0.414929, 1.10291, 1.82181", \
+            "0.0665735, 0.180958, 0.417588, 1.10391, 1.82201" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.226696, 0.359755, 0.559067, 1.11387, 1.6917", \
+            "0.264099, 0.397137, 0.596448, 1.15107, 1.7289", \
+            "0.401159, 0.53403, 0.733248, 1.28809, 1.86594", \
+            "0.971826, 1.10849, 1.3071, 1.86176, 2.43974", \
+            "1.66809, 1.81086, 2.00864, 2.56293, 3.14084" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0581623, 0.183349, 0.463556, 1.25757, 2.08486", \
+            "0.0581594, 0.183368, 0.463562, 1.25759, 2.08485", \
+            "0.0581953, 0.183462, 0.463576, 1.25761, 2.08488", \
+            "0.0686677, 0.185159, 0.463631, 1.25763, 2.08488", \
+            "0.0820835, 0.187816, 0.463954, 1.25769, 2.08488" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.195624, 0.324968, 0.512625, 1.02618, 1.56033", \
+            "0.238705, 0.368054, 0.555736, 1.06906, 1.60319", \
+            "0.377356, 0.506576, 0.694373, 1.20822, 1.7425", \
+            "0.857804, 0.986922, 1.17454, 1.6885, 2.22277", \
+            "1.4205, 1.5499, 1.7375, 2.25092, 2.78523" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0488288, 0.17307, 0.414203, 1.10284, 1.82179", \
+            "0.0488353, 0.173086, 0.414212, 1.10287, 1.8218", \
+            "0.0488861, 0.17315, 0.414222, 1.10286, 1.82182", \
+            "0.0495621, 0.173035, 0.413992, 1.10289, 1.82182", \
+            "0.0501869, 0.173404, 0.413796, 1.10244, 1.8216" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0100321, 0.0105506, 0.0106487, 0.0106642, 0.01063", \
+            "0.0113961, 0.0116825, 0.0117849, 0.0117926, 0.0117676", \
+            "0.0155379, 0.015708, 0.0158147, 0.0158527, 0.0158195", \
+            "0.0318358, 0.0318718, 0.0319666, 0.0320363, 0.0320338", \
+            "0.0527018, 0.0526501, 0.0527193, 0.0527899, 0.0528075" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00705906, 0.00732754, 0.00742116, 0.00742268, 0.00738302", \
+            "0.00724177, 0.00753963, 0.00764665, 0.00766954, 0.00764328", \
+            "0.0087179, 0.00901722, 0.00913904, 0.0091912, 0.00919069", \
+            "0.0148327, 0.0150711, 0.0152, 0.0153176, 0.0153736", \
+            "0.0236948, 0.0239589, 0.0241114, 0.0242387, 0.0243062" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00923309, 0.00956485, 0.00966012, 0.00967086, 0.00963587", \
+            "0.00955801, 0.0097847, 0.0098805, 0.00989151, 0.00985674", \
+            "0.0114871, 0.011639, 0.0117303, 0.011767, 0.0117398", \
+            "0.0203659, 0.0203639, 0.0204326, 0.0204706, 0.020466", \
+            "0.030991, 0.0308546, 0.0308916, 0.0309394, 0.030944" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00611457, 0.00648877, 0.00659321, 0.00664774, 0.00665689", \
+            "0.00658224, 0.00692034, 0.00702698, 0.00706856, 0.00709446", \
+            "0.00834044, 0.00861254, 0.00872361, 0.00878895, 0.00880843", \
+            "0.0144372, 0.0146415, 0.0147526, 0.0148386, 0.0148687", \
+            "0.0217114, 0.021891, 0.0219957, 0.0220836, 0.0221186" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0181576;
+      rise_capacitance : 0.0273815;
+      rise_capacitance_range (0.00227121, 0.068115);
+      fall_capacitance : 0.00893376;
+      fall_capacitance_range (0.00227251, 0.0115024);
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.1875, -0.366211, -0.930664", \
+            "-0.332031, -0.510742, -1.07373", \
+            "-0.743164, -0.918945, -1.51074" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0957031, -0.268555, -0.709961", \
+            "-0.28125, -0.455078, -0.915039", \
+            "-0.787109, -0.978516, -1.55713" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.232422, 0.420898, 1.11426", \
+            "0.37207, 0.554688, 1.23047", \
+            "0.783203, 0.952148, 1.59229" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.116211, 0.313477, 0.987305", \
+            "0.295898, 0.484375, 1.13477", \
+            "0.797852, 0.992188, 1.64258" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!GATE&!Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00101603, 0.000938542, 0.000951251, 0.00124222, 0.00172156");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000813365, 0.000739703, 0.0007575, 0.00103089, 0.00148657");
+        }
+      }
+      internal_power () {
+        when : "!GATE&Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000819981, 0.000743053, 0.000755624, 0.00104655, 0.00152598");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00100864, 0.000935589, 0.00095328, 0.00122647, 0.001682");
+        }
+      }
+    }
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00127436;
+      rise_capacitance : 0.00128017;
+      rise_capacitance_range (0.00124177, 0.00128469);
+      fall_capacitance : 0.00126856;
+      fall_capacitance_range (0.00125381, 0.00127233);
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          values ("0.186641, 0.534297, 1.54797");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000115831, 0.000125713, 0.000126106, 0.00012614, 0.000126178");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("-0.000135804, -0.000127093, -0.00012613, -0.000126039, -0.000126052");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000377535, 0.000378056, 0.000378098, 0.000378104, 0.0003781");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("-0.000378245, -0.000378223, -0.000378261, -0.000378239, -0.000378244");
+        }
+      }
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
+    }
   }
   cell (blat_inv_1) {
     area : 5.4432;
@@ -159,6 +488,13 @@ library (blat_slow_1p08V_125C) {
       fall_capacitance : 0.00365108;
       fall_capacitance_range (0.00363025, 0.00365498);
     }
+  }
+  cell (blat_tap_1) {
+    area : 1.8144;
+    cell_footprint : "blat_tap";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
   }
   cell (blat_tgmux2_1) {
     area : 29.0304;

@@ -7,7 +7,21 @@
    Pin capacitance = input-source charge over a full edge (Miller charge included) / VDD,
    in the pin's heaviest input state (mean over that state's runs); range over all runs.
    Non-unate arcs: worst (max) of both senses per point, plus each sense with its when.
-   Leakage = static power from all sources (VDD, and inputs held at VDD) per input state. */
+   Leakage = static power from all sources (VDD, and inputs held at VDD) per input state.
+   Latches (char/latch.py): the stored state is written by a transient from the unique DC
+   point at enable=1 (leakage per D, GATE, Q state likewise, averaged after it settled).
+   Constraints: Q load 0.005 pF, times at 50 % VDD, searches to 1 ps (batched copies).
+   setup_falling: D's edge s before GATE's falling edge (GATE high before, Q = old D);
+     passes when Q ends at the new value (within 10 % of the rail to the end of the
+     window) and Q's 50 % comes no later than 1.1 x d_ref after D's 50 %, d_ref = the
+     same edge's D->Q delay with D long before the GATE edge; setup = smallest passing s.
+   hold_falling: D's edge h after GATE's falling edge (h may be < 0); passes when Q never
+     leaves the old value by more than 10 % of VDD; hold = smallest passing h.
+   min_pulse_width: D opposite to Q long before; a GATE high pulse of width w (50 %-50 %)
+     passes when Q ends and stays at the new value (within 10 % of the rail);
+     mpw = smallest passing w, the max over D=1 and D=0.
+   rising_edge: GATE rising 50 % -> Q 50 %, D set long before (D=1 cell_rise, D=0 cell_fall).
+   Well taps: physical only (no pins): area, leakage 0, dont_touch, dont_use. */
 library (blat_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -57,6 +71,321 @@ library (blat_typ_1p20V_25C) {
   power_lut_template (passive_power_template_5) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+  }
+  lu_table_template (constraint_template_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
+  lu_table_template (mpw_constraint_template_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+  }
+  cell (blat_dlhq_1) {
+    area : 16.3296;
+    cell_footprint : "blat_dlhq";
+    cell_leakage_power : 115.747;
+    leakage_power () {
+      value : 113.583;
+      when : "!D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 88.5504;
+      when : "!D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 119.071;
+      when : "!D&GATE&!Q";
+    }
+    leakage_power () {
+      value : 187.679;
+      when : "D&!GATE&!Q";
+    }
+    leakage_power () {
+      value : 90.0475;
+      when : "D&!GATE&Q";
+    }
+    leakage_power () {
+      value : 95.5504;
+      when : "D&GATE&Q";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.149521, 0.23296, 0.360483, 0.714993, 1.08415", \
+            "0.182913, 0.266374, 0.393972, 0.748822, 1.11821", \
+            "0.287875, 0.371012, 0.49852, 0.853143, 1.22229", \
+            "0.642295, 0.729473, 0.856353, 1.21061, 1.57985", \
+            "1.04897, 1.13839, 1.2647, 1.61867, 1.98797" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.035355, 0.117733, 0.299654, 0.813648, 1.34918", \
+            "0.035355, 0.11774, 0.299673, 0.813723, 1.34919", \
+            "0.036048, 0.117829, 0.299679, 0.813651, 1.34922", \
+            "0.0463889, 0.119518, 0.299978, 0.813849, 1.34928", \
+            "0.0526593, 0.120697, 0.300094, 0.813974, 1.34941" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.130261, 0.209964, 0.322368, 0.628489, 0.946796", \
+            "0.174449, 0.254086, 0.366515, 0.672068, 0.990359", \
+            "0.31082, 0.390399, 0.502968, 0.809288, 1.1276", \
+            "0.77638, 0.861898, 0.975272, 1.28168, 1.59998", \
+            "1.3305, 1.4189, 1.53236, 1.83885, 2.15765" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0301835, 0.105356, 0.249516, 0.662788, 1.09469", \
+            "0.0301912, 0.10539, 0.249545, 0.662855, 1.09473", \
+            "0.0305283, 0.105523, 0.249566, 0.662864, 1.09471", \
+            "0.0396798, 0.109973, 0.251606, 0.663336, 1.09477", \
+            "0.0442235, 0.112349, 0.252361, 0.664488, 1.09589" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : start_edge;
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.138213, 0.221637, 0.349133, 0.703633, 1.07279", \
+            "0.177268, 0.260653, 0.388151, 0.742547, 1.11174", \
+            "0.316533, 0.399761, 0.527132, 0.881768, 1.25098", \
+            "0.839539, 0.927888, 1.05441, 1.40842, 1.77763", \
+            "1.47544, 1.56675, 1.69237, 2.04602, 2.41514" \
+          );
+        }
+        rise_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0353581, 0.117722, 0.299653, 0.813648, 1.34918", \
+            "0.0353593, 0.117761, 0.299666, 0.813609, 1.34922", \
+            "0.0357531, 0.117896, 0.299684, 0.813738, 1.34921", \
+            "0.0491439, 0.120165, 0.299888, 0.813761, 1.34924", \
+            "0.0578544, 0.121883, 0.300024, 0.813948, 1.34936" \
+          );
+        }
+        cell_fall (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.121362, 0.200917, 0.313345, 0.619491, 0.93781", \
+            "0.164363, 0.243904, 0.35635, 0.662054, 0.980267", \
+            "0.292766, 0.372272, 0.484872, 0.791368, 1.10977", \
+            "0.706506, 0.786029, 0.898465, 1.20458, 1.52298", \
+            "1.2023, 1.28193, 1.3944, 1.70041, 2.01859" \
+          );
+        }
+        fall_transition (delay_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0302215, 0.105406, 0.24952, 0.66279, 1.09469", \
+            "0.0302354, 0.105426, 0.249531, 0.662813, 1.09474", \
+            "0.0303874, 0.105511, 0.249547, 0.662875, 1.09473", \
+            "0.0310112, 0.105581, 0.249266, 0.662604, 1.09463", \
+            "0.0315853, 0.105842, 0.249516, 0.66229, 1.09427" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.013366, 0.0135832, 0.0137338, 0.0138196, 0.013841", \
+            "0.0158792, 0.0160909, 0.0162501, 0.0163442, 0.0164293", \
+            "0.0244012, 0.0245145, 0.0246662, 0.0247747, 0.0248287", \
+            "0.0569176, 0.0567779, 0.0568581, 0.0569679, 0.0570263", \
+            "0.0983147, 0.098024, 0.0980519, 0.0981646, 0.0982225" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00879611, 0.0092153, 0.00934725, 0.00940647, 0.0094205", \
+            "0.00962425, 0.0100144, 0.0101522, 0.010139, 0.0101642", \
+            "0.0129181, 0.0132296, 0.0133904, 0.0135387, 0.0135334", \
+            "0.0269252, 0.0272398, 0.0274294, 0.0275526, 0.0276162", \
+            "0.0470626, 0.0473874, 0.0475752, 0.0477361, 0.0478033" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0120375, 0.0122519, 0.0123998, 0.0124793, 0.0125006", \
+            "0.0128447, 0.0130354, 0.013181, 0.0132619, 0.013329", \
+            "0.0174837, 0.0175739, 0.0177025, 0.0178655, 0.0179412", \
+            "0.035638, 0.0353568, 0.0353884, 0.0355064, 0.0355641", \
+            "0.0571261, 0.0565803, 0.056537, 0.0566054, 0.0566512" \
+          );
+        }
+        fall_power (power_template_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00793399, 0.00830685, 0.00844313, 0.00851447, 0.0085285", \
+            "0.00901888, 0.00937645, 0.00951902, 0.0095366, 0.0095823", \
+            "0.01253, 0.0128258, 0.0129779, 0.013071, 0.0131373", \
+            "0.0244892, 0.0247125, 0.0248535, 0.0249571, 0.0250065", \
+            "0.0390446, 0.0392366, 0.0393663, 0.0394776, 0.0395257" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0247469;
+      rise_capacitance : 0.0404903;
+      rise_capacitance_range (0.00232237, 0.105736);
+      fall_capacitance : 0.00900344;
+      fall_capacitance_range (0.00232374, 0.0116615);
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.116211, -0.300781, -0.820312", \
+            "-0.253906, -0.435547, -0.960938", \
+            "-0.597656, -0.783203, -1.38086" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.0644531, -0.22168, -0.610352", \
+            "-0.244141, -0.416016, -0.827148", \
+            "-0.696289, -0.895508, -1.49609" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        sdf_edges : both_edges;
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.142578, 0.344727, 1.05371", \
+            "0.276367, 0.467773, 1.14453", \
+            "0.62207, 0.800781, 1.46289" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.0771484, 0.282227, 0.942383", \
+            "0.253906, 0.445313, 1.09473", \
+            "0.701172, 0.902344, 1.57959" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!GATE&!Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00118084, 0.00111458, 0.00125833, 0.00219985, 0.00361085");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000924642, 0.000877132, 0.0010284, 0.00194625, 0.00333297");
+        }
+      }
+      internal_power () {
+        when : "!GATE&Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000938806, 0.000873219, 0.00101679, 0.00195825, 0.00336931");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.00116605, 0.00111905, 0.00127008, 0.00218783, 0.00357446");
+        }
+      }
+    }
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00131417;
+      rise_capacitance : 0.00132027;
+      rise_capacitance_range (0.00128197, 0.00132855);
+      fall_capacitance : 0.00130808;
+      fall_capacitance_range (0.00129241, 0.0013083);
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          values ("0.118281, 0.460078, 1.3927");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000149142, 0.000156555, 0.000156676, 0.000156666, 0.00015667");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("-0.000164423, -0.000156986, -0.000156624, -0.000156596, -0.000156603");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("0.000487519, 0.000488182, 0.000488227, 0.000488236, 0.000488224");
+        }
+        fall_power (passive_power_template_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          values ("-0.000488413, -0.000488378, -0.000488414, -0.00048838, -0.000488388");
+        }
+      }
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
+    }
   }
   cell (blat_inv_1) {
     area : 5.4432;
@@ -159,6 +488,13 @@ library (blat_typ_1p20V_25C) {
       fall_capacitance : 0.003818;
       fall_capacitance_range (0.00379683, 0.00382187);
     }
+  }
+  cell (blat_tap_1) {
+    area : 1.8144;
+    cell_footprint : "blat_tap";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
   }
   cell (blat_tgmux2_1) {
     area : 29.0304;

@@ -10,10 +10,8 @@ The one list of what the brief asks and Blat does not have yet: every primitive,
 | blat_inv_4 | cell | inverter, drive 4 | not in the catalog | 2026-12-16 |
 | blat_tgmux2_2 | cell | conflict-free TG mux, X = S ? A : B, drive 2 | not in the catalog | 2026-12-16 |
 | blat_tgmux2_4 | cell | conflict-free TG mux, X = S ? A : B, drive 4 | not in the catalog | 2026-12-16 |
-| blat_dlhq_1 | cell | transparent-high D latch, drive 1 | no Liberty typ, Liberty slow, Verilog module | 2026-12-16 |
 | blat_dlhq_2 | cell | transparent-high D latch, drive 2 | not in the catalog | 2026-12-16 |
 | blat_dlhq_4 | cell | transparent-high D latch, drive 4 | not in the catalog | 2026-12-16 |
-| blat_tap_1 | cell | well tap (CLASS CORE WELLTAP) | no Liberty typ, Liberty slow, Verilog module | 2026-12-16 |
 | blat_lgcp_1 | cell | integrated clock gate, drive 1 | not in the catalog | 2026-12-16 |
 | blat_lgcp_2 | cell | integrated clock gate, drive 2 | not in the catalog | 2026-12-16 |
 | blat_lgcp_4 | cell | integrated clock gate, drive 4 | not in the catalog | 2026-12-16 |
@@ -50,11 +48,8 @@ The one list of what the brief asks and Blat does not have yet: every primitive,
 | blat_tgmux2_1 B (S=0, A=0): pin capacitance, falling input | <= 0.70x sg13g2_mux2_1 A0 | 3.82 fF vs 3.97 fF | 0.961 | 2026-12-16 |
 | blat_tgmux2_1 B (S=0, A=0): delay, rising input | <= 1.05x sg13g2_mux2_1 A0 | 122 ps vs 111 ps | 1.10 | 2026-12-16 |
 | blat_tgmux2_1: area (prBoundary) | <= 1.00x sg13g2_mux2_1 | 29.0 um^2 vs 18.1 um^2 | 1.60 | 2026-12-16 |
-| blat_dlhq_1: setup, rise D edge, typ | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
-| blat_dlhq_1: setup, fall D edge, typ | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
-| blat_dlhq_1: setup, rise D edge, slow | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
-| blat_dlhq_1: setup, fall D edge, slow | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
-| blat_dlhq_1: setup + hold, rise D edge, typ | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
-| blat_dlhq_1: setup + hold, fall D edge, typ | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
-| blat_dlhq_1: setup + hold, rise D edge, slow | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
-| blat_dlhq_1: setup + hold, fall D edge, slow | <= 1.50x sg13g2_dlhq_1 | pending: not measured yet | - | 2026-12-16 |
+| blat_dlhq_1: setup, fall D edge, typ | <= 1.50x sg13g2_dlhq_1 | 111 ps vs 47.9 ps | 2.33 | 2026-12-16 |
+| blat_dlhq_1: setup, fall D edge, slow | <= 1.50x sg13g2_dlhq_1 | 150 ps vs 78.1 ps | 1.92 | 2026-12-16 |
+| blat_dlhq_1: setup + hold, rise D edge, typ | <= 1.50x sg13g2_dlhq_1 | 25.4 ps vs 9.77 ps | 2.60 | 2026-12-16 |
+| blat_dlhq_1: setup + hold, fall D edge, typ | <= 1.50x sg13g2_dlhq_1 | 13.7 ps vs 8.79 ps | 1.56 | 2026-12-16 |
+| blat_dlhq_1: setup + hold, rise D edge, slow | <= 1.50x sg13g2_dlhq_1 | 44.9 ps vs 17.6 ps | 2.56 | 2026-12-16 |

@@ -92,19 +92,17 @@ Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a windo
 | D->Q delay, falling D (GATE=1) | ps | 167 | 196 | 0.855 | <= 1.05x | met | 169 |
 | GATE->Q delay, Q rises (D=1) | ps | 175 | 198 | 0.883 | <= 1.05x | met | 168 |
 | GATE->Q delay, Q falls (D=0) | ps | 158 | 210 | 0.755 | <= 1.05x | met | 174 |
-| setup, rise D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| setup, fall D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| hold, rise D edge, typ | ps | pending | pending | - | - | - | - |
-| hold, fall D edge, typ | ps | pending | pending | - | - | - | - |
-| setup + hold, rise D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| setup + hold, fall D edge, typ | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| setup, rise D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| setup, fall D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| hold, rise D edge, slow | ps | pending | pending | - | - | - | - |
-| hold, fall D edge, slow | ps | pending | pending | - | - | - | - |
-| setup + hold, rise D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
-| setup + hold, fall D edge, slow | ps | pending | pending | - | <= 1.50x | NOT MET | - |
+| setup, rise D edge, typ | ps | 172 | 117 | 1.47 | <= 1.50x | met | - |
+| setup, fall D edge, typ | ps | 111 | 47.9 | 2.33 | <= 1.50x | NOT MET | - |
+| hold, rise D edge, typ | ps | -146 | -107 | 1.36 | - | - | - |
+| hold, fall D edge, typ | ps | -97.7 | -39.1 | 2.50 | - | - | - |
+| setup + hold, rise D edge, typ | ps | 25.4 | 9.77 | 2.60 | <= 1.50x | NOT MET | - |
+| setup + hold, fall D edge, typ | ps | 13.7 | 8.79 | 1.56 | <= 1.50x | NOT MET | - |
+| setup, rise D edge, slow | ps | 261 | 183 | 1.43 | <= 1.50x | met | - |
+| setup, fall D edge, slow | ps | 150 | 78.1 | 1.92 | <= 1.50x | NOT MET | - |
+| hold, rise D edge, slow | ps | -216 | -165 | 1.31 | - | - | - |
+| hold, fall D edge, slow | ps | -129 | -62.5 | 2.06 | - | - | - |
+| setup + hold, rise D edge, slow | ps | 44.9 | 17.6 | 2.56 | <= 1.50x | NOT MET | - |
+| setup + hold, fall D edge, slow | ps | 21.5 | 15.6 | 1.38 | <= 1.50x | met | - |
 | area (prBoundary) | um^2 | 16.3 | 30.8 | 0.529 | <= 1.00x | met | - |
 | leakage, mean over the anchor's states | pW | 107 | 347 | 0.310 | <= 1.00x | met | 347 |
-
-pending: not measured yet; setup and hold wait for the characterizer's constraint search (char/latch.py).
