@@ -12,7 +12,7 @@
 *   latch holding the old value. The first ramp starts at 0.1 ns; the window ends 1.5 ns
 *   after the last ramp ends. prog = (v(Q) - old) / (new - old) is Q's progress (0 = old,
 *   1 = new). D's 50 % point is tdat (the middle of its ramp). Pass test of one s:
-*     min(prog) from t_lim = tD50 + 1.1 d_ref to the window end >= 0.5 (Q is past 50 % at
+*     min(prog) from t_lim = tdat + 1.1 d_ref to the window end >= 0.5 (Q is past 50 % at
 *     t_lim and never crosses back), and min(prog) over the window's last 0.5 ns >= 0.9.
 *   The .control block is the search (nothing from char/):
 *     1. s = s_ref = D ramp + GATE ramp + 1 ns (D long before): d_ref = Q 50 % - D 50 %.
