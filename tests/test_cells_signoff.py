@@ -2,8 +2,14 @@
 
 DRC: every cell on one sheet (counts per cell), the abutment array, and a copy of the mux
 whose Metal1 pair at exactly M1.b is narrowed to 175 nm beside one left at 180 nm.
-LVS: every cell against views/cdl/blat.cdl, and damaged copies (only contact removed,
-data inputs swapped, inner node cut) that must not match.
+LVS: every cell against views/cdl/blat.cdl (primitives: primitives.cdl), and damaged copies
+that must not match: of the mux (only contact removed, data inputs swapped, inner node cut)
+and of the latch (D and GATE swapped, keeper cut: the one contact joining MP4's drain to Mb
+removed), beside an undamaged copy made the same way that must match; device widths one
+grid step off either way. A well tap has no device, and the kit deck compares no
+device-less circuit (signoff/tap.py says why): it is checked in a row beside blat_inv_1
+(signoff.tap.context_layout), where it must add no device and join no nets; the same with
+its rails strapped together must not match.
 XOR: no cell equal to a kit cell.
 """
 from concurrent.futures import ThreadPoolExecutor
@@ -12,12 +18,15 @@ import klayout.db as db
 import pytest
 
 from blat import build, catalog, tech
-from blat.cells import tgmux2
+from blat.cells import dlhq, tgmux2
 from blat.draw import TRACK
-from signoff import array, damage, drc, gds, lvs, xor
+from signoff import array, damage, drc, gds, lvs, tap, xor
 
 MUX = 'blat_tgmux2_1'
+LATCH = 'blat_dlhq_1'
 CELLS = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
+TAPS = catalog.cells_of('welltap')
+LVS_CELLS = [c for c in CELLS if c not in TAPS]
 
 
 def _write(layout, path):
@@ -93,70 +102,128 @@ def test_drc_just_past_rule_fails_and_at_rule_passes(drc_results, drc_gap_gds, p
 
 @pytest.fixture(scope='session')
 def lvs_damage_gds(built_gds, run_root):
-    """Damaged copies of the mux, one GDS each: {case: (gds, top)}."""
+    """Damaged copies of the mux and the latch, one GDS each: {case: (gds, top)}, and the
+    boxes the latch's damage removed: {case: box}."""
     src = db.Layout()
     src.read(str(built_gds))
     folder = run_root / 'damage'
     folder.mkdir(parents=True, exist_ok=True)
-    cases = {}
+    cases, boxes = {}, {}
+
+    def copy(case, top, change):
+        layout, cell = gds.flat_copy(src, top)
+        boxes[case] = change(cell)
+        cases[case] = (_write(layout, folder / f'{case}.gds'), top)
+
     # The only contact joining pin S to the decode gates.
-    layout, cell = gds.flat_copy(src, MUX)
-    damage.drop_only_contact(cell, 'S')
-    cases['no_contact'] = _write(layout, folder / 'no_contact.gds')
+    copy('no_contact', MUX, lambda c: damage.drop_only_contact(c, 'S'))
     # Data inputs swapped in the layout.
-    layout, cell = gds.flat_copy(src, MUX)
-    damage.swap_labels(cell, 'A', 'B')
-    cases['swapped'] = _write(layout, folder / 'swapped.gds')
+    copy('swapped', MUX, lambda c: damage.swap_labels(c, 'A', 'B'))
     # Inner node n cut: its Metal1 on track L1 between the A strip and INV1.
     x = tgmux2.columns()
     mid = (x['d9'] + x['d10']) // 2
-    layout, cell = gds.flat_copy(src, MUX)
-    damage.cut_node(cell, db.Box(mid - 100, TRACK['L1'] - 200, mid + 100, TRACK['L1'] + 200))
-    cases['node_cut'] = _write(layout, folder / 'node_cut.gds')
-    return cases
+    copy('node_cut', MUX, lambda c: damage.cut_node(
+        c, db.Box(mid - 100, TRACK['L1'] - 200, mid + 100, TRACK['L1'] + 200)))
+    # The latch: D and GATE swapped; the keeper cut; and a copy made the same way, undamaged.
+    copy('latch_swapped', LATCH, lambda c: damage.swap_labels(c, 'D', 'GATE'))
+    copy('latch_keeper_cut', LATCH, damage.keeper_cut)
+    copy('latch_intact', LATCH, lambda c: None)
+    return cases, boxes
 
 
-# LVS limit cases: the output NMOS width in the schematic one grid step off either way.
-W_LINE = 'MN10 X nb VSS VSS sg13_lv_nmos m=1 w=0.55u'
-W_CASES = {'w_plus5': '0.555u', 'w_minus5': '0.545u', 'w_exact': '0.55u'}
+# LVS limit cases: a device width in the schematic one grid step off either way, and exact
+# (the same rewrite): the mux's output NMOS and the latch's keeper PMOS MP4.
+W_LINES = {MUX: ('MN10 X nb VSS VSS sg13_lv_nmos m=1 w=0.55u', '0.55u'),
+           LATCH: ('MP4 Mb M VDD VDD sg13_lv_pmos m=1 w=0.30u', '0.30u')}
+W_CASES = {'w_plus5': (MUX, '0.555u'), 'w_minus5': (MUX, '0.545u'), 'w_exact': (MUX, '0.55u'),
+           'keeper_w_plus5': (LATCH, '0.305u'), 'keeper_w_minus5': (LATCH, '0.295u'),
+           'keeper_w_exact': (LATCH, '0.30u')}
 
 
 @pytest.fixture(scope='session')
 def lvs_results(built_gds, lvs_damage_gds, run_root, repo, jobs):
     cdl = catalog.CDL
-    runs = {c: (built_gds, c, catalog.cdl_file(c)) for c in CELLS}
-    runs.update({f'damage_{k}': (g, MUX, cdl) for k, g in lvs_damage_gds.items()})
+    runs = {c: (built_gds, c, catalog.cdl_file(c)) for c in LVS_CELLS}
+    runs.update(_tap_context_runs(built_gds, run_root / 'lvs_context'))
+    runs.update({f'damage_{k}': (g, top, cdl) for k, (g, top) in lvs_damage_gds[0].items()})
     text = cdl.read_text()
-    assert W_LINE in text
-    for case, w in W_CASES.items():
+    for case, (cell, w) in W_CASES.items():
+        line, drawn = W_LINES[cell]
+        assert text.count(line) == 1, line
         changed = run_root / 'damage' / f'{case}.cdl'
-        changed.write_text(text.replace(W_LINE, W_LINE.replace('w=0.55u', f'w={w}')))
-        runs[case] = (built_gds, MUX, changed)
+        changed.write_text(text.replace(line, line.replace(f'w={drawn}', f'w={w}')))
+        runs[case] = (built_gds, cell, changed)
     with ThreadPoolExecutor(jobs) as pool:
         futures = {k: pool.submit(lvs.run, g, top, c, run_root / 'lvs' / k)
                    for k, (g, top, c) in runs.items()}
         return {k: f.result() for k, f in futures.items()}
 
 
-@pytest.mark.parametrize('cell', CELLS)
+def _tap_context_runs(built_gds, folder):
+    """{case: (gds, top, cdl)}: each tap in a row beside the neighbour, and the same with
+    the tap's rails strapped together."""
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = {}
+    for name in TAPS:
+        for case in ('row', 'shorted'):
+            src = gds.read_layout(built_gds)
+            if case == 'shorted':
+                damage.short_rails(src.cell(name))
+            top = f'{name}_in_row'
+            layout, _ = tap.context_layout(src, name, top)
+            path = _write(layout, folder / f'{name}_{case}.gds')
+            runs[f'{name}_{case}'] = (path, top, tap.context_cdl(name, folder / f'{name}.cdl', top))
+    return runs
+
+
+@pytest.mark.parametrize('cell', LVS_CELLS)
 def test_lvs_matches_schematic(lvs_results, cell):
     result = lvs_results[cell]
     assert result.match, result.reasons
 
 
-@pytest.mark.parametrize('case', ['no_contact', 'swapped', 'node_cut'])
-def test_lvs_catches_damage(lvs_results, case):
+@pytest.mark.parametrize('cell', TAPS)
+def test_lvs_tap_in_a_row_matches(lvs_results, cell):
+    result = lvs_results[f'{cell}_row']
+    assert result.match, result.reasons
+
+
+@pytest.mark.parametrize('cell', TAPS)
+def test_lvs_tap_with_rails_shorted_fails(lvs_results, cell):
+    assert not lvs_results[f'{cell}_shorted'].match, f'LVS matched {cell} with VDD strapped to VSS'
+
+
+@pytest.mark.parametrize('case', ['no_contact', 'swapped', 'node_cut', 'latch_swapped',
+                                  'latch_keeper_cut'])
+def test_lvs_catches_damage(lvs_results, lvs_damage_gds, case):
     result = lvs_results[f'damage_{case}']
-    assert not result.match, f'LVS matched a mux with damage {case}'
+    top = lvs_damage_gds[0][case][1]
+    assert not result.match, f'LVS matched {top} with damage {case}'
 
 
-@pytest.mark.parametrize('case', ['w_plus5', 'w_minus5'])
+def test_lvs_undamaged_copy_matches(lvs_results):
+    """The latch copied the way its damaged copies are, with nothing removed, still matches."""
+    result = lvs_results['damage_latch_intact']
+    assert result.match, result.reasons
+
+
+def test_keeper_cut_is_the_mp4_drain_contact(lvs_damage_gds):
+    """The keeper cut removed one contact: the one on the PMOS row at MP4's drain column (d3)."""
+    box = lvs_damage_gds[1]['latch_keeper_cut']
+    column, row = dlhq.KEEPER_DRAIN
+    assert row == 'p' and box.center().x == dlhq.columns()[column]
+    assert tech.P_BOTTOM <= box.bottom and box.top <= tech.P_BOTTOM + tech.W_MIN
+
+
+@pytest.mark.parametrize('case', ['w_plus5', 'w_minus5', 'keeper_w_plus5', 'keeper_w_minus5'])
 def test_lvs_width_just_off_fails(lvs_results, case):
-    assert not lvs_results[case].match, f'LVS matched with the output NMOS at {W_CASES[case]}'
+    cell, w = W_CASES[case]
+    assert not lvs_results[case].match, f'LVS matched {cell} with {W_LINES[cell][0]} at w={w}'
 
 
-def test_lvs_width_exact_passes(lvs_results):
-    assert lvs_results['w_exact'].match, lvs_results['w_exact'].reasons
+@pytest.mark.parametrize('case', ['w_exact', 'keeper_w_exact'])
+def test_lvs_width_exact_passes(lvs_results, case):
+    assert lvs_results[case].match, lvs_results[case].reasons
 
 
 def test_no_cell_equals_a_kit_cell(built_gds):
