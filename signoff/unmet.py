@@ -100,7 +100,9 @@ def missing(row, lib, views, measured=None):
     if measured is None:
         raise ValueError(f'{row.name}: a {row.kind} row is decided by the figures measurement')
     if row.kind == 'figures':
-        pairs = {(t.get('cell'), t.get('anchor')) for t in measured['targets']}
+        found = measured['targets'] + [t for latch in measured.get('latches', [])
+                                       for t in latch['targets']]
+        pairs = {(t.get('cell'), t.get('anchor')) for t in found}
         return '' if (row.cell, row.anchor) in pairs else 'not measured yet'
     if row.kind == 'proof':
         state = measured.get('proofs', {}).get(row.name)
