@@ -15,13 +15,21 @@ Each group is found by what it must be (pin, related_pin, timing_type; a `when` 
 function), so a Liberty that names another edge (setup_rising, hold_rising, falling_edge),
 the low pulse, or no such state fails as a missing entry.
 
-Tolerances: the Liberty value lies within them of the bench's.
-  constraints  max(CONSTRAINT_REL x |bench|, CONSTRAINT_ABS_NS). Both searches stop within
-               1 ps above the limit, on their own time grids.
-  delays       DELAY_REL: one .meas of the same edge on the same netlist.
-  energies     ENERGY_REL.
-They must still catch each listed error at the chosen point, and test_doctored_liberty_fails
-shows that they do: a copy of the Liberty with a table x2 or x0.5, setup given for hold and
+Tolerances: the Liberty value lies within them of the bench's. Measured on the extracted
+cell against the characterizer's Liberty (typ / slow): constraints 0.17 .. 1.23 ps apart
+(<= 0.28 %), delays <= 0.02 ps (0.003 %), energies <= 0.04 %.
+  constraints  max(CONSTRAINT_REL x |bench|, CONSTRAINT_ABS_NS) = max(0.5 %, 2 ps): both
+               searches stop within 1 ps above the limit, on their own time grids (halving
+               the bench's step moves it 0.5 ps). The nearest wrong value is the other edge:
+               setup rise vs fall 22 ps (typ) / 71 ps (slow) apart, hold 19 / 56 ps; setup
+               for hold ~900 ps; the min over D for min_pulse_width's max 114 / 123 ps.
+  delays       DELAY_REL 2 %: one .meas of the same edge on the same netlist; GATE -> Q
+               cell_rise and cell_fall are 8 % (typ) / 5 % (slow) apart.
+  energies     ENERGY_REL 5 %: GATE's internal energy with Q still is +-0.16 fJ (D=0) and
+               +-0.49 fJ (D=1) at typ: a swapped rise/fall flips the sign, swapped whens
+               are 3x apart.
+Each listed error must land outside them at the chosen point, and test_doctored_liberty_fails
+shows that it does: a copy of the Liberty with a table x2 or x0.5, setup given for hold and
 hold for setup, rise and fall swapped, the other edge's timing_type, the min over D for
 min_pulse_width's max (or the low pulse for the high), the `when`s swapped, fails the check.
 test_limits moves each compared value just past its tolerance (fails) and just inside
