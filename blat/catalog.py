@@ -49,7 +49,7 @@ ROW_CELLS = {
     'blat_tap_1': {
         'kind': 'welltap',
         'pcell': 'welltie',
-        'params': {'sites': '1'},
+        'params': {'sites': '2'},
         'pins': {},
         'function': {},
         'footprint': 'blat_tap',

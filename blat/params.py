@@ -47,10 +47,13 @@ def length_nm(name, value, minimum, maximum=None):
     return grid
 
 
-def sites(value):
-    """A cell width in whole sites: a positive integer written as a string ('1', '4')."""
+def sites(value, minimum):
+    """A cell width in whole sites, at least `minimum`: an integer written as a string ('2')."""
     value = _string('sites', value).strip()
-    if not re.fullmatch(r'[0-9]+', value) or int(value) < 1:
+    if not re.fullmatch(r'[0-9]+', value):
         raise BadParameter(f"sites={value!r} is not a whole number of "
-                           f"{tech.SITE_WIDTH / 1000:g} um sites (1 or more, e.g. '1')")
+                           f"{tech.SITE_WIDTH / 1000:g} um sites (e.g. '2')")
+    if int(value) < minimum:
+        raise BadParameter(f"sites={value!r} is below {minimum}: a narrower tie's pSD is short "
+                           f"of pSD.k, the minimum pSD area ({tech.RULES['pSD.k'] / 1e6:g} um2)")
     return int(value)

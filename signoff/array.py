@@ -14,7 +14,9 @@ import klayout.db as db
 from blat import catalog, kit, tech
 from signoff.gds import KIT_GDS
 
-KIT_NEIGHBOURS = ('sg13g2_inv_1', 'sg13g2_mux2_1', 'sg13g2_dfrbp_1', 'sg13g2_nand2_1')
+# Kit cells a placer puts beside ours: logic, and the fillers and decaps the flow adds.
+KIT_NEIGHBOURS = ('sg13g2_inv_1', 'sg13g2_mux2_1', 'sg13g2_dfrbp_1', 'sg13g2_nand2_1',
+                  'sg13g2_fill_1', 'sg13g2_fill_2', 'sg13g2_decap_4', 'sg13g2_decap_8')
 SHEET_GAP = 5000          # nm between cells on the sheet: no interaction
 
 

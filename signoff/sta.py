@@ -143,13 +143,15 @@ def check_liberty_file(blat_lib, workdir):
             continue
         pins = cells[name]['pins']
         want = catalog.cell(name)['pins']
-        have = {p: d for p, (d, _) in pins.items()}
+        # A latch's state variables (IQ, IQN) are internal pins: they are no cell pins.
+        have = {p: d for p, (d, _) in pins.items() if d != 'internal'}
+        state = [p for p, (d, _) in pins.items() if d == 'internal']
         if have != want:
             problems.append(f'{name}: pins {have} != catalog {want}')
             continue
         for out_pin, func in catalog.cell(name)['function'].items():
             lib_func = pins[out_pin][1]
-            if not same_function(lib_func, func, catalog.inputs(name)):
+            if not same_function(lib_func, func, catalog.inputs(name) + state):
                 problems.append(f'{name}.{out_pin}: function {lib_func!r} != catalog {func!r}')
     return problems
 

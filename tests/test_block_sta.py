@@ -48,6 +48,13 @@ def _cell(name, inputs, out, function, senses):
 INV = _cell('blat_inv_1', ['A'], 'Y', '!A', {'A': 'negative_unate'})
 MUX = _cell('blat_tgmux2_1', ['A', 'B', 'S'], 'X', '(S*A)+(!S*B)',
             {'A': 'positive_unate', 'B': 'positive_unate', 'S': 'non_unate'})
+# The latch: Q = IQ of a latch group (its state variables are internal, not cell pins).
+LATCH = _cell('blat_dlhq_1', ['D', 'GATE'], 'Q', 'IQ',
+              {'D': 'positive_unate', 'GATE': 'non_unate'}).replace(
+    '\n}\n', '\n  latch (IQ,IQN) { enable : "GATE"; data_in : "D"; }\n}\n')
+# A well tap: a physical-only cell group, no pins.
+TAP = 'cell (blat_tap_1) {\n  area : 1.8144;\n  dont_touch : true;\n  dont_use : true;\n}\n'
+REST = LATCH + TAP
 
 
 def _views(tmp_path, cells):
@@ -62,36 +69,42 @@ def test_sta_installed():
 
 
 def test_clean_liberty_passes(tmp_path):
-    assert sta.check_liberty(_views(tmp_path, INV + MUX)) == {'blat_typ_1p20V_25C.lib': []}
+    assert sta.check_liberty(_views(tmp_path, INV + MUX + REST)) == {'blat_typ_1p20V_25C.lib': []}
 
 
 def test_swapped_mux_function_fails(tmp_path):
     swapped = MUX.replace('(S*A)+(!S*B)', '(S*B)+(!S*A)')
-    problems = sta.check_liberty(_views(tmp_path, INV + swapped))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, INV + swapped + REST))['blat_typ_1p20V_25C.lib']
     assert any('blat_tgmux2_1.X: function' in p for p in problems)
 
 
 def test_missing_cell_fails(tmp_path):
-    problems = sta.check_liberty(_views(tmp_path, INV))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, INV + REST))['blat_typ_1p20V_25C.lib']
     assert problems == ['blat_tgmux2_1: missing from blat_typ_1p20V_25C.lib']
 
 
 def test_read_warning_fails(tmp_path):
     bad = INV.replace('related_pin : "A"', 'related_pin : "Z"')
-    problems = sta.check_liberty(_views(tmp_path, bad + MUX))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, bad + MUX + REST))['blat_typ_1p20V_25C.lib']
     assert any(p.startswith('Warning') for p in problems)
 
 
 def test_kit_name_clash_fails(tmp_path):
     clash = _cell('sg13g2_inv_1', ['A'], 'Y', '!A', {'A': 'negative_unate'})
-    problems = sta.check_liberty(_views(tmp_path, INV + MUX + clash))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + REST + clash))['blat_typ_1p20V_25C.lib']
     assert any(p.startswith('sg13g2_inv_1: the kit Liberty has') for p in problems)
+
+
+def test_latch_with_the_wrong_function_fails(tmp_path):
+    bad = LATCH.replace('function : "IQ"', 'function : "IQN"')
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + bad + TAP))['blat_typ_1p20V_25C.lib']
+    assert problems == ["blat_dlhq_1.Q: function 'IQN' != catalog 'IQ'"]
 
 
 def test_wrong_pin_direction_fails(tmp_path):
     bad = MUX.replace('pin (S) { direction : input;', 'pin (S) { direction : inout;')
     assert bad != MUX
-    problems = sta.check_liberty(_views(tmp_path, INV + bad))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, INV + bad + REST))['blat_typ_1p20V_25C.lib']
     assert any(p.startswith('blat_tgmux2_1: pins') for p in problems)
 
 

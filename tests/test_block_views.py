@@ -1,4 +1,6 @@
 """signoff.block's checks of the Blat views before the flow (no flow run)."""
+import re
+
 import pytest
 
 from blat import catalog, kit
@@ -34,8 +36,11 @@ def test_lef_missing_macro_or_pin_fails():
 
 
 def test_cdl_needs_every_row_cell():
-    text = '.SUBCKT blat_inv_1 Y A VDD VSS\n.ENDS\n'
-    assert block.cdl_problems(text) == ['blat_tgmux2_1: no .SUBCKT in the Blat CDL']
+    text = catalog.CDL.read_text()
+    assert block.cdl_problems(text) == []
+    without_mux = re.sub(r'\.SUBCKT blat_tgmux2_1 .*?\.ENDS\n', '', text, flags=re.S | re.I)
+    assert without_mux != text
+    assert block.cdl_problems(without_mux) == ['blat_tgmux2_1: no .SUBCKT in the Blat CDL']
 
 
 @pytest.fixture

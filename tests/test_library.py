@@ -54,7 +54,7 @@ def test_user_script_makes_cells(tmp_path, repo, pcell, params):
     assert layout.find_layer(5, 0) is not None and layout.find_layer(8, 25) is not None
 
 
-@pytest.mark.parametrize('sites', ['1', '3'])
+@pytest.mark.parametrize('sites', ['2', '3'])
 def test_user_script_makes_well_ties(tmp_path, repo, sites):
     proc, out = _run_user(tmp_path, repo, 'welltie', {'sites': sites})
     assert proc.returncode == 0, proc.stdout + proc.stderr
@@ -73,6 +73,7 @@ def test_user_script_makes_well_ties(tmp_path, repo, sites):
 
 @pytest.mark.parametrize('params, words', [
     ({'sites': '0'}, "sites='0'"),                  # no width
+    ({'sites': '1'}, 'pSD.k'),                      # just below the narrowest tie
     ({'sites': '1.5'}, "sites='1.5'"),              # not whole sites
     ({'sites': 'one'}, "sites='one'"),
     ({'sites': 1}, 'must be a string'),

@@ -20,15 +20,17 @@ def draw_ties(cv, width):
     # Substrate tie is P+ (pSD); the NWell tie is N+ (no pSD).
     cv.box(tech.pSD, -tech.PSD_OVERHANG, -tech.PSD_TIE_HALF,
            width + tech.PSD_OVERHANG, tech.PSD_TIE_HALF)
-    # pSD.k: a one-site cell's tie pSD alone is short of the minimum area; it grows up
-    # into the cell, never past the cell edges (the neighbours' ties) or below the rail.
-    area = (width + 2 * tech.PSD_OVERHANG) * 2 * tech.PSD_TIE_HALF
-    short = tech.RULES['pSD.k'] - area
-    if short > 0:
-        grow = 5 * -(-short // (5 * width))        # up to the 5 nm grid
-        cv.box(tech.pSD, 0, tech.PSD_TIE_HALF, width, tech.PSD_TIE_HALF + grow)
     cv.box(tech.NWell, -tech.NWELL_OVERHANG, tech.NWELL_BOTTOM,
            width + tech.NWELL_OVERHANG, h + tech.TIE_HALF + tech.RULES['NW.e'])
+
+
+def min_sites():
+    """The narrowest tie whose pSD alone meets pSD.k (a one-site tie's does not: 0.223 um2;
+    grown into the cell it came 0.16 um from a kit filler's N+ Activ, pSD.d, in a routed row)."""
+    for n in range(1, 10):
+        if (n * tech.SITE_WIDTH + 2 * tech.PSD_OVERHANG) * 2 * tech.PSD_TIE_HALF >= tech.RULES['pSD.k']:
+            return n
+    raise ValueError('no tie width meets pSD.k')
 
 
 class WellTie(BlatPCell):
@@ -36,10 +38,10 @@ class WellTie(BlatPCell):
 
     def __init__(self):
         super().__init__()
-        self.param('sites', self.TypeString, 'Width in 0.48 um sites', default='1')
+        self.param('sites', self.TypeString, 'Width in 0.48 um sites', default='2')
 
     def check(self):
-        return {'sites': params.sites(self.sites)}
+        return {'sites': params.sites(self.sites, min_sites())}
 
     def draw(self, cv, v):
         cv.frame(v['sites'] * tech.SITE_WIDTH)
