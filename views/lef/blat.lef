@@ -226,7 +226,7 @@ MACRO blat_tap_1
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN blat_tap_1 0 0 ;
-  SIZE 0.48 BY 3.78 ;
+  SIZE 0.96 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN VDD
@@ -235,7 +235,7 @@ MACRO blat_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 0.48 4 ;
+        RECT 0 3.56 0.96 4 ;
     END
   END VDD
   PIN VSS
@@ -244,7 +244,7 @@ MACRO blat_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 0.48 0.22 ;
+        RECT 0 -0.22 0.96 0.22 ;
     END
   END VSS
 END blat_tap_1

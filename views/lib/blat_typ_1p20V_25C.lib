@@ -490,7 +490,7 @@ library (blat_typ_1p20V_25C) {
     }
   }
   cell (blat_tap_1) {
-    area : 1.8144;
+    area : 3.6288;
     cell_footprint : "blat_tap";
     cell_leakage_power : 0;
     dont_touch : true;
