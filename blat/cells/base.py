@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 from blat.draw import Canvas
+from blat import params, tech
 from blat.params import BadParameter
 
 
@@ -40,3 +41,17 @@ class BlatPCell(db.PCellDeclarationHelper):
 
     def values(self):
         return {d.name: getattr(self, d.name) for d in self.get_parameters()}
+
+
+class OneContactPrimitive(BlatPCell):
+    """A standalone primitive whose sg13_lv_nmos and sg13_lv_pmos are one contact wide:
+    its EN/ENB pads sit in the rows above and below, so only one contact's width fits."""
+
+    def __init__(self):
+        super().__init__()
+        self.param('wn', self.TypeString, 'sg13_lv_nmos width', default='0.30u')
+        self.param('wp', self.TypeString, 'sg13_lv_pmos width', default='0.30u')
+
+    def check(self):
+        return {'wn': params.length_nm('wn', self.wn, tech.W_MIN, tech.W_MIN),
+                'wp': params.length_nm('wp', self.wp, tech.W_MIN, tech.W_MIN)}

@@ -7,8 +7,8 @@ Columns: supply | gate A | x (uncontacted) | clocked gate | Y. As a standalone P
 it sits in a row frame (its own DRC, LVS and DC test); row cells draw the same columns
 with draw_cinv_devices and bring A, EN and ENB in their own way.
 """
-from blat import params, tech
-from blat.cells.base import BlatPCell
+from blat import tech
+from blat.cells.base import OneContactPrimitive
 from blat.draw import SD_TO_GATE, GATE_TO_GATE, HALF_CONT, ENDCAP, TRACK
 
 H1 = 2840                     # Metal1 track above a minimum PMOS row (as blat_tg)
@@ -34,19 +34,9 @@ def draw_cinv_devices(cv, x0, wn, wp):
     return gate_a, gate_clk, x_y
 
 
-class Cinv(BlatPCell):
+class Cinv(OneContactPrimitive):
     """Standalone clocked inverter, pins A (pad in the channel), Y, EN (below the
     NMOS row) and ENB (above the PMOS row)."""
-
-    def __init__(self):
-        super().__init__()
-        self.param('wn', self.TypeString, 'sg13_lv_nmos width', default='0.30u')
-        self.param('wp', self.TypeString, 'sg13_lv_pmos width', default='0.30u')
-
-    def check(self):
-        # The EN/ENB pads sit in the rows above and below: only one contact's width fits.
-        return {'wn': params.length_nm('wn', self.wn, tech.W_MIN, tech.W_MIN),
-                'wp': params.length_nm('wp', self.wp, tech.W_MIN, tech.W_MIN)}
 
     def draw(self, cv, v):
         wn, wp = v['wn'], v['wp']

@@ -3,8 +3,8 @@
 As a standalone PCell it sits in a row frame so it can be checked and extracted on its
 own (the stated DC test); row cells draw the same device columns with draw_tg_devices.
 """
-from blat import params, tech
-from blat.cells.base import BlatPCell
+from blat import tech
+from blat.cells.base import OneContactPrimitive
 from blat.draw import SD_TO_GATE, HALF_CONT, TRACK
 
 H1 = 2840                     # Metal1 track above a minimum PMOS row
@@ -26,18 +26,8 @@ def draw_tg_devices(cv, x_a, wn, wp):
     return x_a + SD_TO_GATE, x_y
 
 
-class Tg(BlatPCell):
+class Tg(OneContactPrimitive):
     """Standalone TG with pins A, Y, EN (NMOS gate, below) and ENB (PMOS gate, above)."""
-
-    def __init__(self):
-        super().__init__()
-        self.param('wn', self.TypeString, 'sg13_lv_nmos width', default='0.30u')
-        self.param('wp', self.TypeString, 'sg13_lv_pmos width', default='0.30u')
-
-    def check(self):
-        # The EN/ENB pads sit in the rows above and below: only one contact's width fits.
-        return {'wn': params.length_nm('wn', self.wn, tech.W_MIN, tech.W_MIN),
-                'wp': params.length_nm('wp', self.wp, tech.W_MIN, tech.W_MIN)}
 
     def draw(self, cv, v):
         x_a = 400
