@@ -97,7 +97,12 @@ def main(argv=None):
     kit.require()
     try:
         netlists = extracted_netlists(args.gds, args.run_dir)
-        for path in write(characterize_all(args.gds, netlists, args.run_dir, args.jobs), args.out_dir):
+        results = characterize_all(args.gds, netlists, args.run_dir, args.jobs)
+        for corner, cells in results.items():
+            for r in cells:
+                print(f'{r["cell"]} {corner}: {r["runs"]} ngspice runs, {r["seconds"]:.0f} s '
+                      f'with {args.jobs} jobs')
+        for path in write(results, args.out_dir):
             print(f'wrote {path}')
     except (kit.NoKit, pex.PexError, characterize.CharError) as e:
         sys.exit(f'char.views: {e}')

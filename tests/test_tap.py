@@ -35,12 +35,14 @@ def test_every_cell_ties_its_wells(built_gds, cell):
     assert all(r <= report.bound for r in report.r_ohm.values()), report
 
 
-def test_tap_is_one_site_with_a_contact_per_tie(built_gds):
+def test_tap_has_a_contact_per_site_and_tie(built_gds):
     report = tap.check(built_gds, TAP)
-    assert report.problems == [] and report.sites == 1
-    assert report.contacts == {'ntap': 1, 'ptap': 1}
+    sites = int(catalog.cell(TAP)['params']['sites'])
+    assert report.problems == [] and report.sites == sites
+    assert report.contacts == {'ntap': sites, 'ptap': sites}
     r_cont = tap.contact_ohm()
-    assert report.r_ohm == r_cont and report.bound == tap.R_SITE_MAX
+    assert report.r_ohm == {t: r / sites for t, r in r_cont.items()}
+    assert report.bound == tap.bound_ohm(sites) == tap.R_SITE_MAX / sites
 
 
 def test_contact_value_is_read_in_ohm():
@@ -97,7 +99,8 @@ def test_contacts_removed_just_past_the_bound_fails(wide_tie, rail, tie):
 
 
 def test_bound_just_below_the_tap_fails(built_gds, monkeypatch):
-    r = max(tap.check(built_gds, TAP).r_ohm.values())
+    report = tap.check(built_gds, TAP)
+    r = max(report.r_ohm.values()) * report.sites        # the bound per site it just meets
     monkeypatch.setattr(tap, 'R_SITE_MAX', r)
     assert tap.check(built_gds, TAP).problems == []
     monkeypatch.setattr(tap, 'R_SITE_MAX', r * 0.999)
