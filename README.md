@@ -62,12 +62,30 @@ or parameter name (plain `create_cell` returns `None` there).
 | `tg` | `wn`, `wp` | (primitive `blat_tg`, not a row cell) |
 | `tgmux2` | drive `1`, `wn_out`, `wp_out` | `blat_tgmux2_1`: X = S ? A : B |
 | `cinv` | `wn`, `wp` | (primitive `blat_cinv`: clocked inverter, Y = !A while EN = 1 / ENB = 0) |
-| `dlhq` | drive `1` | `blat_dlhq_1`: transparent-high D latch, Q follows D while GATE = 1 |
+| `dlhq` | drive `1`/`2`/`4` (output fingers) | `blat_dlhq_1`: transparent-high D latch, Q follows D while GATE = 1 |
 | `welltie` | `sites` | `blat_tap_1`: well tap (N+ to VDD in NWell, P+ to VSS); the row frame's ties |
 
 `blat_tgmux2_1` passes A or B through a complementary transmission gate into a node that two
 inverters restore. Its select decode is break-before-make (NAND/NOR with cross-fed inverters),
 so the two gates never conduct together: the conflict-free rule of the reference thesis.
+
+`blat_dlhq_1` spends almost nothing on its clock: GATE drives only two write NMOS (no
+clock inverter, no clocked keeper). While GATE = 1 they join D to node M and Db = !D to Mb;
+the side that goes low pulls its node down and the cross-coupled keeper pair (M = !Mb) flips
+and then holds the state statically; Q = !Mb. Per GATE cycle it draws 1.9 fJ (the GATE pin's
+C*VDD^2; its internal energy per cycle is zero) against 25.8 fJ for `sg13g2_dlhq_1`
+(reports/figures.md). What it costs: while GATE = 1 the D driver pulls M against the keeper
+for the length of its edge, so D's Liberty capacitance (input charge over the edge / VDD)
+grows with the D slew; and the latch closes on the GATE edge itself, so its setup for a
+falling D is about twice the kit latch's, which closes two inverter delays after GATE falls
+(UNMET.md lists the setup targets it misses).
+
+`blat_tap_1` is the well tie alone, two sites wide (one site's P+ tie implant misses pSD.k),
+LEF `CLASS CORE WELLTAP`, for rows of tapless cells: e.g. OpenROAD
+`tapcell -distance 20 -tapcell_master blat_tap_1` (block/tapcell.tcl does this). Its check
+is `signoff/tap.py`: NWell reaches VDD and the substrate VSS through ties of bounded
+resistance. The kit LVS deck compares no device-less circuit, so its LVS runs in a row beside
+`blat_inv_1`.
 
 ## Layout of the repo
 
