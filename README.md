@@ -155,6 +155,14 @@ from the bracket and the 1 ps resolution (never a time limit). Measured on `blat
 | 7 copies a point | 245 / - | 139 s / - | - |
 | 3 copies, a table column a deck | 161 / 163 | 134 s / 126 s | - |
 
+On the extracted netlists, as `make build` runs them (`char.views` prints each cell's runs),
+pinned to 2 cores with `JOBS=2`: `blat_dlhq_1` typ 329 ngspice runs in 146 s, slow 333 runs
+in 151 s (`blat_tgmux2_1` 131 + 131 runs, 52 + 58 s). Whole-process figures on 2 cores
+(taskset to 2 CPUs, one run each, 2026-12-17, 8-core Xeon host): `make build` 538 s wall (its
+views came out byte for byte as committed); CI (`CI=true HOME=$(mktemp -d) bash .ci/run` in a
+fresh clone, installs included) 1453 s wall, 467 tests passed. On all 8 cores the same CI took
+976 s.
+
 A copy costs about as much ngspice time as starting ngspice (0.1 s a copy and deck, 0.13 s a
 start), so more copies a deck cut runs but not time; the default takes the least time. All
 settings give the same tables within the 1 ps resolution; the largest time step of a search
