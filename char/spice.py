@@ -78,14 +78,18 @@ def run(deck_text, name, folder, expect=()):
     folder = prepare(folder)
     deck = folder / f'{name}.sp'
     log = folder / f'{name}.log'
+    # Results are read from stdout alone: ngspice's notes on stderr (e.g. "Starting dynamic
+    # gmin stepping") can land in the middle of an echoed `name = value` line otherwise.
+    err = folder / f'{name}.err'
     original, shifts = deck_text, iter(END_SHIFTS)
     while True:
         RUNS += 1
         deck.write_text(deck_text)
-        with open(log, 'w') as out:
+        with open(log, 'w') as out, open(err, 'w') as notes:
             proc = subprocess.run([NGSPICE, '-b', deck.name], cwd=folder, env=environment(),
-                                  stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors='replace')
+                                  stdout=out, stderr=notes, stdin=subprocess.DEVNULL)
+        results = log.read_text(errors='replace')
+        text = results + err.read_text(errors='replace')
         end = _stuck_at_end(deck_text, text) if proc.returncode != 0 else None
         shift = next(shifts, None) if end else None
         if shift is None:
@@ -95,8 +99,9 @@ def run(deck_text, name, folder, expect=()):
         deck_text = _TRAN.sub(f'.tran {step:.9g} {stop + shift * step:.9g}', original, count=1)
     tail = '\n'.join(text.splitlines()[-15:])
     if proc.returncode != 0:
-        raise SpiceError(f'ngspice failed (exit {proc.returncode}) on deck {deck}; log {log}:\n{tail}')
-    values = parse(text)
+        raise SpiceError(f'ngspice failed (exit {proc.returncode}) on deck {deck}; log {log} '
+                         f'and {err}:\n{tail}')
+    values = parse(results)
     missing = [k for k in expect if k.lower() not in values]
     if missing:
         failed = [ln.strip() for ln in text.splitlines() if 'failed' in ln.lower()][:5]
