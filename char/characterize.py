@@ -94,29 +94,43 @@ def worker_folder():
     return _FOLDER
 
 
-def _run_task(task):
-    """One edge bench (with longer windows if the output has not settled) -> raw window numbers."""
-    corner = task['corner']
-    vdd = corner['voltage']
-    sub = netlist.Subckt(task['subckt'], task['ports'], '')
+def run_settled(build, name, vdd, what):
+    """Run the deck build(scale) -> (text, names, ends, plan) with the window lengths scaled by
+    SETTLE_RETRIES in turn until every window ends settled: ends {k: level (0/1)} are the
+    expected `vo<k>` levels, within SETTLED_TOL. Returns (results, plan).
+
+    A window that is too short also makes the delay .meas fail (no crossing): the timed
+    names (dly*, tr*) are required only once the output settled."""
+    folder = worker_folder()
     for scale in SETTLE_RETRIES:
-        text, expect, p = bench.edge_deck(
-            task['name'], corner, task['netlist_file'], sub, task['pins'], task['pin'],
-            task['state'], task['output'], task['load'], task['slew'], task['sense'], scale)
-        # Too short a window also makes the delay .meas fail (no crossing): check settling first.
-        timed = [n for n in expect if n.startswith(('dly', 'tr'))]
-        r = spice.run(text, task['name'], _FOLDER, [n for n in expect if n not in timed])
-        want = task['settled']
-        if all(abs(r[f'vo{k}'] - vdd * want[k - 1]) <= SETTLED_TOL * vdd for k in (1, 2)):
+        text, names, ends, plan = build(scale)
+        timed = [n for n in names if n.startswith(('dly', 'tr'))]
+        r = spice.run(text, name, folder, [n for n in names if n not in timed])
+        if all(abs(r[f'vo{k}'] - vdd * level) <= SETTLED_TOL * vdd for k, level in ends.items()):
             missing = [n for n in timed if n not in r]
             if missing:
-                raise spice.SpiceError(f'deck {_FOLDER / task["name"]}.sp: output settled but no '
-                                       f'result for {missing}; see its .log')
-            break
-    else:
-        raise CharError(f'deck {task["name"]} in {_FOLDER}: output {task["output"]} did not settle '
-                        f'(end values {r["vo1"]:.4g} V, {r["vo2"]:.4g} V; expected '
-                        f'{vdd * want[0]:.4g} V, {vdd * want[1]:.4g} V) even with windows x{scale:g}')
+                raise spice.SpiceError(f'deck {folder / name}.sp: {what} settled but no result '
+                                       f'for {missing}; see its .log')
+            return r, plan
+    raise CharError(f'deck {name} in {folder}: {what} did not settle even with windows '
+                    f'x{scale:g}; end values ' + ', '.join(
+                        f'{r[f"vo{k}"]:.4g} V (expected {vdd * level:.4g} V)'
+                        for k, level in ends.items()))
+
+
+def _run_task(task):
+    """One edge bench (with longer windows if the output has not settled) -> raw window numbers."""
+    vdd = task['corner']['voltage']
+    sub = netlist.Subckt(task['subckt'], task['ports'], '')
+    want = task['settled']
+
+    def build(scale):
+        text, expect, p = bench.edge_deck(
+            task['name'], task['corner'], task['netlist_file'], sub, task['pins'], task['pin'],
+            task['state'], task['output'], task['load'], task['slew'], task['sense'], scale)
+        return text, expect, {1: want[0], 2: want[1]}, p
+
+    r, p = run_settled(build, task['name'], vdd, f'output {task["output"]}')
     # Window 1: the input rises; window 2: it falls.
     windows = []
     for k, length in ((1, p.t2 - p.t1), (2, p.t3 - p.t2)):

@@ -481,30 +481,20 @@ def _run_sequence(task):
     corner, vdd = task['corner'], task['corner']['voltage']
     sub = netlist.Subckt(task['subckt'], task['sub_ports'], '')
     ports = Ports(**task['ports'])
-    folder = comb.worker_folder()
-    for scale in comb.SETTLE_RETRIES:
+
+    def build(scale):
         if task['kind'] == 'gate_edge':
             d0, d_edges, g_edges, windows, ramp, step = _gate_edge_plan(task['slew'], task['load'], scale)
         else:
             d0, d_edges, g_edges, windows, ramp, step = _passive_plan(
                 task['pin'], task['stored'], task['slew'], task['load'], scale)
-        t_end = windows[-1][2]
         text, names = sequence_deck(task['name'], corner, task['netlist_file'], sub, ports,
                                     wave(vdd, d0, d_edges), wave(vdd, 1, g_edges), task['load'],
                                     [(k, s, e, ramp, pin, i, o) for k, s, e, pin, i, o, _ in windows],
-                                    t_end, step)
-        timed = [n for n in names if n.startswith(('dly', 'tr'))]
-        r = spice.run(text, task['name'], folder, [n for n in names if n not in timed])
-        if all(abs(r[f'vo{w[0]}'] - vdd * w[6][2]) <= comb.SETTLED_TOL * vdd for w in windows):
-            missing = [n for n in timed if n not in r]
-            if missing:
-                raise spice.SpiceError(f'deck {folder / task["name"]}.sp: Q settled but no '
-                                       f'result for {missing}; see its .log')
-            break
-    else:
-        raise CharError(f'deck {task["name"]} in {folder}: Q did not settle even with windows '
-                        f'x{scale:g}; end values ' +
-                        ', '.join(f'{r[f"vo{w[0]}"]:.4g} V' for w in windows))
+                                    windows[-1][2], step)
+        return text, names, {w[0]: w[6][2] for w in windows}, windows
+
+    r, windows = comb.run_settled(build, task['name'], vdd, 'Q')
     out = []
     for k, start, end, pin, in_dir, out_dir, state in windows:
         w = {q: r[f'{q}{k}'] for q in ('qdd', 'qss', 'qin', 'qinr')}

@@ -9,6 +9,8 @@ import subprocess
 
 import pytest
 
+from blat.library import PCELLS
+
 USER_SCRIPT = '''
 import klayout.db as db
 import blat
@@ -71,51 +73,27 @@ def test_user_script_makes_well_ties(tmp_path, repo, sites):
     assert layout.find_layer(5, 0) is None
 
 
-@pytest.mark.parametrize('params, words', [
-    ({'sites': '0'}, "sites='0'"),                  # no width
-    ({'sites': '1'}, 'pSD.k'),                      # just below the narrowest tie
-    ({'sites': '1.5'}, "sites='1.5'"),              # not whole sites
-    ({'sites': 'one'}, "sites='one'"),
-    ({'sites': 1}, 'must be a string'),
+@pytest.mark.parametrize('pcell, params, words', [
+    ('welltie', {'sites': '0'}, "sites='0'"),                   # no width
+    ('welltie', {'sites': '1'}, 'pSD.k'),                       # just below the narrowest tie
+    ('welltie', {'sites': '1.5'}, "sites='1.5'"),               # not whole sites
+    ('welltie', {'sites': 'one'}, "sites='one'"),
+    ('welltie', {'sites': 1}, 'must be a string'),
+    ('inv', {'drive': '3'}, "drive='3'"),                       # unknown drive
+    ('inv', {'drive': '1', 'wn': '0.29u'}, "wn='0.29u'"),       # just below one contact's width
+    ('inv', {'drive': '1', 'wp': '1.05u'}, "wp='1.05u'"),       # just above the largest finger
+    ('inv', {'drive': 1}, 'must be a string'),                  # not a string
+    ('inv', {'drive': '1', 'wn': '0.623u'}, 'grid'),            # off the 5 nm grid
+    ('cinv', {'wn': '0.305u'}, "wn='0.305u'"),                  # one contact wide only
+    ('cinv', {'wp': '0.295u'}, "wp='0.295u'"),
+    ('dlhq', {'drive': '3'}, "drive='3'"),                      # between the latch's drives
+    ('dlhq', {'drive': 2}, 'must be a string'),                 # not a string
 ])
-def test_user_script_bad_sites_fails_loudly(tmp_path, repo, params, words):
-    proc, out = _run_user(tmp_path, repo, 'welltie', params)
-    assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
-    assert words in proc.stderr, proc.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize('params, words', [
-    ({'drive': '3'}, "drive='3'"),                 # unknown drive
-    ({'drive': '1', 'wn': '0.29u'}, "wn='0.29u'"),  # just below one contact's width
-    ({'drive': '1', 'wp': '1.05u'}, "wp='1.05u'"),  # just above the largest finger
-    ({'drive': 1}, 'must be a string'),            # not a string
-    ({'drive': '1', 'wn': '0.623u'}, 'grid'),      # off the 5 nm grid
-])
-def test_user_script_bad_parameter_fails_loudly(tmp_path, repo, params, words):
-    proc, out = _run_user(tmp_path, repo, 'inv', params)
-    assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
-    assert words in proc.stderr, proc.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize('params, words', [({'wn': '0.305u'}, "wn='0.305u'"),
-                                            ({'wp': '0.295u'}, "wp='0.295u'")])
-def test_user_script_bad_cinv_width_fails_loudly(tmp_path, repo, params, words):
-    proc, out = _run_user(tmp_path, repo, 'cinv', params)
-    assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
-    assert words in proc.stderr, proc.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize('params, words', [
-    ({'drive': '3'}, "drive='3'"),                 # between the drives the latch has
-    ({'drive': 2}, 'must be a string'),            # not a string
-])
-def test_latch_bad_drive_fails_loudly(tmp_path, repo, params, words):
-    proc, out = _run_user(tmp_path, repo, 'dlhq', params)
-    assert proc.returncode != 0, f'klayout exited 0 for {params}: {proc.stderr}'
-    assert words in proc.stderr and 'Dlhq' in proc.stderr, proc.stderr
+def test_user_script_bad_parameter_fails_loudly(tmp_path, repo, pcell, params, words):
+    proc, out = _run_user(tmp_path, repo, pcell, params)
+    assert proc.returncode != 0, f'klayout exited 0 for {pcell} {params}: {proc.stderr}'
+    name = PCELLS[pcell].__name__
+    assert words in proc.stderr and f'Blat {name}' in proc.stderr, proc.stderr
     assert not out.exists()
 
 
