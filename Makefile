@@ -20,7 +20,7 @@ build: $(KPEX)
 	$(PYTHON_EXE) -m signoff.lef write build/blat.gds views/lef/blat.lef
 	$(PYTHON_EXE) -m char.views build/blat.gds views/lib run/build --jobs $(JOBS)
 	$(PYTHON_EXE) -m signoff.verilog write views/lib/blat_typ_1p20V_25C.lib views/verilog/blat.v
-	$(PYTHON_EXE) -m signoff.figures report --gds build/blat.gds --run-dir run/figures --jobs $(JOBS)
+	$(PYTHON_EXE) -m signoff.figures report --gds build/blat.gds --pex-dir run/build/pex --run-dir run/figures --jobs $(JOBS)
 	$(PYTHON_EXE) -m signoff.unmet check
 
 check: $(VENV)/bin/pytest $(KPEX)

@@ -398,12 +398,12 @@ def _pool(jobs, calls):
         return [f.result() for f in futures]
 
 
-def measure(gds, run_dir, netlist=None, jobs=1, netlists=None):
+def measure(gds, run_dir, netlists=None, jobs=1):
     """All figures of blat_tgmux2_1 (from gds) and sg13g2_mux2_1 (from the kit), and of each
     latch beside its anchor ('latches': signoff.latch_figures), as a dict.
 
-    netlist: blat_tgmux2_1's pex netlist when already extracted from gds (else extracted here);
-    netlists: {cell: pex netlist} of the latches, likewise.
+    netlists: {cell: pex netlist} of Blat cells already extracted from gds (the others are
+    extracted here).
     """
     from signoff import latch_figures   # it reads this module's bench constants
     start = time.monotonic()
@@ -417,8 +417,8 @@ def measure(gds, run_dir, netlist=None, jobs=1, netlists=None):
         check_case(case, ours_fn)
     check_case(KIT_CASE, kit_fn)
 
-    if netlist is None:
-        netlist = pex.extract(gds, CELL, run_dir / 'pex' / CELL)
+    netlists = dict(netlists or {})
+    netlist = netlists.get(CELL) or pex.extract(gds, CELL, run_dir / 'pex' / CELL)
     kit_gds = kit_cell_gds(KIT_CELL, run_dir / 'kit' / f'{KIT_CELL}.gds')
     kit_netlist = pex.extract(kit_gds, KIT_CELL, run_dir / 'pex' / KIT_CELL)
     nets = run_dir / 'netlists'
@@ -646,6 +646,8 @@ def main(argv=None):
     rep.add_argument('--gds', help='built library GDS (default: build one from source)')
     rep.add_argument('--run-dir', default=str(REPO / 'run' / 'figures'))
     rep.add_argument('--jobs', type=int, default=1)
+    rep.add_argument('--pex-dir', help='klayout-pex netlists of this GDS already made, as '
+                     'PEX_DIR/CELL/CELL.pex.spice (char.views leaves them in RUN_DIR/pex)')
     rep.add_argument('--out-dir', default=str(REPO), help='where reports/ and UNMET.md go')
     args = ap.parse_args(argv)
     try:
@@ -656,7 +658,11 @@ def main(argv=None):
             gds = run_dir / 'build' / 'blat.gds'
             gds.parent.mkdir(parents=True, exist_ok=True)
             build.main(['build', str(gds)])
-        m = measure(gds, run_dir, jobs=args.jobs)
+        made = {}
+        if args.pex_dir:
+            made = {c: Path(args.pex_dir) / c / f'{c}.pex.spice' for c in catalog.logic_cells()}
+            made = {c: f for c, f in made.items() if f.is_file()}
+        m = measure(gds, run_dir, netlists=made, jobs=args.jobs)
     except (kit.NoKit, pex.PexError, spice.SpiceError, FiguresError, netlist.NetlistError,
             KeyError) as e:
         sys.exit(f'figures: {e}')

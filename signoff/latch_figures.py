@@ -27,29 +27,23 @@ intended value and, where it must hold, never left it by more than HOLD_TOL of V
   DC point of each state of the anchor's Liberty leakage_power `when`s (the state's Q pinned by
   the .nodeset); the figure is their mean.
   Setup and hold: char.latch's constraint search (criteria in its docstring and LATCH_SPEC.md),
-  at typ and slow; reported as pending while char/latch.py is not in the tree.
+  at typ and slow.
 """
 import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
 from blat import catalog, kit
-from char import bench, logic, netlist, spice
+from char import bench, latch as char_latch, logic, netlist, spice
 from char.characterize import static_power
 from char.corners import corner as corner_entry
 from char.views import cell_area
 from signoff import figures, liberty, pex
-from signoff.gds import cell_names, kit_cell_gds
-
-try:   # the constraint search of the characterizer (branch `latch`), not here before its merge
-    from char import latch as char_latch
-except ImportError:
-    char_latch = None
+from signoff.gds import kit_cell_gds
 
 HOLD_TOL = 0.10          # of VDD: Q held / settled (LATCH_SPEC.md: 10 % of the rail)
 PROBE_PORT = 'QNPROBE'   # the output stage's input net, brought out as a port
 CONSTRAINT_CORNERS = ('typ', 'slow')
-PENDING = 'pending'
 # every (D, GATE, Q) a latch can sit in (GATE=1: Q=D); the decks end in these states
 STATIC_STATES = tuple(s for s in itertools.product((0, 1), repeat=3) if not s[1] or s[0] == s[2])
 
@@ -289,9 +283,7 @@ def run_gate_to_q(p, roles, folder):
 
 
 def run_constraint(net_file, roles, corner, kind, d_edge, folder):
-    """Setup or hold (s) of one D edge by char.latch's search; None while it is not merged."""
-    if char_latch is None:
-        return None
+    """Setup or hold (s) of one D edge by char.latch's search."""
     ports = char_latch.Ports(d=roles.data, gate=roles.enable, q=roles.output)
     return char_latch.constraint(str(net_file), roles.cell, ports, corner, kind, d_edge,
                                  figures.SLEW, figures.SLEW, figures.LOAD, folder)
@@ -383,28 +375,20 @@ def target_met(ours, kit_value, limit):
 
 
 def targets(ours, kit_figs, cell, anchor):
-    """[{'cell', 'anchor', 'figure', 'key', 'limit', 'ours', 'kit', 'ratio', 'met'}]; a figure
-    not measured (None) is not met."""
+    """[{'cell', 'anchor', 'figure', 'key', 'limit', 'ours', 'kit', 'ratio', 'met'}]."""
     out = []
     for figure, key, limit in TARGETS:
-        a, b = ours.get(key), kit_figs.get(key)
-        done = a is not None and b is not None
+        a, b = ours[key], kit_figs[key]
         out.append({'cell': cell, 'anchor': anchor, 'figure': figure, 'key': key,
-                    'limit': limit, 'ours': a, 'kit': b,
-                    'ratio': a / b if done and b else None,
-                    'met': done and target_met(a, b, limit)})
+                    'limit': limit, 'ours': a, 'kit': b, 'ratio': a / b if b else None,
+                    'met': target_met(a, b, limit)})
     return out
-
-
-def in_gds(gds, cell):
-    return gds is not None and cell in cell_names(gds)
 
 
 def measure(gds, run_dir, netlists=None, jobs=1):
     """[{cell, anchor, sources, figures, targets}] for every latch of the catalog with an anchor.
 
-    netlists: {cell: pex netlist} already extracted from gds. A latch not in gds (its layout
-    not drawn yet) is measured on its hand-written CDL."""
+    netlists: {cell: pex netlist} already extracted from gds (the others are extracted here)."""
     run_dir = Path(run_dir).resolve()
     out = []
     for name in catalog.cells_of('latch'):
@@ -414,12 +398,7 @@ def measure(gds, run_dir, netlists=None, jobs=1):
         roles, kit_r = our_roles(name), kit_roles(anchor)
         states = leakage_states(anchor, kit_r)
         nets = run_dir / 'netlists'
-        if (netlists or {}).get(name):
-            ours_file, source = netlists[name], 'pex'
-        elif in_gds(gds, name):
-            ours_file, source = pex.extract(gds, name, run_dir / 'pex' / name), 'pex'
-        else:
-            ours_file, source = catalog.cdl_file(name), 'cdl'
+        ours_file = (netlists or {}).get(name) or pex.extract(gds, name, run_dir / 'pex' / name)
         kit_gds = kit_cell_gds(anchor, run_dir / 'kit' / f'{anchor}.gds')
         kit_file = pex.extract(kit_gds, anchor, run_dir / 'pex' / anchor)
         files = {'ours': (figures._spice_netlist(ours_file, name, nets)[0], roles, True),
@@ -429,9 +408,9 @@ def measure(gds, run_dir, netlists=None, jobs=1):
         figs = {which: measure_netlist(f, r, states, run_dir / 'spice' / f'{name}_{which}',
                                        jobs, constraints=cons)
                 for which, (f, r, cons) in files.items()}
-        figs['ours']['area'] = cell_area(gds, name) if source == 'pex' else None
+        figs['ours']['area'] = cell_area(gds, name)
         figs['kit']['area'] = cell_area(kit_gds, anchor)
-        out.append({'cell': name, 'anchor': anchor, 'source': source, 'states': states,
+        out.append({'cell': name, 'anchor': anchor, 'states': states,
                     'roles': {'ours': roles, 'kit': kit_r}, 'figures': figs,
                     'netlists': {name: str(ours_file), anchor: str(kit_file)},
                     'targets': targets(figs['ours'], figs['kit'], name, anchor)})
@@ -459,8 +438,7 @@ def fmt(x):
 
 
 def _cell_text(key, value):
-    v, _ = scaled(key, value)
-    return PENDING if v is None else fmt(v)
+    return fmt(scaled(key, value)[0])
 
 
 def report_rows():
@@ -492,9 +470,7 @@ def report_rows():
 def report_text(latch):
     name, anchor = latch['cell'], latch['anchor']
     figs = latch['figures']
-    source = ('klayout-pex 2.5D, mode CC, of the built GDS' if latch['source'] == 'pex' else
-              f'its hand-written CDL ({catalog.cdl_file(name).relative_to(catalog.REPO)}): its '
-              'layout is not in the GDS yet')
+    source = 'klayout-pex 2.5D, mode CC, of the built GDS'
     out = [f'# {name} beside the kit\'s {anchor}', '',
            f'Bench (signoff/latch_figures.py), one for all three columns: typ corner (mos_tt, '
            f'1.2 V, 25 C); linear input ramps, {figures.SLEW * 1e12:.0f} ps 20-80 %; '
@@ -531,7 +507,6 @@ def report_text(latch):
            f'{anchor}, schematic CDL |',
            '|---|---|---|---|---|---|---|---|']
     by_key = {t['key']: t for t in latch['targets']}
-    keys = [key for _, key in report_rows()]
     for label, key in report_rows():
         t = by_key.get(key)
         a, b = figs['ours'].get(key), figs['kit'].get(key)
@@ -542,25 +517,18 @@ def report_text(latch):
         out.append(f'| {label} | {scaled(key, a)[1]} | {_cell_text(key, a)} | '
                    f'{_cell_text(key, b)} | {ratio} | {target} | {verdict} | '
                    f'{"-" if cdl is None else _cell_text(key, cdl)} |')
-    if any(figs['ours'].get(k) is None for k in keys):
-        out += ['', f'{PENDING}: not measured yet' + (
-            '; setup and hold wait for the characterizer\'s constraint search (char/latch.py)'
-            if char_latch is None else '') + (
-            f'; the area waits for the layout of {name}' if latch['source'] != 'pex' else '')
-            + '.']
     return '\n'.join(out) + '\n'
 
 
 def unmet_rows(latch):
-    """[(figure, target, measured, ratio)] of the targets not met (a pending one included)."""
+    """[(figure, target, measured, ratio)] of the targets not met."""
     rows = []
     for t in latch['targets']:
         if t['met']:
             continue
         a, unit = scaled(t['key'], t['ours'])
         b, _ = scaled(t['key'], t['kit'])
-        measured = (f'{fmt(a)} {unit} vs {fmt(b)} {unit}'
-                    if a is not None and b is not None else f'{PENDING}: not measured yet')
+        measured = f'{fmt(a)} {unit} vs {fmt(b)} {unit}'
         rows.append((f'{latch["cell"]}: {t["figure"]}',
                      f'<= {t["limit"]:.2f}x {latch["anchor"]}', measured,
                      '-' if t['ratio'] is None else fmt(t['ratio'])))

@@ -45,10 +45,6 @@ def _run_tcl(tool, script, workdir):
     return out
 
 
-def _tcl_list(paths):
-    return ' '.join('{%s}' % p for p in paths)
-
-
 # ---------------------------------------------------------------- Liberty
 
 def same_function(f1, f2, inputs):

@@ -48,8 +48,7 @@ def close(value, reference, rel, what=''):
 
 @pytest.fixture(scope='module')
 def measured(built_gds, extracted, run_root, jobs):
-    return figures.measure(built_gds, run_root / 'figures', netlist=extracted[figures.CELL],
-                           jobs=jobs, netlists=extracted)
+    return figures.measure(built_gds, run_root / 'figures', netlists=extracted, jobs=jobs)
 
 
 # ---------------------------------------------------------------- Liberty look-up (cross-check)
@@ -446,7 +445,7 @@ def _targets(ours, kit_f):
 
 
 def test_latch_unmet_rows_follow_the_targets(latch):
-    """Each target not met is a row of the unmet list (pending ones too); a met one is not."""
+    """Each target not met is a row of the unmet list; a met one is not."""
     ours, kit_f = dict(latch['figures']['ours']), latch['figures']['kit']
     for key, limit in (('e_clk', 0.2), ('c_gate_rise', 0.4), ('d_gq_fall', 1.05)):
         label = next(f for f, k, _ in latch_figures.TARGETS if k == key)
@@ -458,10 +457,6 @@ def test_latch_unmet_rows_follow_the_targets(latch):
             if listed:
                 assert found[0][1] == f'<= {limit:.2f}x {KIT_LATCH}'
                 assert found[0][3] == figures.num(limit * 1.01)
-    ours['leakage'] = None
-    found = [r for r in _latch_unmet(latch, _targets(ours, kit_f))
-             if r[0] == f'{LATCH}: leakage, mean over the anchor\'s states']
-    assert len(found) == 1 and found[0][2].startswith('pending')
     # the measured list holds exactly the measured targets not met
     not_met = {f'{LATCH}: {t["figure"]}' for t in latch['targets'] if not t['met']}
     assert not_met == {r[0] for r in _latch_unmet(latch, latch['targets'])}
