@@ -5,9 +5,14 @@ and its Verilog module carry the same name. Primitives (not row cells, built alo
 row frame for their own DRC, LVS and DC test) have their CDL in views/cdl/primitives.cdl.
 
 kind: 'combinational' (function: Liberty syntax for each output), 'latch' (a Liberty
-latch group: `latch` holds enable and data_in, the output function reads IQ), or
+latch group: `latch` holds enable and data_in, the output function reads IQ),
+'clockgate' (an integrated clock gate: `clockgate` names its clock, enable, test and
+output pins and its Liberty clock_gating_integrated_cell type; IQ is the enable latched
+while the clock is low, the output's function is its Liberty state_function), or
 'welltap' (no logic: ties only; its gate is a stated DC test, signoff/tap.py).
 anchor: the kit cell the figures bench sets it beside (None: the kit has no such cell).
+bench: the figures bench's conditions for the cell beside its anchor (corner, input
+slew 20-80 %, load on the output, clock period), where the cell has a bench of its own.
 """
 from pathlib import Path
 
@@ -45,6 +50,32 @@ ROW_CELLS = {
         'latch': {'enable': 'GATE', 'data_in': 'D'},
         'footprint': 'blat_dlhq',
         'anchor': 'sg13g2_dlhq_1',
+    },
+    'blat_lgcp_1': {
+        'kind': 'clockgate',
+        'pcell': 'lgcp',
+        'params': {'drive': '1', 'test': '0'},
+        # GCLK = CLK & IQ, IQ = GATE latched while CLK = 0 (a positive-edge clock gate).
+        'pins': {'CLK': 'input', 'GATE': 'input', 'GCLK': 'output'},
+        'function': {'GCLK': 'CLK&IQ'},
+        'clockgate': {'type': 'latch_posedge', 'clock': 'CLK', 'enable': 'GATE', 'test': None,
+                      'out': 'GCLK', 'next_state': 'GATE'},
+        'footprint': 'blat_lgcp',
+        'anchor': 'sg13g2_lgcp_1',
+        'bench': {'corner': 'typ', 'slew': 50e-12, 'load': 5e-15, 'period': 4e-9},
+    },
+    'blat_slgcp_1': {
+        'kind': 'clockgate',
+        'pcell': 'lgcp',
+        'params': {'drive': '1', 'test': '1'},
+        # As blat_lgcp_1 with a test enable: IQ = (GATE | SCE) latched while CLK = 0.
+        'pins': {'CLK': 'input', 'GATE': 'input', 'SCE': 'input', 'GCLK': 'output'},
+        'function': {'GCLK': 'CLK&IQ'},
+        'clockgate': {'type': 'latch_posedge_precontrol', 'clock': 'CLK', 'enable': 'GATE',
+                      'test': 'SCE', 'out': 'GCLK', 'next_state': 'GATE|SCE'},
+        'footprint': 'blat_slgcp',
+        'anchor': 'sg13g2_slgcp_1',
+        'bench': {'corner': 'typ', 'slew': 50e-12, 'load': 5e-15, 'period': 4e-9},
     },
     'blat_tap_1': {
         'kind': 'welltap',
@@ -85,7 +116,7 @@ def cells_of(*kinds):
 
 def logic_cells():
     """Row cells with inputs and outputs (everything but well taps)."""
-    return cells_of('combinational', 'latch')
+    return cells_of('combinational', 'latch', 'clockgate')
 
 
 def cdl_file(name):

@@ -81,3 +81,74 @@ MP5 Q Mb VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
 .SUBCKT blat_tap_1 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS
+
+************************************************************************
+* blat_lgcp_1: integrated clock gate (latch_posedge), GCLK = CLK & EN,
+* EN = GATE latched while CLK = 0. Clock load: MP1, MP6, MN5 only.
+*   Gb = !GATE (INV0). EN is written by a clocked inverter of Gb: set to 1 through
+*   MP1 (CLK) + MP2 (Gb), open only while CLK = 0; cleared to 0 through MN2 (Gb) +
+*   MN1 (nq), open while nq = 1 (CLK = 0, or EN = 0 already): EN never moves while
+*   CLK = 1, so GCLK can neither start nor end inside a CLK high phase.
+*   Keeper, never fighting a write: ENB = !EN (INV3); EN held at 1 by MP4 + MP5 (nq)
+*   while nq = 0, held at 0 by MN4 through the NAND's clock foot MN5 while CLK = 1.
+*   NAND: nq = !(CLK & EN), CLK at the foot; INV8: GCLK = !nq.
+* With GATE = 0 only CLK moves: its three gates are the whole clock cost.
+************************************************************************
+.SUBCKT blat_lgcp_1 GCLK CLK GATE VDD VSS
+*.PININFO CLK:I GATE:I GCLK:O VDD:B VSS:B
+* INV0: Gb = !GATE
+MN0 Gb GATE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP0 Gb GATE VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+* enable write: EN = !Gb while CLK = 0
+MP1 x1 CLK VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP2 EN Gb x1 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN2 EN Gb x2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN1 x2 nq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+* keeper: INV3 ENB = !EN; hold 1 (MP4, MP5) and hold 0 (MN4 on the clock foot y)
+MN3 ENB EN VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP3 ENB EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP4 EN ENB x3 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP5 x3 nq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN4 EN ENB y VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+* NAND: nq = !(CLK & EN)
+MP6 nq CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP7 nq EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN6 nq EN y VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN5 y CLK VSS VSS sg13_lv_nmos m=1 w=0.45u l=0.13u ng=1
+* INV8: GCLK = !nq
+MN8 GCLK nq VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
+MP8 GCLK nq VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+.ENDS
+
+************************************************************************
+* blat_slgcp_1: integrated clock gate with test enable (latch_posedge_precontrol),
+* GCLK = CLK & EN, EN = (GATE | SCE) latched while CLK = 0. As blat_lgcp_1 with
+* INV0 replaced by NOR0: Gb = !(GATE | SCE).
+************************************************************************
+.SUBCKT blat_slgcp_1 GCLK CLK GATE SCE VDD VSS
+*.PININFO CLK:I GATE:I SCE:I GCLK:O VDD:B VSS:B
+* NOR0: Gb = !(GATE | SCE)
+MN0 Gb GATE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN9 Gb SCE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP9 x0 SCE VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP0 Gb GATE x0 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+* enable write: EN = !Gb while CLK = 0
+MP1 x1 CLK VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP2 EN Gb x1 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN2 EN Gb x2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN1 x2 nq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+* keeper: INV3 ENB = !EN; hold 1 (MP4, MP5) and hold 0 (MN4 on the clock foot y)
+MN3 ENB EN VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP3 ENB EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP4 EN ENB x3 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP5 x3 nq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN4 EN ENB y VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+* NAND: nq = !(CLK & EN)
+MP6 nq CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP7 nq EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN6 nq EN y VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MN5 y CLK VSS VSS sg13_lv_nmos m=1 w=0.45u l=0.13u ng=1
+* INV8: GCLK = !nq
+MN8 GCLK nq VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
+MP8 GCLK nq VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+.ENDS
