@@ -129,31 +129,42 @@ class Probe:
     pins: dict            # pin -> direction for char.bench, the probe port included
 
 
-def probe(net_file, roles, out):
+def driver_gates(devices, net):
+    """Gate nets of the devices (pex.Device) with `net` on a diffusion."""
+    return {d.nodes[1] for d in devices if net.upper() in (d.nodes[0].upper(), d.nodes[2].upper())}
+
+
+def probe(net_file, roles, out, more=None):
     """Copy of the cell's ngspice netlist (net_file, char.netlist's text) whose output-stage
-    input net (the one gate net of every device with Q on a diffusion) is the port PROBE_PORT."""
+    input net (the one gate net of every device with Q on a diffusion) is the port PROBE_PORT;
+    more(devices, that net) -> {internal net: port} brings out further nets the same way."""
     sub = pex.read_subckt(net_file, roles.cell)
-    q = roles.output.upper()
-    gates = {d.nodes[1] for d in pex.devices(net_file, roles.cell)
-             if q in (d.nodes[0].upper(), d.nodes[2].upper())}
+    devices = pex.devices(net_file, roles.cell)
+    gates = driver_gates(devices, roles.output)
     if len(gates) != 1:
         raise LatchFiguresError(f'{net_file}: the devices on {roles.output} have gates '
                                 f'{sorted(gates)}, expected one output-stage input net')
     net = gates.pop()
     if net.upper() in {p.upper() for p in sub.ports}:
         raise LatchFiguresError(f'{net_file}: {roles.output} is driven from port {net}')
+    renames = {net: PROBE_PORT, **(more(devices, net) if more else {})}
     words = [line.split() for line in sub.lines]
-    if any(PROBE_PORT.upper() == w.upper() for line in words for w in line):
-        raise LatchFiguresError(f'{net_file}: a net is already named {PROBE_PORT}')
-    lines = [' '.join(PROBE_PORT if w == net else w for w in line) for line in words]
+    for inner, port in renames.items():
+        if inner.upper() in {p.upper() for p in sub.ports}:
+            raise LatchFiguresError(f'{net_file}: {inner}, brought out as {port}, is a port')
+        if any(port.upper() == w.upper() for line in words for w in line):
+            raise LatchFiguresError(f'{net_file}: a net is already named {port}')
+    lines = [' '.join(renames.get(w, w) for w in line) for line in words]
     name = f'{sub.name}_probe'
+    ports = list(sub.ports) + list(renames.values())
     out = Path(out).resolve()   # decks in other folders include it
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f'* {roles.cell} of {net_file}, output-stage input {net} as port {PROBE_PORT}\n'
-                   f'.SUBCKT {name} {" ".join(sub.ports)} {PROBE_PORT}\n'
+    named = ', '.join(f'{inner} as port {port}' for inner, port in renames.items())
+    out.write_text(f'* {roles.cell} of {net_file}, output-stage input {named}\n'
+                   f'.SUBCKT {name} {" ".join(ports)}\n'
                    + '\n'.join(lines) + f'\n.ENDS {name}\n')
-    return Probe(out, netlist.Subckt(name, list(sub.ports) + [PROBE_PORT], ''),
-                 {**roles.pins, PROBE_PORT: 'probe'})
+    return Probe(out, netlist.Subckt(name, ports, ''),
+                 {**roles.pins, **{port: 'probe' for port in renames.values()}})
 
 
 def _nodeset(roles, q, vdd, suffix=''):
@@ -172,39 +183,46 @@ def _add(deck, lines):
 
 # ---------------------------------------------------------------- decks
 
-def run_leakage(p, roles, states, folder, corner='typ'):
-    """{(d, g, q): {'vdd': A, pin: A, ...}} source currents (ngspice sign) at each state's DC point.
+def run_leakage(p, roles, states, folder, corner='typ', nodeset=None):
+    """{state: {'vdd': A, pin: A, ...}} source currents (ngspice sign) at each state's DC point.
 
-    One deck, one copy of the cell per state with its own sources, Q pinned by .nodeset."""
+    states: tuples that roles.state(*s) maps to {pin: level}, the inputs' and the output's
+    (e.g. (D, GATE, Q)). One deck, one copy of the cell per state with its own sources, the
+    output pinned at its level by .nodeset (nodeset(levels, vdd, suffix) -> the line instead)."""
     c = corner_entry(corner)
     vdd = c['voltage']
+    inputs = [pin for pin, kind in roles.pins.items() if kind == 'input']
     lines = [bench.header(f'{roles.cell} static states', c, str(p.file)), 'Vvss vss 0 0\n']
-    names = {}
-    for k, (d, g, q) in enumerate(states):
+    names, levels = {}, {}
+    for k, st in enumerate(states):
+        levels[st] = roles.state(*st)
         nets = {pin: f'{pin.lower()}{k}' for pin in p.pins}
         nets.update({'VDD': f'vdd{k}', 'VSS': 'vss'})
         lines.append(f'Vvdd{k} vdd{k} 0 {vdd:.6g}\n')
-        for pin, level in ((roles.data, d), (roles.enable, g)):
-            lines.append(f'Vs{k}_{pin.lower()} {nets[pin]} 0 {vdd * level:.6g}\n')
+        for pin in inputs:
+            lines.append(f'Vs{k}_{pin.lower()} {nets[pin]} 0 {vdd * levels[st][pin]:.6g}\n')
         lines.append(p.sub.instance(f'dut{k}', nets) + '\n')
-        lines.append(_nodeset(roles, q, vdd, str(k)))
-        names[(d, g, q)] = {'vdd': f'i{k}_vdd', roles.data: f'i{k}_d', roles.enable: f'i{k}_g',
-                            'q': f'v{k}_q'}
+        lines.append(nodeset(levels[st], vdd, str(k)) if nodeset else
+                     _nodeset(roles, levels[st][roles.output], vdd, str(k)))
+        names[st] = {'vdd': f'i{k}_vdd', **{pin: f'i{k}_{pin.lower()}' for pin in inputs},
+                     'q': f'v{k}_q'}
     lines.append('.control\nop\n')
-    for k, (d, g, q) in enumerate(states):
-        n = names[(d, g, q)]
-        for key, expr in (('vdd', f'i(vvdd{k})'), (roles.data, f'i(vs{k}_{roles.data.lower()})'),
-                          (roles.enable, f'i(vs{k}_{roles.enable.lower()})'),
-                          ('q', f'v({roles.output.lower()}{k})')):
+    for k, st in enumerate(states):
+        n = names[st]
+        exprs = [('vdd', f'i(vvdd{k})'), ('q', f'v({roles.output.lower()}{k})')]
+        exprs += [(pin, f'i(vs{k}_{pin.lower()})') for pin in inputs]
+        for key, expr in exprs:
             lines.append(f'let {n[key]} = {expr}\necho "{n[key]} = $&{n[key]}"\n')
     lines.append('.endc\n.end\n')
     r = spice.run(''.join(lines), f'static_{corner}', folder,
                   [v for n in names.values() for v in n.values()])
     out = {}
     for st, n in names.items():
-        if abs(r[n['q']] - vdd * st[2]) > HOLD_TOL * vdd:
-            raise LatchFiguresError(f'{roles.cell} state {st}: Q = {r[n["q"]]:.3g} V at the DC '
-                                    f'point (deck in {folder})')
+        want = vdd * levels[st][roles.output]
+        if abs(r[n['q']] - want) > HOLD_TOL * vdd:
+            raise LatchFiguresError(f'{roles.cell} state {st}: {roles.output} = '
+                                    f'{r[n["q"]]:.3g} V at the DC point, expected {want:.3g} V '
+                                    f'(deck in {folder})')
         out[st] = {k: r[v] for k, v in n.items() if k != 'q'}
     return out
 
@@ -374,10 +392,11 @@ def target_met(ours, kit_value, limit):
     return ours <= kit_value + (limit - 1) * abs(kit_value)
 
 
-def targets(ours, kit_figs, cell, anchor):
-    """[{'cell', 'anchor', 'figure', 'key', 'limit', 'ours', 'kit', 'ratio', 'met'}]."""
+def targets(ours, kit_figs, cell, anchor, table=TARGETS):
+    """[{'cell', 'anchor', 'figure', 'key', 'limit', 'ours', 'kit', 'ratio', 'met'}] of the
+    (figure, key, limit) rows of table."""
     out = []
-    for figure, key, limit in TARGETS:
+    for figure, key, limit in table:
         a, b = ours[key], kit_figs[key]
         out.append({'cell': cell, 'anchor': anchor, 'figure': figure, 'key': key,
                     'limit': limit, 'ours': a, 'kit': b, 'ratio': a / b if b else None,
