@@ -1,7 +1,8 @@
 """Reported figures of blat_tgmux2_1 beside the kit's sg13g2_mux2_1, the conflict-free select
 check, and the unmet targets, written into the one list UNMET.md (signoff/unmet.py). Each
 latch of the catalog (kind 'latch') gets a section of its own beside its anchor, the kit cell
-the catalog names: signoff/latch_figures.py measures it and writes that section and its rows.
+the catalog names: signoff/latch_figures.py measures it and writes that section and its rows;
+each clock gate (kind 'clockgate') likewise, on its catalog bench: signoff/clockgate_figures.py.
 
     $PYTHON_EXE -m signoff.figures report [--gds GDS] [--run-dir D] [--jobs N] [--out-dir REPO]
         measure, write reports/figures.md and UNMET.md (no GDS: build one from source first)
@@ -400,12 +401,13 @@ def _pool(jobs, calls):
 
 def measure(gds, run_dir, netlists=None, jobs=1):
     """All figures of blat_tgmux2_1 (from gds) and sg13g2_mux2_1 (from the kit), and of each
-    latch beside its anchor ('latches': signoff.latch_figures), as a dict.
+    latch and clock gate beside its anchor ('latches': signoff.latch_figures, 'clockgates':
+    signoff.clockgate_figures), as a dict.
 
     netlists: {cell: pex netlist} of Blat cells already extracted from gds (the others are
     extracted here).
     """
-    from signoff import latch_figures   # it reads this module's bench constants
+    from signoff import clockgate_figures, latch_figures   # they read this module's constants
     start = time.monotonic()
     kit.root()
     gds = Path(gds).resolve()
@@ -453,7 +455,9 @@ def measure(gds, run_dir, netlists=None, jobs=1):
                              'fault_ok': fault['conduction'] < CONFLICT_LIMIT})
     areas = {CELL: cell_area(gds, CELL), KIT_CELL: cell_area(kit_gds, KIT_CELL)}
     latches = latch_figures.measure(gds, run_dir / 'latch', netlists, jobs)
+    clockgates = clockgate_figures.measure(gds, run_dir / 'clockgate', netlists, jobs)
     return {'cases': cases, 'areas': areas, 'conflict': conflict, 'latches': latches,
+            'clockgates': clockgates,
             'targets': targets(cases, areas), 'functions': {CELL: ours_fn, KIT_CELL: kit_fn},
             'netlists': {CELL: str(netlist), KIT_CELL: str(kit_netlist)},
             'seconds': time.monotonic() - start}
@@ -575,9 +579,11 @@ def report_text(m):
                    f'{num(r["fault"] / 1e-18)} | {num(r["ours_transient"] / 1e-18)} | '
                    f'{num(r["fault_transient"] / 1e-18)} | {"pass" if r["ours_ok"] else "FAIL"} | '
                    f'{"pass" if r["fault_ok"] else "FAIL"} |')
-    from signoff import latch_figures
+    from signoff import clockgate_figures, latch_figures
     for latch in m.get('latches', []):
         out += ['', latch_figures.report_text(latch).rstrip('\n')]
+    for gate in m.get('clockgates', []):
+        out += ['', clockgate_figures.report_text(gate).rstrip('\n')]
     return '\n'.join(out) + '\n'
 
 
@@ -597,9 +603,11 @@ def unmet_rows(m):
                      f'<= {t["limit"]:.2f}x {KIT_CELL}{pin}',
                      f'{num(ours)} {unit} vs {num(kit_v)} {unit}',
                      num(t['ratio'])))
-    from signoff import latch_figures
+    from signoff import clockgate_figures, latch_figures
     for latch in m.get('latches', []):
         rows += latch_figures.unmet_rows(latch)
+    for gate in m.get('clockgates', []):
+        rows += clockgate_figures.unmet_rows(gate)
     return rows
 
 
