@@ -100,8 +100,9 @@ def missing(row, lib, views, measured=None):
     if measured is None:
         raise ValueError(f'{row.name}: a {row.kind} row is decided by the figures measurement')
     if row.kind == 'figures':
-        found = measured['targets'] + [t for latch in measured.get('latches', [])
-                                       for t in latch['targets']]
+        found = measured['targets'] + [t for bench in ('latches', 'clockgates')
+                                       for cell in measured.get(bench, [])
+                                       for t in cell['targets']]
         pairs = {(t.get('cell'), t.get('anchor')) for t in found}
         return '' if (row.cell, row.anchor) in pairs else 'not measured yet'
     if row.kind == 'proof':

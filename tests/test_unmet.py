@@ -80,7 +80,8 @@ def test_brief_holds_every_row_of_the_issue():
     assert {(row.pcell) for row in brief.ROWS if row.kind == 'primitive'} == {'cinv', 'welltie'}
     assert [row.corner for row in brief.ROWS if row.kind == 'corner'] == [('mos_ff', 1.32, -40.0)]
     assert {(row.cell, row.anchor) for row in brief.ROWS if row.kind == 'figures'} == {
-        ('blat_dlhq_1', 'sg13g2_dlhq_1'), ('blat_slgcp_1', 'sg13g2_slgcp_1')}
+        ('blat_dlhq_1', 'sg13g2_dlhq_1'), ('blat_lgcp_1', 'sg13g2_lgcp_1'),
+        ('blat_slgcp_1', 'sg13g2_slgcp_1')}
     assert len([row for row in brief.ROWS if row.kind == 'proof']) == 2
     assert len({row.name for row in brief.ROWS}) == len(brief.ROWS)
 
@@ -131,6 +132,28 @@ def test_this_issues_rows_drop_out_once_built(tmp_path):
                          pcells=SPINE_PCELLS + ('cinv', 'welltie', 'dlhq'))
     open_after = names(unmet.open_rows(after, measured([('blat_dlhq_1', 'sg13g2_dlhq_1')])))
     assert open_after == open_before - ours
+
+
+def test_clock_gate_figures_rows_close_with_their_targets(tmp_path):
+    """The two clock-gate figures rows stay open until the measurement holds targets of that
+    cell beside that anchor (signoff.clockgate_figures puts them under 'clockgates'); a target
+    of the cell beside another anchor, or of another cell, closes nothing."""
+    lib = fake_library(tmp_path, SPINE, pcells=SPINE_PCELLS)
+    rows = {'figures beside sg13g2_lgcp_1': ('blat_lgcp_1', 'sg13g2_lgcp_1'),
+            'figures beside sg13g2_slgcp_1': ('blat_slgcp_1', 'sg13g2_slgcp_1')}
+
+    def lacks(gates):
+        m = {'targets': [], 'proofs': {},
+             'clockgates': [{'targets': [{'cell': c, 'anchor': a, 'met': False}]} for c, a in gates]}
+        return {row.name: why for row, why in unmet.open_rows(lib, m, kinds=('figures',))}
+    assert set(rows) <= set(lacks([]))
+    assert all(lacks([])[name] == 'not measured yet' for name in rows)
+    wrong = lacks([('blat_lgcp_1', 'sg13g2_slgcp_1'), ('blat_dlhq_1', 'sg13g2_lgcp_1')])
+    assert set(rows) <= set(wrong)
+    for name, pair in rows.items():
+        assert name not in lacks([pair]) and set(rows) - {name} <= set(lacks([pair]))
+    # a target not met closes the bench row all the same: it is listed as an unmet figure
+    assert not set(rows) & set(lacks(rows.values()))
 
 
 def test_a_row_stays_while_anything_is_missing(tmp_path):
