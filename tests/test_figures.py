@@ -34,7 +34,7 @@ import pytest
 from blat import catalog, kit
 from char import spice
 from char.corners import corner as corner_entry
-from signoff import figures, latch_figures, liberty, unmet
+from signoff import clockgate_figures, figures, latch_figures, liberty, unmet
 
 LIB = 'views/lib/blat_typ_1p20V_25C.lib'
 
@@ -196,7 +196,8 @@ def test_committed_unmet_equals_regenerated(measured, repo):
     assert not diffs, 'UNMET.md is stale (python -m signoff.figures report):\n' + '\n'.join(diffs)
     assert unmet.honesty(committed, lib, measured) == []
     not_met = [t for t in measured['targets'] if not t['met']] + \
-        [t for latch in measured['latches'] for t in latch['targets'] if not t['met']]
+        [t for bench in ('latches', 'clockgates') for cell in measured[bench]
+         for t in cell['targets'] if not t['met']]
     figure_rows = [rows for head, rows in unmet.tables(committed)
                    if head[0] == unmet.FIGURE_COLUMNS[0]]
     assert len(figure_rows[0] if figure_rows else []) == len(not_met) == \
@@ -461,3 +462,299 @@ def test_latch_unmet_rows_follow_the_targets(latch):
     not_met = {f'{LATCH}: {t["figure"]}' for t in latch['targets'] if not t['met']}
     assert not_met == {r[0] for r in _latch_unmet(latch, latch['targets'])}
 
+
+
+# ---------------------------------------------------------------- clock gates beside their anchors
+#
+# Cross-checks of the clock-gate bench (signoff/clockgate_figures.py), each by a deck written
+# here, for our cell and the kit's (extracted), every case (enabled, disabled, test enable):
+# - CLK pin C: the integral over V = 0..VDD of the small-signal C of CLK (AC at each DC point,
+#   the held inputs set, the latch node pinned by .nodeset at the case's IQ) against the
+#   full-edge charge of the cycle deck; charge is a state function: band 3 %.
+# - E_clk: a clock driver (a source stepping between the rails in 0.1 ps behind DRIVER_R) runs
+#   CLK for two whole periods of the bench; (the driver's energy + the cell's VDD energy) per
+#   cycle, less C_L * VDD^2 when GCLK pulses, against E_clk: band 5 %. Leakage is not taken
+#   off there: < 0.5 nA x 8 ns x 1.2 V < 0.005 fJ, 0.2 % of our smallest E_clk.
+# - the kit cells against the issue's kpex figures (E_clk, delay; band 3 %), and against the
+#   kit Liberty (IHP's characterization; it sits close to the kit schematic, so the schematic
+#   column is held to it tightly and the extracted one loosely; see the test).
+# Each check also shows that the figure doubled or halved (delays: the two edges swapped)
+# would have failed it.
+
+CLOCKGATES = [n for n in catalog.cells_of('clockgate') if catalog.cell(n)['anchor']]
+
+
+def caught(value, reference, rel):
+    """True when `value` fails the band `rel` around `reference` (a damaged figure must)."""
+    return abs(value - reference) > rel * abs(reference)
+
+
+@pytest.fixture(scope='module')
+def clockgates(measured):
+    found = {g['cell']: g for g in measured['clockgates']}
+    assert list(found) == CLOCKGATES
+    return found
+
+
+def _gate_probe(gate, which, folder):
+    """(Probe, Roles) of 'ours' or 'kit' (extracted) on the netlist the bench used."""
+    roles = gate['roles'][which]
+    net_file, _ = figures._spice_netlist(gate['netlists'][roles.cell], roles.cell, folder)
+    return clockgate_figures.probe(net_file, roles, folder / f'{roles.cell}.probe.sp'), roles
+
+
+def _gate_deck_head(title, p, b):
+    c = corner_entry(b['corner'])
+    return (f'* {title}\n.lib cornerMOSlv.lib {c["model"]}\n.temp {c["temperature"]}\n'
+            f'.include {p.file}\n'), c['voltage']
+
+
+def small_signal_clk_charge(p, roles, held, b, folder, points=121, freq=1e6):
+    """Charge (C) into CLK over a full edge: the integral over V of C(V) = -Im(i(Vclk)) / (2 pi f)."""
+    head, vdd = _gate_deck_head(f'{roles.cell} CLK small-signal C', p, b)
+    iq = roles.iq(held)
+    nets = {pin: pin.lower() for pin in p.pins}
+    nets.update({'VDD': 'vdd', 'VSS': 'vss'})
+    clk, iqn = roles.clock.lower(), clockgate_figures.IQ_PORT.lower()
+    lines = [head, f'Vvdd vdd 0 {vdd}\nVvss vss 0 0\nVclk {clk} 0 dc 0 ac 1\n']
+    lines += [f'Vh_{pin.lower()} {pin.lower()} 0 {vdd * level}\n' for pin, level in held.items()]
+    lines += [p.sub.instance('dut', nets) + '\n', f'Cl {roles.output.lower()} 0 {b["load"]}\n',
+              f'.nodeset v({iqn})={vdd * iq}\n.control\n']
+    volts = np.linspace(0.0, vdd, points)
+    for k, v in enumerate(volts):
+        lines.append(f'alter vclk dc = {v:.6g}\nop\nlet iq{k} = v({iqn})\necho "iq{k} = $&iq{k}"\n'
+                     f'ac lin 1 {freq} {freq}\nlet c{k} = -imag(i(vclk)) / (2 * pi * {freq})\n'
+                     f'echo "c{k} = $&c{k}"\ndestroy all\n')
+    lines.append('.endc\n.end\n')
+    names = [f'{x}{k}' for k in range(points) for x in ('iq', 'c')]
+    r = spice.run(''.join(lines), f'ac_clk_iq{iq}', folder, names)
+    assert all(abs(r[f'iq{k}'] - vdd * iq) < 0.1 * vdd for k in range(points)), 'IQ not pinned'
+    cs = np.array([r[f'c{k}'] for k in range(points)])
+    return float(np.sum((cs[1:] + cs[:-1]) * np.diff(volts)) / 2)
+
+
+def driver_gate_e_clk(p, roles, held, b, folder, cycles=2):
+    """E_clk (J) per CLK cycle: a clock driver (a source stepping between 0 and VDD in 0.1 ps
+    behind DRIVER_R) runs `cycles` periods; (its energy, the integral of v * i, + the cell's
+    VDD energy) / cycles, less C_L * VDD^2 when GCLK pulses."""
+    head, vdd = _gate_deck_head(f'{roles.cell} E_clk by a clock driver', p, b)
+    iq, period = roles.iq(held), b['period']
+    t0, step = 0.1e-9, 0.1e-12
+    start, end = t0 - 0.05e-9, t0 - 0.05e-9 + cycles * period
+    nets = {pin: pin.lower() for pin in p.pins}
+    nets.update({'VDD': 'vdd', 'VSS': 'vss', roles.clock: 'clk'})
+    out = roles.output.lower()
+    lines = [head, f'Vvdd vdd 0 {vdd}\nVvss vss 0 0\n',
+             f'Vsrc src 0 pulse(0 {vdd} {t0} {step} {step} {period / 2 - step} {period})\n'
+             f'Rdrv src clk {DRIVER_R}\nBpower pdrv 0 v = -v(src) * i(vsrc)\n']
+    lines += [f'Vh_{pin.lower()} {pin.lower()} 0 {vdd * level}\n' for pin, level in held.items()]
+    lines += [p.sub.instance('dut', nets) + '\n', f'Cl {out} 0 {b["load"]}\n',
+              f'.tran 0.5p {end + 10e-12}\n',
+              f'.meas tran q_vdd integ i(vvdd) from={start} to={end}\n',
+              f'.meas tran e_drv integ v(pdrv) from={start} to={end}\n',
+              f'.meas tran gmax max v({out}) from=0 to={end}\n', '.end\n']
+    r = spice.run(''.join(lines), f'driver_iq{iq}', folder, ['q_vdd', 'e_drv', 'gmax'])
+    assert (r['gmax'] > 0.9 * vdd) if iq else (r['gmax'] < 0.1 * vdd), 'GCLK did not follow'
+    return (-vdd * r['q_vdd'] + r['e_drv']) / cycles - iq * b['load'] * vdd ** 2
+
+
+def test_clock_gate_bench_is_catalog_driven(clockgates):
+    for name, gate in clockgates.items():
+        entry = catalog.cell(name)
+        assert gate['anchor'] == entry['anchor'] and gate['bench'] == entry['bench']
+        ours, kit_r = gate['roles']['ours'], gate['roles']['kit']
+        assert (ours.clock, ours.gate, ours.test, ours.output) == \
+            (kit_r.clock, kit_r.gate, kit_r.test, kit_r.output)
+        assert ours.enable == kit_r.enable           # the catalog and the kit statetable agree
+        cases = [c for c, _ in clockgate_figures.cases(ours)]
+        assert cases == (['enabled', 'disabled', 'test'] if ours.test else ['enabled', 'disabled'])
+        # CLK=0: one state per held level (IQ follows); CLK=1: both IQ for each
+        n = 2 ** len(ours.held)
+        assert len(gate['states']) == 3 * n == len(gate['figures']['ours']['leakage_states'])
+    assert {(n, g['anchor']) for n, g in clockgates.items()} == {
+        ('blat_lgcp_1', 'sg13g2_lgcp_1'), ('blat_slgcp_1', 'sg13g2_slgcp_1')}
+
+
+def test_clock_gate_roles_and_enable_functions():
+    lg, slg = clockgate_figures.our_roles('blat_lgcp_1'), clockgate_figures.our_roles('blat_slgcp_1')
+    assert dict(lg.enable) == {(0,): 0, (1,): 1}
+    assert dict(slg.enable) == {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}
+    assert clockgate_figures.kit_roles('sg13g2_slgcp_1').enable == slg.enable
+    with pytest.raises(clockgate_figures.ClockGateFiguresError, match='different enables'):
+        clockgate_figures.check_pair(lg, clockgate_figures.kit_roles('sg13g2_slgcp_1'))
+    with pytest.raises(clockgate_figures.ClockGateFiguresError, match='not a clock gate'):
+        clockgate_figures.our_roles('blat_dlhq_1')
+    assert slg.state(1, 0, 1, 0) == {'CLK': 1, 'GATE': 0, 'SCE': 1, 'GCLK': 0, 'IQ': 0}
+    assert slg.state(1, 0, 0, 1)['GCLK'] == 1 and slg.state(0, 1, 0, 1)['GCLK'] == 0
+
+
+def test_clock_gate_probe_finds_the_latch_node(tmp_path):
+    for cell, net_file, stage, iq in (
+            ('blat_lgcp_1', catalog.cdl_file('blat_lgcp_1'), 'nq', 'EN'),
+            ('sg13g2_lgcp_1', kit.path(figures.KIT_CDL), 'net3', 'int_GATE'),
+            ('sg13g2_slgcp_1', kit.path(figures.KIT_CDL), 'net5', 'int_GATE')):
+        roles = (clockgate_figures.our_roles if cell.startswith('blat') else
+                 clockgate_figures.kit_roles)(cell)
+        spice_file = figures._spice_netlist(net_file, cell, tmp_path)[0]
+        p = clockgate_figures.probe(spice_file, roles, tmp_path / f'{cell}.probe.sp')
+        assert p.sub.ports[-2:] == [latch_figures.PROBE_PORT, clockgate_figures.IQ_PORT]
+        assert f'input {stage} as port {latch_figures.PROBE_PORT}, {iq} as port ' \
+            f'{clockgate_figures.IQ_PORT}\n' in p.file.read_text()
+    inv = figures._spice_netlist(catalog.cdl_file('blat_inv_1'), 'blat_inv_1', tmp_path)[0]
+    with pytest.raises(latch_figures.LatchFiguresError, match='driven from port'):
+        clockgate_figures.probe(inv, clockgate_figures.Roles('blat_inv_1', 'A', 'A', None, 'Y',
+                                                              ()), tmp_path / 'x')
+
+
+def test_kit_clock_gates_match_the_issue_figures(clockgates):
+    """Issue 6 measured the kit cells with kpex on this bench: E_clk enabled / disabled
+    sg13g2_lgcp_1 42.9 / 27.4 fJ, sg13g2_slgcp_1 42.6 / 26.7 fJ (32.9 fJ per cycle + 6.73 fF
+    pin), CLK->GCLK about 101 / 89 ps; areas 27.22 / 30.84 um^2."""
+    issue = {'sg13g2_lgcp_1': (42.9e-15, 27.4e-15, 27.22),
+             'sg13g2_slgcp_1': (42.6e-15, 26.7e-15, 30.84)}
+    for gate in clockgates.values():
+        k = gate['figures']['kit']
+        enabled, disabled, area = issue[gate['anchor']]
+        close(k['e_clk_enabled'], enabled, 0.03, f'{gate["anchor"]} E_clk enabled')
+        close(k['e_clk_disabled'], disabled, 0.03, f'{gate["anchor"]} E_clk disabled')
+        close(k['d_rise'], 101e-12, 0.03, 'CLK->GCLK rise')
+        close(k['d_fall'], 89e-12, 0.03, 'CLK->GCLK fall')
+        assert k['area'] == pytest.approx(area, abs=0.005)
+    slgcp = clockgates['blat_slgcp_1']['figures']['kit']
+    close(slgcp['e_cycle_enabled'], 32.9e-15, 0.03, 'slgcp E per cycle')
+    close(slgcp['c_clk_rise_enabled'], 6.73e-15, 0.03, 'slgcp CLK pin')
+
+
+def test_kit_clock_gates_agree_with_kit_liberty(clockgates):
+    """The kit Liberty at the bench's slew and load, beside the kit columns. Energy per cycle:
+    enabled = GCLK rise + fall power + CLK passive rise + fall (the CLK group has no `when`, so
+    a tool adds it on every edge), disabled = CLK passive rise + fall; pin C = the disabled
+    full-edge charge (CLK a plain gate load) against rise/fall_capacitance; delays against
+    cell_rise / cell_fall. IHP's numbers sit close to the schematic; measured (lgcp, slgcp):
+    schematic column energy enabled -4.3 %, -3.9 %, disabled -7.7 %, -4.4 %, delay rise -1.1 %,
+    -1.9 %, fall +0.3 %, +0.2 %, pin C +9.4 .. +11.1 %: bands 10 %, 3 %, 15 %; extracted column
+    energy enabled +12.8 %, +13.3 %, disabled +19.2 %, +22.1 %, delay +2.3 .. +4.1 %: bands
+    30 % (a halved figure is still -39 %) and 6 % (the swapped edges are 11 % and more off)."""
+    lib = kit.path(figures.KIT_LIB)
+    for gate in clockgates.values():
+        anchor, b = gate['anchor'], gate['bench']
+        slew, load = b['slew'] * 1e9, b['load'] * 1e12
+        c = liberty.cell(_read(lib), anchor)
+
+        def at(group, table):
+            return liberty.table(_read(lib), group, table).interpolate(slew, load)
+        gclk = sum(at(liberty.internal_power(c, 'GCLK', 'CLK'), t) for t in ('rise_power', 'fall_power'))
+        clk = sum(at(liberty.internal_power(c, 'CLK'), t) for t in ('rise_power', 'fall_power'))
+        e_lib = {'enabled': (gclk + clk) * 1e-12, 'disabled': clk * 1e-12}
+        arc = liberty.timing(c, 'GCLK', 'CLK')
+        d_lib = {'d_rise': at(arc, 'cell_rise') * 1e-9, 'd_fall': at(arc, 'cell_fall') * 1e-9}
+        pin = liberty.pin(c, 'CLK')
+        c_lib = {'rise': float(pin.attr('rise_capacitance')) * 1e-12,
+                 'fall': float(pin.attr('fall_capacitance')) * 1e-12}
+        for which, e_band, d_band in (('kit_cdl', 0.10, 0.03), ('kit', 0.30, 0.06)):
+            f = gate['figures'][which]
+            for case, e in e_lib.items():
+                close(f[f'e_cycle_{case}'], e, e_band, f'{anchor} {which} E per cycle {case}')
+                assert caught(2 * f[f'e_cycle_{case}'], e, e_band)
+                assert caught(0.5 * f[f'e_cycle_{case}'], e, e_band)
+            for key, d in d_lib.items():
+                close(f[key], d, d_band, f'{anchor} {which} {key}')
+            # the two edges swapped: each out of its band
+            assert caught(f['d_fall'], d_lib['d_rise'], d_band)
+            assert caught(f['d_rise'], d_lib['d_fall'], d_band)
+        f = gate['figures']['kit_cdl']
+        for edge, value in c_lib.items():
+            close(f[f'c_clk_{edge}_disabled'], value, 0.15, f'{anchor} CLK pin C {edge}')
+            assert caught(2 * f[f'c_clk_{edge}_disabled'], value, 0.15)
+            assert caught(0.5 * f[f'c_clk_{edge}_disabled'], value, 0.15)
+
+
+def test_clock_gate_clk_capacitance_agrees_with_small_signal_route(clockgates, run_root):
+    folder = run_root / 'figures' / 'crosscheck_clockgate'
+    for name, gate in clockgates.items():
+        b = gate['bench']
+        vdd = corner_entry(b['corner'])['voltage']
+        for which in ('ours', 'kit'):
+            p, roles = _gate_probe(gate, which, folder / name / which)
+            f = gate['figures'][which]
+            for case, held in clockgate_figures.cases(roles):
+                q = small_signal_clk_charge(p, roles, held, b, folder / name / which / case)
+                for edge in ('rise', 'fall'):
+                    value = f[f'c_clk_{edge}_{case}']
+                    close(value, q / vdd, 0.03, f'{name} {which} C_CLK {edge} {case}')
+                    assert caught(2 * value, q / vdd, 0.03) and caught(0.5 * value, q / vdd, 0.03)
+
+
+def test_clock_gate_e_clk_agrees_with_a_clock_driver_deck(clockgates, run_root):
+    folder = run_root / 'figures' / 'crosscheck_clockgate'
+    for name, gate in clockgates.items():
+        for which in ('ours', 'kit'):
+            p, roles = _gate_probe(gate, which, folder / name / which)
+            for case, held in clockgate_figures.cases(roles):
+                e = driver_gate_e_clk(p, roles, held, gate['bench'], folder / name / which / case)
+                value = gate['figures'][which][f'e_clk_{case}']
+                close(value, e, 0.05, f'{name} {which} E_clk {case}')
+                assert caught(2 * value, e, 0.05) and caught(0.5 * value, e, 0.05)
+
+
+def test_clock_gate_cycle_deck_refuses_a_cell_that_does_not_gate(clockgates, run_root):
+    """The cycle deck, told the wrong enable function: with GATE=1 called disabled, GCLK pulses
+    and the deck refuses it; with GATE=0 called enabled, GCLK never rises: refused too."""
+    folder = run_root / 'figures' / 'clockgate_gating_check'
+    gate = clockgates['blat_lgcp_1']
+    p, roles = _gate_probe(gate, 'ours', folder)
+    b = gate['bench']
+    ok = clockgate_figures.run_cycle(p, roles, {'GATE': 0}, b, folder, 'consistent')
+    assert ok['r']['gmax'] < 0.01
+    inverted = clockgate_figures.Roles(roles.cell, roles.clock, roles.gate, roles.test,
+                                       roles.output, (((0,), 1), ((1,), 0)))
+    with pytest.raises(clockgate_figures.ClockGateFiguresError, match='while disabled'):
+        clockgate_figures.run_cycle(p, inverted, {'GATE': 1}, b, folder, 'pulses')
+    with pytest.raises(clockgate_figures.ClockGateFiguresError, match='end of window 1'):
+        clockgate_figures.run_cycle(p, inverted, {'GATE': 0}, b, folder, 'stays')
+
+
+def test_clock_gate_targets_on_each_side_of_their_limits(clockgates):
+    """Each target: ours just under its limit x the kit is met and not listed, just over it is
+    not met and is a row of the unmet list; a negative kit setup is read on its magnitude."""
+    for name, gate in clockgates.items():
+        roles = gate['roles']['ours']
+        table = clockgate_figures.target_table(roles)
+        keys = {key: limit for _, key, limit in table}
+        expect = {'e_clk_enabled': 0.45, 'e_clk_disabled': 0.12, 'd_rise': 1.05, 'd_fall': 1.05,
+                  'area': 1.0, 'leakage': 1.0,
+                  **{f'setup_{e}_{c}': 1.5 for e in ('rise', 'fall') for c in ('typ', 'slow')}}
+        if roles.test:
+            expect['e_clk_test'] = 0.45
+        assert keys == expect
+        kit_f = dict(gate['figures']['kit'])
+        kit_f['setup_fall_slow'] = -abs(kit_f['setup_fall_slow'])   # a negative kit setup too
+        for figure, key, limit in table:
+            for factor, listed in ((0.99, False), (1.01, True)):
+                ours = dict(gate['figures']['ours'])
+                k = kit_f[key]
+                ours[key] = k * limit * factor if k > 0 else k + (limit * factor - 1) * abs(k)
+                found = latch_figures.targets(ours, kit_f, name, gate['anchor'], table)
+                t = next(t for t in found if t['key'] == key)
+                assert t['met'] != listed, (name, key, factor)
+                rows = figures.unmet_rows({'targets': [], 'clockgates': [{**gate, 'targets': found}]})
+                hit = [r for r in rows if r[0] == f'{name}: {figure}']
+                assert bool(hit) == listed, (name, key, factor)
+                if listed:
+                    assert hit[0][1] == f'<= {limit:.2f}x {gate["anchor"]}'
+        # the measured list holds exactly the measured targets not met
+        rows = figures.unmet_rows({'targets': [], 'clockgates': [gate]})
+        assert {r[0] for r in rows} == {f'{name}: {t["figure"]}' for t in gate['targets']
+                                        if not t['met']}
+
+
+def test_clock_gate_report_section_per_cell(clockgates):
+    for name, gate in clockgates.items():
+        section = clockgate_figures.report_text(gate)
+        assert section.startswith(f'# {name} beside the kit\'s {gate["anchor"]}\n')
+        rows = unmet.table_rows(section)
+        labels = [label for label, _ in clockgate_figures.report_rows(gate['roles']['ours'])]
+        assert [r[0] for r in rows] == labels
+        for r in rows:
+            t = next((t for t in gate['targets'] if t['figure'] == r[0]), None)
+            assert r[6] == ('-' if t is None else 'met' if t['met'] else 'NOT MET'), r
