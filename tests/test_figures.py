@@ -32,7 +32,7 @@ import numpy as np
 import pytest
 
 from blat import catalog, kit
-from char import spice
+from char import logic, spice
 from char.corners import corner as corner_entry
 from signoff import clockgate_figures, figures, latch_figures, liberty, unmet
 
@@ -634,7 +634,10 @@ def test_kit_clock_gates_agree_with_kit_liberty(clockgates):
     schematic column energy enabled -4.3 %, -3.9 %, disabled -7.7 %, -4.4 %, delay rise -1.1 %,
     -1.9 %, fall +0.3 %, +0.2 %, pin C +9.4 .. +11.1 %: bands 10 %, 3 %, 15 %; extracted column
     energy enabled +12.8 %, +13.3 %, disabled +19.2 %, +22.1 %, delay +2.3 .. +4.1 %: bands
-    30 % (a halved figure is still -39 %) and 6 % (the swapped edges are 11 % and more off)."""
+    30 % (a halved figure is still -39 %) and 6 % (the swapped edges are 11 % and more off).
+    Leakage: each leakage_power `when` of the kit Liberty against the mean of our per-state
+    static power over the states it covers (GCLK = CLK & IQ), extracted column: measured
+    -5.7 .. -10.7 % (the models here against IHP's run), band 15 %."""
     lib = kit.path(figures.KIT_LIB)
     for gate in clockgates.values():
         anchor, b = gate['anchor'], gate['bench']
@@ -662,6 +665,16 @@ def test_kit_clock_gates_agree_with_kit_liberty(clockgates):
             # the two edges swapped: each out of its band
             assert caught(f['d_fall'], d_lib['d_rise'], d_band)
             assert caught(f['d_rise'], d_lib['d_fall'], d_band)
+        states = gate['figures']['kit']['leakage_states']
+        roles = gate['roles']['kit']
+        for group in c.children('leakage_power'):
+            ast = logic.parse(group.attr('when'))
+            covered = [st for st in states if logic.evaluate(ast, roles.state(*st))]
+            assert covered, group.attr('when')
+            mean = sum(states[st] for st in covered) / len(covered)
+            value = float(group.attr('value')) * 1e-12       # the kit's leakage unit: pW
+            close(mean, value, 0.15, f'{anchor} leakage {group.attr("when")}')
+            assert caught(2 * mean, value, 0.15) and caught(0.5 * mean, value, 0.15)
         f = gate['figures']['kit_cdl']
         for edge, value in c_lib.items():
             close(f[f'c_clk_{edge}_disabled'], value, 0.15, f'{anchor} CLK pin C {edge}')
