@@ -93,8 +93,9 @@ resistance. The kit LVS deck compares no device-less circuit, so its LVS runs in
   tracks), `cells/` (one module per cell family), `library.py`, `catalog.py` (the row cells),
   `build.py`, `kit.py` (finds the kit; `nokit` otherwise).
 - `signoff/` one module per gate: `drc`, `lvs`, `pex`, `sim`, `dc`, `lef`, `liberty`,
-  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures` (with `latch_figures`: each
-  latch beside the kit cell its catalog entry names as anchor), `unmet`.
+  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures` (with `latch_figures` and
+  `clockgate_figures`: each latch and clock gate beside the kit cell its catalog entry names as
+  anchor, the clock gates on their catalog bench), `unmet`.
 - `char/` the Liberty characterizer (ngspice, kit models).
 - `views/` committed views; `block/` the OpenROAD block; `tests/` pytest with `cases/`
   (inputs we wrote) and `fixtures/` (inputs taken from elsewhere).
