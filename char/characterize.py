@@ -61,8 +61,9 @@ class CellSpec:
     function: dict             # output -> Liberty expression
     footprint: str
     area: float
-    kind: str = 'combinational'  # blat.catalog kind: combinational, latch, welltap
+    kind: str = 'combinational'  # blat.catalog kind: combinational, latch, clockgate, welltap
     latch: dict = None          # kind 'latch': {'enable': pin, 'data_in': pin}
+    clockgate: dict = None      # kind 'clockgate': blat.catalog's entry (type, clock, enable, ...)
 
     @property
     def inputs(self):
@@ -152,6 +153,16 @@ def _run_leakage(task):
 
 def _dispatch(task):
     return _run_leakage(task) if task['kind'] == 'leakage' else _run_task(task)
+
+
+def run_pool(dispatch, tasks, run_dir, jobs):
+    """Run dispatch(task) for every task in `jobs` pool workers, each in its own folder
+    run_dir/wK; returns ({task key: result}, wall seconds)."""
+    start = time.monotonic()
+    counter = multiprocessing.Value('i', 0)
+    with multiprocessing.get_context('fork').Pool(jobs, _init_worker, (str(run_dir), counter)) as pool:
+        raw = {r['key']: r for r in pool.imap_unordered(dispatch, tasks)}
+    return raw, time.monotonic() - start
 
 
 def edge_numbers(w, static, pin, vdd, load, switched):
@@ -263,11 +274,7 @@ def characterize(netlist_path, subckt_name, spec, corner_name, run_dir, jobs,
     tasks.append({**common, 'kind': 'leakage', 'key': ('leakage',),
                   'name': f'{spec.name}_leakage', 'states': leak_states})
 
-    start = time.monotonic()
-    counter = multiprocessing.Value('i', 0)
-    with multiprocessing.get_context('fork').Pool(jobs, _init_worker, (str(run_dir), counter)) as pool:
-        raw = {r['key']: r for r in pool.imap_unordered(_dispatch, tasks)}
-    seconds = time.monotonic() - start
+    raw, seconds = run_pool(_dispatch, tasks, run_dir, jobs)
 
     currents = raw[('leakage',)]['currents']
     static = {tuple(st[p] for p in spec.inputs): c for st, c in zip(leak_states, currents)}

@@ -62,8 +62,6 @@ edge_numbers(), the static current of the state a window ends in subtracted). D-
 is characterize.py's own edge bench.
 """
 import math
-import multiprocessing
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -511,37 +509,56 @@ def _run_sequence(task):
 LEAK_STATES = [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]   # (D, GATE, Q)
 
 
+def held_states_deck(title, corner, net_file, sub, copies, t_end, step=LEAK_STEP,
+                     average=LEAK_AVERAGE, max_step=None):
+    """A transient with one copy of the cell per state, each with its own supplies: copies
+    [(inputs {port: PWL points}, output port)]. Each copy's source currents are averaged over
+    the last `average` before t_end, its output is read at t_end (.tran step, and max_step if
+    given). Returns (text, [{'vdd', 'vss', port: current name}], [output level name])."""
+    vdd = corner['voltage']
+    lines = [bench.header(title, corner, net_file)]
+    names, levels = [], []
+    for k, (inputs, out) in enumerate(copies):
+        nets = {'VDD': f'vdd{k}', 'VSS': f'vss{k}', out: f'{out.lower()}{k}'}
+        found = {'vdd': f'i{k}_vdd', 'vss': f'i{k}_vss'}
+        lines += [f'Vvdd{k} vdd{k} 0 {_t(vdd)}\n', f'Vvss{k} vss{k} 0 0\n']
+        for port, points in inputs.items():
+            nets[port] = f'{port.lower()}{k}'
+            found[port] = f'i{k}_{port.lower()}'
+            lines.append(_source(f'V{port.lower()}{k}', nets[port], points))
+        lines.append(sub.instance(f'c{k}', nets) + '\n')
+        lines.append(f'.meas tran v{k} find v({nets[out]}) at={_t(t_end)}\n')
+        names.append(found)
+        levels.append(f'v{k}')
+    tran = _tran(step, t_end)
+    lines.append(tran if max_step is None else f'{tran.rstrip()} 0 {_t(max_step)}\n')
+    for k, found in enumerate(names):
+        for port, name in found.items():
+            src = f'V{port.lower()}{k}'
+            lines.append(f'.meas tran {name} avg i({src}) from={_t(t_end - average)} '
+                         f'to={_t(t_end)}\n')
+    lines.append('.end\n')
+    return ''.join(lines), names, levels
+
+
 def leakage_deck(title, corner, net_file, sub, ports, states=LEAK_STATES):
-    """One copy per (D, GATE, Q) state, each with its own supplies and inputs: from the DC
-    point at GATE=1, D=Q the copy writes Q, then (GATE=0 states) GATE falls and D moves to its
-    level. Returns (text, {state: {'vdd', 'vss', 'd', 'gate': measurement name}})."""
+    """One copy per (D, GATE, Q) state (held_states_deck): from the DC point at GATE=1, D=Q
+    the copy writes Q, then (GATE=0 states) GATE falls and D moves to its level.
+    Returns (text, {state: {'vdd', 'vss', 'd', 'gate': measurement name}})."""
     vdd = corner['voltage']
     r = _ramp(CONSTRAINT_SLEWS[0] * 1e-9)
     t_a, t_b = T0, T0 + LONG_BEFORE
-    t_end = t_b + LEAK_SETTLE
-    lines = [bench.header(title, corner, net_file)]
-    names = {}
-    for k, (d, g, q) in enumerate(states):
+    copies = []
+    for d, g, q in states:
         if g and d != q:
             raise CharError(f'state D={d} GATE=1 Q={q}: a transparent latch has Q = D')
         g_edges = [] if g else [(t_a, r)]
         d_edges = [(t_b, r)] if d != q else []
-        lines += [f'Vvdd{k} vdd{k} 0 {_t(vdd)}\n', f'Vvss{k} vss{k} 0 0\n',
-                  _source(f'Vd{k}', f'd{k}', wave(vdd, q, d_edges)),
-                  _source(f'Vg{k}', f'g{k}', wave(vdd, 1, g_edges)),
-                  _instance(sub, ports, f'c{k}', f'd{k}', f'g{k}', f'q{k}', f'vdd{k}', f'vss{k}')]
-        names[(d, g, q)] = {}
-        for key, src in (('vdd', f'vvdd{k}'), ('vss', f'vvss{k}'), ('d', f'vd{k}'), ('gate', f'vg{k}')):
-            names[(d, g, q)][key] = f'i{k}_{key}'
-        lines.append(f'.meas tran v{k} find v(q{k}) at={_t(t_end)}\n')
-    lines.append(_tran(LEAK_STEP, t_end))
-    for k, state in enumerate(states):
-        for key, name in names[state].items():
-            src = {'vdd': 'vvdd', 'vss': 'vvss', 'd': 'vd', 'gate': 'vg'}[key] + str(k)
-            lines.append(f'.meas tran {name} avg i({src}) from={_t(t_end - LEAK_AVERAGE)} '
-                         f'to={_t(t_end)}\n')
-    lines.append('.end\n')
-    return ''.join(lines), names
+        copies.append(({ports.d: wave(vdd, q, d_edges), ports.gate: wave(vdd, 1, g_edges)}, ports.q))
+    text, found, _ = held_states_deck(title, corner, net_file, sub, copies, t_b + LEAK_SETTLE)
+    names = {state: {'vdd': f['vdd'], 'vss': f['vss'], 'd': f[ports.d], 'gate': f[ports.gate]}
+             for state, f in zip(states, found)}
+    return text, names
 
 
 def _run_leakage(task):
@@ -658,12 +675,7 @@ def characterize(netlist_path, subckt_name, spec, corner_name, run_dir, jobs,
                               'stored': stored, 'slew': slew * 1e-9, 'load': loads[0] * 1e-12})
     tasks.append({**common, 'kind': 'leakage', 'key': ('leakage',), 'name': f'{name}_leakage'})
 
-    start = time.monotonic()
-    counter = multiprocessing.Value('i', 0)
-    with multiprocessing.get_context('fork').Pool(
-            jobs, comb._init_worker, (str(run_dir), counter)) as pool:
-        raw = {r['key']: r for r in pool.imap_unordered(_dispatch, tasks)}
-    seconds = time.monotonic() - start
+    raw, seconds = comb.run_pool(_dispatch, tasks, run_dir, jobs)
     runs = sum(r['ngspice_runs'] for r in raw.values())
     return _assemble(spec, ports, corner_name, corner, raw, slews, loads, constraint_slews,
                      runs, seconds, len(tasks), copies, batch)
