@@ -5,8 +5,8 @@
       [--slews 0.0186,...] [--loads 0.001,...]
 
 CELL is a Blat catalog cell (kind, pins, function, latch, footprint from blat/catalog.py),
-characterized by its kind (combinational: characterize.py, latch: latch.py, welltap: a
-physical-only cell), or any combinational cell that --pins and --function describe (e.g. a
+characterized by its kind (combinational: characterize.py, latch: latch.py, clockgate:
+clockgate.py, welltap: a physical-only cell), or any combinational cell that --pins and --function describe (e.g. a
 kit cell for validation).
 Several JSON results make one library with `$PYTHON_EXE -m char.merge`.
 """
@@ -61,7 +61,8 @@ def spec_from_args(args):
         sys.exit(f'{e.args[0]}; or describe the cell with --pins and --function')
     return characterize.CellSpec(args.cell, dict(entry['pins']), dict(entry['function']),
                                  args.footprint or entry['footprint'], args.area, entry['kind'],
-                                 dict(entry['latch']) if entry.get('latch') else None)
+                                 dict(entry['latch']) if entry.get('latch') else None,
+                                 dict(entry['clockgate']) if entry.get('clockgate') else None)
 
 
 def main(argv=None):

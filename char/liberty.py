@@ -7,10 +7,15 @@ so the same results always give the same file.
 
 Cell groups by the result's kind: 'combinational' (characterize.py), 'latch' (latch.py: the
 kit's sg13g2_dlhq_1 layout: rising_edge arc, setup/hold constraints, min_pulse_width, clock
-pin, when-conditioned pin power, a latch group) and 'welltap' (a physical-only cell, written
-as the kit writes its fill and decap cells: area, no pins, dont_touch, dont_use).
+pin, when-conditioned pin power, a latch group), 'clockgate' (clockgate.py: the kit's
+sg13g2_slgcp_1 layout: clock_gating_integrated_cell, a statetable and its internal pin IQ,
+GCLK's state_function, clock_gate_* pin flags, setup_rising / hold_rising, min_pulse_width
+high and low) and 'welltap' (a physical-only cell, written as the kit writes its fill and
+decap cells: area, no pins, dont_touch, dont_use).
 """
-from . import latch
+import re
+
+from . import clockgate, latch
 
 DIGITS = 6
 
@@ -126,14 +131,24 @@ def cell_text(r):
            f'    area : {num(r["area"])};',
            f'    cell_footprint : "{r["footprint"]}";',
            f'    cell_leakage_power : {num(r["cell_leakage_power"])};']
+    if r.get('clockgate'):
+        out.append(f'    clock_gating_integrated_cell : "{r["clockgate"]["type"]}";')
     for leak in r['leakage']:
         out += ['    leakage_power () {', f'      value : {num(leak["value"])};',
                 f'      when : "{leak["when"]}";', '    }']
+    if r.get('statetable'):
+        st = r['statetable']
+        out += [f'    statetable ("{st["inputs"]}", "{st["state"]}") {{',
+                f'      table : "{st["table"]}";', '    }',
+                f'    pin ({st["state"]}) {{', '      direction : "internal";',
+                f'      internal_node : "{st["state"]}";', '    }']
+    flags = r.get('pin_attributes', {})
     for pin, direction in r['pins'].items():
         if direction != 'output':
             continue
-        out += [f'    pin ({pin}) {{', '      direction : "output";',
-                f'      function : "{r["function"][pin]}";',
+        out += [f'    pin ({pin}) {{'] + [f'      {k} : {v};' for k, v in flags.get(pin, ())] + [
+                '      direction : "output";',
+                f'      {r.get("function_attribute", "function")} : "{r["function"][pin]}";',
                 f'      min_capacitance : {num(loads[0])};',
                 f'      max_capacitance : {num(loads[-1])};']
         for t in r['timing']:
@@ -177,6 +192,7 @@ def cell_text(r):
         out.append(f'    pin ({pin}) {{')
         if pin in r.get('clock_pins', ()):
             out.append('      clock : true;')
+        out += [f'      {k} : {v};' for k, v in flags.get(pin, ())]
         out += ['      direction : "input";',
                 f'      max_transition : {num(slews[-1])};',
                 f'      capacitance : {num(c["capacitance"])};',
@@ -227,14 +243,35 @@ METHOD = """/* Made by Blat's characterizer (char/), ngspice with the kit's PSP 
      passes when Q ends and stays at the new value (within {band} % of the rail);
      mpw = smallest passing w, the max over D=1 and D=0.
    rising_edge: GATE rising 50 % -> Q 50 %, D set long before (D=1 cell_rise, D=0 cell_fall).
+   Clock gates (char/clockgate.py): GCLK = CLK & IQ, IQ = the enable latched while CLK is
+   low. Searches start at the DC point with CLK low; GCLK load {load} pF, {res} ps.
+   A full pulse: GCLK's 50 % no later than {push} x d_ref after CLK's rising 50 % (d_ref: a
+     copy enabled all along, same deck), GCLK reaches {top} % VDD and stays above it to the
+     end of the high phase ({long} ns after the last CLK or enable ramp ended).
+   No pulse: GCLK stays below {band} % VDD through the high phase.
+   setup_rising: the enable's edge s before CLK's rising edge; rise passes on a full pulse,
+     fall on no pulse; setup = smallest passing s.
+   hold_rising: the enable's edge h after CLK's rising edge (h may be < 0); fall (EN was 1)
+     passes on a full pulse, rise (EN was 0) on no pulse; hold = smallest passing h.
+   min_pulse_width rise_constraint: enabled, a CLK high pulse of width w passes when GCLK
+     reaches {top} % VDD and returns below {band} % VDD.
+   min_pulse_width fall_constraint: the enable moves while CLK is high ({long} ns before CLK
+     falls); a CLK low pulse of width w then passes when the next high phase has a full
+     pulse (enable 1) or no pulse (enable 0); the max over both.
+   CLK->GCLK and GCLK power: enable 1; CLK pin power: enable 0 (GCLK stays low); enable pin
+     power: CLK low. Leakage per reachable CLK, enable, IQ state (named by GCLK, as the
+     kit's clock gates), each written by a transient.
    Well taps: physical only (no pins): area, leakage 0, dont_touch, dont_use. */
 """
 METHOD = METHOD.format(load=num(latch.CONSTRAINT_LOAD * 1e12), res=num(latch.RESOLUTION * 1e12),
-                       band=num(latch.PASS_BAND * 100), push=num(latch.PUSH_OUT))
+                       band=num(latch.PASS_BAND * 100), push=num(latch.PUSH_OUT),
+                       top=num(100 - latch.PASS_BAND * 100), long=num(clockgate.SETTLE * 1e9))
 
 
-def library_text(results, library_name):
-    """A whole library holding `results` (one per cell, all at one corner), cells sorted by name."""
+def library_text(results, library_name, base=None):
+    """A whole library holding `results` (one per cell, all at one corner), cells sorted by name.
+    base: the text of a library this module wrote (the same corner): its cells that are not
+    in `results` are taken as they are, with the templates they use that `results` lack."""
     if not results:
         raise ValueError('a library needs at least one cell')
     corners = {(r['corner'], r['voltage'], r['temperature']) for r in results}
@@ -245,7 +282,8 @@ def library_text(results, library_name):
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
         raise ValueError(f'cells given twice: {dup}')
-    max_slew = max(r['slews'][-1] for r in results if 'slews' in r)
+    max_slew = max([r['slews'][-1] for r in results if 'slews' in r] +
+                   [float(x) for x in re.findall(r'^  default_max_transition : (\S+);$', base or '', re.M)])
     head = [f'library ({library_name}) {{',
             '  delay_model : table_lookup;',
             '  capacitive_load_unit (1,pf);',
@@ -280,6 +318,29 @@ def library_text(results, library_name):
             f'    voltage : {num(vdd)};',
             '  }',
             f'  default_operating_conditions : {library_name};']
-    head += _templates(results)
-    body = ''.join(cell_text(r) for r in sorted(results, key=lambda r: r['cell']))
-    return METHOD + '\n'.join(head) + '\n' + body + '}\n'
+    templates = groups_of('\n'.join(_templates(results)) + '\n')
+    cells = {r['cell']: cell_text(r) for r in results}
+    for (kind, name), text in groups_of(base or '').items():
+        if kind == 'cell':
+            cells.setdefault(name, text)
+        else:
+            templates.setdefault((kind, name), text)
+    body = ''.join(cells[name] for name in sorted(cells))
+    return METHOD + '\n'.join(head) + '\n' + ''.join(templates.values()) + body + '}\n'
+
+
+_GROUP_HEAD = re.compile(r'^  (cell|lu_table_template|power_lut_template) \((\S+?)\) \{$', re.M)
+
+
+def groups_of(text):
+    """{(kind, name): text} of the cell and template groups of a library this module wrote
+    (two-space indent; braces counted to the group's end)."""
+    out = {}
+    for m in _GROUP_HEAD.finditer(text):
+        depth = 0
+        for k in range(m.start(), len(text)):
+            depth += {'{': 1, '}': -1}.get(text[k], 0)
+            if depth == 0 and text[k] == '}':
+                break
+        out[(m.group(1), m.group(2))] = text[m.start():k + 1] + '\n'
+    return out
