@@ -32,7 +32,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from blat import catalog, kit
-from char import bench, logic, spice
+from char import bench, clockgate as char_clockgate, logic, spice
 from char.characterize import static_power
 from char.corners import corner as corner_entry
 from char.views import cell_area
@@ -233,9 +233,9 @@ def run_cycle(p, roles, held, b, folder, name):
 
 def run_constraint(net_file, roles, corner, gate_edge, b, folder):
     """GATE setup (s) of one GATE edge by char.clockgate's search."""
-    from char import clockgate
-    ports = clockgate.Ports(clk=roles.clock, gate=roles.gate, out=roles.output, test=roles.test)
-    return clockgate.constraint(str(net_file), roles.cell, ports, corner, 'setup', gate_edge,
+    ports = char_clockgate.Ports(clk=roles.clock, gate=roles.gate, out=roles.output,
+                                 test=roles.test)
+    return char_clockgate.constraint(str(net_file), roles.cell, ports, corner, 'setup', gate_edge,
                                 b['slew'], b['slew'], b['load'], folder)
 
 

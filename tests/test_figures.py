@@ -27,6 +27,7 @@ Cross-checks (each catches a factor of 2 in any figure by a wide margin):
 A damaged figure (x2, x0.5; delays of ours x1.1, x0.9; pin cap x1.05) fails these checks.
 """
 import functools
+import itertools
 
 import numpy as np
 import pytest
@@ -558,6 +559,54 @@ def driver_gate_e_clk(p, roles, held, b, folder, cycles=2):
     return (-vdd * r['q_vdd'] + r['e_drv']) / cycles - iq * b['load'] * vdd ** 2
 
 
+SETUP_MARGIN = 3e-12    # s: 3x the search's 1 ps resolution, beside its 5 ps largest step
+SETUP_SETTLE = 0.5e-9   # s: the judged high phase ends this long after the last ramp ended
+
+
+def gate_setup_passes(p, roles, corner, edge, offsets, b, folder):
+    """[pass?] of a GATE edge whose 50 % point comes s before CLK's rising 50 % point, for each
+    s of offsets, by the criterion of char/clockgate.py's docstring, in a deck written here (a
+    1 ps step): the other inputs at 0, CLK low since the DC point, then high. rise passes on a
+    full pulse (GCLK's 50 % no later than 1.10 x the CLK->GCLK delay of a copy with GATE=1,
+    GCLK above 90 % of VDD at the end), fall when GCLK stays below 10 % of VDD; the judged
+    phase ends SETUP_SETTLE after the last ramp ended."""
+    c = corner_entry(corner)
+    vdd, ramp = c['voltage'], b['slew'] / 0.6
+    t_c = 0.1e-9 + ramp + max(offsets)
+    end = max(t_c, t_c - min(offsets)) + ramp / 2 + SETUP_SETTLE
+    old = 0 if edge == 'rise' else 1
+
+    def pwl(t50, start):
+        a, z = vdd * start, vdd * (1 - start)
+        return f'pwl(0 {a} {t50 - ramp / 2:.6g} {a} {t50 + ramp / 2:.6g} {z})'
+    nets = {pin: 'vss' for pin in roles.held}
+    nets.update({'VDD': 'vdd', 'VSS': 'vss', roles.clock: 'clk'})
+    lines = [f'* {roles.cell} GATE setup outcomes\n.lib cornerMOSlv.lib {c["model"]}\n'
+             f'.temp {c["temperature"]}\n.include {p.file}\n'
+             f'Vvdd vdd 0 {vdd}\nVvss vss 0 0\nVclk clk 0 {pwl(t_c, 0)}\n']
+    for k, s in [('r', None)] + list(enumerate(offsets)):
+        gate = 'vdd' if s is None else f'gate{k}'
+        if s is not None:
+            lines.append(f'Vg{k} gate{k} 0 {pwl(t_c - s, old)}\n')
+        extra = {latch_figures.PROBE_PORT: f'qn{k}', clockgate_figures.IQ_PORT: f'iq{k}'}
+        lines += [p.sub.instance(f'c{k}', {**nets, roles.gate: gate, roles.output: f'g{k}',
+                                           **extra}) + '\n',
+                  f'Cg{k} g{k} 0 {b["load"]}\n']
+    half = 0.5 * vdd
+    meas = [f'dr trig v(clk) val={half} rise=1 targ v(gr) val={half} rise=1']
+    for k in range(len(offsets)):
+        meas += [f'x{k} max v(g{k}) from=0 to={end:.6g}', f'e{k} find v(g{k}) at={end:.6g}']
+        if edge == 'rise':
+            meas.append(f'd{k} trig v(clk) val={half} rise=1 targ v(g{k}) val={half} rise=1')
+    lines += [f'.tran 1p {end + 5e-12:.6g}\n'] + [f'.meas tran {m}\n' for m in meas] + ['.end\n']
+    r = spice.run(''.join(lines), f'setup_{edge}_{corner}', folder,
+                  ['dr'] + [m.split()[0] for m in meas if m[0] in 'xe'])
+    if edge == 'fall':
+        return [r[f'x{k}'] < 0.1 * vdd for k in range(len(offsets))]
+    return [f'd{k}' in r and r[f'd{k}'] <= 1.10 * r['dr'] and r[f'e{k}'] > 0.9 * vdd
+            for k in range(len(offsets))]
+
+
 def test_clock_gate_bench_is_catalog_driven(clockgates):
     for name, gate in clockgates.items():
         entry = catalog.cell(name)
@@ -708,6 +757,26 @@ def test_clock_gate_e_clk_agrees_with_a_clock_driver_deck(clockgates, run_root):
                 value = gate['figures'][which][f'e_clk_{case}']
                 close(value, e, 0.05, f'{name} {which} E_clk {case}')
                 assert caught(2 * value, e, 0.05) and caught(0.5 * value, e, 0.05)
+
+
+def test_clock_gate_setup_holds_on_each_side_in_a_deck_of_its_own(clockgates, run_root):
+    """Each GATE setup (ours and the kit's, rise and fall, typ and slow): the GATE edge
+    SETUP_MARGIN earlier than the setup passes, SETUP_MARGIN later fails, in gate_setup_passes'
+    deck. The setup doubled would fail there (its edge SETUP_MARGIN later than 2 x setup passes)
+    and so would the setup halved (SETUP_MARGIN earlier than setup / 2 fails)."""
+    folder = run_root / 'figures' / 'crosscheck_clockgate_setup'
+    for name, gate in clockgates.items():
+        for which in ('ours', 'kit'):
+            p, roles = _gate_probe(gate, which, folder / name / which)
+            for corner, edge in itertools.product(clockgate_figures.CONSTRAINT_CORNERS,
+                                                  ('rise', 'fall')):
+                s = gate['figures'][which][f'setup_{edge}_{corner}']
+                assert s > 2 * SETUP_MARGIN, (name, which, corner, edge, s)
+                m = SETUP_MARGIN
+                found = gate_setup_passes(p, roles, corner, edge,
+                                          [s + m, s - m, 2 * s - m, s / 2 + m], gate['bench'],
+                                          folder / name / which)
+                assert found == [True, False, True, False], (name, which, corner, edge, s, found)
 
 
 def test_clock_gate_cycle_deck_refuses_a_cell_that_does_not_gate(clockgates, run_root):
