@@ -235,8 +235,8 @@ def run_constraint(net_file, roles, corner, gate_edge, b, folder):
     """GATE setup (s) of one GATE edge by char.clockgate's search."""
     ports = char_clockgate.Ports(clk=roles.clock, gate=roles.gate, out=roles.output,
                                  test=roles.test)
-    return char_clockgate.constraint(str(net_file), roles.cell, ports, corner, 'setup', gate_edge,
-                                b['slew'], b['slew'], b['load'], folder)
+    return char_clockgate.constraint(str(net_file), roles.cell, ports, corner, 'setup',
+                                     gate_edge, b['slew'], b['slew'], b['load'], folder)
 
 
 # ---------------------------------------------------------------- one cell on one netlist
