@@ -731,6 +731,56 @@ def test_kit_clock_gates_agree_with_kit_liberty(clockgates):
             assert caught(0.5 * f[f'c_clk_{edge}_disabled'], value, 0.15)
 
 
+def clock_gate_against_liberty(gate, libs):
+    """[(what, ours, Liberty's, band)] of our cell beside a Liberty of it (char/clockgate.py:
+    another bench, its energy arithmetic VDD/2 * (Q_VDD + Q_VSS - C_L * VDD) per edge, its
+    leakage from states written by a transient and settled 100 us) at the bench's slew and
+    load; libs: {corner: Liberty path}. Measured on blat_lgcp_1's CDL against its Liberty from
+    the same CDL: enabled energy +1.5 %, delay +4.4 % / +3.4 % (bilinear between the table's
+    19 and 97 ps slews), setup -0.5 % / +0.3 %, leakage -0.1 %, CLK rise_capacitance (its
+    heavier, enabled state) +0.1 %: bands 5 %, 6 %, 3 %, 2 %, 3 %."""
+    name, b = gate['cell'], gate['bench']
+    f = gate['figures']['ours']
+    slew, load = b['slew'] * 1e9, b['load'] * 1e12
+    roles = gate['roles']['ours']
+    enabled = '|'.join(roles.held)
+    out = []
+    for corner, path in libs.items():
+        lib = _read(path)
+        c = liberty.cell(lib, name)
+        if corner == b['corner']:
+            power = liberty.internal_power(c, roles.output, roles.clock, enabled)
+            e = sum(liberty.table(lib, power, t).interpolate(slew, load)
+                    for t in ('rise_power', 'fall_power')) * 1e-12
+            out.append(('enabled energy per cycle', f['e_cycle_enabled'], e, 0.05))
+            arc = liberty.timing(c, roles.output, roles.clock)
+            for key, table in (('d_rise', 'cell_rise'), ('d_fall', 'cell_fall')):
+                d = liberty.table(lib, arc, table).interpolate(slew, load) * 1e-9
+                out.append((key, f[key], d, 0.06))
+            out.append(('leakage', f['leakage'], float(c.attr('cell_leakage_power')) * 1e-12,
+                        0.02))
+            pin = liberty.pin(c, roles.clock)
+            out.append(('CLK rise_capacitance', max(f['c_clk_rise_enabled'],
+                                                    f['c_clk_rise_disabled']),
+                        float(pin.attr('rise_capacitance')) * 1e-12, 0.03))
+        arc = liberty.constraint(lib, name, roles.gate, 'setup_rising')
+        for edge in ('rise', 'fall'):
+            value = arc.tables[f'{edge}_constraint'].interpolate(slew, slew) * 1e-9
+            out.append((f'setup {edge} {corner}', f[f'setup_{edge}_{corner}'], value, 0.03))
+    return out
+
+
+def test_clock_gates_agree_with_committed_liberty(clockgates, repo):
+    """Our cells against views/lib (char/clockgate.py; the committed Liberty must be current
+    with the cells: char/views.py regenerates it). Doubled and halved figures fail."""
+    from char import corners
+    libs = {c: repo / 'views' / 'lib' / f'{e["library"]}.lib' for c, e in corners.CORNERS.items()}
+    for name, gate in clockgates.items():
+        for what, ours, value, band in clock_gate_against_liberty(gate, libs):
+            close(ours, value, band, f'{name} {what}')
+            assert caught(2 * ours, value, band) and caught(0.5 * ours, value, band)
+
+
 def test_clock_gate_clk_capacitance_agrees_with_small_signal_route(clockgates, run_root):
     folder = run_root / 'figures' / 'crosscheck_clockgate'
     for name, gate in clockgates.items():
