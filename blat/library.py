@@ -4,6 +4,7 @@ import klayout.db as db
 from blat.cells.cinv import Cinv
 from blat.cells.dlhq import Dlhq
 from blat.cells.inv import Inv
+from blat.cells.lgcp import Lgcp
 from blat.cells.tg import Tg
 from blat.cells.tgmux2 import TgMux2
 from blat.cells.welltie import WellTie
@@ -16,6 +17,7 @@ PCELLS = {
     'tgmux2': TgMux2,
     'welltie': WellTie,
     'dlhq': Dlhq,
+    'lgcp': Lgcp,
 }
 
 

@@ -1,0 +1,250 @@
+"""blat_lgcp / blat_slgcp: integrated clock gate (views/cdl/blat.cdl), GCLK = CLK & EN,
+EN = GATE (test: GATE | SCE) written while CLK = 0.
+
+Left to right (| a gate, ‖ an Activ break, ~ P diffusion running on without a gate):
+
+  P: G0 GCLK |MP8 nq| S8 VDD ~ a VDD |MP7 EN| b nq |MP6 CLK| c VDD |MP1 CLK| d x1 |MP2 Gb| e EN
+  N: G0 GCLK |MN8 nq| S8 VSS ‖ a nq  |MN6 EN| b y  |MN5 CLK| c VSS |MN1 nq | d x2 |MN2 Gb| e EN
+       ... e EN |MP4 ENB| f x3 |MP5 nq| g VDD |MP3 EN| h ENB ‖ i VDD |MP0 GATE| j Gb
+       ... e EN |MN4 ENB| f y  ‖       g VSS |MN3 EN| h ENB ‖ i VSS |MN0 GATE| j Gb
+
+With test=1 NOR0 replaces INV0 at the right end:
+  P: i VDD |MP9 SCE| j x0 |MP0 GATE| k Gb      N: i VSS |MN9 SCE| j Gb |MN0 GATE| k VSS
+
+CLK drives only the MP6/MN5 gate and MP1's upper half beside it, bridged on GatPoly
+line TP1 over the VDD column c; its pin sits on the MP6/MN5 gate.
+Nets that cross a P-to-N wall (EN at e, nq from b to a) go on GatPoly or under the rows:
+  Gb:  TP1 from a pad above the Gb column at the right end to the MP2/MN2 gate.
+  nq:  BP under the NMOS row from INV8's gate to MN1's lower half and to MP5's gate, which
+       drops through the NMOS break between f and g; MN6 and MN5 stand on the row's
+       bottom edge so their gate ends clear BP.
+  y:   in the channel from b to d, down over the uncontacted x2 at d, along Metal1 track
+       L1 under the NMOS row to MN4's drain at f.
+"""
+from blat import params, tech
+from blat.cells.base import BlatPCell
+from blat.cells.inv import width_for
+from blat.draw import SD_TO_GATE, GATE_TO_GATE, HALF_CONT, TRACK, POLY_LINE
+
+R = tech.RULES
+P = SD_TO_GATE                     # 255: diffusion column to gate
+GATE_HALF = R['Gat.a'] // 2
+PAD = 150                          # half a GatPoly contact pad
+STRIP = HALF_CONT                  # half a Metal1 strip over a contact column
+WIDE = HALF_CONT + R['M1.c1']      # half a 0.26 um strip
+W = tech.W_MIN                     # 0.30u devices
+N_BOTTOM = tech.N_TOP - W          # MN5 and MN6 stand on the row's bottom edge
+WN = {'MN6': 600, 'MN5': 450, 'MN8': 400}
+WP = {'MP6': 550, 'MP8': 800}
+CAP = R['Gat.c']
+
+# Metal1 levels (centre y) in the channel and under the NMOS row.
+Y_L1 = TRACK['L1']                 # y under the NMOS row, d to f
+Y_Y = 1290                         # y from b to d: M1.b over the VSS contact at c
+Y_EN = 1630                        # EN from e to MN6/MP7 (M1.b over y)
+Y_EN_PAD = 1680                    # its pad: Metal1 end caps 180 over y
+Y_NQ = 2070                        # nq from a to b, above the EN pad
+Y_CLK = 2020                       # CLK pad: pin 180 over EN, below the PMOS contacts
+Y_R3_EN = TRACK['T1']              # EN from e to INV3, right of the EN column
+Y_ENB = 1730                       # ENB from h to MP4/MN4, 180 over EN
+Y_INV8 = TRACK['T2']               # nq from a to INV8
+Y_GB_PAD = 3110                    # Gb pad above the PMOS row, 180 over the gate ends
+
+
+def columns(test=0):
+    """x of every diffusion column and gate, nm (names as in the module docstring)."""
+    x = {'G0': 390}
+    x['i8'] = x['G0'] + P
+    x['S8'] = x['i8'] + P
+    x['a'] = x['S8'] + 2 * P                  # NMOS break
+    x['gA'] = x['a'] + P
+    x['b'] = x['gA'] + P
+    x['gB'] = x['b'] + P
+    x['c'] = x['gB'] + P
+    x['gC'] = x['c'] + P + 20                 # CLK pad keeps Gat.b from MP1's gate end
+    x['d'] = x['gC'] + GATE_TO_GATE // 2
+    x['gD'] = x['gC'] + GATE_TO_GATE
+    x['e'] = x['gD'] + P
+    x['gE'] = x['e'] + P
+    x['f'] = x['gE'] + P
+    # MP5's gate drops through the NMOS break f..g: Gat.d from both Activ edges.
+    x['gF'] = x['f'] + 150 + R['Gat.d'] + GATE_HALF
+    x['g'] = x['gF'] + 150 + R['Gat.d'] + GATE_HALF
+    x['gG'] = x['g'] + P
+    x['h'] = x['gG'] + P
+    x['i'] = x['h'] + 2 * P                   # break
+    x['gI'] = x['i'] + P
+    x['j'] = x['gI'] + P
+    if test:
+        x['gJ'] = x['j'] + P
+        x['k'] = x['gJ'] + P
+    return x
+
+
+def _pad(cv, x, y, cap='y'):
+    """GatPoly pad with its contact and Metal1 (end caps 'y': above and below; 'x': beside)."""
+    cv.poly(x - PAD, y - PAD, x + PAD, y + PAD)
+    cv.cont(x, y)
+    if cap == 'y':
+        cv.m1(x - STRIP, y - STRIP - R['M1.c1'], x + STRIP, y + STRIP + R['M1.c1'])
+    else:
+        cv.m1(x - WIDE, y - STRIP, x + WIDE, y + STRIP)
+
+
+def _strip(cv, x, wn=W, wp=W):
+    """Contacts of a column in both rows joined through the channel; returns (y0, y1)."""
+    n0, _ = cv.sd(x, 'n', wn)
+    _, p1 = cv.sd(x, 'p', wp)
+    cv.vwire(x, n0, p1)
+    return n0, p1
+
+
+def draw_lgcp(cv, test):
+    x = columns(test)
+    top = tech.ROW_HEIGHT
+    n_top, p_bot = tech.N_TOP, tech.P_BOTTOM
+    n_end = N_BOTTOM - CAP                     # lower gate end of every bottom-standing NMOS
+    p_end = p_bot + W + CAP                    # upper gate end of the 0.30u PMOS
+    bp = POLY_LINE['BP']
+    tp = POLY_LINE['TP1']
+    last = x['k'] if test else x['j']
+
+    # --- Activ -----------------------------------------------------------
+    # INV8, top-standing like the other cells' outputs.
+    cv.n_activ(x['G0'] - 150, x['S8'] + 150, WN['MN8'])
+    # a..f: MN6 and MN5 stand on the bottom edge; each step keeps Gat.d from the next gate.
+    cv.box(tech.Activ, x['a'] - 150, N_BOTTOM, x['gB'] - GATE_HALF - R['Gat.d'], N_BOTTOM + WN['MN6'])
+    cv.box(tech.Activ, x['a'] - 150, N_BOTTOM, x['gC'] - GATE_HALF - R['Gat.d'], N_BOTTOM + WN['MN5'])
+    cv.n_activ(x['a'] - 150, x['f'] + 150, W)
+    cv.n_activ(x['g'] - 150, x['h'] + 150, W)
+    cv.n_activ(x['i'] - 150, last + 150, W)
+    # PMOS: one diffusion from GCLK to ENB, MP8 and MP6 wider.
+    cv.p_activ(x['G0'] - 150, x['h'] + 150, W)
+    cv.p_activ(x['G0'] - 150, x['gA'] - GATE_HALF - R['Gat.d'], WP['MP8'])
+    cv.p_activ(x['gA'] + GATE_HALF + R['Gat.d'], x['gC'] - GATE_HALF - R['Gat.d'], WP['MP6'])
+    cv.p_activ(x['i'] - 150, last + 150, W)
+
+    # --- supplies --------------------------------------------------------
+    cv.sd(x['S8'], 'n', WN['MN8'], y_to=0, cap='x')
+    cv.sd(x['S8'], 'p', WP['MP8'], y_to=top, cap='x')
+    cv.sd(x['a'], 'p', W, y_to=top, cap='x')
+    for col in ('c', 'g', 'i'):
+        cv.sd(x[col], 'n', W, y_to=0, cap='x')
+        cv.sd(x[col], 'p', W, y_to=top, cap='x')
+    if test:
+        cv.sd(x['k'], 'n', W, y_to=0, cap='x')
+
+    # --- GCLK: INV8's output strip, the pin ------------------------------
+    n0, _ = cv.sd(x['G0'], 'n', WN['MN8'], cap='x')
+    _, p1 = cv.sd(x['G0'], 'p', WP['MP8'], cap='x')
+    cv.pin('GCLK', x['G0'] - WIDE, n0, x['G0'] + WIDE, p1)
+
+    # --- nq: P b to N a; INV8's pad; BP under the row to MN1 and MP5 ----
+    cv.sd(x['a'], 'n', W)
+    cv.sd(x['b'], 'p', W)
+    cv.vwire(x['a'], N_BOTTOM + R['Cnt.c'] - R['M1.c1'], Y_NQ + STRIP)
+    cv.vwire(x['b'], Y_NQ - STRIP, p_bot + R['Cnt.c'] + 2 * STRIP + R['M1.c1'])
+    cv.hwire(x['a'] - STRIP, x['b'] + STRIP, Y_NQ)
+    inv8_pad = x['i8'] + PAD - 15              # its Metal1 keeps M1.b from the GCLK strip
+    _pad(cv, inv8_pad, Y_INV8)
+    cv.hwire(inv8_pad - STRIP, x['a'] + STRIP, Y_INV8)
+    cv.gate(x['i8'], bp - GATE_HALF, p_bot + WP['MP8'] + CAP)
+    cv.poly_line('BP', x['i8'] - GATE_HALF, x['gF'] + GATE_HALF)
+    cv.gate(x['gC'], bp - GATE_HALF, n_top + CAP)               # MN1
+    cv.gate(x['gF'], bp - GATE_HALF, p_end)                     # MP5
+
+    # --- EN: column e; to MN6/MP7 left, to INV3 right --------------------
+    _strip(cv, x['e'])
+    en_pad = x['gA'] + 115                     # M1.b from nq at a, Gat.b from MP6's gate
+    _pad(cv, en_pad, Y_EN_PAD)
+    cv.hwire(en_pad - STRIP, x['e'] + STRIP, Y_EN)
+    cv.gate(x['gA'], n_end, p_end)
+    inv3_pad = x['gG'] - PAD + GATE_HALF
+    _pad(cv, inv3_pad, Y_R3_EN)
+    cv.hwire(x['e'] - STRIP, inv3_pad + STRIP, Y_R3_EN)
+    cv.gate(x['gG'], n_top - W - CAP, p_end)
+
+    # --- CLK: MP6/MN5 gate, bridged on TP1 to MP1's upper half; the pin --
+    cv.gate(x['gB'], n_end, tp + GATE_HALF)
+    cv.gate(x['gC'], p_bot - CAP, tp + GATE_HALF)
+    cv.poly_line('TP1', x['gB'] - GATE_HALF, x['gC'] + GATE_HALF)
+    clk_pad = x['gB'] + 130
+    cv.poly(clk_pad - PAD, Y_CLK - PAD, clk_pad + PAD, Y_CLK + PAD)
+    cv.cont(clk_pad, Y_CLK)
+    # 0.35 x 0.26 um: a Via1 lands with its end caps along x; M1.d area.
+    cv.pin('CLK', x['gB'] + 5, Y_CLK - STRIP - R['M1.c1'], x['gB'] + 355, Y_CLK + STRIP + R['M1.c1'])
+
+    # --- y: N b up, to d, down over x2, L1 under the row to N f ----------
+    cv.sd(x['b'], 'n', W)
+    cv.vwire(x['b'], N_BOTTOM + R['Cnt.c'] - R['M1.c1'], Y_Y + STRIP)
+    cv.hwire(x['b'] - STRIP, x['d'] + STRIP, Y_Y)
+    cv.vwire(x['d'], Y_L1 - STRIP, Y_Y + STRIP)
+    cv.hwire(x['d'] - STRIP, x['f'] + STRIP, Y_L1)
+    n0, n1 = cv.sd(x['f'], 'n', W)
+    cv.vwire(x['f'], Y_L1 - STRIP, n1)
+
+    # --- Gb: MP2/MN2 gate from TP1; pad above the Gb column at the right end
+    gb = x['k'] if test else x['j']
+    cv.gate(x['gD'], n_end, tp + GATE_HALF)
+    cv.poly_line('TP1', x['gD'] - GATE_HALF, gb + PAD)
+    cv.poly(gb - PAD, Y_GB_PAD - PAD, gb + PAD, Y_GB_PAD + PAD)
+    cv.cont(gb, Y_GB_PAD)
+    cv.m1(gb - WIDE, Y_GB_PAD - STRIP, gb + WIDE, Y_GB_PAD + STRIP)
+    _, p1 = cv.sd(gb, 'p', W)
+    cv.vwire(gb, p1 - STRIP, Y_GB_PAD)
+
+    # --- ENB: column h to the MP4/MN4 pad --------------------------------
+    _strip(cv, x['h'])
+    enb_pad = x['gE'] + PAD - GATE_HALF
+    _pad(cv, enb_pad, Y_ENB)
+    cv.hwire(enb_pad - STRIP, x['h'] + STRIP, Y_ENB)
+    cv.gate(x['gE'], n_top - W - CAP, p_end)
+
+    # --- input stage -----------------------------------------------------
+    if not test:
+        # INV0: Gb = !GATE, output strip at j.
+        n0, _ = cv.sd(x['j'], 'n', W)
+        cv.vwire(x['j'], n0, p1)
+        _input(cv, 'GATE', x['gI'], x['h'] + STRIP + R['M1.b'], x['j'] - STRIP - R['M1.b'])
+    else:
+        # NOR0: Gb = !(GATE | SCE): N j (MN9 | MN0) to P k, up from j and over to k.
+        n0, _ = cv.sd(x['j'], 'n', W)
+        cv.vwire(x['j'], n0, TRACK['T1'] + STRIP)
+        cv.hwire(x['j'] - STRIP, x['k'] + STRIP, TRACK['T1'])
+        cv.vwire(x['k'], TRACK['T1'] - STRIP, p1)
+        _input(cv, 'SCE', x['gI'], x['h'] + STRIP + R['M1.b'], x['j'] - STRIP - R['M1.b'])
+        # Between SCE's pin and the Gb wall at k: taller for M1.d.
+        _input(cv, 'GATE', x['gJ'], x['j'] - 40, x['k'] - STRIP - R['M1.b'], y=1900, half=160)
+    return last
+
+
+def _input(cv, name, g, x0, x1, y=1600, half=STRIP + R['M1.c1']):
+    """A full input gate at g with its pad left of the gate and a pin from x0 to x1,
+    2 * half high."""
+    cv.gate(g, tech.N_TOP - W - CAP, tech.P_BOTTOM + W + CAP)
+    px = g - PAD + GATE_HALF
+    cv.poly(px - PAD, y - PAD, px + PAD, y + PAD)
+    cv.cont(px, y)
+    cv.pin(name, x0, y - half, x1, y + half)
+
+
+class Lgcp(BlatPCell):
+    """Integrated clock gate; test='1' adds the test enable SCE (blat_slgcp)."""
+
+    def __init__(self):
+        super().__init__()
+        self.param('drive', self.TypeString, 'Drive strength (GCLK inverter)', default='1')
+        self.param('test', self.TypeString, "Test enable SCE: '0' none, '1' GATE | SCE", default='0')
+
+    def check(self):
+        drive = params.drive(self.drive)
+        if drive != 1:
+            raise params.BadParameter(f'lgcp drive={self.drive!r}: only drive 1 is drawn so far')
+        test = params._string('test', self.test).strip()
+        if test not in ('0', '1'):
+            raise params.BadParameter(f"lgcp test={self.test!r}: '0' (no test enable) or '1' (SCE)")
+        return {'test': int(test)}
+
+    def draw(self, cv, v):
+        last = draw_lgcp(cv, v['test'])
+        cv.frame(width_for(last))
