@@ -11,8 +11,8 @@ Left to right (| a gate, ‖ an Activ break, ~ P diffusion running on without a 
 With test=1 NOR0 replaces INV0 at the right end:
   P: i VDD |MP9 SCE| j x0 |MP0 GATE| k Gb      N: i VSS |MN9 SCE| j Gb |MN0 GATE| k VSS
 
-CLK drives only the MP6/MN5 gate and MP1's upper half beside it, bridged on GatPoly
-line TP1 over the VDD column c; its pin sits on the MP6/MN5 gate.
+CLK drives only the MP6/MN5 gate and MP1's upper half beside it, bridged on GatPoly in
+the channel over the VDD/VSS column c, where its pin sits.
 Nets that cross a P-to-N wall (EN at e, nq from b to a) go on GatPoly or under the rows:
   Gb:  TP1 from a pad above the Gb column at the right end to the MP2/MN2 gate.
   nq:  BP under the NMOS row from INV8's gate to MN1's lower half and to MP5's gate, which
@@ -44,7 +44,7 @@ Y_Y = 1290                         # y from b to d: M1.b over the VSS contact at
 Y_EN = 1630                        # EN from e to MN6/MP7 (M1.b over y)
 Y_EN_PAD = 1680                    # its pad: Metal1 end caps 180 over y
 Y_NQ = 2070                        # nq from a to b, above the EN pad
-Y_CLK = 2020                       # CLK pad: pin 180 over EN, below the PMOS contacts
+Y_CLK = 2060                       # CLK pad: pin M1.b under the PMOS contacts, 220 over EN
 Y_R3_EN = TRACK['T1']              # EN from e to INV3, right of the EN column
 Y_ENB = 1730                       # ENB from h to MP4/MN4, 180 over EN
 Y_INV8 = TRACK['T2']               # nq from a to INV8
@@ -155,7 +155,7 @@ def draw_lgcp(cv, test):
 
     # --- EN: column e; to MN6/MP7 left, to INV3 right --------------------
     _strip(cv, x['e'])
-    en_pad = x['gA'] + 115                     # M1.b from nq at a, Gat.b from MP6's gate
+    en_pad = x['gA'] + PAD - GATE_HALF         # its Metal1 keeps M1.b from nq at a
     _pad(cv, en_pad, Y_EN_PAD)
     cv.hwire(en_pad - STRIP, x['e'] + STRIP, Y_EN)
     cv.gate(x['gA'], n_end, p_end)
@@ -164,11 +164,11 @@ def draw_lgcp(cv, test):
     cv.hwire(x['e'] - STRIP, inv3_pad + STRIP, Y_R3_EN)
     cv.gate(x['gG'], n_top - W - CAP, p_end)
 
-    # --- CLK: MP6/MN5 gate, bridged on TP1 to MP1's upper half; the pin --
-    cv.gate(x['gB'], n_end, tp + GATE_HALF)
-    cv.gate(x['gC'], p_bot - CAP, tp + GATE_HALF)
-    cv.poly_line('TP1', x['gB'] - GATE_HALF, x['gC'] + GATE_HALF)
-    clk_pad = x['gB'] + 130
+    # --- CLK: MP6/MN5 gate and MP1's upper half, bridged at the pad over c -
+    cv.gate(x['gB'], n_end, p_bot + WP['MP6'] + CAP)
+    cv.gate(x['gC'], Y_CLK - GATE_HALF, p_end)
+    cv.poly(x['gB'] - GATE_HALF, Y_CLK - GATE_HALF, x['gC'] + GATE_HALF, Y_CLK + GATE_HALF)
+    clk_pad = x['gB'] + 130                    # Gat.b from MP1's gate beside the bridge
     cv.poly(clk_pad - PAD, Y_CLK - PAD, clk_pad + PAD, Y_CLK + PAD)
     cv.cont(clk_pad, Y_CLK)
     # 0.35 x 0.26 um: a Via1 lands with its end caps along x; M1.d area.
