@@ -26,6 +26,14 @@ def drive(value):
     return int(value)
 
 
+def choice(name, value, allowed):
+    """One of the strings `allowed`, e.g. a PCell's option '0' or '1'."""
+    value = _string(name, value).strip()
+    if value not in allowed:
+        raise BadParameter(f"{name}={value!r} is not one of {', '.join(repr(a) for a in allowed)}")
+    return value
+
+
 def length_nm(name, value, minimum, maximum=None):
     """A length like '0.74u' or '740n' in nm, checked against the rule range."""
     value = _string(name, value)

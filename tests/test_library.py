@@ -42,6 +42,8 @@ def _run_user(tmp_path, repo, pcell, params):
     ('cinv', {'wn': '0.30u', 'wp': '0.30u'}),
     ('dlhq', {'drive': '1'}),
     ('dlhq', {'drive': '4'}),
+    ('lgcp', {'drive': '1', 'test': '0'}),
+    ('lgcp', {'drive': '1', 'test': '1'}),
 ])
 def test_user_script_makes_cells(tmp_path, repo, pcell, params):
     proc, out = _run_user(tmp_path, repo, pcell, params)
@@ -88,6 +90,13 @@ def test_user_script_makes_well_ties(tmp_path, repo, sites):
     ('cinv', {'wp': '0.295u'}, "wp='0.295u'"),
     ('dlhq', {'drive': '3'}, "drive='3'"),                      # between the latch's drives
     ('dlhq', {'drive': 2}, 'must be a string'),                 # not a string
+    ('lgcp', {'drive': '2'}, 'only drive 1 is drawn'),          # next drive, not drawn yet
+    ('lgcp', {'drive': '4'}, 'only drive 1 is drawn'),
+    ('lgcp', {'drive': '3'}, "drive='3'"),                      # not a Blat drive
+    ('lgcp', {'test': '2'}, "test='2'"),                        # just past the test enable '1'
+    ('lgcp', {'test': '-1'}, "test='-1'"),                      # just below no test enable '0'
+    ('lgcp', {'test': 'yes'}, "test='yes'"),
+    ('lgcp', {'test': 1}, 'must be a string'),
 ])
 def test_user_script_bad_parameter_fails_loudly(tmp_path, repo, pcell, params, words):
     proc, out = _run_user(tmp_path, repo, pcell, params)

@@ -240,10 +240,7 @@ class Lgcp(BlatPCell):
         drive = params.drive(self.drive)
         if drive != 1:
             raise params.BadParameter(f'lgcp drive={self.drive!r}: only drive 1 is drawn so far')
-        test = params._string('test', self.test).strip()
-        if test not in ('0', '1'):
-            raise params.BadParameter(f"lgcp test={self.test!r}: '0' (no test enable) or '1' (SCE)")
-        return {'test': int(test)}
+        return {'test': int(params.choice('test', self.test, ('0', '1')))}
 
     def draw(self, cv, v):
         last = draw_lgcp(cv, v['test'])
