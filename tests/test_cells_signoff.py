@@ -3,9 +3,10 @@
 DRC: every cell on one sheet (counts per cell), the abutment array, and a copy of the mux
 whose Metal1 pair at exactly M1.b is narrowed to 175 nm beside one left at 180 nm.
 LVS: every cell against views/cdl/blat.cdl (primitives: primitives.cdl), and damaged copies
-that must not match: of the mux (only contact removed, data inputs swapped, inner node cut)
-and of the latch (D and GATE swapped, keeper cut: the one contact joining MP4's drain to Mb
-removed), beside an undamaged copy made the same way that must match; device widths one
+that must not match: of the mux (only contact removed, data inputs swapped, inner node cut),
+of the latch (D and GATE swapped, keeper cut: the one contact joining MP4's drain to Mb
+removed) and of each clock gate (GATE and CLK swapped), each beside an undamaged copy made
+the same way that must match; device widths one
 grid step off either way. A well tap has no device, and the kit deck compares no
 device-less circuit (signoff/tap.py says why): it is checked in a row beside blat_inv_1
 (signoff.tap.context_layout), where it must add no device and join no nets; the same with
@@ -24,6 +25,7 @@ from signoff import array, damage, drc, gds, lvs, tap, xor
 
 MUX = 'blat_tgmux2_1'
 LATCH = 'blat_dlhq_1'
+CLOCKGATES = catalog.cells_of('clockgate')
 CELLS = list(catalog.ROW_CELLS) + list(build.PRIMITIVES)
 TAPS = catalog.cells_of('welltap')
 LVS_CELLS = [c for c in CELLS if c not in TAPS]
@@ -128,6 +130,10 @@ def lvs_damage_gds(built_gds, run_root):
     copy('latch_swapped', LATCH, lambda c: damage.swap_labels(c, 'D', 'GATE'))
     copy('latch_keeper_cut', LATCH, damage.keeper_cut)
     copy('latch_intact', LATCH, lambda c: None)
+    # Each clock gate: its enable and clock pins swapped, and an undamaged copy.
+    for name in CLOCKGATES:
+        copy(f'{name}_swapped', name, lambda c: damage.swap_labels(c, 'GATE', 'CLK'))
+        copy(f'{name}_intact', name, lambda c: None)
     return cases, boxes
 
 
@@ -194,16 +200,17 @@ def test_lvs_tap_with_rails_shorted_fails(lvs_results, cell):
 
 
 @pytest.mark.parametrize('case', ['no_contact', 'swapped', 'node_cut', 'latch_swapped',
-                                  'latch_keeper_cut'])
+                                  'latch_keeper_cut'] + [f'{c}_swapped' for c in CLOCKGATES])
 def test_lvs_catches_damage(lvs_results, lvs_damage_gds, case):
     result = lvs_results[f'damage_{case}']
     top = lvs_damage_gds[0][case][1]
     assert not result.match, f'LVS matched {top} with damage {case}'
 
 
-def test_lvs_undamaged_copy_matches(lvs_results):
-    """The latch copied the way its damaged copies are, with nothing removed, still matches."""
-    result = lvs_results['damage_latch_intact']
+@pytest.mark.parametrize('case', ['latch_intact'] + [f'{c}_intact' for c in CLOCKGATES])
+def test_lvs_undamaged_copy_matches(lvs_results, case):
+    """A cell copied the way its damaged copies are, with nothing changed, still matches."""
+    result = lvs_results[f'damage_{case}']
     assert result.match, result.reasons
 
 
