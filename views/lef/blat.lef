@@ -222,6 +222,201 @@ MACRO blat_dlhq_1
   END
 END blat_dlhq_1
 
+MACRO blat_lgcp_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN blat_lgcp_1 0 0 ;
+  SIZE 6.24 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1690 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.18 1.93 2.53 2.19 ;
+    END
+  END CLK
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.12 1.47 5.62 1.73 ;
+    END
+  END GATE
+  PIN GCLK
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4080 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.26 0.82 0.52 2.95 ;
+    END
+  END GCLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.24 4 ;
+        RECT 0.77 2.45 1.03 3.56 ;
+        RECT 1.28 2.37 1.54 3.56 ;
+        RECT 2.3 2.37 2.56 3.56 ;
+        RECT 4.22 2.37 4.48 3.56 ;
+        RECT 5.24 2.37 5.5 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.24 0.22 ;
+        RECT 0.77 0.22 1.03 0.98 ;
+        RECT 2.3 0.22 2.56 1.03 ;
+        RECT 4.22 0.22 4.48 1.03 ;
+        RECT 5.24 0.22 5.5 1.03 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 1.55 0.86 1.6 ;
+      RECT 0.7 1.6 1.33 1.76 ;
+      RECT 0.7 1.76 0.86 1.81 ;
+      RECT 1.33 0.82 1.49 1.99 ;
+      RECT 1.33 1.99 1.84 2.15 ;
+      RECT 1.67 1.55 3.19 1.71 ;
+      RECT 1.67 1.71 1.83 1.81 ;
+      RECT 1.84 0.82 2 1.21 ;
+      RECT 1.84 1.21 2.78 1.37 ;
+      RECT 1.84 1.99 2 2.58 ;
+      RECT 2.78 0.44 3.7 0.6 ;
+      RECT 2.78 0.6 2.94 1.37 ;
+      RECT 3.19 0.82 3.35 1.26 ;
+      RECT 3.19 1.26 4.44 1.42 ;
+      RECT 3.19 1.42 3.35 2.58 ;
+      RECT 3.53 1.6 3.69 1.65 ;
+      RECT 3.53 1.65 4.78 1.81 ;
+      RECT 3.53 1.81 3.69 1.86 ;
+      RECT 3.7 0.44 3.86 1.08 ;
+      RECT 4.44 1.21 4.6 1.47 ;
+      RECT 4.78 0.82 4.94 2.58 ;
+      RECT 5.75 3.03 6.01 3.19 ;
+      RECT 5.8 0.82 5.96 3.03 ;
+  END
+END blat_lgcp_1
+
+MACRO blat_slgcp_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN blat_slgcp_1 0 0 ;
+  SIZE 6.72 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1690 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.18 1.93 2.53 2.19 ;
+    END
+  END CLK
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.84 1.74 6.13 2.06 ;
+    END
+  END GATE
+  PIN SCE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.12 1.47 5.62 1.73 ;
+    END
+  END SCE
+  PIN GCLK
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4080 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.26 0.82 0.52 2.95 ;
+    END
+  END GCLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.72 4 ;
+        RECT 0.77 2.45 1.03 3.56 ;
+        RECT 1.28 2.37 1.54 3.56 ;
+        RECT 2.3 2.37 2.56 3.56 ;
+        RECT 4.22 2.37 4.48 3.56 ;
+        RECT 5.24 2.37 5.5 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 6.72 0.22 ;
+        RECT 0.77 0.22 1.03 0.98 ;
+        RECT 2.3 0.22 2.56 1.03 ;
+        RECT 4.22 0.22 4.48 1.03 ;
+        RECT 5.24 0.22 5.5 1.03 ;
+        RECT 6.26 0.22 6.52 1.03 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 1.55 0.86 1.6 ;
+      RECT 0.7 1.6 1.33 1.76 ;
+      RECT 0.7 1.76 0.86 1.81 ;
+      RECT 1.33 0.82 1.49 1.99 ;
+      RECT 1.33 1.99 1.84 2.15 ;
+      RECT 1.67 1.55 3.19 1.71 ;
+      RECT 1.67 1.71 1.83 1.81 ;
+      RECT 1.84 0.82 2 1.21 ;
+      RECT 1.84 1.21 2.78 1.37 ;
+      RECT 1.84 1.99 2 2.58 ;
+      RECT 2.78 0.44 3.7 0.6 ;
+      RECT 2.78 0.6 2.94 1.37 ;
+      RECT 3.19 0.82 3.35 1.26 ;
+      RECT 3.19 1.26 4.44 1.42 ;
+      RECT 3.19 1.42 3.35 2.58 ;
+      RECT 3.53 1.6 3.69 1.65 ;
+      RECT 3.53 1.65 4.78 1.81 ;
+      RECT 3.53 1.81 3.69 1.86 ;
+      RECT 3.7 0.44 3.86 1.08 ;
+      RECT 4.44 1.21 4.6 1.47 ;
+      RECT 4.78 0.82 4.94 2.58 ;
+      RECT 5.8 0.82 5.96 1.42 ;
+      RECT 5.96 1.26 6.47 1.42 ;
+      RECT 6.26 3.03 6.52 3.19 ;
+      RECT 6.31 1.42 6.47 3.03 ;
+  END
+END blat_slgcp_1
+
 MACRO blat_tap_1
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
