@@ -63,6 +63,7 @@ or parameter name (plain `create_cell` returns `None` there).
 | `tgmux2` | drive `1`, `wn_out`, `wp_out` | `blat_tgmux2_1`: X = S ? A : B |
 | `cinv` | `wn`, `wp` | (primitive `blat_cinv`: clocked inverter, Y = !A while EN = 1 / ENB = 0) |
 | `dlhq` | drive `1`/`2`/`4` (output fingers) | `blat_dlhq_1`: transparent-high D latch, Q follows D while GATE = 1 |
+| `lgcp` | drive `1`, test `0`/`1` | `blat_lgcp_1`: clock gate, GCLK = CLK & EN, EN = GATE latched while CLK = 0; `blat_slgcp_1` (test `1`): EN = GATE or SCE |
 | `welltie` | `sites` | `blat_tap_1`: well tap (N+ to VDD in NWell, P+ to VSS); the row frame's ties |
 
 `blat_tgmux2_1` passes A or B through a complementary transmission gate into a node that two
@@ -79,6 +80,13 @@ for the length of its edge, so D's Liberty capacitance (input charge over the ed
 grows with the D slew; and the latch closes on the GATE edge itself, so its setup for a
 falling D is about twice the kit latch's, which closes two inverter delays after GATE falls
 (UNMET.md lists the setup targets it misses).
+
+`blat_lgcp_1` / `blat_slgcp_1` (13 / 14 sites; the kit's `sg13g2_lgcp_1` / `sg13g2_slgcp_1`
+take 15 / 17): CLK drives only MP6/MN5 and MP1, drawn side by side and joined on GatPoly at
+the CLK pin, so the clock net is those three gates and 0.39 fF of wiring (klayout-pex). The
+nets that would cross the latch's output EN go on GatPoly above or below the rows (Gb, nq) or
+on Metal1 under the NMOS row (the NAND's foot y); MN6 and MN5 stand on the row's bottom edge
+so nq's GatPoly line passes under them.
 
 `blat_tap_1` is the well tie alone, two sites wide (one site's P+ tie implant misses pSD.k),
 LEF `CLASS CORE WELLTAP`, for rows of tapless cells: e.g. OpenROAD
