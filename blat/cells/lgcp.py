@@ -46,7 +46,7 @@ Y_EN_PAD = 1680                    # its pad: Metal1 end caps 180 over y
 Y_NQ = 2070                        # nq from a to b, above the EN pad
 Y_CLK = 2060                       # CLK pad: pin M1.b under the PMOS contacts, 220 over EN
 Y_R3_EN = TRACK['T1']              # EN from e to INV3, right of the EN column
-Y_ENB = 1730                       # ENB from h to MP4/MN4, 180 over EN
+Y_ENB = 2030                       # ENB from h to MP4/MN4, far over EN (they switch opposite)
 Y_INV8 = TRACK['T2']               # nq from a to INV8
 Y_GB_PAD = 3110                    # Gb pad above the PMOS row, 180 over the gate ends
 
