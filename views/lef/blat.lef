@@ -302,9 +302,9 @@ MACRO blat_lgcp_1
       RECT 3.19 0.82 3.35 1.26 ;
       RECT 3.19 1.26 4.44 1.42 ;
       RECT 3.19 1.42 3.35 2.58 ;
-      RECT 3.53 1.6 3.69 1.65 ;
-      RECT 3.53 1.65 4.78 1.81 ;
-      RECT 3.53 1.81 3.69 1.86 ;
+      RECT 3.53 1.9 3.69 1.95 ;
+      RECT 3.53 1.95 4.78 2.11 ;
+      RECT 3.53 2.11 3.69 2.16 ;
       RECT 3.7 0.44 3.86 1.08 ;
       RECT 4.44 1.21 4.6 1.47 ;
       RECT 4.78 0.82 4.94 2.58 ;
@@ -404,9 +404,9 @@ MACRO blat_slgcp_1
       RECT 3.19 0.82 3.35 1.26 ;
       RECT 3.19 1.26 4.44 1.42 ;
       RECT 3.19 1.42 3.35 2.58 ;
-      RECT 3.53 1.6 3.69 1.65 ;
-      RECT 3.53 1.65 4.78 1.81 ;
-      RECT 3.53 1.81 3.69 1.86 ;
+      RECT 3.53 1.9 3.69 1.95 ;
+      RECT 3.53 1.95 4.78 2.11 ;
+      RECT 3.53 2.11 3.69 2.16 ;
       RECT 3.7 0.44 3.86 1.08 ;
       RECT 4.44 1.21 4.6 1.47 ;
       RECT 4.78 0.82 4.94 2.58 ;
