@@ -81,22 +81,18 @@ def columns(test=0):
     return x
 
 
-def _pad(cv, x, y, cap='y'):
-    """GatPoly pad with its contact and Metal1 (end caps 'y': above and below; 'x': beside)."""
+def _pad(cv, x, y):
+    """GatPoly pad with its contact and Metal1, end caps above and below."""
     cv.poly(x - PAD, y - PAD, x + PAD, y + PAD)
     cv.cont(x, y)
-    if cap == 'y':
-        cv.m1(x - STRIP, y - STRIP - R['M1.c1'], x + STRIP, y + STRIP + R['M1.c1'])
-    else:
-        cv.m1(x - WIDE, y - STRIP, x + WIDE, y + STRIP)
+    cv.m1(x - STRIP, y - STRIP - R['M1.c1'], x + STRIP, y + STRIP + R['M1.c1'])
 
 
-def _strip(cv, x, wn=W, wp=W):
-    """Contacts of a column in both rows joined through the channel; returns (y0, y1)."""
-    n0, _ = cv.sd(x, 'n', wn)
-    _, p1 = cv.sd(x, 'p', wp)
+def _strip(cv, x):
+    """Contacts of a column in both rows joined through the channel."""
+    n0, _ = cv.sd(x, 'n', W)
+    _, p1 = cv.sd(x, 'p', W)
     cv.vwire(x, n0, p1)
-    return n0, p1
 
 
 def draw_lgcp(cv, test):
@@ -140,10 +136,10 @@ def draw_lgcp(cv, test):
     cv.pin('GCLK', x['G0'] - WIDE, n0, x['G0'] + WIDE, p1)
 
     # --- nq: P b to N a; INV8's pad; BP under the row to MN1 and MP5 ----
-    cv.sd(x['a'], 'n', W)
-    cv.sd(x['b'], 'p', W)
-    cv.vwire(x['a'], N_BOTTOM + R['Cnt.c'] - R['M1.c1'], Y_NQ + STRIP)
-    cv.vwire(x['b'], Y_NQ - STRIP, p_bot + R['Cnt.c'] + 2 * STRIP + R['M1.c1'])
+    n0, _ = cv.sd(x['a'], 'n', W)
+    _, p1 = cv.sd(x['b'], 'p', W)
+    cv.vwire(x['a'], n0, Y_NQ + STRIP)
+    cv.vwire(x['b'], Y_NQ - STRIP, p1)
     cv.hwire(x['a'] - STRIP, x['b'] + STRIP, Y_NQ)
     inv8_pad = x['i8'] + PAD - 15              # its Metal1 keeps M1.b from the GCLK strip
     _pad(cv, inv8_pad, Y_INV8)
@@ -175,12 +171,12 @@ def draw_lgcp(cv, test):
     cv.pin('CLK', x['gB'] + 5, Y_CLK - STRIP - R['M1.c1'], x['gB'] + 355, Y_CLK + STRIP + R['M1.c1'])
 
     # --- y: N b up, to d, down over x2, L1 under the row to N f ----------
-    cv.sd(x['b'], 'n', W)
-    cv.vwire(x['b'], N_BOTTOM + R['Cnt.c'] - R['M1.c1'], Y_Y + STRIP)
+    n0, _ = cv.sd(x['b'], 'n', W)
+    cv.vwire(x['b'], n0, Y_Y + STRIP)
     cv.hwire(x['b'] - STRIP, x['d'] + STRIP, Y_Y)
     cv.vwire(x['d'], Y_L1 - STRIP, Y_Y + STRIP)
     cv.hwire(x['d'] - STRIP, x['f'] + STRIP, Y_L1)
-    n0, n1 = cv.sd(x['f'], 'n', W)
+    _, n1 = cv.sd(x['f'], 'n', W)
     cv.vwire(x['f'], Y_L1 - STRIP, n1)
 
     # --- Gb: MP2/MN2 gate from TP1; pad above the Gb column at the right end
