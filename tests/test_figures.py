@@ -770,13 +770,11 @@ def clock_gate_against_liberty(gate, libs):
     return out
 
 
-def test_clock_gates_agree_with_committed_liberty(clockgates, repo):
-    """Our cells against views/lib (char/clockgate.py; the committed Liberty must be current
-    with the cells: char/views.py regenerates it). Doubled and halved figures fail."""
-    from char import corners
-    libs = {c: repo / 'views' / 'lib' / f'{e["library"]}.lib' for c, e in corners.CORNERS.items()}
+def test_clock_gates_agree_with_their_liberty(clockgates, regen_libs):
+    """Our cells against the Liberty char/views.py writes this session from the same extracted
+    netlists (char/clockgate.py). Doubled and halved figures fail."""
     for name, gate in clockgates.items():
-        for what, ours, value, band in clock_gate_against_liberty(gate, libs):
+        for what, ours, value, band in clock_gate_against_liberty(gate, regen_libs):
             close(ours, value, band, f'{name} {what}')
             assert caught(2 * ours, value, band) and caught(0.5 * ours, value, band)
 

@@ -106,3 +106,71 @@ Definitions: Q_VDD, Q_in = charge delivered by VDD / the input source in a windo
 | setup + hold, fall D edge, slow | ps | 21.5 | 15.6 | 1.38 | <= 1.50x | met | - |
 | area (prBoundary) | um^2 | 16.3 | 30.8 | 0.529 | <= 1.00x | met | - |
 | leakage, mean over the anchor's states | pW | 107 | 347 | 0.310 | <= 1.00x | met | 347 |
+
+# blat_lgcp_1 beside the kit's sg13g2_lgcp_1
+
+Bench (signoff/clockgate_figures.py; the catalog entry's bench), one for all three columns: typ corner (mos_tt, 1.2 V, 25 C); linear ramps, 50 ps 20-80 %; 5 fF on GCLK; clock period 4 ns (CLK high for half of it). Netlists: blat_lgcp_1 on klayout-pex 2.5D, mode CC, of the built GDS; sg13g2_lgcp_1 extracted with klayout-pex 2.5D, mode CC (flattened out of the kit stdcell GDS at run time); the last column is the kit cell on its schematic netlist (kit CDL), a sanity column only. Pin roles: the catalog (clockgate) and the kit Liberty's clock_gate_*_pin attributes; the enable function (IQ written while CLK = 0) of both cells is GATE=0 -> IQ=0; GATE=1 -> IQ=1; from the catalog and from the kit statetable, which agree.
+
+Definitions: every deck starts at CLK = 0 with GATE held, CLK rises, then falls half a period later; a window per half period. Q_VDD, Q_CLK = charge delivered by VDD / the CLK source in a window, less the static current of the state the window ends in times the window length.
+
+- energy per CLK cycle = VDD * Q_VDD(both windows), less C_L * VDD^2 when GCLK pulses (the load's energy is not the cell's)
+- CLK pin capacitance = Q_CLK(rise window) / VDD and -Q_CLK(fall window) / VDD (full edge, Miller charge included)
+- E_clk = energy per CLK cycle + C_CLK,rise * VDD^2 (what the clock driver draws from its supply per cycle for the pin); a disabled deck fails if GCLK leaves 0 V by more than 10% of VDD
+- delays 50 % to 50 %, CLK to GCLK, enabled (GATE=1)
+- GATE setup: char/clockgate.py's constraint search, GATE rising and falling, 50 ps on GATE and CLK, 5 fF, at typ and slow (mos_ss, 1.08 V, 125 C)
+- leakage: static power (VDD and inputs held at VDD) at the DC point of each of the 6 states the cell can sit in (CLK=0: IQ = the enable function; CLK=1: IQ = 0 and 1), mean; area = prBoundary
+
+| figure | unit | blat_lgcp_1 | sg13g2_lgcp_1 | ratio | target | verdict | sg13g2_lgcp_1, schematic CDL |
+|---|---|---|---|---|---|---|---|
+| energy per CLK cycle, GATE=1 | fJ | 13.8 | 33.5 | 0.412 | - | - | 28.4 |
+| CLK pin capacitance, rising CLK, GATE=1 | fF | 2.87 | 6.80 | 0.422 | - | - | 6.18 |
+| CLK pin capacitance, falling CLK, GATE=1 | fF | 2.82 | 6.74 | 0.418 | - | - | 6.11 |
+| E_clk, enabled (GATE=1) | fJ | 17.9 | 43.3 | 0.414 | <= 0.45x | met | 37.3 |
+| energy per CLK cycle, GATE=0 | fJ | 0.0208 | 18.9 | 0.001 | - | - | 14.6 |
+| CLK pin capacitance, rising CLK, GATE=0 | fF | 2.33 | 6.09 | 0.382 | - | - | 5.52 |
+| CLK pin capacitance, falling CLK, GATE=0 | fF | 2.33 | 6.01 | 0.387 | - | - | 5.44 |
+| E_clk, disabled, CLK running (GATE=0) | fJ | 3.37 | 27.6 | 0.122 | <= 0.12x | NOT MET | 22.6 |
+| CLK->GCLK delay, rising CLK | ps | 137 | 102 | 1.34 | <= 1.05x | NOT MET | 98.3 |
+| CLK->GCLK delay, falling CLK | ps | 127 | 88.5 | 1.44 | <= 1.05x | NOT MET | 85.9 |
+| GATE setup, rise GATE, typ | ps | 321 | 106 | 3.02 | <= 1.50x | NOT MET | - |
+| GATE setup, fall GATE, typ | ps | 34.2 | 59.6 | 0.574 | <= 1.50x | met | - |
+| GATE setup, rise GATE, slow | ps | 503 | 172 | 2.93 | <= 1.50x | NOT MET | - |
+| GATE setup, fall GATE, slow | ps | 55.7 | 89.8 | 0.620 | <= 1.50x | met | - |
+| area (prBoundary) | um^2 | 23.6 | 27.2 | 0.867 | <= 1.00x | met | - |
+| leakage, mean over the states | pW | 148 | 376 | 0.394 | <= 1.00x | met | 376 |
+
+# blat_slgcp_1 beside the kit's sg13g2_slgcp_1
+
+Bench (signoff/clockgate_figures.py; the catalog entry's bench), one for all three columns: typ corner (mos_tt, 1.2 V, 25 C); linear ramps, 50 ps 20-80 %; 5 fF on GCLK; clock period 4 ns (CLK high for half of it). Netlists: blat_slgcp_1 on klayout-pex 2.5D, mode CC, of the built GDS; sg13g2_slgcp_1 extracted with klayout-pex 2.5D, mode CC (flattened out of the kit stdcell GDS at run time); the last column is the kit cell on its schematic netlist (kit CDL), a sanity column only. Pin roles: the catalog (clockgate) and the kit Liberty's clock_gate_*_pin attributes; the enable function (IQ written while CLK = 0) of both cells is GATE=0, SCE=0 -> IQ=0; GATE=0, SCE=1 -> IQ=1; GATE=1, SCE=0 -> IQ=1; GATE=1, SCE=1 -> IQ=1; from the catalog and from the kit statetable, which agree.
+
+Definitions: every deck starts at CLK = 0 with GATE, SCE held, CLK rises, then falls half a period later; a window per half period. Q_VDD, Q_CLK = charge delivered by VDD / the CLK source in a window, less the static current of the state the window ends in times the window length.
+
+- energy per CLK cycle = VDD * Q_VDD(both windows), less C_L * VDD^2 when GCLK pulses (the load's energy is not the cell's)
+- CLK pin capacitance = Q_CLK(rise window) / VDD and -Q_CLK(fall window) / VDD (full edge, Miller charge included)
+- E_clk = energy per CLK cycle + C_CLK,rise * VDD^2 (what the clock driver draws from its supply per cycle for the pin); a disabled deck fails if GCLK leaves 0 V by more than 10% of VDD
+- delays 50 % to 50 %, CLK to GCLK, enabled (GATE=1)
+- GATE setup: char/clockgate.py's constraint search, GATE rising and falling, 50 ps on GATE and CLK, 5 fF, at typ and slow (mos_ss, 1.08 V, 125 C)
+- leakage: static power (VDD and inputs held at VDD) at the DC point of each of the 12 states the cell can sit in (CLK=0: IQ = the enable function; CLK=1: IQ = 0 and 1), mean; area = prBoundary
+
+| figure | unit | blat_slgcp_1 | sg13g2_slgcp_1 | ratio | target | verdict | sg13g2_slgcp_1, schematic CDL |
+|---|---|---|---|---|---|---|---|
+| energy per CLK cycle, GATE=1, SCE=0 | fJ | 13.8 | 33.1 | 0.416 | - | - | 28.1 |
+| CLK pin capacitance, rising CLK, GATE=1, SCE=0 | fF | 2.87 | 6.80 | 0.422 | - | - | 6.18 |
+| CLK pin capacitance, falling CLK, GATE=1, SCE=0 | fF | 2.82 | 6.74 | 0.418 | - | - | 6.11 |
+| E_clk, enabled (GATE=1, SCE=0) | fJ | 17.9 | 42.9 | 0.418 | <= 0.45x | met | 37.0 |
+| energy per CLK cycle, GATE=0, SCE=0 | fJ | 0.0202 | 18.2 | 0.001 | - | - | 14.2 |
+| CLK pin capacitance, rising CLK, GATE=0, SCE=0 | fF | 2.33 | 6.12 | 0.380 | - | - | 5.52 |
+| CLK pin capacitance, falling CLK, GATE=0, SCE=0 | fF | 2.33 | 6.04 | 0.385 | - | - | 5.44 |
+| E_clk, disabled, CLK running (GATE=0, SCE=0) | fJ | 3.37 | 27.0 | 0.125 | <= 0.12x | NOT MET | 22.2 |
+| energy per CLK cycle, GATE=0, SCE=1 | fJ | 13.8 | 33.1 | 0.416 | - | - | 28.1 |
+| CLK pin capacitance, rising CLK, GATE=0, SCE=1 | fF | 2.87 | 6.80 | 0.422 | - | - | 6.18 |
+| CLK pin capacitance, falling CLK, GATE=0, SCE=1 | fF | 2.82 | 6.74 | 0.418 | - | - | 6.11 |
+| E_clk, enabled (GATE=0, SCE=1) | fJ | 17.9 | 42.9 | 0.418 | <= 0.45x | met | 37.0 |
+| CLK->GCLK delay, rising CLK | ps | 137 | 103 | 1.32 | <= 1.05x | NOT MET | 98.3 |
+| CLK->GCLK delay, falling CLK | ps | 127 | 89.3 | 1.43 | <= 1.05x | NOT MET | 85.9 |
+| GATE setup, rise GATE, typ | ps | 325 | 112 | 2.90 | <= 1.50x | NOT MET | - |
+| GATE setup, fall GATE, typ | ps | 79.1 | 111 | 0.711 | <= 1.50x | met | - |
+| GATE setup, rise GATE, slow | ps | 509 | 181 | 2.82 | <= 1.50x | NOT MET | - |
+| GATE setup, fall GATE, slow | ps | 134 | 176 | 0.761 | <= 1.50x | met | - |
+| area (prBoundary) | um^2 | 25.4 | 30.8 | 0.824 | <= 1.00x | met | - |
+| leakage, mean over the states | pW | 152 | 406 | 0.373 | <= 1.00x | met | 406 |
