@@ -735,10 +735,12 @@ def clock_gate_against_liberty(gate, libs):
     """[(what, ours, Liberty's, band)] of our cell beside a Liberty of it (char/clockgate.py:
     another bench, its energy arithmetic VDD/2 * (Q_VDD + Q_VSS - C_L * VDD) per edge, its
     leakage from states written by a transient and settled 100 us) at the bench's slew and
-    load; libs: {corner: Liberty path}. Measured on blat_lgcp_1's CDL against its Liberty from
-    the same CDL: enabled energy +1.5 %, delay +4.4 % / +3.4 % (bilinear between the table's
-    19 and 97 ps slews), setup -0.5 % / +0.3 %, leakage -0.1 %, CLK rise_capacitance (its
-    heavier, enabled state) +0.1 %: bands 5 %, 6 %, 3 %, 2 %, 3 %."""
+    load; libs: {corner: Liberty path}. Measured on the extracted cells against their Liberty
+    from the same netlists (lgcp, slgcp): enabled energy +1.2 %, +1.2 %; delay rise +4.7 %,
+    fall +3.6 % (bilinear between the table's 19 and 97 ps slews); leakage -0.1 %, +0.3 %; CLK
+    rise_capacitance (its heavier, enabled state) +0.03 %; setup -7.1 .. +0.6 % (bilinear on
+    the 19 / 329 / 1263 ps constraint grid, where a setup bends: gate_setup_passes checks it
+    tightly): bands 5 %, 6 %, 2 %, 3 %, 10 %."""
     name, b = gate['cell'], gate['bench']
     f = gate['figures']['ours']
     slew, load = b['slew'] * 1e9, b['load'] * 1e12
@@ -766,7 +768,7 @@ def clock_gate_against_liberty(gate, libs):
         arc = liberty.constraint(lib, name, roles.gate, 'setup_rising')
         for edge in ('rise', 'fall'):
             value = arc.tables[f'{edge}_constraint'].interpolate(slew, slew) * 1e-9
-            out.append((f'setup {edge} {corner}', f[f'setup_{edge}_{corner}'], value, 0.03))
+            out.append((f'setup {edge} {corner}', f[f'setup_{edge}_{corner}'], value, 0.10))
     return out
 
 
