@@ -299,8 +299,9 @@ def target_table(roles):
         rows.append((f'E_clk, {what} ({case_title(held)})', f'e_clk_{case}', limit))
     rows += [('CLK->GCLK delay, rising CLK', 'd_rise', 1.05),
              ('CLK->GCLK delay, falling CLK', 'd_fall', 1.05)]
-    rows += [(f'GATE setup, {edge} GATE, {corner}', f'setup_{edge}_{corner}', 1.5)
-             for corner in CONSTRAINT_CORNERS for edge in ('rise', 'fall')]
+    rows += [(f'GATE setup, {word} GATE, {corner}', f'setup_{edge}_{corner}', 1.5)
+             for corner in CONSTRAINT_CORNERS
+             for edge, word in (('rise', 'rising'), ('fall', 'falling'))]
     rows += [('area (prBoundary)', 'area', 1.0),
              ('leakage, mean over the states', 'leakage', 1.0)]
     return tuple(rows)
@@ -408,7 +409,8 @@ def report_text(m):
            f'its supply per cycle for the pin); a disabled deck fails if {roles.output} leaves '
            f'0 V by more than {HOLD_TOL:.0%} of VDD',
            f'- delays 50 % to 50 %, CLK to {roles.output}, enabled (GATE=1)',
-           '- GATE setup: char/clockgate.py\'s constraint search, GATE rising and falling, '
+           '- GATE setup: char/clockgate.py\'s constraint search (criteria in its docstring '
+           'and the Liberty header), GATE rising and falling, the other inputs at 0, '
            f'{b["slew"] * 1e12:.0f} ps on GATE and CLK, {b["load"] * 1e15:.0f} fF, at typ and '
            'slow (mos_ss, 1.08 V, 125 C)',
            '- leakage: static power (VDD and inputs held at VDD) at the DC point of each of the '

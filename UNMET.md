@@ -55,10 +55,10 @@ The one list of what the brief asks and Blat does not have yet: every primitive,
 | blat_lgcp_1: E_clk, disabled, CLK running (GATE=0) | <= 0.12x sg13g2_lgcp_1 | 3.37 fJ vs 27.6 fJ | 0.122 | 2026-12-17 |
 | blat_lgcp_1: CLK->GCLK delay, rising CLK | <= 1.05x sg13g2_lgcp_1 | 137 ps vs 102 ps | 1.34 | 2026-12-17 |
 | blat_lgcp_1: CLK->GCLK delay, falling CLK | <= 1.05x sg13g2_lgcp_1 | 127 ps vs 88.5 ps | 1.44 | 2026-12-17 |
-| blat_lgcp_1: GATE setup, rise GATE, typ | <= 1.50x sg13g2_lgcp_1 | 321 ps vs 106 ps | 3.02 | 2026-12-17 |
-| blat_lgcp_1: GATE setup, rise GATE, slow | <= 1.50x sg13g2_lgcp_1 | 503 ps vs 172 ps | 2.93 | 2026-12-17 |
+| blat_lgcp_1: GATE setup, rising GATE, typ | <= 1.50x sg13g2_lgcp_1 | 321 ps vs 106 ps | 3.02 | 2026-12-17 |
+| blat_lgcp_1: GATE setup, rising GATE, slow | <= 1.50x sg13g2_lgcp_1 | 503 ps vs 172 ps | 2.93 | 2026-12-17 |
 | blat_slgcp_1: E_clk, disabled, CLK running (GATE=0, SCE=0) | <= 0.12x sg13g2_slgcp_1 | 3.37 fJ vs 27.0 fJ | 0.125 | 2026-12-17 |
 | blat_slgcp_1: CLK->GCLK delay, rising CLK | <= 1.05x sg13g2_slgcp_1 | 137 ps vs 103 ps | 1.32 | 2026-12-17 |
 | blat_slgcp_1: CLK->GCLK delay, falling CLK | <= 1.05x sg13g2_slgcp_1 | 127 ps vs 89.3 ps | 1.43 | 2026-12-17 |
-| blat_slgcp_1: GATE setup, rise GATE, typ | <= 1.50x sg13g2_slgcp_1 | 325 ps vs 112 ps | 2.90 | 2026-12-17 |
-| blat_slgcp_1: GATE setup, rise GATE, slow | <= 1.50x sg13g2_slgcp_1 | 509 ps vs 181 ps | 2.82 | 2026-12-17 |
+| blat_slgcp_1: GATE setup, rising GATE, typ | <= 1.50x sg13g2_slgcp_1 | 325 ps vs 112 ps | 2.90 | 2026-12-17 |
+| blat_slgcp_1: GATE setup, rising GATE, slow | <= 1.50x sg13g2_slgcp_1 | 509 ps vs 181 ps | 2.82 | 2026-12-17 |

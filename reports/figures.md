@@ -117,7 +117,7 @@ Definitions: every deck starts at CLK = 0 with GATE held, CLK rises, then falls 
 - CLK pin capacitance = Q_CLK(rise window) / VDD and -Q_CLK(fall window) / VDD (full edge, Miller charge included)
 - E_clk = energy per CLK cycle + C_CLK,rise * VDD^2 (what the clock driver draws from its supply per cycle for the pin); a disabled deck fails if GCLK leaves 0 V by more than 10% of VDD
 - delays 50 % to 50 %, CLK to GCLK, enabled (GATE=1)
-- GATE setup: char/clockgate.py's constraint search, GATE rising and falling, 50 ps on GATE and CLK, 5 fF, at typ and slow (mos_ss, 1.08 V, 125 C)
+- GATE setup: char/clockgate.py's constraint search (criteria in its docstring and the Liberty header), GATE rising and falling, the other inputs at 0, 50 ps on GATE and CLK, 5 fF, at typ and slow (mos_ss, 1.08 V, 125 C)
 - leakage: static power (VDD and inputs held at VDD) at the DC point of each of the 6 states the cell can sit in (CLK=0: IQ = the enable function; CLK=1: IQ = 0 and 1), mean; area = prBoundary
 
 | figure | unit | blat_lgcp_1 | sg13g2_lgcp_1 | ratio | target | verdict | sg13g2_lgcp_1, schematic CDL |
@@ -132,10 +132,10 @@ Definitions: every deck starts at CLK = 0 with GATE held, CLK rises, then falls 
 | E_clk, disabled, CLK running (GATE=0) | fJ | 3.37 | 27.6 | 0.122 | <= 0.12x | NOT MET | 22.6 |
 | CLK->GCLK delay, rising CLK | ps | 137 | 102 | 1.34 | <= 1.05x | NOT MET | 98.3 |
 | CLK->GCLK delay, falling CLK | ps | 127 | 88.5 | 1.44 | <= 1.05x | NOT MET | 85.9 |
-| GATE setup, rise GATE, typ | ps | 321 | 106 | 3.02 | <= 1.50x | NOT MET | - |
-| GATE setup, fall GATE, typ | ps | 34.2 | 59.6 | 0.574 | <= 1.50x | met | - |
-| GATE setup, rise GATE, slow | ps | 503 | 172 | 2.93 | <= 1.50x | NOT MET | - |
-| GATE setup, fall GATE, slow | ps | 55.7 | 89.8 | 0.620 | <= 1.50x | met | - |
+| GATE setup, rising GATE, typ | ps | 321 | 106 | 3.02 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, typ | ps | 34.2 | 59.6 | 0.574 | <= 1.50x | met | - |
+| GATE setup, rising GATE, slow | ps | 503 | 172 | 2.93 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, slow | ps | 55.7 | 89.8 | 0.620 | <= 1.50x | met | - |
 | area (prBoundary) | um^2 | 23.6 | 27.2 | 0.867 | <= 1.00x | met | - |
 | leakage, mean over the states | pW | 148 | 376 | 0.394 | <= 1.00x | met | 376 |
 
@@ -149,7 +149,7 @@ Definitions: every deck starts at CLK = 0 with GATE, SCE held, CLK rises, then f
 - CLK pin capacitance = Q_CLK(rise window) / VDD and -Q_CLK(fall window) / VDD (full edge, Miller charge included)
 - E_clk = energy per CLK cycle + C_CLK,rise * VDD^2 (what the clock driver draws from its supply per cycle for the pin); a disabled deck fails if GCLK leaves 0 V by more than 10% of VDD
 - delays 50 % to 50 %, CLK to GCLK, enabled (GATE=1)
-- GATE setup: char/clockgate.py's constraint search, GATE rising and falling, 50 ps on GATE and CLK, 5 fF, at typ and slow (mos_ss, 1.08 V, 125 C)
+- GATE setup: char/clockgate.py's constraint search (criteria in its docstring and the Liberty header), GATE rising and falling, the other inputs at 0, 50 ps on GATE and CLK, 5 fF, at typ and slow (mos_ss, 1.08 V, 125 C)
 - leakage: static power (VDD and inputs held at VDD) at the DC point of each of the 12 states the cell can sit in (CLK=0: IQ = the enable function; CLK=1: IQ = 0 and 1), mean; area = prBoundary
 
 | figure | unit | blat_slgcp_1 | sg13g2_slgcp_1 | ratio | target | verdict | sg13g2_slgcp_1, schematic CDL |
@@ -168,9 +168,9 @@ Definitions: every deck starts at CLK = 0 with GATE, SCE held, CLK rises, then f
 | E_clk, enabled (GATE=0, SCE=1) | fJ | 17.9 | 42.9 | 0.418 | <= 0.45x | met | 37.0 |
 | CLK->GCLK delay, rising CLK | ps | 137 | 103 | 1.32 | <= 1.05x | NOT MET | 98.3 |
 | CLK->GCLK delay, falling CLK | ps | 127 | 89.3 | 1.43 | <= 1.05x | NOT MET | 85.9 |
-| GATE setup, rise GATE, typ | ps | 325 | 112 | 2.90 | <= 1.50x | NOT MET | - |
-| GATE setup, fall GATE, typ | ps | 79.1 | 111 | 0.711 | <= 1.50x | met | - |
-| GATE setup, rise GATE, slow | ps | 509 | 181 | 2.82 | <= 1.50x | NOT MET | - |
-| GATE setup, fall GATE, slow | ps | 134 | 176 | 0.761 | <= 1.50x | met | - |
+| GATE setup, rising GATE, typ | ps | 325 | 112 | 2.90 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, typ | ps | 79.1 | 111 | 0.711 | <= 1.50x | met | - |
+| GATE setup, rising GATE, slow | ps | 509 | 181 | 2.82 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, slow | ps | 134 | 176 | 0.761 | <= 1.50x | met | - |
 | area (prBoundary) | um^2 | 25.4 | 30.8 | 0.824 | <= 1.00x | met | - |
 | leakage, mean over the states | pW | 152 | 406 | 0.373 | <= 1.00x | met | 406 |
