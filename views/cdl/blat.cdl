@@ -89,8 +89,10 @@ MP5 Q Mb VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
 *   MP1 (CLK) + MP2 (Gb), open only while CLK = 0; cleared to 0 through MN2 (Gb) +
 *   MN1 (nq), open while nq = 1 (CLK = 0, or EN = 0 already): EN never moves while
 *   CLK = 1, so GCLK can neither start nor end inside a CLK high phase.
-*   Keeper, never fighting a write: ENB = !EN (INV3); EN held at 1 by MP4 + MP5 (nq)
-*   while nq = 0, held at 0 by MN4 through the NAND's clock foot MN5 while CLK = 1.
+*   Keeper, never fighting a write: ENB = !EN (INV3); EN held at 1 by MP4 + (MP5 (nq)
+*   or MP10 (Gb)), off only while the clear write is open (nq = 1 and Gb = 1), so it
+*   also completes a set that CLK's rise cut short; EN held at 0 by MN4 through the
+*   NAND's clock foot MN5 while CLK = 1.
 *   NAND: nq = !(CLK & EN), CLK at the foot; INV8: GCLK = !nq.
 * With GATE = 0 only CLK moves: its three gates are the whole clock cost.
 ************************************************************************
@@ -101,20 +103,21 @@ MN0 Gb GATE VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP0 Gb GATE VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * enable write: EN = !Gb while CLK = 0
 MP1 x1 CLK VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP2 EN Gb x1 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP2 EN Gb x1 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MN2 EN Gb x2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MN1 x2 nq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-* keeper: INV3 ENB = !EN; hold 1 (MP4, MP5) and hold 0 (MN4 on the clock foot y)
+* keeper: INV3 ENB = !EN; hold 1 (MP4, MP5 | MP10) and hold 0 (MN4 on the clock foot y)
 MN3 ENB EN VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP3 ENB EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MP4 EN ENB x3 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MP5 x3 nq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP10 x3 Gb VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN4 EN ENB y VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * NAND: nq = !(CLK & EN)
-MP6 nq CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP6 nq CLK VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 MP7 nq EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN6 nq EN y VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
-MN5 y CLK VSS VSS sg13_lv_nmos m=1 w=0.45u l=0.13u ng=1
+MN5 y CLK VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
 * INV8: GCLK = !nq
 MN8 GCLK nq VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
 MP8 GCLK nq VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
@@ -134,20 +137,21 @@ MP9 x0 SCE VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MP0 Gb GATE x0 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * enable write: EN = !Gb while CLK = 0
 MP1 x1 CLK VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP2 EN Gb x1 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP2 EN Gb x1 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MN2 EN Gb x2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MN1 x2 nq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-* keeper: INV3 ENB = !EN; hold 1 (MP4, MP5) and hold 0 (MN4 on the clock foot y)
+* keeper: INV3 ENB = !EN; hold 1 (MP4, MP5 | MP10) and hold 0 (MN4 on the clock foot y)
 MN3 ENB EN VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP3 ENB EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MP4 EN ENB x3 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MP5 x3 nq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP10 x3 Gb VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN4 EN ENB y VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * NAND: nq = !(CLK & EN)
-MP6 nq CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP6 nq CLK VDD VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 MP7 nq EN VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN6 nq EN y VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
-MN5 y CLK VSS VSS sg13_lv_nmos m=1 w=0.45u l=0.13u ng=1
+MN5 y CLK VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
 * INV8: GCLK = !nq
 MN8 GCLK nq VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1
 MP8 GCLK nq VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
