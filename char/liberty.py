@@ -260,12 +260,13 @@ METHOD = """/* Made by Blat's characterizer (char/), ngspice with the kit's PSP 
      pulse (enable 1) or no pulse (enable 0); the max over both.
    CLK->GCLK and GCLK power: enable 1; CLK pin power: enable 0 (GCLK stays low); enable pin
      power: CLK low. Leakage per reachable CLK, enable, IQ state (named by GCLK, as the
-     kit's clock gates), each written by a transient.
+     kit's clock gates), each written by a transient, averaged {leak} us after it.
    Well taps: physical only (no pins): area, leakage 0, dont_touch, dont_use. */
 """
 METHOD = METHOD.format(load=num(latch.CONSTRAINT_LOAD * 1e12), res=num(latch.RESOLUTION * 1e12),
                        band=num(latch.PASS_BAND * 100), push=num(latch.PUSH_OUT),
-                       top=num(100 - latch.PASS_BAND * 100), long=num(clockgate.SETTLE * 1e9))
+                       top=num(100 - latch.PASS_BAND * 100), long=num(clockgate.SETTLE * 1e9),
+                       leak=num(clockgate.LEAK_SETTLE * 1e6))
 
 
 def library_text(results, library_name, base=None):

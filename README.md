@@ -124,6 +124,14 @@ typ (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C):
   and `min_pulse_width`, Q power related D and GATE, GATE passive power under `!D&!Q` / `D&Q`,
   D passive power under `!GATE&!Q` / `!GATE&Q`, leakage of the six D, GATE, Q states, a
   `latch (IQ,IQN)` group. The netlist is read by port name (CDL or extracted).
+- `clockgate` (`char/clockgate.py`, `blat_lgcp_1`, `blat_slgcp_1`): the kit's `sg13g2_slgcp_1`
+  structure: `clock_gating_integrated_cell` (`latch_posedge`, `_precontrol` with SCE), a
+  `statetable` with its internal pin `IQ`, GCLK's `state_function` `CLK&IQ`, the
+  `clock_gate_*` pin flags; CLK->GCLK `combinational` positive_unate (enable 1) with GCLK
+  power under `GATE` (`GATE|SCE`), CLK passive power under `!GATE` (`!GATE&!SCE`), GATE and
+  SCE passive power under `!CLK`; GATE and SCE `setup_rising` / `hold_rising` (rise/fall,
+  enable slew x CLK slew on the latch's slews); CLK `min_pulse_width` (rise: high pulse,
+  fall: low pulse); leakage of every reachable CLK, enable, IQ state (named by GCLK).
 - `welltap` (`blat_tap_1`): nothing to simulate; a physical-only cell group (area, leakage 0,
   `dont_touch`, `dont_use`, no pins), the way the kit lists its fill and decap cells, so a
   netlist that holds taps links in OpenSTA and synthesis never picks one.
@@ -131,7 +139,12 @@ typ (mos_tt, 1.2 V, 25 C) and slow (mos_ss, 1.08 V, 125 C):
 One cell from any netlist: `$PYTHON_EXE -m char views/cdl/blat.cdl blat_dlhq_1 blat_dlhq_1
 --corner typ --area A --out F.lib --run-dir D --jobs N`. Others call
 `char.latch.constraint(netlist, subckt, Ports('D', 'GATE', 'Q'), corner, 'setup'|'hold'|'mpw',
-'rise'|'fall', d_slew, gate_slew, load, run_dir)` (seconds) for a kit latch the same way.
+'rise'|'fall', d_slew, gate_slew, load, run_dir)` (seconds) for a kit latch the same way, and
+`char.clockgate.constraint(netlist, subckt, Ports(clk='CLK', gate='GATE', out='GCLK',
+test=None), corner, 'setup'|'hold'|'mpw_high'|'mpw_low', 'rise'|'fall', gate_slew, clk_slew,
+load, run_dir)` for a clock gate (ours or the kit's `sg13g2_lgcp_1` / `sg13g2_slgcp_1`: the
+enable moved is `gate`, every other input is held at 0; `gate='SCE'` for the test pin).
+`char.merge --base views/lib/F.lib` writes a library of JSON results over a committed one.
 
 Latch constraint criteria (also in every Liberty header): Q load 5 fF, times at 50 % VDD,
 resolution 1 ps. Setup: D's edge s before GATE's falling edge passes when Q ends at the new
@@ -141,6 +154,24 @@ falls passes when Q never leaves the old value by more than 10 % of VDD; hold = 
 passing h. Minimum pulse width: a GATE high pulse of width w (50 %-50 %) with D opposite to Q
 passes when Q ends and stays at the new value; the max over D=1, D=0. A latch's stored state
 is written by a transient from the unique DC point at GATE=1 (a DC op cannot pick it).
+
+Clock gate criteria (also in every Liberty header): GCLK load 5 fF, 50 % points, 1 ps;
+every search deck starts at the DC point with CLK low (EN = the enable). A *full pulse*:
+GCLK's 50 % no later than 1.10 x the CLK->GCLK delay of a copy enabled all along in the same
+deck, GCLK reaches 90 % VDD and stays above it to the end of the CLK high phase (0.5 ns after
+the last CLK or enable ramp ended). *No pulse*: GCLK stays below 10 % VDD through it.
+Setup (the enable's edge s before CLK's rising edge): rise passes on a full pulse, fall on no
+pulse. Hold (the edge h after CLK rises): fall (EN was 1) passes on a full pulse, rise (EN
+was 0) on no pulse. Smallest passing s, h. Minimum pulse width, rise_constraint: enabled, a
+CLK high pulse of width w passes when GCLK reaches 90 % and returns below 10 %;
+fall_constraint: the enable moves while CLK is high (0.5 ns before it falls), then a CLK low
+pulse of width w passes when the next high phase has a full pulse (enable 1) or none
+(enable 0): EN is written in the low pulse alone; the max of both. GATE's and SCE's searches
+of a table point share one deck a step. Leakage: each state written by a transient and
+averaged after 100 us: a stack node between two off transistors (blat_lgcp_1's x1) drifts
+back to its DC level through leakage over microseconds (20 ns after the write the current is
+still 4x its DC value); with CLK high a DC op lands in one state set by the enable whatever
+the nodeset on GCLK, so it cannot pick the state either.
 
 Throughput: each search step is one ngspice run holding several copies of the cell, each
 with its own D (or GATE) offset, plus a reference copy; the rounds are counted in advance
