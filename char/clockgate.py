@@ -300,6 +300,9 @@ def leakage_copies(ports, states, vdd):
     pins = enables(ports)
     copies = []
     for clk, *levels, iq in states:
+        if not clk and iq != int(any(levels)):
+            raise CharError(f'state {(clk, *levels, iq)} (CLK, enables, IQ) is not reachable: '
+                            'with CLK low IQ is the enable')
         start = [iq] + [0] * (len(pins) - 1) if clk else levels
         inputs = {ports.clk: wave(vdd, 0, [(t_a, r)] if clk else [])}
         for pin, first, last in zip(pins, start, levels):

@@ -444,3 +444,51 @@ def test_the_whole_library_keeps_the_committed_cells_as_they_are(whole_lib, repo
     assert ('cell', CELL) in ours and ('cell', PLAIN) in ours
     problems = gate.compare(committed, whole_lib)
     assert problems and all(CELL in p or PLAIN in p or 'template' in p for p in problems), problems
+
+
+def test_reader_refuses_a_bad_statetable_and_a_second_enable(lib_file, tmp_path):
+    text = lib_file.read_text()
+    for label, old, new, message in (
+            ('row', 'L L H : - : H,', 'L L : - : H,', 'statetable row'),
+            ('flags', 'clock_gate_test_pin : true;', 'clock_gate_enable_pin : true;',
+             '2 pins with clock_gate_enable_pin')):
+        copy = tmp_path / f'{label}.lib'
+        copy.write_text(text.replace(old, new, 1))
+        with pytest.raises(gate.LibertyError, match=message):
+            (gate.statetable if label == 'row' else gate.clock_gate)(gate.read(copy), CELL)
+
+
+def test_leakage_refuses_an_unreachable_state_and_a_write_that_fails(run, monkeypatch):
+    """CLK low with GATE low holds IQ = 0: IQ = 1 there is refused before any run. A cell
+    whose GCLK ignores the stored state (GCLK = !GATE) fails the level check of the write."""
+    with pytest.raises(characterize.CharError, match='not reachable'):
+        clockgate.leakage_copies(clockgate.Ports(), [(0, 0, 1)], 1.2)
+    folder = spice.prepare(run / 'leak_bad')
+    monkeypatch.setattr(characterize, '_FOLDER', folder)
+    stuck = folder / 'stuck.sp'
+    stuck.write_text(f'.subckt {PLAIN} GCLK CLK GATE VDD VSS\n'
+                     'XN GCLK GATE VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n'
+                     'XP GCLK GATE VDD VDD sg13_lv_pmos w=0.3u l=0.13u\n.ends\n')
+    for source, states in ((catalog.CDL, [(1, 0, 1), (1, 1, 0)]), (stuck, [(1, 0, 0), (1, 1, 1)])):
+        sub = netlist.read(source, PLAIN)
+        (folder / 'net.sp').write_text(sub.text)
+        task = {'subckt': sub.name, 'sub_ports': sub.ports, 'corner': CORNERS['typ'],
+                'netlist_file': str(folder / 'net.sp'), 'ports': clockgate.Ports().__dict__,
+                'name': 'leak', 'key': ('leakage',), 'states': states}
+        if source == stuck:     # GCLK = !GATE: 1 at (CLK 1, GATE 0, IQ 0), 0 at (1, 1, 1)
+            with pytest.raises(characterize.CharError, match=r'state \(1, 0, 0\).*GCLK=1'):
+                clockgate._run_leakage(task)
+        else:
+            assert set(clockgate._run_leakage(task)['currents']) == set(states)
+
+
+def test_merge_over_a_base_of_another_corner_is_refused(result, run, repo):
+    import json
+    from char import merge
+    res = run / 'result.json'
+    res.write_text(json.dumps(result))
+    base = repo / 'views' / 'lib' / f'{LIBRARY}.lib'
+    with pytest.raises(SystemExit, match='not the library blat_slow_1p08V_125C'):
+        merge.main(['--corner', 'slow', '--base', str(base), '--out', str(run / 'x.lib'), str(res)])
+    merge.main(['--corner', 'typ', '--base', str(base), '--out', str(run / 'y.lib'), str(res)])
+    assert set(liberty.groups_of((run / 'y.lib').read_text())) >= set(liberty.groups_of(base.read_text()))
