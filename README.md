@@ -202,6 +202,12 @@ views came out byte for byte as committed); CI (`CI=true HOME=$(mktemp -d) bash 
 fresh clone, installs included) 1453 s wall, 467 tests passed. On all 8 cores the same CI took
 976 s.
 
+The clock gates (`python -m char` on the klayout-pex netlists, `--jobs 2`, the 8-core machine
+shared with other work, load average up to 15): `blat_lgcp_1` 306 ngspice runs a corner, typ
+97 s, slow 104 s; `blat_slgcp_1` 311 runs (GATE's and SCE's searches of a point share a deck),
+typ 144-174 s, slow 171-182 s over two runs. On the hand-written CDL: 102 / 87 s and
+156 / 153 s. With SCE's searches in decks of their own `blat_slgcp_1` took 527 runs, 170 s.
+
 A copy costs about as much ngspice time as starting ngspice (0.1 s a copy and deck, 0.13 s a
 start), so more copies a deck cut runs but not time; the default takes the least time. All
 settings give the same tables within the 1 ps resolution; the largest time step of a search
