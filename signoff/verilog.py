@@ -38,6 +38,18 @@ Latches (catalog kind 'latch', e.g. blat_dlhq_1; the Liberty as LATCH_SPEC.md):
   iverilog -gspecify parses timing checks and ignores them, with the note TIMING_CHECK_NOTE
   once per check; compile_problems() accepts that note and nothing else.
 
+Clock gates (catalog kind 'clockgate', e.g. blat_lgcp_1, blat_slgcp_1; the Liberty contract of
+issue 6): IQ = the catalog's next_state (GATE, or GATE | SCE) latched while CLK = 0.
+  reg IQ;  always @* if (!CLK) IQ = GATE | SCE;  assign GCLK = CLK & IQ;
+  (CLK => GCLK) = (...);             GCLK related CLK, combinational: cell_rise, cell_fall
+  $setup(GATE, posedge CLK, S);      S, H = max(rise_constraint, fall_constraint) of GATE related
+  $hold(posedge CLK, GATE, H);       CLK setup_rising / hold_rising at the point nearest
+                                     TYPICAL_SLEW_NS on both axes, < 0 written 0 (as a latch's);
+                                     the same for the test pin SCE
+  $width(posedge CLK, WH);           WH, WL = CLK min_pulse_width rise_constraint (high pulse),
+  $width(negedge CLK, WL);           fall_constraint (low pulse) at the index_1 point nearest
+                                     TYPICAL_SLEW_NS
+
 Well taps (kind 'welltap', e.g. blat_tap_1): an empty module without ports, as the kit's
 physical-only cells (sg13g2_fill_*, sg13g2_decap_*). The flow does not need it: ORFS's
 final netlist leaves CORE WELLTAP masters out (write_verilog -remove_cells
@@ -164,6 +176,8 @@ def expected_paths(lib, cell):
         return []
     if kind == 'latch':
         return latch_specify(lib, cell)[0]
+    if kind == 'clockgate':
+        return clockgate_specify(lib, cell)[0]
     cell_arcs = liberty.timing_arcs(lib, cell)
     out = []
     for arc in cell_arcs:
@@ -182,12 +196,16 @@ def expected_paths(lib, cell):
 
 
 def expected_checks(lib, cell):
-    """The timing checks the view must hold for a cell (a latch's; none otherwise)."""
-    return latch_specify(lib, cell)[1] if catalog.kind(cell) == 'latch' else []
+    """The timing checks the view must hold for a cell (a latch's or a clock gate's)."""
+    specify = {'latch': latch_specify, 'clockgate': clockgate_specify}.get(catalog.kind(cell))
+    return specify(lib, cell)[1] if specify else []
 
 
 def expected_latch(cell):
-    """(enable condition, 'IQ', data) of the latch's always block, or None."""
+    """(enable condition, 'IQ', data) of the latch's (or clock gate's) always block, or None."""
+    if catalog.kind(cell) == 'clockgate':
+        entry = catalog.cell(cell)['clockgate']
+        return (f'!{entry["clock"]}', 'IQ', function_expr(entry['next_state']))
     if catalog.kind(cell) != 'latch':
         return None
     entry = catalog.cell(cell)['latch']
@@ -347,6 +365,90 @@ def latch_module_text(lib, cell):
     return ''.join(lines)
 
 
+# ================================================================ clock gates
+
+@dataclass
+class ClockGateTiming:
+    """A clock gate's Liberty groups, tables read (signoff.liberty.Table)."""
+    pins: dict           # the catalog's clockgate entry: clock, enable, test, out, next_state
+    path: dict           # out related clock, combinational: cell_rise, cell_fall, *_transition
+    setup: dict          # {enable or test pin: setup_rising tables (rise/fall_constraint)}
+    hold: dict           # {pin: hold_rising tables}
+    width: dict          # {'rise': high pulse, 'fall': low pulse}: clock min_pulse_width (1-D)
+
+
+def clockgate_timing(lib, cell):
+    lib = lib if isinstance(lib, liberty.Group) else liberty.read(lib)
+    pins = catalog.cell(cell)['clockgate']
+    c = liberty.cell(lib, cell)
+    clk = pins['clock']
+    delays = ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')
+    constraints = ('rise_constraint', 'fall_constraint')
+    enables = [p for p in (pins['enable'], pins['test']) if p]
+    mpw = _timing_group(c, clk, clk, 'min_pulse_width')
+    return ClockGateTiming(
+        pins,
+        _tables(lib, _timing_group(c, pins['out'], clk, 'combinational'), delays),
+        {p: _tables(lib, _timing_group(c, p, clk, 'setup_rising'), constraints) for p in enables},
+        {p: _tables(lib, _timing_group(c, p, clk, 'hold_rising'), constraints) for p in enables},
+        {e: liberty.table(lib, mpw, f'{e}_constraint') for e in ('rise', 'fall')})
+
+
+def clockgate_specify(lib, cell):
+    """([Path_], [Check]) of a clock gate, values formatted as written."""
+    t = clockgate_timing(lib, cell)
+    clk, out = t.pins['clock'], t.pins['out']
+    i, j = specify_point(t.path['cell_rise'])
+    paths = [Path_(None, clk, out, *(fmt(t.path[n].values[i][j]) for n in ('cell_rise', 'cell_fall')))]
+    checks = []
+    for p in t.setup:
+        checks += [Check('setup', (p, f'posedge {clk}'), fmt(max(0.0, check_limit(t.setup[p])[0]))),
+                   Check('hold', (f'posedge {clk}', p), fmt(max(0.0, check_limit(t.hold[p])[0])))]
+    for edge, table in (('posedge', t.width['rise']), ('negedge', t.width['fall'])):
+        checks.append(Check('width', (f'{edge} {clk}',),
+                            fmt(table.values[0][nearest(table.index_1, TYPICAL_SLEW_NS)])))
+    return paths, checks
+
+
+def clockgate_module_text(lib, cell):
+    entry = catalog.cell(cell)
+    pins = entry['clockgate']
+    outs, ins = catalog.outputs(cell), catalog.inputs(cell)
+    t = clockgate_timing(lib, cell)
+    enable, target, data = expected_latch(cell)
+    paths, checks = clockgate_specify(lib, cell)
+    i, j = specify_point(t.path['cell_rise'])
+    setup_table = t.setup[pins['enable']]['rise_constraint']
+    ci, cj = constraint_point(setup_table)
+    wi = nearest(t.width['rise'].index_1, TYPICAL_SLEW_NS)
+    raw = ', '.join(f'{kind} {p} {check_limit(getattr(t, kind)[p])[0]:.3f}'
+                    for p in t.setup for kind in ('setup', 'hold'))
+    lines = [f'// {cell}: ' + ', '.join(f'{o} = {entry["function"][o]}' for o in outs)
+             + f'; clock gate {pins["type"]}, IQ = {pins["next_state"]} latched while '
+             f'{pins["clock"]} = 0\n',
+             '`celldefine\n',
+             f'module {cell} ({", ".join(ports(cell))});\n\n',
+             f'\toutput {", ".join(outs)};\n',
+             f'\tinput {", ".join(ins)};\n',
+             f'\treg {target};\n\n',
+             '\t// Function: the enable latch is transparent while the clock is low\n',
+             f'\talways @*\n\t\tif ({enable}) {target} = {data};\n']
+    for o in outs:
+        lines.append(f'\tassign {o} = {function_expr(entry["function"][o])};\n')
+    lines += [f'\n\t// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[{i}] = '
+              f'{t.path["cell_rise"].index_1[i]:g} ns, index_2[{j}] = '
+              f'{t.path["cell_rise"].index_2[j]:g} pF;\n',
+              f'\t// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[{ci}] = '
+              f'{setup_table.index_1[ci]:g} ns, index_2[{cj}] = {setup_table.index_2[cj]:g} ns\n',
+              f'\t//   (Liberty {raw}; a limit < 0 is written 0);\n',
+              f'\t// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint '
+              f'(negedge: low pulse) at index_1[{wi}] = {t.width["rise"].index_1[wi]:g} ns\n',
+              '\tspecify\n']
+    lines += [_path_text(q) for q in paths] + [_check_text(c) for c in checks]
+    lines.append('\tendspecify\n\nendmodule\n`endcelldefine\n')
+    return ''.join(lines)
+
+
 def welltap_module_text(cell):
     return (f'// {cell}: well tie, physical only (no logic, no ports)\n`celldefine\n'
             f'module {cell} ();\nendmodule\n`endcelldefine\n')
@@ -356,6 +458,8 @@ def module_text(lib, cell):
     kind = catalog.kind(cell)
     if kind == 'latch':
         return latch_module_text(lib, cell)
+    if kind == 'clockgate':
+        return clockgate_module_text(lib, cell)
     if kind == 'welltap':
         return welltap_module_text(cell)
     entry = catalog.cell(cell)

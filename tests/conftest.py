@@ -133,15 +133,18 @@ def timing_group(lib_text, cell, pin, related, timing_type):
     return found[0]
 
 
-def edited_latch_lib(lib, out, pin, ttype, edit):
-    """A copy of the Liberty with edit(value) applied to every table value of one latch
-    timing group (by plain text)."""
+def edited_latch_lib(lib, out, pin, ttype, edit, cell=LATCH, related='GATE'):
+    """A copy of the Liberty with edit(value) applied to every table value of one timing
+    group of the latch (or of `cell`, related to `related`), by plain text."""
     text = lib.read_text()
-    group = timing_group(text, LATCH, pin, 'GATE', ttype)
+    group = timing_group(text, cell, pin, related, ttype)
 
     def rows(m):
         return re.sub(r'-?\d+\.?\d*(?:e-?\d+)?', lambda v: f'{edit(float(v.group())):.6g}', m.group())
     changed = re.sub(r'values \(.*?\);', rows, group, flags=re.S)
-    assert changed != group and text.count(group) == 1
-    out.write_text(text.replace(group, changed))
+    body = group_text(text, f'cell ({cell})')
+    pin_body = group_text(body, f'pin ({pin})')
+    assert changed != group and pin_body.count(group) == 1 and body.count(pin_body) == 1
+    assert text.count(body) == 1
+    out.write_text(text.replace(body, body.replace(pin_body, pin_body.replace(group, changed))))
     return out

@@ -246,7 +246,8 @@ def test_iverilog_timing_check_note_is_the_only_message_let_through(run_root, li
     exe = shutil.which('iverilog')
     out = subprocess.run([exe, '-gspecify', '-Wall', '-o', str(run_root / 'verilog' / 'n.vvp'),
                           str(_written(run_root, lib))], capture_output=True, text=True)
-    assert out.stderr.count(verilog.TIMING_CHECK_NOTE) == 3, out.stderr
+    # the latch 3, blat_lgcp_1 4 (GATE setup, hold; two widths), blat_slgcp_1 6 (and SCE)
+    assert out.stderr.count(verilog.TIMING_CHECK_NOTE) == 13, out.stderr
     assert verilog.compile_problems(_written(run_root, lib)) == []
     implicit = _damaged(run_root, lib, 'implicit', 'assign Q = IQ;', 'assign Q = IQ;\n\tassign foo = D;')
     problems = verilog.compile_problems(implicit)
@@ -278,3 +279,189 @@ def test_latch_model_simulates_with_its_delays(run_root, lib):
     assert events[0][1] == '0', events
     assert events[1:] == [(1000 + ps['d_rise'], '1'), (2000 + ps['d_fall'], '0'),
                           (5000 + ps['g_rise'], '1')], events
+
+
+# ---------------------------------------------------------------- the clock gates
+
+GATES = {'blat_lgcp_1': ['GATE'], 'blat_slgcp_1': ['GATE', 'SCE']}     # their enable pins
+
+
+def test_clockgate_modules(run_root, lib):
+    mods = verilog.read_verilog(_written(run_root, lib))
+    assert mods['blat_lgcp_1'].ports == ['GCLK', 'CLK', 'GATE']          # CDL: GCLK CLK GATE VDD VSS
+    assert mods['blat_slgcp_1'].ports == ['GCLK', 'CLK', 'GATE', 'SCE']
+    assert mods['blat_lgcp_1'].latch == [('!CLK', 'IQ', 'GATE')]
+    assert mods['blat_slgcp_1'].latch == [('!CLK', 'IQ', 'GATE | SCE')]
+    for cell in GATES:
+        assert mods[cell].assigns == {'GCLK': 'CLK & IQ'}
+        assert [(p.source, p.dest, p.edge) for p in mods[cell].paths] == [('CLK', 'GCLK', None)]
+
+
+def _clockgate_expected(text, cell):
+    """{'path': (rise, fall), ('setup', pin), ('hold', pin), ('width', 'posedge' / 'negedge'):
+    value} read from the Liberty text with plain regexes, as the view must write them."""
+    out = {}
+    g = timing_group(text, cell, 'GCLK', 'CLK', 'combinational')
+    out['path'] = (f"{_values(g, 'cell_rise')[0][0]:.3f}", f"{_values(g, 'cell_fall')[0][0]:.3f}")
+    for pin in GATES[cell]:
+        for kind in ('setup', 'hold'):
+            g = timing_group(text, cell, pin, 'CLK', f'{kind}_rising')
+            limit = max(_values(g, 'rise_constraint')[0][0], _values(g, 'fall_constraint')[0][0])
+            out[(kind, pin)] = f'{max(0.0, limit):.3f}'
+    g = timing_group(text, cell, 'CLK', 'CLK', 'min_pulse_width')
+    for edge, table in (('posedge', 'rise_constraint'), ('negedge', 'fall_constraint')):
+        out[('width', edge)] = f'{_values(g, table)[0][0]:.3f}'
+    return out
+
+
+def test_clockgate_values_are_the_liberty_table_point(run_root, lib):
+    """(CLK => GCLK) at (0.0186 ns, 0.001 pF); $setup/$hold of GATE and SCE at (0.0186 ns,
+    0.0186 ns), max of rise and fall constraint, < 0 written 0; $width of both CLK levels."""
+    mods = verilog.read_verilog(_written(run_root, lib))
+    for cell, pins in GATES.items():
+        want = _clockgate_expected(lib.read_text(), cell)
+        path = mods[cell].paths[0]
+        assert (path.rise, path.fall) == want['path'], cell
+        checks = {(c.kind, c.args): c.limit for c in mods[cell].checks}
+        expected = {('width', ('posedge CLK',)): want[('width', 'posedge')],
+                    ('width', ('negedge CLK',)): want[('width', 'negedge')]}
+        for pin in pins:
+            expected[('setup', (pin, 'posedge CLK'))] = want[('setup', pin)]
+            expected[('hold', ('posedge CLK', pin))] = want[('hold', pin)]
+        assert checks == expected, cell
+
+
+def test_clockgate_value_just_past_and_halved_fails(run_root, lib):
+    """Each value as written passes (test_written_view_checks_clean); 1 ps more or less, or
+    half of it, is one problem naming it; a missing $width(negedge CLK) is one too."""
+    mods = verilog.read_verilog(_written(run_root, lib))
+    for cell in GATES:
+        path = mods[cell].paths[0]
+        old = f'(CLK => GCLK) = ({path.rise}, {path.fall});'
+        edits = {'path': (old, f'(CLK => GCLK) = ({float(path.rise) / 2:.3f}, {path.fall});')}
+        for k, delta in (('rise+', 0.001), ('fall-', -0.001)):
+            rise, fall = float(path.rise), float(path.fall)
+            rise, fall = (rise + delta, fall) if k == 'rise+' else (rise, fall + delta)
+            edits[f'path {k}'] = (old, f'(CLK => GCLK) = ({rise:.3f}, {fall:.3f});')
+        for c in mods[cell].checks:
+            old = f'${c.kind}({", ".join(c.args)}, {c.limit});'
+            for name, value in (('+1ps', float(c.limit) + 0.001), ('half', float(c.limit) / 2)):
+                if value != float(c.limit):
+                    edits[f'{c.kind} {c.args} {name}'] = (old, old.replace(c.limit, f'{value:.3f}'))
+        for name, (old, new) in edits.items():
+            text = _written(run_root, lib).read_text()
+            start = text.index(f'module {cell} (')
+            bad = run_root / 'verilog' / f'{cell}_edit.v'
+            bad.write_text(text[:start] + text[start:].replace(old, new, 1))
+            problems = verilog.check(lib, bad)
+            assert len(problems) == 1 and cell in problems[0], (cell, name, problems)
+        width = [c for c in mods[cell].checks if c.args == ('negedge CLK',)][0]
+        text = _written(run_root, lib).read_text()
+        start = text.index(f'module {cell} (')
+        gone = run_root / 'verilog' / f'{cell}_no_width.v'
+        gone.write_text(text[:start] + text[start:].replace(
+            f'\t\t$width(negedge CLK, {width.limit});\n', '', 1))
+        problems = verilog.check(lib, gone)
+        assert len(problems) == 1 and 'no $width(negedge CLK' in problems[0], problems
+
+
+def test_clockgate_liberty_edits_fail(run_root, lib):
+    """The check reads the Liberty: its setup halved, or its hold made 200 ps later, fails
+    against the view written from the unchanged one."""
+    view = _written(run_root, lib)
+    for cell, pins in GATES.items():
+        for pin in pins:
+            halved = edited_latch_lib(lib, run_root / 'verilog' / f'{cell}_{pin}_setup.lib', pin,
+                                      'setup_rising', lambda v: v / 2, cell=cell, related='CLK')
+            problems = verilog.check(halved, view)
+            assert len(problems) == 1 and f'$setup({pin}, posedge CLK)' in problems[0], problems
+            later = edited_latch_lib(lib, run_root / 'verilog' / f'{cell}_{pin}_hold.lib', pin,
+                                     'hold_rising', lambda v: v + 0.2, cell=cell, related='CLK')
+            problems = verilog.check(later, view)
+            assert len(problems) == 1 and f'$hold(posedge CLK, {pin})' in problems[0], problems
+
+
+def test_wrong_clockgate_statement_fails(run_root, lib):
+    for name, old, new in (('lgcp_phase', 'if (!CLK) IQ = GATE;', 'if (CLK) IQ = GATE;'),
+                           ('slgcp_no_sce', 'if (!CLK) IQ = GATE | SCE;', 'if (!CLK) IQ = GATE;'),
+                           ('slgcp_and', 'if (!CLK) IQ = GATE | SCE;', 'if (!CLK) IQ = GATE & SCE;')):
+        problems = verilog.check(lib, _damaged(run_root, lib, name, old, new))
+        assert len(problems) == 1 and 'latch statements' in problems[0], problems
+
+
+def _statetable(lib_text, cell):
+    """(inputs, rows [(input levels, next)], state_function) of the cell, plain regexes."""
+    body = group_text(lib_text, f'cell ({cell})')
+    m = re.search(r'statetable \( *"([^"]*)", *"IQ" *\) *\{\s*table : "(.*?)";', body, re.S)
+    rows = []
+    for row in m.group(2).replace('\\', ' ').split(','):
+        levels, state, nxt = (x.split() for x in row.split(':'))
+        assert state == ['-'] and len(nxt) == 1, row
+        rows.append((levels, nxt[0]))
+    function = re.search(r'state_function : "([^"]*)";', body).group(1)
+    return m.group(1).split(), rows, function
+
+
+def _next_iq(rows, inputs, values, iq):
+    """(row index, next IQ) of the first statetable row matching the input levels."""
+    for k, (levels, nxt) in enumerate(rows):
+        if all(x == '-' or x == 'LH'[values[p]] for x, p in zip(levels, inputs)):
+            return k, {'L': 0, 'H': 1, 'N': iq}[nxt]
+    raise AssertionError(f'no statetable row for {values}')
+
+
+def test_clockgate_model_follows_the_statetable(run_root, lib):
+    """iverilog runs each clock gate's model through every statetable row from each stored IQ:
+    IQ written to q (CLK low, GATE = q, the others 0), then every input state reached one pin
+    at a time (CLK raised first where it is high), and a last write; 500 ps after each change IQ (dut.IQ) and
+    GCLK are the statetable's next state and its state_function ('CLK * IQ')."""
+    from char import logic
+    text, view = lib.read_text(), _written(run_root, lib)
+    for cell in GATES:
+        inputs, rows, function = _statetable(text, cell)
+        assert inputs[0] == 'CLK' and sorted(inputs) == sorted(catalog.inputs(cell))
+        assert len(rows) == 2 ** (len(inputs) - 1) + 1     # CLK low: each enable state; high: N
+        values, iq, stmts, want, seen = {p: 0 for p in inputs}, 0, [], [], set()
+
+        def change(pin, level):
+            nonlocal iq
+            values[pin] = level
+            row, nxt = _next_iq(rows, inputs, values, iq)
+            seen.add((row, iq))
+            iq = nxt
+            stmts.append(f'\t\t#1000 {pin} = {level};\n')
+            gclk = logic.evaluate(logic.parse(function), dict(values, IQ=iq))
+            want.append((1000 * len(stmts) + 500, int(gclk), iq))
+
+        def write(q):                                      # CLK low, GATE = q, the others 0
+            for p in inputs:
+                if values[p] != (q if p == 'GATE' else 0):
+                    change(p, q if p == 'GATE' else 0)
+
+        for q in (0, 1):
+            for state in range(2 ** len(inputs)):
+                target = {p: (state >> k) & 1 for k, p in enumerate(inputs)}
+                write(q)
+                for p in (['CLK'] + inputs[1:]) if target['CLK'] else inputs[1:]:
+                    if values[p] != target[p]:
+                        change(p, target[p])
+        write(0)
+        # every row, entered with IQ 0 and with IQ 1 before
+        assert seen == {(r, q) for r in range(len(rows)) for q in (0, 1)}, seen
+        conns = ', '.join(f'.{q}({q})' for q in verilog.ports(cell))
+        tb = run_root / 'verilog' / f'tb_{cell}.v'
+        tb.write_text('`timescale 1ps/1ps\nmodule tb;\n'
+                      f'\treg {", ".join(inputs)};\n\twire GCLK;\n\t{cell} dut ({conns});\n'
+                      '\tinitial begin\n\t\t' + ' '.join(f'{p} = 0;' for p in inputs) + '\n'
+                      + ''.join(stmts) + '\t\t#1000 $finish;\n\tend\n'
+                      '\tinitial begin\n\t\t#1500;\n\t\tforever begin\n'
+                      '\t\t\t$display("S %0d %b %b", $time, GCLK, dut.IQ);\n\t\t\t#1000;\n'
+                      '\t\tend\n\tend\nendmodule\n')
+        vvp = run_root / 'verilog' / f'tb_{cell}.vvp'
+        subprocess.run(['iverilog', '-gspecify', '-s', 'tb', '-o', str(vvp), str(tb), str(view)],
+                       check=True, capture_output=True)
+        run = subprocess.run(['vvp', '-n', str(vvp)], capture_output=True, text=True, check=True)
+        got = {int(w[1]): (w[2], w[3]) for w in
+               (ln.split() for ln in run.stdout.splitlines() if ln.startswith('S '))}
+        for at, gclk, q in want:
+            assert got.get(at) == (str(gclk), str(q)), (cell, at, got.get(at), (gclk, q))
