@@ -18,12 +18,22 @@
   short_rails(cell)                a Metal1 strap from the VSS rail to the VDD rail (LVS)
 
 Each works on a copy (signoff.gds.flat_copy): the source layout is never changed.
+
+Netlist faults (a copy of an extracted or CDL netlist file, written to `out`):
+  clockgate_writes(netlist, cell)  the enable latch's clocked write devices of a clock gate,
+                                   found by connectivity: the set-path PMOS gated by the clock
+                                   (CDL MP1) and the clear-path NMOS gated by nq (CDL MN1)
+  wrong_phase_latch(netlist, cell, out, moved)  one or both of them gated on the wrong phase
+                                   (the clear path by CLK, the set path by nq; sim sweep)
 """
+from dataclasses import dataclass
+from pathlib import Path
+
 import klayout.db as db
 
-from blat import tech
+from blat import catalog, tech
 from blat.cells import dlhq
-from signoff import lef
+from signoff import lef, pex
 
 
 def _li(cell, layer):
@@ -215,3 +225,86 @@ def short_rails(cell):
     box = db.Box(x - half, RAIL_Y['VSS'], x + half, RAIL_Y['VDD'])
     cell.shapes(_li(cell, tech.Metal1)).insert(box)
     return box
+
+
+# ---------------------------------------------------------------- netlist faults
+
+@dataclass
+class ClockGateWrites:
+    """The enable latch's write devices (pex.Device lists: a device may come in fingers)."""
+    set: list            # PMOS, gate = the clock, VDD to x1 (in series with the PMOS of Gb)
+    clear: list          # NMOS, gate = nq, x2 to VSS (in series with the NMOS of Gb)
+    nq: str              # !(CLK & EN): the other PMOS the clock gates drives it (the NAND)
+    en: str              # the latch node both paths write
+
+
+def _other(d, node):
+    """The diffusion node of MOS d that is not `node`, None if neither is."""
+    drain, source = d.nodes[0], d.nodes[2]
+    return source if drain == node else drain if source == node else None
+
+
+def clockgate_writes(netlist, cell):
+    """Find the write devices of a clock gate's enable latch by connectivity alone.
+
+    Clock PMOS with a VDD diffusion: the one whose other node gates nothing is the set path
+    (its node x1 is a series node), the other drives nq. x1 -> the PMOS in series (gate Gb)
+    -> EN; the NMOS on EN gated by Gb -> x2 -> the NMOS from x2 to VSS: the clear path, whose
+    gate must be nq."""
+    clk = catalog.cell(cell)['clockgate']['clock']
+    devs = pex.devices(netlist, cell)
+    gates = {d.nodes[1] for d in devs}
+    pmos = [d for d in devs if d.model.endswith('pmos')]
+    nmos = [d for d in devs if d.model.endswith('nmos')]
+    clocked = [(d, _other(d, 'VDD')) for d in pmos if d.nodes[1] == clk and _other(d, 'VDD')]
+    sets = [d for d, node in clocked if node not in gates]
+    nqs = {node for d, node in clocked if node in gates}
+    x1 = {_other(d, 'VDD') for d in sets}
+    if not sets or len(x1) != 1 or len(nqs) != 1:
+        raise ValueError(f'{netlist}: {cell}: clock PMOS on VDD {[d.name for d, _ in clocked]} '
+                         'are not one set path (a series node) and one NAND (nq)')
+    x1, nq = x1.pop(), nqs.pop()
+    series = [d for d in pmos if d not in sets and _other(d, x1)]
+    ens = {_other(d, x1) for d in series}
+    gbs = {d.nodes[1] for d in series}
+    if not series or len(ens) != 1 or len(gbs) != 1:
+        raise ValueError(f'{netlist}: {cell}: no single PMOS in series with the set path')
+    en, gb = ens.pop(), gbs.pop()
+    writers = [d for d in nmos if d.nodes[1] == gb and _other(d, en)]
+    x2 = {_other(d, en) for d in writers}
+    if not writers or len(x2) != 1:
+        raise ValueError(f'{netlist}: {cell}: no single NMOS writing {en} from {gb}')
+    x2 = x2.pop()
+    clears = [d for d in nmos if d not in writers and _other(d, x2) == 'VSS']
+    if not clears or {d.nodes[1] for d in clears} != {nq}:
+        raise ValueError(f'{netlist}: {cell}: the clear path from {x2} to VSS '
+                         f'{[(d.name, d.nodes[1]) for d in clears]} is not gated by nq {nq}')
+    return ClockGateWrites(sets, clears, nq, en)
+
+
+def wrong_phase_latch(netlist, cell, out, moved=('set', 'clear')):
+    """Planted fault: a copy of the clock gate with the enable latch's write devices on the
+    wrong clock phase. 'clear': the clear-path NMOS gated by CLK instead of nq, so EN is
+    cleared while CLK = 1 (GATE falling in a high phase cuts GCLK short); 'set': the set-path
+    PMOS gated by nq instead of CLK, so EN is set only while nq = 0 (CLK = 1 and EN = 1
+    already). Both (the default): the two gates swapped. Returns out."""
+    w = clockgate_writes(netlist, cell)
+    clk = catalog.cell(cell)['clockgate']['clock']
+    gate = {}
+    if 'set' in moved:
+        gate.update({d.name: w.nq for d in w.set})
+    if 'clear' in moved:
+        gate.update({d.name: clk for d in w.clear})
+    sub = pex.read_subckt(netlist, cell)
+    lines = []
+    for line in sub.lines:
+        words = line.split()
+        if words[0] in gate:
+            words[2] = gate[words[0]]
+        lines.append(' '.join(words))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f'* {cell} with its enable latch written on the wrong clock phase ({", ".join(moved)}; '
+                   f'planted fault), from {netlist}\n.SUBCKT {sub.name} {" ".join(sub.ports)}\n'
+                   + '\n'.join(lines) + f'\n.ENDS {sub.name}\n')
+    return out

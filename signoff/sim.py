@@ -1,5 +1,6 @@
 """Gate 3: the EXTRACTED netlist of each logic row cell, simulated with ngspice, must do
-what its Verilog model does, at typ and slow; a latch must also hold statically at slow.
+what its Verilog model does, at typ and slow; a latch must also hold statically at slow; a
+clock gate's GCLK must follow the model with no glitch at any phase of its enable's edges.
 
 Stimulus (one long PWL per input, one ngspice run per cell per corner):
   the inputs start at all 0, then walk an Eulerian circuit of the input hypercube: each
@@ -43,12 +44,54 @@ Static hold (latches, at HOLD_CORNER slow, 1.08 V 125 C; key (cell, 'hold')): tw
   (one contact, signoff.damage.keeper_cut) Mb floats after the D=0 write: Q starts 0.49 V off
   and ends at VDD (see tests/test_sim_latch.py).
 
+Clock gates (catalog kind 'clockgate': CLK, the enable GATE, the test pin SCE, GCLK): the phase
+sweep, one transient per (cell, corner, swept pin), GATE swept with SCE held 0 and SCE swept
+with GATE held 0. CLK runs at the catalog bench's period T (4 ns), 50 % duty, every edge a
+linear ramp of the Liberty index_1 slew nearest 50 ps (as above), GCLK loaded with LOAD_PF.
+  Cycles: CG_LEAD_CYCLES disabled ones, then a block of three cycles per phase k (CG_PHASES
+  = 16): the pin rises at phase p_k after the first cycle's CLK rising 50 % point and falls at
+  p_k after the third's, so every block holds a rising edge, a fully enabled cycle, a falling
+  edge and (with the next block's start) a disabled cycle; one disabled cycle ends the run.
+  Phases: p_k spread evenly, both ends included, over the part of the cycle outside the
+  capture window: from hold + MARGIN_CONSTRAINT_NS to T - setup - MARGIN_CONSTRAINT_NS,
+  setup and hold the corner Liberty's setup_rising / hold_rising of the swept pin related CLK
+  at the stimulus slew on both axes (max of rise and fall constraint, < 0 taken as 0).
+  No edge lies inside a window: there the cell's response is the Liberty's to bound, and a
+  metastable latch may answer late there (the CDL at slow: GATE rising 240 ps before CLK
+  gives a pulse 776 ps late, 220 ps before none). So the window's edges are themselves
+  tested: a Liberty setup or hold too short puts an edge inside the real window and fails.
+The expected GCLK is the Verilog model's (iverilog on the same stimulus, each input switching
+at its 50 % point), sampled in the middle of every CLK high phase (the cycle's pulse: 1 or 0)
+and low phase (must be 0). ngspice writes GCLK at every time point (wrdata). Rules, each
+checked (judge_sweep; levels as above: LEVEL_FRACTION of VDD):
+  1. an excursion of GCLK above 10 % VDD belongs to the cycle whose CLK ramp starts last
+     before it, and it may only happen in a cycle where the model pulses, ending by CLK's
+     falling 50 % point + the corner Liberty's CLK->GCLK delay + 2 transitions + MARGIN_NS:
+     elsewhere (wherever the model holds 0) GCLK stays below 10 % VDD; one excursion a cycle;
+  2. every cycle where the model pulses has one;
+  3. no runt or notch: each excursion goes above 90 % VDD, and only once (one stay there);
+  4. no short pulse: every stay of GCLK above 50 % VDD lasts at least CLK's high phase
+     (50 %-50 %, T/2) less PULSE_TOL_NS;
+  5. no slow edge: GCLK never stays between 10 % and 90 % VDD longer than MIDRAIL_FACTOR x
+     the corner Liberty's GCLK transition (max of rise/fall_transition, 20-80 %) at the
+     stimulus slew and LOAD_PF.
+  Also a problem: the model giving anything but 0/1 at a high-phase sample or 0 at a low one.
+Planted faults (signoff.damage.wrong_phase_latch on the extracted netlist, the enable latch's
+  write devices found by connectivity; tests/test_sim_clockgate.py): 'swap', the set-path
+  PMOS gated by nq and the clear-path NMOS by CLK, leaves EN never set (no GCLK pulse at
+  all); 'clear', only the clear-path NMOS gated by CLK, clears EN while CLK is high, so a
+  GATE falling in a high phase cuts GCLK short (short pulses, a runt). Both fail the sweep.
+
 API: check_cell(netlist, cell, corner, run_dir, typ_lib, slow_lib, verilog) -> problems
      simulate_cell(...) -> CellRun (samples with times, levels, expected values)
      hold_test(netlist, cell, run_dir) -> HoldRun (per written value: Q min, max, excursion);
          judge_hold(run, bound_fraction) -> problems
-     simulate_all / check_all({cell: netlist}, run_dir, jobs, ...): every cell x corner and
-         every latch's hold test, `jobs` at once, each in run_dir/CELL_CORNER
+     simulate_sweep(netlist, cell, corner, pin, run_dir, ...) -> SweepRun (GCLK waveform,
+         figures: pulses, shortest_ns, lowest_peak_v, longest_midrail_ns; problems);
+         judge_sweep(run, pulse_tol_ns, midrail_factor, level_fraction) -> (problems, figures)
+     simulate_all / check_all({cell: netlist}, run_dir, jobs, ...): every cell x corner,
+         every latch's hold test and every clock gate's sweeps, `jobs` at once, each in
+         run_dir/CELL_CORNER (CELL_hold, CELL_CORNER_PIN)
   A netlist is an extracted file or a CDL: the cell's subckt is read with char.netlist.
 CLI: $PYTHON_EXE -m signoff.sim RUN_DIR CELL=NETLIST [CELL=NETLIST ...]
          [--corners typ slow] [--jobs 2] [--typ-lib L] [--slow-lib L] [--verilog V]
@@ -61,6 +104,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from blat import catalog, kit
 from char import bench, corners, logic, spice
@@ -94,6 +139,11 @@ HOLD_TOGGLE_NS = 1000.0       # ... for this long (100 periods, 200 edges)
 HOLD_BOUND_FRACTION = 0.01    # pass: Q within 1 % of VDD of its rail over the whole window
 HOLD_MAX_STEP_NS = 0.010      # ngspice's largest step: Q's excursion within 1 % of a 2 ps run
 TRAN_MAX_STEP_NS = 0.005
+# Clock gates: the phase sweep (see the module text)
+CG_PHASES = 16                # edges of the swept pin a direction, evenly over the clock cycle
+CG_LEAD_CYCLES = 2            # disabled cycles before the first swept edge
+PULSE_TOL_NS = 0.100          # a GCLK pulse (50 %-50 %) lasts >= CLK's high phase less this
+MIDRAIL_FACTOR = 3.0          # GCLK stays between 10 % and 90 % VDD <= this x its transition
 IVERILOG, VVP = 'iverilog', 'vvp'
 
 
@@ -372,7 +422,9 @@ def cell_netlist(path, cell, folder):
     return out, sub.ports
 
 
-def deck_text(cell, netlist_file, port_list, corner_name, p):
+def deck_text(cell, netlist_file, port_list, corner_name, p, waveform=None):
+    """The deck of a Plan: .meas of every sample, or (waveform: a file name) the outputs and
+    inputs written by wrdata at every time point instead."""
     c = corners.corner(corner_name)
     vdd = c['voltage']
     nets = {q: q.lower() for q in p.inputs + p.outputs}
@@ -397,6 +449,11 @@ def deck_text(cell, netlist_file, port_list, corner_name, p):
         lines.append(f'Cload_{o.lower()} {o.lower()} 0 {LOAD_PF * 1e-12:g}\n')
     # run a little past the end: `find ... at=` fails exactly at the final time point
     lines.append(f'.tran 1e-12 {(p.stop_ns + 0.05) * 1e-9:.6e} 0 {TRAN_MAX_STEP_NS * 1e-9:g}\n')
+    if waveform:
+        vectors = ' '.join(f'v({q.lower()})' for q in p.outputs + p.inputs)
+        lines.append(f'.control\nrun\nset wr_singlescale\nwrdata {waveform} {vectors}\n'
+                     'echo "done = 1"\n.endc\n.end\n')
+        return ''.join(lines)
     for s in p.samples:
         lines.append(f'.meas tran m{s.index} find v({s.output.lower()}) at={s.time_ns * 1e-9:.6e}\n')
     lines.append('.end\n')
@@ -590,24 +647,235 @@ def hold_test(netlist, cell, run_dir, corner=HOLD_CORNER, bound_fraction=HOLD_BO
     return run
 
 
+# ---------------------------------------------------------------- clock gates: the phase sweep
+
+@dataclass
+class Sweep:
+    """The phase sweep of one enable pin of a clock gate (see the module text), times in ns."""
+    cell: str
+    pin: str                      # the swept pin (GATE, or SCE with GATE held 0)
+    plan: Plan                    # stimulus; samples: the model's GCLK mid-high, mid-low a cycle
+    rises: list                   # CLK rising 50 % time of each cycle
+    high_ns: float                # CLK high phase, 50 %-50 %
+    phases: list                  # the swept edges' offsets after a CLK rising 50 %
+    edges: list                   # (phase index, 'rise'/'fall', 50 % time) of the swept pin
+    window: tuple                 # (setup, hold) + margin: no swept edge within them of a CLK rise
+    after_ns: float               # CLK fall 50 % -> GCLK surely below 10 % (Liberty + margin)
+    transition_ns: float          # GCLK's Liberty transition (max rise/fall) at slew and load
+
+
+def sweep_pins(cell):
+    """The pins a clock gate's sweep moves: its enable, then its test pin if it has one."""
+    entry = catalog.cell(cell)['clockgate']
+    return [q for q in (entry['enable'], entry['test']) if q]
+
+
+def sweep_plan(cell, lib_path, pin, phases=CG_PHASES):
+    """Stimulus and model samples of the sweep of `pin`, timed from one corner's Liberty."""
+    if catalog.kind(cell) != 'clockgate':
+        raise SimError(f'{cell} is a {catalog.kind(cell)} cell: no clock gate sweep')
+    if pin not in sweep_pins(cell):
+        raise SimError(f'{cell}: {pin} is not an enable or test pin ({sweep_pins(cell)})')
+    t = verilog.clockgate_timing(liberty.read(lib_path), cell)
+    clk, out = t.pins['clock'], t.pins['out']
+    axis = t.path['cell_rise'].index_1
+    slew = axis[verilog.nearest(axis, SLEW_TARGET_NS)]
+    ramp = slew / (bench.SLEW_HIGH - bench.SLEW_LOW)
+    period = catalog.cell(cell)['bench']['period'] * 1e9
+    cycles = CG_LEAD_CYCLES + 3 * phases + 1
+    rises = [FIRST_RAMP_NS + ramp / 2 + m * period for m in range(cycles)]
+    events = []                   # (50 % time, pin)
+    for m in range(cycles):
+        events += [(rises[m], clk), (rises[m] + period / 2, clk)]
+
+    def limit(tables):
+        return max(0.0, max(tables[f'{e}_constraint'].interpolate(slew, slew)
+                            for e in ('rise', 'fall')))
+    window = (limit(t.setup[pin]) + MARGIN_CONSTRAINT_NS, limit(t.hold[pin]) + MARGIN_CONSTRAINT_NS)
+    first, last = window[1], period - window[0]
+    if last <= first:
+        raise SimError(f'{cell} {pin}: the Liberty setup/hold window {window} ns leaves no room '
+                       f'in the {period:g} ns cycle')
+    offsets = [first + k * (last - first) / (phases - 1) for k in range(phases)]
+    edges = []
+    for k, phase in enumerate(offsets):
+        start = CG_LEAD_CYCLES + 3 * k
+        for edge, m in (('rise', start), ('fall', start + 2)):
+            edges.append((k, edge, rises[m] + phase))
+            events.append((edges[-1][2], pin))
+    state = {q: 0 for q in catalog.inputs(cell)}
+    steps = []
+    for t50, q in sorted(events):
+        steps.append((q, dict(state), t50 - ramp / 2))
+        state[q] ^= 1
+    samples = []
+    for m, r in enumerate(rises):
+        for kind, at in (('high', r + period / 4), ('low', r + 3 * period / 4)):
+            samples.append(Sample(len(samples), at, kind, m, out, f'cycle {m} {kind}'))
+    trans = max(t.path[k].interpolate(slew, LOAD_PF) for k in ('rise_transition', 'fall_transition'))
+    p = Plan(catalog.inputs(cell), [out], slew, ramp, period, steps, samples,
+             rises[-1] + period - ramp / 2)
+    return Sweep(cell, pin, p, rises, period / 2, offsets, edges, window,
+                 _after_offset(t.path, slew, LOAD_PF), trans)
+
+
+@dataclass
+class SweepRun:
+    sweep: Sweep
+    corner: str
+    vdd: float
+    time_ns: object = None        # numpy arrays of the GCLK waveform
+    volts: object = None
+    figures: dict = field(default_factory=dict)   # judge_sweep's measures
+    problems: list = field(default_factory=list)
+
+
+def _intervals(t, v, lo, hi=math.inf):
+    """[(start, end)] of each stay of the waveform strictly between lo and hi, its ends at the
+    linear crossings (a segment may cross the whole band between two time points)."""
+    def state(x):
+        return 0 if x <= lo else 2 if x >= hi else 1
+
+    out, start = [], (t[0] if state(v[0]) == 1 else None)
+    for i in range(1, len(t)):
+        s0, s1 = state(v[i - 1]), state(v[i])
+        if s0 == s1:
+            continue
+
+        def cross(x):
+            return t[i - 1] + (x - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+        if s0 == 1:
+            out.append((start, cross(lo if s1 == 0 else hi)))
+            start = None
+        elif s1 == 1:
+            start = cross(lo if s0 == 0 else hi)
+        else:
+            out.append((cross(lo), cross(hi)) if s0 == 0 else (cross(hi), cross(lo)))
+    if start is not None:
+        out.append((start, t[-1]))
+    return out
+
+
+def judge_sweep(run, pulse_tol_ns=PULSE_TOL_NS, midrail_factor=MIDRAIL_FACTOR,
+                level_fraction=LEVEL_FRACTION):
+    """(problems, figures) of a SweepRun's GCLK waveform against the model's samples (see the
+    module text for the rules)."""
+    s, p = run.sweep, run.sweep.plan
+    t, v = np.asarray(run.time_ns), np.asarray(run.volts)
+    lo, hi, half = level_fraction * run.vdd, (1 - level_fraction) * run.vdd, run.vdd / 2
+    where = f'{s.cell} {run.corner} {s.pin} sweep'
+    problems = []
+    model = {(x.step, x.kind): x.expected for x in p.samples}
+    for m in range(len(s.rises)):
+        if model[(m, 'high')] not in ('0', '1') or model[(m, 'low')] != '0':
+            problems.append(f'{where}: cycle {m}: the Verilog model gives GCLK '
+                            f'{model[(m, "high")]!r} (CLK high), {model[(m, "low")]!r} (CLK low)')
+    pulses = {}
+    shortest, lowest = math.inf, math.inf
+    halves = _intervals(t, v, half)
+    highs = _intervals(t, v, hi)
+    for start, end in _intervals(t, v, lo):
+        peak = float(v[(t >= start) & (t <= end)].max())
+        # every stay above 50 % is a pulse; the excursion's width is its shortest one
+        width = min((b - a for a, b in halves if start <= a <= end), default=0.0)
+        tops = sum(start <= a <= end for a, _ in highs)
+        m = max([c for c, r in enumerate(s.rises) if r - p.ramp_ns / 2 <= start], default=-1)
+        shortest, lowest = min(shortest, width), min(lowest, peak)
+        what = f'GCLK above {lo:.3f} V from {start:.3f} to {end:.3f} ns (peak {peak:.3f} V, ' \
+               f'{width * 1e3:.0f} ps wide at 50 %)'
+        if m < 0 or model[(m, 'high')] != '1' or end > s.rises[m] + s.high_ns + s.after_ns:
+            problems.append(f'{where}: {what} where the model holds GCLK 0 (cycle {m})')
+        if m in pulses:
+            problems.append(f'{where}: {what}: a second GCLK pulse in cycle {m}')
+        pulses[m] = width
+        if peak < hi or tops != 1:
+            problems.append(f'{where}: {what}: a runt or a notch (needs one stay >= {hi:.3f} V, '
+                            f'has {tops})')
+        if width < s.high_ns - pulse_tol_ns:
+            problems.append(f'{where}: {what}: shorter than CLK high {s.high_ns * 1e3:.0f} ps less '
+                            f'{pulse_tol_ns * 1e3:.0f} ps')
+    for m in range(len(s.rises)):
+        if model[(m, 'high')] == '1' and m not in pulses:
+            problems.append(f'{where}: cycle {m}: no GCLK pulse where the model has one')
+    longest = 0.0
+    bound = midrail_factor * s.transition_ns
+    for start, end in _intervals(t, v, lo, hi):
+        longest = max(longest, end - start)
+        if end - start > bound:
+            problems.append(f'{where}: GCLK between {lo:.3f} and {hi:.3f} V from {start:.3f} to '
+                            f'{end:.3f} ns ({(end - start) * 1e3:.1f} ps, bound {bound * 1e3:.1f} '
+                            f'ps = {midrail_factor:g} x {s.transition_ns * 1e3:.1f} ps)')
+    figures = {'pulses': len(pulses), 'shortest_ns': shortest, 'lowest_peak_v': lowest,
+               'longest_midrail_ns': longest, 'model_pulses': sum(model[(m, 'high')] == '1'
+                                                                   for m in range(len(s.rises)))}
+    return problems, figures
+
+
+def simulate_sweep(netlist, cell, corner, pin, run_dir, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
+                   verilog_path=VERILOG):
+    """The phase sweep of `pin` at one corner: ngspice on the netlist, iverilog on the model;
+    SweepRun judged."""
+    kit.root()
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise SimError(f'netlist not found: {netlist}')
+    c = corners.corner(corner)
+    folder = Path(run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    s = sweep_plan(cell, _lib_for(corner, typ_lib, slow_lib), pin)
+    run = SweepRun(s, corner, c['voltage'])
+    expected = run_verilog(cell, s.plan, verilog_path, folder)
+    for x in s.plan.samples:
+        x.expected = expected.get(x.index, 'missing')
+    data = folder / 'gclk.dat'
+    data.unlink(missing_ok=True)
+    try:
+        sub_file, port_list = cell_netlist(netlist, cell, folder)
+        deck = deck_text(cell, sub_file, port_list, corner, s.plan, waveform=data.name)
+        spice.run(deck, f'{cell}_{corner}_{pin}', folder, expect=['done'])
+    except (SimError, spice.SpiceError) as e:
+        run.problems.append(f'{cell} {corner} {pin} sweep: simulation failed: {e}')
+        return run
+    cols = np.loadtxt(data, unpack=True)
+    run.time_ns, run.volts = cols[0] * 1e9, cols[1]
+    run.problems, run.figures = judge_sweep(run)
+    lines = [f'# {cell} {corner} {pin} sweep: VDD {run.vdd} V, period {s.plan.period_ns:g} ns, '
+             f'slew {s.plan.slew_ns} ns, load {LOAD_PF} pF, window -{s.window[0] * 1e3:.0f}/'
+             f'+{s.window[1] * 1e3:.0f} ps about each CLK rise',
+             '# ' + ', '.join(f'{k} {v:.4g}' for k, v in run.figures.items()),
+             '# phase edge t50_ns']
+    lines += [f'{k} {e} {t50:.4f}' for k, e, t50 in s.edges]
+    lines += [f'# PROBLEM {q}' for q in run.problems]
+    (folder / 'sweep.txt').write_text('\n'.join(lines) + '\n')
+    return run
+
+
 def simulate_all(netlists, run_dir, jobs, corners_=CORNERS, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
                  verilog=VERILOG):
-    """simulate_cell for every (cell, corner), and hold_test (key (cell, 'hold')) for every
-    latch, `jobs` at once, each in run_dir/CELL_CORNER (run_dir/CELL_hold).
+    """simulate_cell for every (cell, corner), hold_test (key (cell, 'hold')) for every
+    latch and simulate_sweep (key (cell, 'CORNER_PIN')) for every clock gate's sweep pin,
+    `jobs` at once, each in run_dir/CELL_CORNER (run_dir/CELL_hold, run_dir/CELL_CORNER_PIN).
 
     Threads only wait here: each ngspice / vvp is its own process with one thread.
     """
     run_dir = Path(run_dir)
     for cell in netlists:
-        if catalog.kind(cell) not in ('combinational', 'latch'):
+        if catalog.kind(cell) not in ('combinational', 'latch', 'clockgate'):
             raise SimError(f'{cell} is a {catalog.kind(cell)} cell: no logic to simulate')
-    tasks = [(cell, corner) for cell in netlists for corner in corners_]
+    gates = [c for c in netlists if catalog.kind(c) == 'clockgate']
+    tasks = [(cell, corner) for cell in netlists for corner in corners_ if cell not in gates]
     tasks += [(cell, 'hold') for cell in netlists if catalog.kind(cell) == 'latch']
+    tasks += [(cell, f'{corner}_{pin}') for cell in gates for corner in corners_
+              for pin in sweep_pins(cell)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {}
         for cell, corner in tasks:
             folder = run_dir / f'{cell}_{corner}'
-            if corner == 'hold':
+            if cell in gates:
+                at, pin = corner.split('_')
+                futures[(cell, corner)] = pool.submit(simulate_sweep, netlists[cell], cell, at,
+                                                      pin, folder, typ_lib, slow_lib, verilog)
+            elif corner == 'hold':
                 futures[(cell, corner)] = pool.submit(hold_test, netlists[cell], cell, folder)
             else:
                 futures[(cell, corner)] = pool.submit(simulate_cell, netlists[cell], cell, corner,
@@ -650,6 +918,10 @@ def main(argv=None):
     for (cell, corner), run in runs.items():
         problems = run.problems
         detail = ''
+        if isinstance(run, SweepRun) and run.figures:
+            f = run.figures
+            detail = (f' ({f["pulses"]} GCLK pulses, shortest {f["shortest_ns"] * 1e3:.1f} ps, '
+                      f'longest mid-rail {f["longest_midrail_ns"] * 1e3:.1f} ps)')
         if isinstance(run, HoldRun) and run.cases:
             detail = ' (Q off its rail: ' + ', '.join(
                 f'D={k} {m["excursion"] * 1e3:.3f} mV' for k, m in sorted(run.cases.items())) + \
