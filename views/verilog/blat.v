@@ -72,6 +72,64 @@ module blat_dlhq_1 (Q, D, GATE);
 endmodule
 `endcelldefine
 
+// blat_lgcp_1: GCLK = CLK&IQ; clock gate latch_posedge, IQ = GATE latched while CLK = 0
+`celldefine
+module blat_lgcp_1 (GCLK, CLK, GATE);
+
+	output GCLK;
+	input CLK, GATE;
+	reg IQ;
+
+	// Function: the enable latch is transparent while the clock is low
+	always @*
+		if (!CLK) IQ = GATE;
+	assign GCLK = CLK & IQ;
+
+	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
+	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
+	//   (Liberty setup GATE 0.247, hold GATE -0.009; a limit < 0 is written 0);
+	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
+	specify
+		(CLK => GCLK) = (0.081, 0.076);
+		$setup(GATE, posedge CLK, 0.247);
+		$hold(posedge CLK, GATE, 0.000);
+		$width(posedge CLK, 0.107);
+		$width(negedge CLK, 0.234);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// blat_slgcp_1: GCLK = CLK&IQ; clock gate latch_posedge_precontrol, IQ = GATE|SCE latched while CLK = 0
+`celldefine
+module blat_slgcp_1 (GCLK, CLK, GATE, SCE);
+
+	output GCLK;
+	input CLK, GATE, SCE;
+	reg IQ;
+
+	// Function: the enable latch is transparent while the clock is low
+	always @*
+		if (!CLK) IQ = GATE | SCE;
+	assign GCLK = CLK & IQ;
+
+	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
+	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
+	//   (Liberty setup GATE 0.250, hold GATE -0.039, setup SCE 0.253, hold SCE -0.048; a limit < 0 is written 0);
+	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
+	specify
+		(CLK => GCLK) = (0.081, 0.076);
+		$setup(GATE, posedge CLK, 0.250);
+		$hold(posedge CLK, GATE, 0.000);
+		$setup(SCE, posedge CLK, 0.253);
+		$hold(posedge CLK, SCE, 0.000);
+		$width(posedge CLK, 0.107);
+		$width(negedge CLK, 0.234);
+	endspecify
+
+endmodule
+`endcelldefine
+
 // blat_tap_1: well tie, physical only (no logic, no ports)
 `celldefine
 module blat_tap_1 ();
