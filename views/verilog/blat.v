@@ -87,14 +87,14 @@ module blat_lgcp_1 (GCLK, CLK, GATE);
 
 	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
 	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
-	//   (Liberty setup GATE 0.247, hold GATE -0.009; a limit < 0 is written 0);
+	//   (Liberty setup GATE 0.312, hold GATE -0.018; a limit < 0 is written 0);
 	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
 	specify
-		(CLK => GCLK) = (0.081, 0.076);
-		$setup(GATE, posedge CLK, 0.247);
+		(CLK => GCLK) = (0.100, 0.091);
+		$setup(GATE, posedge CLK, 0.312);
 		$hold(posedge CLK, GATE, 0.000);
-		$width(posedge CLK, 0.107);
-		$width(negedge CLK, 0.234);
+		$width(posedge CLK, 0.126);
+		$width(negedge CLK, 0.291);
 	endspecify
 
 endmodule
@@ -115,16 +115,16 @@ module blat_slgcp_1 (GCLK, CLK, GATE, SCE);
 
 	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
 	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
-	//   (Liberty setup GATE 0.250, hold GATE -0.039, setup SCE 0.253, hold SCE -0.048; a limit < 0 is written 0);
+	//   (Liberty setup GATE 0.315, hold GATE -0.059, setup SCE 0.316, hold SCE -0.063; a limit < 0 is written 0);
 	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
 	specify
-		(CLK => GCLK) = (0.081, 0.076);
-		$setup(GATE, posedge CLK, 0.250);
+		(CLK => GCLK) = (0.100, 0.091);
+		$setup(GATE, posedge CLK, 0.315);
 		$hold(posedge CLK, GATE, 0.000);
-		$setup(SCE, posedge CLK, 0.253);
+		$setup(SCE, posedge CLK, 0.316);
 		$hold(posedge CLK, SCE, 0.000);
-		$width(posedge CLK, 0.107);
-		$width(negedge CLK, 0.234);
+		$width(posedge CLK, 0.126);
+		$width(negedge CLK, 0.291);
 	endspecify
 
 endmodule
