@@ -76,10 +76,10 @@ checked (judge_sweep; levels as above: LEVEL_FRACTION of VDD):
      the corner Liberty's GCLK transition (max of rise/fall_transition, 20-80 %) at the
      stimulus slew and LOAD_PF.
   Also a problem: the model giving anything but 0/1 at a high-phase sample or 0 at a low one.
-  Measured (extracted, icg d101487; the Liberty char published from h-layout 23fd7d5):
-  shortest pulse 1988 ps typ, 1972 ps slow (the last phase, at the setup window's edge);
-  longest mid-rail stay 71.8 ps typ, 113.8 ps slow, 1.5 x the Liberty transition; the
-  lowest pulse top 1.245 V / 1.122 V. All 32 model pulses a sweep, each cell and pin.
+  Measured (extracted, icg d101487, with the Liberty characterized from it): shortest pulse
+  1986 ps typ, 1968 ps slow (the last phase, at the setup window's edge); longest mid-rail
+  stay 72.4 ps typ, 114.6 ps slow, 1.5 x the Liberty transition; the lowest pulse top
+  1.245 V / 1.122 V. All 32 model pulses a sweep, each cell and pin.
 Planted faults (signoff.damage.wrong_phase_latch on the extracted netlist, the enable latch's
   write devices found by connectivity; tests/test_sim_clockgate.py): 'swap', the set-path
   PMOS gated by nq and the clear-path NMOS by CLK, leaves EN never set (no GCLK pulse at

@@ -87,14 +87,14 @@ module blat_lgcp_1 (GCLK, CLK, GATE);
 
 	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
 	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
-	//   (Liberty setup GATE 0.312, hold GATE -0.018; a limit < 0 is written 0);
+	//   (Liberty setup GATE 0.305, hold GATE -0.018; a limit < 0 is written 0);
 	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
 	specify
 		(CLK => GCLK) = (0.100, 0.091);
-		$setup(GATE, posedge CLK, 0.312);
+		$setup(GATE, posedge CLK, 0.305);
 		$hold(posedge CLK, GATE, 0.000);
-		$width(posedge CLK, 0.126);
-		$width(negedge CLK, 0.291);
+		$width(posedge CLK, 0.127);
+		$width(negedge CLK, 0.285);
 	endspecify
 
 endmodule
@@ -115,16 +115,16 @@ module blat_slgcp_1 (GCLK, CLK, GATE, SCE);
 
 	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
 	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
-	//   (Liberty setup GATE 0.315, hold GATE -0.059, setup SCE 0.316, hold SCE -0.063; a limit < 0 is written 0);
+	//   (Liberty setup GATE 0.309, hold GATE -0.059, setup SCE 0.311, hold SCE -0.063; a limit < 0 is written 0);
 	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
 	specify
 		(CLK => GCLK) = (0.100, 0.091);
-		$setup(GATE, posedge CLK, 0.315);
+		$setup(GATE, posedge CLK, 0.309);
 		$hold(posedge CLK, GATE, 0.000);
-		$setup(SCE, posedge CLK, 0.316);
+		$setup(SCE, posedge CLK, 0.311);
 		$hold(posedge CLK, SCE, 0.000);
-		$width(posedge CLK, 0.126);
-		$width(negedge CLK, 0.291);
+		$width(posedge CLK, 0.127);
+		$width(negedge CLK, 0.285);
 	endspecify
 
 endmodule
