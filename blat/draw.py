@@ -40,6 +40,7 @@ class Canvas:
         self.layout = layout
         self.cell = cell
         self._layers = {}
+        self.p_bottom = tech.P_BOTTOM        # a cell may set its PMOS row lower
 
     def _li(self, layer):
         if layer not in self._layers:
@@ -78,7 +79,7 @@ class Canvas:
         self.box(tech.Activ, x0, tech.N_TOP - w, x1, tech.N_TOP)
 
     def p_activ(self, x0, x1, w):
-        self.box(tech.Activ, x0, tech.P_BOTTOM, x1, tech.P_BOTTOM + w)
+        self.box(tech.Activ, x0, self.p_bottom, x1, self.p_bottom + w)
 
     def gate(self, x, y0, y1):
         """A vertical GatPoly strip of the minimum length centred on x."""
@@ -108,7 +109,7 @@ class Canvas:
         if row == 'n':
             a0, a1 = tech.N_TOP - w, tech.N_TOP
         else:
-            a0, a1 = tech.P_BOTTOM, tech.P_BOTTOM + w
+            a0, a1 = self.p_bottom, self.p_bottom + w
         room = (a1 - a0) - 2 * R['Cnt.c']
         n = max(1, 1 + (room - CONT) // CONT_PITCH)
         span = CONT + (n - 1) * CONT_PITCH

@@ -7,6 +7,12 @@ Left to right (| a gate, ‖ an Activ break, ~ P diffusion running on without a 
   N: G0 GCLK |MN8 nq| S8 VSS ‖ a nq  |MN6 EN| b y  |MN5 CLK| c VSS |MN1 nq | d x2 |MN2 Gb| e EN
        ... e EN |MP4 ENB| f x3 |MP5 nq| g VDD |MP3 EN| h ENB ‖ i VDD |MP0 GATE| j Gb
        ... e EN |MN4 ENB| f y  ‖       g VSS |MN3 EN| h ENB ‖ i VSS |MN0 GATE| j Gb
+  MP10 (x3 Gb VDD): x3's Activ runs up from f, under Gb's TP1, to a VDD contact.
+
+MP2 (0.50u) stands wider than MP1 (0.30u) on the shared x1: its Activ steps up Gat.d
+beside MP1's gate and Act.c before its own, so d is wider than an uncontacted stack's.
+MP6 (0.45u) steps up between MP7 and MP1 the same way. The PMOS row sits 10 nm below the
+template's (P_BOTTOM) so that MP10's contact fits under the VDD tie.
 
 With test=1 NOR0 replaces INV0 at the right end:
   P: i VDD |MP9 SCE| j x0 |MP0 GATE| k Gb      N: i VSS |MN9 SCE| j Gb |MN0 GATE| k VSS
@@ -14,7 +20,8 @@ With test=1 NOR0 replaces INV0 at the right end:
 CLK drives only the MP6/MN5 gate and MP1's upper half beside it, bridged on GatPoly in
 the channel over the VDD/VSS column c, where its pin sits.
 Nets that cross a P-to-N wall (EN at e, nq from b to a) go on GatPoly or under the rows:
-  Gb:  TP1 from a pad above the Gb column at the right end to the MP2/MN2 gate.
+  Gb:  TP1 from a pad above the Gb column at the right end to the MP2/MN2 gate, over
+       MP10's branch (its gate).
   nq:  BP under the NMOS row from INV8's gate to MN1's lower half and to MP5's gate, which
        drops through the NMOS break between f and g; MN6 and MN5 stand on the row's
        bottom edge so their gate ends clear BP.
@@ -24,7 +31,7 @@ Nets that cross a P-to-N wall (EN at e, nq from b to a) go on GatPoly or under t
 from blat import params, tech
 from blat.cells.base import BlatPCell
 from blat.cells.inv import width_for
-from blat.draw import SD_TO_GATE, GATE_TO_GATE, HALF_CONT, TRACK, POLY_LINE
+from blat.draw import SD_TO_GATE, HALF_CONT, TRACK, POLY_LINE
 
 R = tech.RULES
 P = SD_TO_GATE                     # 255: diffusion column to gate
@@ -34,9 +41,18 @@ STRIP = HALF_CONT                  # half a Metal1 strip over a contact column
 WIDE = HALF_CONT + R['M1.c1']      # half a 0.26 um strip
 W = tech.W_MIN                     # 0.30u devices
 N_BOTTOM = tech.N_TOP - W          # MN5 and MN6 stand on the row's bottom edge
-WN = {'MN6': 600, 'MN5': 450, 'MN8': 400}
-WP = {'MP6': 550, 'MP8': 800}
+WN = {'MN6': 600, 'MN5': 400, 'MN8': 400}
+WP = {'MP6': 450, 'MP8': 800, 'MP2': 500}
 CAP = R['Gat.c']
+# MP10 is a branch of x3's Activ up from column f, crossed by Gb's line TP1 above the
+# row, with its VDD contact Cnt.f above TP1. For that contact to keep Act.b from the VDD
+# tie and pSD.c inside the row's pSD, the PMOS row and TP1 sit 10 nm below the template's.
+P_BOTTOM = tech.P_BOTTOM - 10
+P_END = P_BOTTOM + W + CAP                 # upper gate end of the 0.30u PMOS
+TP1 = P_END + R['Gat.b'] + GATE_HALF       # Gb's line: Gat.b over the gate ends
+Y_MP10_CONT = TP1 + GATE_HALF + R['Cnt.f'] + HALF_CONT
+BRANCH_TOP = Y_MP10_CONT + HALF_CONT + R['Cnt.c']
+assert BRANCH_TOP <= min(tech.ROW_HEIGHT - tech.TIE_HALF - R['Act.b'], tech.PSD_TOP - R['pSD.c'])
 
 # Metal1 levels (centre y) in the channel and under the NMOS row.
 Y_L1 = TRACK['L1']                 # y under the NMOS row, d to f
@@ -44,16 +60,17 @@ Y_Y = 1290                         # y from b to d: M1.b over the VSS contact at
 Y_EN = 1630                        # EN from e to MN6/MP7 (M1.b over y)
 Y_EN_PAD = 1680                    # its pad: Metal1 end caps 180 over y
 Y_NQ = 2070                        # nq from a to b, above the EN pad
-Y_CLK = 2060                       # CLK pad: pin M1.b under the PMOS contacts, 220 over EN
+# CLK pad: its pin M1.b under the PMOS contacts (Metal1 flush with them), 210 over EN.
+Y_CLK = P_BOTTOM + R['Cnt.c'] - R['M1.b'] - WIDE
 Y_R3_EN = TRACK['T1']              # EN from e to INV3, right of the EN column
 Y_ENB = 2030                       # ENB from h to MP4/MN4, far over EN (they switch opposite)
 Y_INV8 = TRACK['T2']               # nq from a to INV8
-Y_GB_PAD = 3110                    # Gb pad above the PMOS row, 180 over the gate ends
+Y_GB_PAD = P_END + R['Gat.b'] + PAD       # Gb pad above the PMOS row, Gat.b over the gate ends
 
 
 def columns(test=0):
     """x of every diffusion column and gate, nm (names as in the module docstring)."""
-    x = {'G0': 390}
+    x = {'G0': 110 + 150}                     # P Activ pSD.c inside the frame's 70 nm pSD overhang
     x['i8'] = x['G0'] + P
     x['S8'] = x['i8'] + P
     x['a'] = x['S8'] + 2 * P                  # NMOS break
@@ -62,11 +79,12 @@ def columns(test=0):
     x['gB'] = x['b'] + P
     x['c'] = x['gB'] + P
     x['gC'] = x['c'] + P + 20                 # CLK pad keeps Gat.b from MP1's gate end
-    x['d'] = x['gC'] + GATE_TO_GATE // 2
-    x['gD'] = x['gC'] + GATE_TO_GATE
+    # MP2's wider Activ keeps Gat.d from MP1's gate and Act.c from its own.
+    x['gD'] = x['gC'] + 2 * GATE_HALF + R['Gat.d'] + R['Act.c']
+    x['d'] = (x['gC'] + x['gD']) // 2
     x['e'] = x['gD'] + P
     x['gE'] = x['e'] + P
-    x['f'] = x['gE'] + P
+    x['f'] = x['gE'] + GATE_HALF + R['Gat.d'] + 150   # MP10's branch: Gat.d from MP4's gate
     # MP5's gate drops through the NMOS break f..g: Gat.d from both Activ edges.
     x['gF'] = x['f'] + 150 + R['Gat.d'] + GATE_HALF
     x['g'] = x['gF'] + 150 + R['Gat.d'] + GATE_HALF
@@ -98,11 +116,12 @@ def _strip(cv, x):
 def draw_lgcp(cv, test):
     x = columns(test)
     top = tech.ROW_HEIGHT
-    n_top, p_bot = tech.N_TOP, tech.P_BOTTOM
+    cv.p_bottom = p_bot = P_BOTTOM
+    n_top = tech.N_TOP
     n_end = N_BOTTOM - CAP                     # lower gate end of every bottom-standing NMOS
-    p_end = p_bot + W + CAP                    # upper gate end of the 0.30u PMOS
+    p_end = P_END
     bp = POLY_LINE['BP']
-    tp = POLY_LINE['TP1']
+    tp = TP1
     last = x['k'] if test else x['j']
 
     # --- Activ -----------------------------------------------------------
@@ -118,6 +137,8 @@ def draw_lgcp(cv, test):
     cv.p_activ(x['G0'] - 150, x['h'] + 150, W)
     cv.p_activ(x['G0'] - 150, x['gA'] - GATE_HALF - R['Gat.d'], WP['MP8'])
     cv.p_activ(x['gA'] + GATE_HALF + R['Gat.d'], x['gC'] - GATE_HALF - R['Gat.d'], WP['MP6'])
+    cv.p_activ(x['gC'] + GATE_HALF + R['Gat.d'], x['gE'] - GATE_HALF - R['Gat.d'], WP['MP2'])
+    cv.box(tech.Activ, x['f'] - 150, p_bot, x['f'] + 150, BRANCH_TOP)             # MP10
     cv.p_activ(x['i'] - 150, last + 150, W)
 
     # --- supplies --------------------------------------------------------
@@ -182,7 +203,10 @@ def draw_lgcp(cv, test):
     # --- Gb: MP2/MN2 gate from TP1; pad above the Gb column at the right end
     gb = x['k'] if test else x['j']
     cv.gate(x['gD'], n_end, tp + GATE_HALF)
-    cv.poly_line('TP1', x['gD'] - GATE_HALF, gb + PAD)
+    cv.poly(x['gD'] - GATE_HALF, tp - GATE_HALF, gb + PAD, tp + GATE_HALF)
+    # MP10's source: VDD above the dip.
+    cv.cont(x['f'], Y_MP10_CONT)
+    cv.m1(x['f'] - STRIP, Y_MP10_CONT - STRIP - R['M1.c1'], x['f'] + STRIP, top)
     cv.poly(gb - PAD, Y_GB_PAD - PAD, gb + PAD, Y_GB_PAD + PAD)
     cv.cont(gb, Y_GB_PAD)
     cv.m1(gb - WIDE, Y_GB_PAD - STRIP, gb + WIDE, Y_GB_PAD + STRIP)
@@ -217,7 +241,7 @@ def draw_lgcp(cv, test):
 def _input(cv, name, g, x0, x1, y=1600, half=STRIP + R['M1.c1']):
     """A full input gate at g with its pad left of the gate and a pin from x0 to x1,
     2 * half high."""
-    cv.gate(g, tech.N_TOP - W - CAP, tech.P_BOTTOM + W + CAP)
+    cv.gate(g, tech.N_TOP - W - CAP, P_END)
     px = g - PAD + GATE_HALF
     cv.poly(px - PAD, y - PAD, px + PAD, y + PAD)
     cv.cont(px, y)
