@@ -233,10 +233,10 @@ MACRO blat_lgcp_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1690 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1495 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.18 1.93 2.53 2.19 ;
+        RECT 2.05 1.92 2.4 2.18 ;
     END
   END CLK
   PIN GATE
@@ -246,7 +246,7 @@ MACRO blat_lgcp_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.12 1.47 5.62 1.73 ;
+        RECT 5.14 1.47 5.64 1.73 ;
     END
   END GATE
   PIN GCLK
@@ -255,7 +255,7 @@ MACRO blat_lgcp_1
     ANTENNADIFFAREA 0.4080 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.26 0.82 0.52 2.95 ;
+        RECT 0.13 0.82 0.39 2.94 ;
     END
   END GCLK
   PIN VDD
@@ -265,11 +265,12 @@ MACRO blat_lgcp_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 6.24 4 ;
-        RECT 0.77 2.45 1.03 3.56 ;
-        RECT 1.28 2.37 1.54 3.56 ;
-        RECT 2.3 2.37 2.56 3.56 ;
-        RECT 4.22 2.37 4.48 3.56 ;
-        RECT 5.24 2.37 5.5 3.56 ;
+        RECT 0.64 2.44 0.9 3.56 ;
+        RECT 1.15 2.36 1.41 3.56 ;
+        RECT 2.17 2.36 2.43 3.56 ;
+        RECT 3.72 3.14 3.88 3.56 ;
+        RECT 4.24 2.36 4.5 3.56 ;
+        RECT 5.26 2.36 5.52 3.56 ;
     END
   END VDD
   PIN VSS
@@ -279,37 +280,37 @@ MACRO blat_lgcp_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 6.24 0.22 ;
-        RECT 0.77 0.22 1.03 0.98 ;
-        RECT 2.3 0.22 2.56 1.03 ;
-        RECT 4.22 0.22 4.48 1.03 ;
-        RECT 5.24 0.22 5.5 1.03 ;
+        RECT 0.64 0.22 0.9 0.98 ;
+        RECT 2.17 0.22 2.43 1.03 ;
+        RECT 4.24 0.22 4.5 1.03 ;
+        RECT 5.26 0.22 5.52 1.03 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.7 1.55 0.86 1.6 ;
-      RECT 0.7 1.6 1.33 1.76 ;
-      RECT 0.7 1.76 0.86 1.81 ;
-      RECT 1.33 0.82 1.49 1.99 ;
-      RECT 1.33 1.99 1.84 2.15 ;
-      RECT 1.67 1.55 3.19 1.71 ;
-      RECT 1.67 1.71 1.83 1.81 ;
-      RECT 1.84 0.82 2 1.21 ;
-      RECT 1.84 1.21 2.78 1.37 ;
-      RECT 1.84 1.99 2 2.58 ;
-      RECT 2.78 0.44 3.7 0.6 ;
-      RECT 2.78 0.6 2.94 1.37 ;
-      RECT 3.19 0.82 3.35 1.26 ;
-      RECT 3.19 1.26 4.44 1.42 ;
-      RECT 3.19 1.42 3.35 2.58 ;
-      RECT 3.53 1.9 3.69 1.95 ;
-      RECT 3.53 1.95 4.78 2.11 ;
-      RECT 3.53 2.11 3.69 2.16 ;
-      RECT 3.7 0.44 3.86 1.08 ;
-      RECT 4.44 1.21 4.6 1.47 ;
-      RECT 4.78 0.82 4.94 2.58 ;
-      RECT 5.75 3.03 6.01 3.19 ;
-      RECT 5.8 0.82 5.96 3.03 ;
+      RECT 0.57 1.55 0.73 1.6 ;
+      RECT 0.57 1.6 1.2 1.76 ;
+      RECT 0.57 1.76 0.73 1.81 ;
+      RECT 1.2 0.82 1.36 1.99 ;
+      RECT 1.2 1.99 1.71 2.15 ;
+      RECT 1.54 1.55 3.18 1.71 ;
+      RECT 1.54 1.71 1.7 1.81 ;
+      RECT 1.71 0.82 1.87 1.21 ;
+      RECT 1.71 1.21 2.71 1.37 ;
+      RECT 1.71 1.99 1.87 2.57 ;
+      RECT 2.71 0.44 3.72 0.6 ;
+      RECT 2.71 0.6 2.87 1.37 ;
+      RECT 3.18 0.82 3.34 1.26 ;
+      RECT 3.18 1.26 4.46 1.42 ;
+      RECT 3.18 1.42 3.34 2.57 ;
+      RECT 3.52 1.9 3.68 1.95 ;
+      RECT 3.52 1.95 4.8 2.11 ;
+      RECT 3.52 2.11 3.68 2.16 ;
+      RECT 3.72 0.44 3.88 1.08 ;
+      RECT 4.46 1.21 4.62 1.47 ;
+      RECT 4.8 0.82 4.96 2.57 ;
+      RECT 5.77 3.02 6.03 3.18 ;
+      RECT 5.82 0.82 5.98 3.02 ;
   END
 END blat_lgcp_1
 
@@ -324,10 +325,10 @@ MACRO blat_slgcp_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1690 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1495 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.18 1.93 2.53 2.19 ;
+        RECT 2.05 1.92 2.4 2.18 ;
     END
   END CLK
   PIN GATE
@@ -337,7 +338,7 @@ MACRO blat_slgcp_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.84 1.74 6.13 2.06 ;
+        RECT 5.86 1.74 6.15 2.06 ;
     END
   END GATE
   PIN SCE
@@ -347,7 +348,7 @@ MACRO blat_slgcp_1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.12 1.47 5.62 1.73 ;
+        RECT 5.14 1.47 5.64 1.73 ;
     END
   END SCE
   PIN GCLK
@@ -356,7 +357,7 @@ MACRO blat_slgcp_1
     ANTENNADIFFAREA 0.4080 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.26 0.82 0.52 2.95 ;
+        RECT 0.13 0.82 0.39 2.94 ;
     END
   END GCLK
   PIN VDD
@@ -366,11 +367,12 @@ MACRO blat_slgcp_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 6.72 4 ;
-        RECT 0.77 2.45 1.03 3.56 ;
-        RECT 1.28 2.37 1.54 3.56 ;
-        RECT 2.3 2.37 2.56 3.56 ;
-        RECT 4.22 2.37 4.48 3.56 ;
-        RECT 5.24 2.37 5.5 3.56 ;
+        RECT 0.64 2.44 0.9 3.56 ;
+        RECT 1.15 2.36 1.41 3.56 ;
+        RECT 2.17 2.36 2.43 3.56 ;
+        RECT 3.72 3.14 3.88 3.56 ;
+        RECT 4.24 2.36 4.5 3.56 ;
+        RECT 5.26 2.36 5.52 3.56 ;
     END
   END VDD
   PIN VSS
@@ -380,40 +382,40 @@ MACRO blat_slgcp_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 6.72 0.22 ;
-        RECT 0.77 0.22 1.03 0.98 ;
-        RECT 2.3 0.22 2.56 1.03 ;
-        RECT 4.22 0.22 4.48 1.03 ;
-        RECT 5.24 0.22 5.5 1.03 ;
-        RECT 6.26 0.22 6.52 1.03 ;
+        RECT 0.64 0.22 0.9 0.98 ;
+        RECT 2.17 0.22 2.43 1.03 ;
+        RECT 4.24 0.22 4.5 1.03 ;
+        RECT 5.26 0.22 5.52 1.03 ;
+        RECT 6.28 0.22 6.54 1.03 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.7 1.55 0.86 1.6 ;
-      RECT 0.7 1.6 1.33 1.76 ;
-      RECT 0.7 1.76 0.86 1.81 ;
-      RECT 1.33 0.82 1.49 1.99 ;
-      RECT 1.33 1.99 1.84 2.15 ;
-      RECT 1.67 1.55 3.19 1.71 ;
-      RECT 1.67 1.71 1.83 1.81 ;
-      RECT 1.84 0.82 2 1.21 ;
-      RECT 1.84 1.21 2.78 1.37 ;
-      RECT 1.84 1.99 2 2.58 ;
-      RECT 2.78 0.44 3.7 0.6 ;
-      RECT 2.78 0.6 2.94 1.37 ;
-      RECT 3.19 0.82 3.35 1.26 ;
-      RECT 3.19 1.26 4.44 1.42 ;
-      RECT 3.19 1.42 3.35 2.58 ;
-      RECT 3.53 1.9 3.69 1.95 ;
-      RECT 3.53 1.95 4.78 2.11 ;
-      RECT 3.53 2.11 3.69 2.16 ;
-      RECT 3.7 0.44 3.86 1.08 ;
-      RECT 4.44 1.21 4.6 1.47 ;
-      RECT 4.78 0.82 4.94 2.58 ;
-      RECT 5.8 0.82 5.96 1.42 ;
-      RECT 5.96 1.26 6.47 1.42 ;
-      RECT 6.26 3.03 6.52 3.19 ;
-      RECT 6.31 1.42 6.47 3.03 ;
+      RECT 0.57 1.55 0.73 1.6 ;
+      RECT 0.57 1.6 1.2 1.76 ;
+      RECT 0.57 1.76 0.73 1.81 ;
+      RECT 1.2 0.82 1.36 1.99 ;
+      RECT 1.2 1.99 1.71 2.15 ;
+      RECT 1.54 1.55 3.18 1.71 ;
+      RECT 1.54 1.71 1.7 1.81 ;
+      RECT 1.71 0.82 1.87 1.21 ;
+      RECT 1.71 1.21 2.71 1.37 ;
+      RECT 1.71 1.99 1.87 2.57 ;
+      RECT 2.71 0.44 3.72 0.6 ;
+      RECT 2.71 0.6 2.87 1.37 ;
+      RECT 3.18 0.82 3.34 1.26 ;
+      RECT 3.18 1.26 4.46 1.42 ;
+      RECT 3.18 1.42 3.34 2.57 ;
+      RECT 3.52 1.9 3.68 1.95 ;
+      RECT 3.52 1.95 4.8 2.11 ;
+      RECT 3.52 2.11 3.68 2.16 ;
+      RECT 3.72 0.44 3.88 1.08 ;
+      RECT 4.46 1.21 4.62 1.47 ;
+      RECT 4.8 0.82 4.96 2.57 ;
+      RECT 5.82 0.82 5.98 1.42 ;
+      RECT 5.98 1.26 6.49 1.42 ;
+      RECT 6.28 3.02 6.54 3.18 ;
+      RECT 6.33 1.42 6.49 3.02 ;
   END
 END blat_slgcp_1
 
