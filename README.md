@@ -83,10 +83,12 @@ falling D is about twice the kit latch's, which closes two inverter delays after
 
 `blat_lgcp_1` / `blat_slgcp_1` (13 / 14 sites; the kit's `sg13g2_lgcp_1` / `sg13g2_slgcp_1`
 take 15 / 17): CLK drives only MP6/MN5 and MP1, drawn side by side and joined on GatPoly at
-the CLK pin, so the clock net is those three gates and 0.39 fF of wiring (klayout-pex). The
+the CLK pin, so the clock net is those three gates and 0.38 fF of wiring (klayout-pex). The
 nets that would cross the latch's output EN go on GatPoly above or below the rows (Gb, nq) or
 on Metal1 under the NMOS row (the NAND's foot y); MN6 and MN5 stand on the row's bottom edge
-so nq's GatPoly line passes under them.
+so nq's GatPoly line passes under them. The keeper's MP10 (Gb) costs no width: the x3
+diffusion between MP4 and MP5 runs up under Gb's GatPoly line to a VDD contact (the PMOS row
+sits 10 nm low so that contact clears the VDD tie).
 
 `blat_tap_1` is the well tie alone, two sites wide (one site's P+ tie implant misses pSD.k),
 LEF `CLASS CORE WELLTAP`, for rows of tapless cells: e.g. OpenROAD
