@@ -12,10 +12,8 @@ The one list of what the brief asks and Blat does not have yet: every primitive,
 | blat_tgmux2_4 | cell | conflict-free TG mux, X = S ? A : B, drive 4 | not in the catalog | 2026-12-16 |
 | blat_dlhq_2 | cell | transparent-high D latch, drive 2 | not in the catalog | 2026-12-16 |
 | blat_dlhq_4 | cell | transparent-high D latch, drive 4 | not in the catalog | 2026-12-16 |
-| blat_lgcp_1 | cell | integrated clock gate, drive 1 | no Liberty typ, Liberty slow, Verilog module | 2026-12-16 |
 | blat_lgcp_2 | cell | integrated clock gate, drive 2 | not in the catalog | 2026-12-16 |
 | blat_lgcp_4 | cell | integrated clock gate, drive 4 | not in the catalog | 2026-12-16 |
-| blat_slgcp_1 | cell | integrated clock gate with test enable, drive 1 | no Liberty typ, Liberty slow, Verilog module | 2026-12-16 |
 | blat_slgcp_2 | cell | integrated clock gate with test enable, drive 2 | not in the catalog | 2026-12-16 |
 | blat_slgcp_4 | cell | integrated clock gate with test enable, drive 4 | not in the catalog | 2026-12-16 |
 | blat_clkmux2_1 | cell | glitch-free two-input clock mux, drive 1 | not in the catalog | 2026-12-16 |
@@ -52,13 +50,11 @@ The one list of what the brief asks and Blat does not have yet: every primitive,
 | blat_dlhq_1: setup + hold, rise D edge, typ | <= 1.50x sg13g2_dlhq_1 | 25.4 ps vs 9.77 ps | 2.60 | 2026-12-16 |
 | blat_dlhq_1: setup + hold, fall D edge, typ | <= 1.50x sg13g2_dlhq_1 | 13.7 ps vs 8.79 ps | 1.56 | 2026-12-16 |
 | blat_dlhq_1: setup + hold, rise D edge, slow | <= 1.50x sg13g2_dlhq_1 | 44.9 ps vs 17.6 ps | 2.56 | 2026-12-16 |
-| blat_lgcp_1: E_clk, disabled, CLK running (GATE=0) | <= 0.12x sg13g2_lgcp_1 | 3.37 fJ vs 27.6 fJ | 0.122 | 2026-12-17 |
-| blat_lgcp_1: CLK->GCLK delay, rising CLK | <= 1.05x sg13g2_lgcp_1 | 137 ps vs 102 ps | 1.34 | 2026-12-17 |
-| blat_lgcp_1: CLK->GCLK delay, falling CLK | <= 1.05x sg13g2_lgcp_1 | 127 ps vs 88.5 ps | 1.44 | 2026-12-17 |
-| blat_lgcp_1: GATE setup, rising GATE, typ | <= 1.50x sg13g2_lgcp_1 | 321 ps vs 106 ps | 3.02 | 2026-12-17 |
-| blat_lgcp_1: GATE setup, rising GATE, slow | <= 1.50x sg13g2_lgcp_1 | 503 ps vs 172 ps | 2.93 | 2026-12-17 |
-| blat_slgcp_1: E_clk, disabled, CLK running (GATE=0, SCE=0) | <= 0.12x sg13g2_slgcp_1 | 3.37 fJ vs 27.0 fJ | 0.125 | 2026-12-17 |
-| blat_slgcp_1: CLK->GCLK delay, rising CLK | <= 1.05x sg13g2_slgcp_1 | 137 ps vs 103 ps | 1.32 | 2026-12-17 |
-| blat_slgcp_1: CLK->GCLK delay, falling CLK | <= 1.05x sg13g2_slgcp_1 | 127 ps vs 89.3 ps | 1.43 | 2026-12-17 |
-| blat_slgcp_1: GATE setup, rising GATE, typ | <= 1.50x sg13g2_slgcp_1 | 325 ps vs 112 ps | 2.90 | 2026-12-17 |
-| blat_slgcp_1: GATE setup, rising GATE, slow | <= 1.50x sg13g2_slgcp_1 | 509 ps vs 181 ps | 2.82 | 2026-12-17 |
+| blat_lgcp_1: CLK->GCLK delay, rising CLK | <= 1.05x sg13g2_lgcp_1 | 135 ps vs 102 ps | 1.33 | 2026-12-17 |
+| blat_lgcp_1: CLK->GCLK delay, falling CLK | <= 1.05x sg13g2_lgcp_1 | 141 ps vs 88.5 ps | 1.59 | 2026-12-17 |
+| blat_lgcp_1: GATE setup, rising GATE, typ | <= 1.50x sg13g2_lgcp_1 | 230 ps vs 106 ps | 2.17 | 2026-12-17 |
+| blat_lgcp_1: GATE setup, rising GATE, slow | <= 1.50x sg13g2_lgcp_1 | 361 ps vs 172 ps | 2.10 | 2026-12-17 |
+| blat_slgcp_1: CLK->GCLK delay, rising CLK | <= 1.05x sg13g2_slgcp_1 | 135 ps vs 103 ps | 1.31 | 2026-12-17 |
+| blat_slgcp_1: CLK->GCLK delay, falling CLK | <= 1.05x sg13g2_slgcp_1 | 141 ps vs 89.3 ps | 1.58 | 2026-12-17 |
+| blat_slgcp_1: GATE setup, rising GATE, typ | <= 1.50x sg13g2_slgcp_1 | 234 ps vs 112 ps | 2.09 | 2026-12-17 |
+| blat_slgcp_1: GATE setup, rising GATE, slow | <= 1.50x sg13g2_slgcp_1 | 367 ps vs 181 ps | 2.03 | 2026-12-17 |

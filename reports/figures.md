@@ -122,22 +122,22 @@ Definitions: every deck starts at CLK = 0 with GATE held, CLK rises, then falls 
 
 | figure | unit | blat_lgcp_1 | sg13g2_lgcp_1 | ratio | target | verdict | sg13g2_lgcp_1, schematic CDL |
 |---|---|---|---|---|---|---|---|
-| energy per CLK cycle, GATE=1 | fJ | 13.8 | 33.5 | 0.412 | - | - | 28.4 |
-| CLK pin capacitance, rising CLK, GATE=1 | fF | 2.87 | 6.80 | 0.422 | - | - | 6.18 |
-| CLK pin capacitance, falling CLK, GATE=1 | fF | 2.82 | 6.74 | 0.418 | - | - | 6.11 |
-| E_clk, enabled (GATE=1) | fJ | 17.9 | 43.3 | 0.414 | <= 0.45x | met | 37.3 |
-| energy per CLK cycle, GATE=0 | fJ | 0.0208 | 18.9 | 0.001 | - | - | 14.6 |
-| CLK pin capacitance, rising CLK, GATE=0 | fF | 2.33 | 6.09 | 0.382 | - | - | 5.52 |
-| CLK pin capacitance, falling CLK, GATE=0 | fF | 2.33 | 6.01 | 0.387 | - | - | 5.44 |
-| E_clk, disabled, CLK running (GATE=0) | fJ | 3.37 | 27.6 | 0.122 | <= 0.12x | NOT MET | 22.6 |
-| CLK->GCLK delay, rising CLK | ps | 137 | 102 | 1.34 | <= 1.05x | NOT MET | 98.3 |
-| CLK->GCLK delay, falling CLK | ps | 127 | 88.5 | 1.44 | <= 1.05x | NOT MET | 85.9 |
-| GATE setup, rising GATE, typ | ps | 321 | 106 | 3.02 | <= 1.50x | NOT MET | - |
-| GATE setup, falling GATE, typ | ps | 34.2 | 59.6 | 0.574 | <= 1.50x | met | - |
-| GATE setup, rising GATE, slow | ps | 503 | 172 | 2.93 | <= 1.50x | NOT MET | - |
-| GATE setup, falling GATE, slow | ps | 55.7 | 89.8 | 0.620 | <= 1.50x | met | - |
+| energy per CLK cycle, GATE=1 | fJ | 13.6 | 33.5 | 0.405 | - | - | 28.4 |
+| CLK pin capacitance, rising CLK, GATE=1 | fF | 2.56 | 6.80 | 0.377 | - | - | 6.18 |
+| CLK pin capacitance, falling CLK, GATE=1 | fF | 2.51 | 6.74 | 0.373 | - | - | 6.11 |
+| E_clk, enabled (GATE=1) | fJ | 17.3 | 43.3 | 0.399 | <= 0.45x | met | 37.3 |
+| energy per CLK cycle, GATE=0 | fJ | 0.0124 | 18.9 | 0.001 | - | - | 14.6 |
+| CLK pin capacitance, rising CLK, GATE=0 | fF | 2.09 | 6.09 | 0.343 | - | - | 5.52 |
+| CLK pin capacitance, falling CLK, GATE=0 | fF | 2.09 | 6.01 | 0.348 | - | - | 5.44 |
+| E_clk, disabled, CLK running (GATE=0) | fJ | 3.02 | 27.6 | 0.109 | <= 0.12x | met | 22.6 |
+| CLK->GCLK delay, rising CLK | ps | 135 | 102 | 1.33 | <= 1.05x | NOT MET | 98.3 |
+| CLK->GCLK delay, falling CLK | ps | 141 | 88.5 | 1.59 | <= 1.05x | NOT MET | 85.9 |
+| GATE setup, rising GATE, typ | ps | 230 | 106 | 2.17 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, typ | ps | 50.8 | 59.6 | 0.852 | <= 1.50x | met | - |
+| GATE setup, rising GATE, slow | ps | 361 | 172 | 2.10 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, slow | ps | 82.0 | 89.8 | 0.913 | <= 1.50x | met | - |
 | area (prBoundary) | um^2 | 23.6 | 27.2 | 0.867 | <= 1.00x | met | - |
-| leakage, mean over the states | pW | 148 | 376 | 0.394 | <= 1.00x | met | 376 |
+| leakage, mean over the states | pW | 152 | 376 | 0.406 | <= 1.00x | met | 376 |
 
 # blat_slgcp_1 beside the kit's sg13g2_slgcp_1
 
@@ -154,23 +154,23 @@ Definitions: every deck starts at CLK = 0 with GATE, SCE held, CLK rises, then f
 
 | figure | unit | blat_slgcp_1 | sg13g2_slgcp_1 | ratio | target | verdict | sg13g2_slgcp_1, schematic CDL |
 |---|---|---|---|---|---|---|---|
-| energy per CLK cycle, GATE=1, SCE=0 | fJ | 13.8 | 33.1 | 0.416 | - | - | 28.1 |
-| CLK pin capacitance, rising CLK, GATE=1, SCE=0 | fF | 2.87 | 6.80 | 0.422 | - | - | 6.18 |
-| CLK pin capacitance, falling CLK, GATE=1, SCE=0 | fF | 2.82 | 6.74 | 0.418 | - | - | 6.11 |
-| E_clk, enabled (GATE=1, SCE=0) | fJ | 17.9 | 42.9 | 0.418 | <= 0.45x | met | 37.0 |
-| energy per CLK cycle, GATE=0, SCE=0 | fJ | 0.0202 | 18.2 | 0.001 | - | - | 14.2 |
-| CLK pin capacitance, rising CLK, GATE=0, SCE=0 | fF | 2.33 | 6.12 | 0.380 | - | - | 5.52 |
-| CLK pin capacitance, falling CLK, GATE=0, SCE=0 | fF | 2.33 | 6.04 | 0.385 | - | - | 5.44 |
-| E_clk, disabled, CLK running (GATE=0, SCE=0) | fJ | 3.37 | 27.0 | 0.125 | <= 0.12x | NOT MET | 22.2 |
-| energy per CLK cycle, GATE=0, SCE=1 | fJ | 13.8 | 33.1 | 0.416 | - | - | 28.1 |
-| CLK pin capacitance, rising CLK, GATE=0, SCE=1 | fF | 2.87 | 6.80 | 0.422 | - | - | 6.18 |
-| CLK pin capacitance, falling CLK, GATE=0, SCE=1 | fF | 2.82 | 6.74 | 0.418 | - | - | 6.11 |
-| E_clk, enabled (GATE=0, SCE=1) | fJ | 17.9 | 42.9 | 0.418 | <= 0.45x | met | 37.0 |
-| CLK->GCLK delay, rising CLK | ps | 137 | 103 | 1.32 | <= 1.05x | NOT MET | 98.3 |
-| CLK->GCLK delay, falling CLK | ps | 127 | 89.3 | 1.43 | <= 1.05x | NOT MET | 85.9 |
-| GATE setup, rising GATE, typ | ps | 325 | 112 | 2.90 | <= 1.50x | NOT MET | - |
-| GATE setup, falling GATE, typ | ps | 79.1 | 111 | 0.711 | <= 1.50x | met | - |
-| GATE setup, rising GATE, slow | ps | 509 | 181 | 2.82 | <= 1.50x | NOT MET | - |
-| GATE setup, falling GATE, slow | ps | 134 | 176 | 0.761 | <= 1.50x | met | - |
+| energy per CLK cycle, GATE=1, SCE=0 | fJ | 13.6 | 33.1 | 0.410 | - | - | 28.1 |
+| CLK pin capacitance, rising CLK, GATE=1, SCE=0 | fF | 2.56 | 6.80 | 0.377 | - | - | 6.18 |
+| CLK pin capacitance, falling CLK, GATE=1, SCE=0 | fF | 2.51 | 6.74 | 0.373 | - | - | 6.11 |
+| E_clk, enabled (GATE=1, SCE=0) | fJ | 17.3 | 42.9 | 0.402 | <= 0.45x | met | 37.0 |
+| energy per CLK cycle, GATE=0, SCE=0 | fJ | 0.0120 | 18.2 | 0.001 | - | - | 14.2 |
+| CLK pin capacitance, rising CLK, GATE=0, SCE=0 | fF | 2.09 | 6.12 | 0.341 | - | - | 5.52 |
+| CLK pin capacitance, falling CLK, GATE=0, SCE=0 | fF | 2.09 | 6.04 | 0.346 | - | - | 5.44 |
+| E_clk, disabled, CLK running (GATE=0, SCE=0) | fJ | 3.02 | 27.0 | 0.112 | <= 0.12x | met | 22.2 |
+| energy per CLK cycle, GATE=0, SCE=1 | fJ | 13.6 | 33.1 | 0.410 | - | - | 28.1 |
+| CLK pin capacitance, rising CLK, GATE=0, SCE=1 | fF | 2.56 | 6.80 | 0.377 | - | - | 6.18 |
+| CLK pin capacitance, falling CLK, GATE=0, SCE=1 | fF | 2.51 | 6.74 | 0.373 | - | - | 6.11 |
+| E_clk, enabled (GATE=0, SCE=1) | fJ | 17.2 | 42.9 | 0.402 | <= 0.45x | met | 37.0 |
+| CLK->GCLK delay, rising CLK | ps | 135 | 103 | 1.31 | <= 1.05x | NOT MET | 98.3 |
+| CLK->GCLK delay, falling CLK | ps | 141 | 89.3 | 1.58 | <= 1.05x | NOT MET | 85.9 |
+| GATE setup, rising GATE, typ | ps | 234 | 112 | 2.09 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, typ | ps | 106 | 111 | 0.956 | <= 1.50x | met | - |
+| GATE setup, rising GATE, slow | ps | 367 | 181 | 2.03 | <= 1.50x | NOT MET | - |
+| GATE setup, falling GATE, slow | ps | 177 | 176 | 1.01 | <= 1.50x | met | - |
 | area (prBoundary) | um^2 | 25.4 | 30.8 | 0.824 | <= 1.00x | met | - |
-| leakage, mean over the states | pW | 152 | 406 | 0.373 | <= 1.00x | met | 406 |
+| leakage, mean over the states | pW | 157 | 406 | 0.387 | <= 1.00x | met | 406 |
