@@ -471,11 +471,14 @@ def test_latch_unmet_rows_follow_the_targets(latch):
 # here, for our cell and the kit's (extracted), every case (enabled, disabled, test enable):
 # - CLK pin C: the integral over V = 0..VDD of the small-signal C of CLK (AC at each DC point,
 #   the held inputs set, the latch node pinned by .nodeset at the case's IQ) against the
-#   full-edge charge of the cycle deck; charge is a state function: band 3 %.
+#   full-edge charge of the cycle deck; charge is a state function: band 3 % (measured -0.9 ..
+#   +1.0 % ours, -0.8 .. +0.7 % kit).
 # - E_clk: a clock driver (a source stepping between the rails in 0.1 ps behind DRIVER_R) runs
 #   CLK for two whole periods of the bench; (the driver's energy + the cell's VDD energy) per
-#   cycle, less C_L * VDD^2 when GCLK pulses, against E_clk: band 5 %. Leakage is not taken
-#   off there: < 0.5 nA x 8 ns x 1.2 V < 0.005 fJ, 0.2 % of our smallest E_clk.
+#   cycle, less C_L * VDD^2 when GCLK pulses, against E_clk: band 5 % (measured -0.1 .. +0.1 %
+#   ours, +0.9 .. +1.2 % kit: the kit's clock inverters burn a little less on the RC edge).
+#   Leakage is not taken off there: < 0.5 nA x 8 ns x 1.2 V < 0.005 fJ, 0.2 % of our smallest
+#   E_clk.
 # - the kit cells against the issue's kpex figures (E_clk, delay; band 3 %), and against the
 #   kit Liberty (IHP's characterization; it sits close to the kit schematic, so the schematic
 #   column is held to it tightly and the extracted one loosely; see the test).
@@ -736,10 +739,11 @@ def clock_gate_against_liberty(gate, libs):
     another bench, its energy arithmetic VDD/2 * (Q_VDD + Q_VSS - C_L * VDD) per edge, its
     leakage from states written by a transient and settled 100 us) at the bench's slew and
     load; libs: {corner: Liberty path}. Measured on the extracted cells against their Liberty
-    from the same netlists (lgcp, slgcp): enabled energy +1.2 %, +1.2 %; delay rise +4.7 %,
-    fall +3.6 % (bilinear between the table's 19 and 97 ps slews); leakage -0.1 %, +0.3 %; CLK
-    rise_capacitance (its heavier, enabled state) +0.03 %; setup -7.1 .. +0.6 % (bilinear on
-    the 19 / 329 / 1263 ps constraint grid, where a setup bends: gate_setup_passes checks it
+    from the same netlists (lgcp, slgcp; two layouts, the latest first): enabled energy +1.3 %
+    (+1.2 %); delay rise +4.4 % (+4.7 %), fall +3.8 % (+3.6 %) (bilinear between the table's
+    19 and 97 ps slews); leakage +0.2 %, +0.6 % (-0.1 %, +0.3 %); CLK rise_capacitance (its
+    heavier, enabled state) +0.03 %; setup -5.8 .. -1.3 % (-7.1 .. +0.6 %) (bilinear on the
+    19 / 329 / 1263 ps constraint grid, where a setup bends: gate_setup_passes checks it
     tightly): bands 5 %, 6 %, 2 %, 3 %, 10 %."""
     name, b = gate['cell'], gate['bench']
     f = gate['figures']['ours']
