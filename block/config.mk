@@ -11,9 +11,12 @@ export DESIGN_NAME = blat_block
 export DESIGN_NICKNAME = blat_block
 export PLATFORM = ihp-sg13g2
 
-# Hand-made netlist: ORFS copies it as the synthesis result, so no cell is re-mapped.
-export SYNTH_NETLIST_FILES = $(BLAT_BLOCK_DIR)/netlist.v
-export VERILOG_FILES = $(BLAT_BLOCK_DIR)/netlist.v
+# Synthesis: yosys runs block/synth.tcl on the RTL (signoff/block.py does, before the flow;
+# this ORFS's own synth script infers no clock gates) and writes BLAT_SYNTH_NETLIST, which
+# ORFS copies as its synthesis result.
+export VERILOG_FILES = $(BLAT_BLOCK_DIR)/blat_block.v
+export BLAT_SYNTH_NETLIST ?= $(WORK_HOME)/synth/$(DESIGN_NAME).v
+export SYNTH_NETLIST_FILES = $(BLAT_SYNTH_NETLIST)
 export SDC_FILE = $(BLAT_BLOCK_DIR)/constraint.sdc
 
 # Blat views. The platform appends ADDITIONAL_{TYP,SLOW}_LIBS to its own corner lists;
@@ -31,7 +34,7 @@ export BLAT_TAP_DISTANCE = 20
 # Two timing corners, both with the platform's setRC.tcl (it sets RC for all corners).
 export CORNERS = typ slow
 
-# Fixed floorplan: ~35 cells in a 60 um square core; the 17.5 um margin holds the
+# Fixed floorplan: ~40 cells in a 60 um square core; the 17.5 um margin holds the
 # platform's TopMetal core ring.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
