@@ -1,5 +1,7 @@
-"""Blat block gate: the hand-made block (block/) through OpenROAD-flow-scripts to a merged GDS,
-then kit DRC, kit LVS and OpenSTA on the result.
+"""Blat block gate: the block RTL (block/blat_block.v) synthesized by yosys (block/synth.tcl:
+enabled registers behind Blat clock gates), through OpenROAD-flow-scripts to a merged GDS,
+then kit DRC, kit LVS and OpenSTA on the result, and the clock gates checked where synthesis
+and CTS put them (signoff/gating.py) and timed (their clock-gating checks, signoff/sta.py).
 
   run(run_dir, jobs, views_root=None) -> dict   (also written to run_dir/block_result.json)
 
@@ -7,7 +9,9 @@ Everything lands in run_dir: ORFS runs with WORK_HOME=run_dir/flow and its worki
 there (some steps write into the current folder), nothing in $FLOW_HOME or the repo.
 views_root holds views/ and build/ of the Blat library (the repo by default).
 
-Traps this module works around or checks (see also block/netlist.v):
+Traps this module works around or checks (see also block/blat_block.v):
+  - this ORFS's synthesis infers no clock gates: yosys runs block/synth.tcl first and ORFS
+    takes its netlist through SYNTH_NETLIST_FILES.
   - ORFS's own `make lvs` checks nothing on this platform: LVS here is the kit's run_lvs.py.
   - write_cdl leaves out CORE SPACER masters unless -include_fillers; sg13g2_decap_* are
     SPACERs with transistors, so without it LVS fails on extra layout devices.
@@ -27,7 +31,7 @@ from collections import Counter
 from pathlib import Path
 
 from blat import catalog, kit
-from signoff import block_spec, drc, lvs, netlist, sta
+from signoff import block_spec, drc, gating, lvs, netlist, sta
 from signoff.gds import KIT_GDS, cell_names
 
 REPO = Path(__file__).resolve().parent.parent
@@ -96,8 +100,8 @@ def gds_problems(blat_gds, kit_gds, top):
 
 
 def netlist_problems(n):
-    """What keeps a block netlist from testing every Blat row cell (well taps come from the
-    floorplan's tapcell step, block/tapcell.tcl, not from the netlist)."""
+    """What keeps a synthesized block netlist from testing every Blat row cell (well taps
+    come from the floorplan's tapcell step, block/tapcell.tcl, not from the netlist)."""
     problems = []
     used = netlist.master_counts(n)
     for name in catalog.logic_cells():
@@ -109,9 +113,6 @@ def netlist_problems(n):
             if set(pins) != want or not all(pins.values()):
                 problems.append(f'{inst} ({master}): pins {sorted(pins)} != catalog {sorted(want)}, '
                                 'all connected')
-        elif re.fullmatch(r'sg13g2_(buf|dlygate\w*)_\d+', master):
-            # global placement runs remove_buffers: the cell would not reach the layout
-            problems.append(f'{inst} ({master}): a buffer, ORFS removes it before placement')
     return problems
 
 
@@ -125,18 +126,68 @@ def check_views(paths, top):
 
 # ---------------------------------------------------------------- flow
 
-def run_flow(flow_dir, jobs, views_root, target='finish'):
-    """make target (finish: routed, merged GDS) of block/config.mk with WORK_HOME=flow_dir.
+def synth_netlist(flow_dir, spec):
+    """Where synthesis writes the gate netlist of a run (block/config.mk's default)."""
+    return Path(flow_dir) / 'synth' / f'{spec["design"]}.v'
 
-    Returns the elapsed seconds.
-    """
-    # A fresh run: make would keep stale stages whose inputs it does not track.
+
+# ORFS variables synthesis takes from the platform, as ORFS resolves them.
+SYNTH_VARS = ('PLATFORM_DIR', 'DONT_USE_CELLS', 'TIEHI_CELL_AND_PORT', 'TIELO_CELL_AND_PORT')
+
+
+def synth_libs(spec, views_root):
+    """(kit Liberty files, Blat Liberty files) of the spec's synthesis corner."""
+    platform_dir = block_spec.flow_home() / 'platforms' / spec['platform']
+    corner = spec['synthesis']['corner']
+    libs = block_spec.spec_libs(spec, corner, platform_dir, views_root)
+    kinds = [next(iter(e)) for e in spec['corners'][corner]['liberty']]
+    return ([l for l, k in zip(libs, kinds) if k == 'platform'],
+            [l for l, k in zip(libs, kinds) if k == 'blat'])
+
+
+def synthesize(out, views_root, spec):
+    """yosys block/synth.tcl: the RTL into the gate netlist `out` (log beside it); seconds."""
+    values = block_spec.resolve_flow_vars(views_root, SYNTH_VARS)
+    kit_libs, blat_libs = synth_libs(spec, views_root)
+    env = kit.env()
+    env.update({
+        'BLAT_RTL': str(block_spec.BLOCK / spec['synthesis']['rtl']),
+        'DESIGN_NAME': spec['design'],
+        'BLAT_KIT_LIBS': ' '.join(kit_libs),
+        'BLAT_LIBS': ' '.join(blat_libs),
+        'BLAT_SYNTH_NETLIST': str(out),
+        **{k: values[k] for k in SYNTH_VARS[1:]},
+    })
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.parent / 'yosys.log'
+    start = time.monotonic()
+    with open(log, 'w') as f:
+        proc = subprocess.run(['yosys', '-c', str(block_spec.BLOCK / spec['synthesis']['script'])],
+                              cwd=out.parent, env=env, stdout=f, stderr=subprocess.STDOUT)
+    if proc.returncode or not out.is_file():
+        tail = log.read_text(errors='replace').splitlines()[-10:]
+        raise FlowError(f'yosys failed (exit {proc.returncode}, log {log}):\n' + '\n'.join(tail))
+    return time.monotonic() - start
+
+
+def fresh(flow_dir):
+    """An empty flow folder: make would keep stale stages whose inputs it does not track."""
     if flow_dir.exists():
         shutil.rmtree(flow_dir)
     flow_dir.mkdir(parents=True)
+
+
+def run_flow(flow_dir, jobs, views_root, target='finish'):
+    """make target (finish: routed, merged GDS) of block/config.mk with WORK_HOME=flow_dir,
+    on the netlist synthesize() wrote into flow_dir/synth. Returns the elapsed seconds.
+    """
+    spec = block_spec.load_spec()
+    if not synth_netlist(flow_dir, spec).is_file():
+        raise FlowError(f'no synthesized netlist {synth_netlist(flow_dir, spec)}')
     env = kit.env()
     env['FLOW_HOME'] = str(block_spec.flow_home())
     env['BLAT_VIEWS_ROOT'] = str(views_root)
+    env['BLAT_SYNTH_NETLIST'] = str(synth_netlist(flow_dir, spec))
     env['OMP_NUM_THREADS'] = str(jobs)
     # The final report starts OpenROAD's GUI module headless; keep its runtime folder here.
     runtime = flow_dir / 'xdg_runtime'
@@ -151,7 +202,7 @@ def run_flow(flow_dir, jobs, views_root, target='finish'):
     with open(log, 'w') as f:
         proc = subprocess.run(cmd, cwd=flow_dir, env=env, stdout=f, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    _, results = block_spec.run_paths(flow_dir, block_spec.load_spec())
+    _, results = block_spec.run_paths(flow_dir, spec)
     if proc.returncode or (target == 'finish' and not (results / '6_final.gds').is_file()):
         tail = log.read_text(errors='replace').splitlines()[-15:]
         raise FlowError(f'ORFS failed (exit {proc.returncode}, log {log}):\n' + '\n'.join(tail))
@@ -191,16 +242,13 @@ def write_cdl(odb, masters, out):
 # ---------------------------------------------------------------- gate
 
 def run(run_dir, jobs, views_root=None):
-    """Flow + DRC + LVS + STA of the Blat block; returns (and writes) the result dict."""
+    """Synthesis + flow + DRC + LVS + STA of the Blat block; returns (and writes) the result dict."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     views_root = Path(views_root or REPO).resolve()
     kit.root()
     spec = block_spec.load_spec()
     top = spec['design']
-    problems = netlist_problems(netlist.read_file(block_spec.NETLIST))
-    if problems:
-        raise ViewError('block netlist: ' + '; '.join(problems))
     paths = view_paths(views_root)
     check_views(paths, top)
     flow_dir = run_dir / 'flow'
@@ -209,9 +257,24 @@ def run(run_dir, jobs, views_root=None):
     lib_problems = sta.check_liberty(views_root, run_dir / 'liberty')
     result['liberty_problems'] = lib_problems
 
+    fresh(flow_dir)
+    synth = synth_netlist(flow_dir, spec)
+    result['seconds']['synth'] = round(synthesize(synth, views_root, spec), 1)
+    synthesized = netlist.read_file(synth, top)
+    problems = netlist_problems(synthesized)
+    if problems:
+        raise ViewError('synthesized netlist: ' + '; '.join(problems))
+    lib_cells = gating.lib_cells(sum(synth_libs(spec, views_root), []), run_dir / 'gating')
+    gates_wanted = spec['synthesis']['clock_gates']
+    result['synth_gates'] = gating.gates(synthesized, lib_cells)
+    result['synth_gate_problems'] = gating.check(result['synth_gates'], gates_wanted)
+
     result['seconds']['flow'] = round(run_flow(flow_dir, jobs, views_root), 1)
     _, results = block_spec.run_paths(flow_dir, spec)
     gds = results / '6_final.gds'
+    # The routed netlist: the gates where synthesis put them, CTS buffers behind them.
+    result['clock_gates'] = gating.gates(netlist.read_file(results / '6_final.v', top), lib_cells)
+    result['clock_gate_problems'] = gating.check(result['clock_gates'], gates_wanted, after_cts=True)
 
     lvs_dir = run_dir / 'lvs'
     lvs_dir.mkdir(exist_ok=True)
@@ -219,8 +282,7 @@ def run(run_dir, jobs, views_root=None):
     counts, kinds = write_cdl(results / '6_final.odb', [kit.path(KIT_CDL), paths['cdl']], block_cdl)
     result['cells'] = dict(sorted(counts.items()))
     result['physical_only'] = sorted(n for n, k in kinds.items() if k != 'CORE')
-    result['netlist_cells'] = dict(sorted(netlist.master_counts(netlist.read_file(
-        block_spec.NETLIST)).items()))
+    result['netlist_cells'] = dict(sorted(netlist.master_counts(synthesized).items()))
     result['missing_blat_cells'] = [n for n in catalog.ROW_CELLS if not counts.get(n)]
 
     # LVS netlist: top subcircuit from the database, then every master it uses.
@@ -245,6 +307,8 @@ def run(run_dir, jobs, views_root=None):
     result['slack'] = {c: slack[c] for c in corners}
     result['sta_warnings'] = slack['warnings']
     result['sequential'] = slack['sequential']
+    result['gating'] = slack['gating']
+    result['gating_problems'] = gating_problems(slack['gating'], result['clock_gates'], list(corners))
     result['untimed_sequential'] = untimed_sequential(slack['sequential'], counts, list(corners))
     logs, _ = block_spec.run_paths(flow_dir, spec)
     metrics = json.loads((logs / '6_report.json').read_text())
@@ -275,6 +339,25 @@ def untimed_sequential(sequential, counts, corners):
     return missing
 
 
+def gating_problems(checks, clock_gates, corners):
+    """'corner instance pin check: why' for every clock gate enable or test pin whose setup or
+    hold check STA did not report as a clock-gating check, or reported with negative slack."""
+    problems = []
+    for corner in corners:
+        for inst, gate in sorted(clock_gates.items()):
+            for pin in sta.gate_pins(gate['cell']):
+                for check in ('setup', 'hold'):
+                    c = checks.get(corner, {}).get(inst, {}).get(pin, {}).get(check)
+                    where = f'{corner} {inst}/{pin} {check}'
+                    if c is None:
+                        problems.append(f'{where}: not timed')
+                    elif not c['gating_check']:
+                        problems.append(f'{where}: not a clock-gating check')
+                    elif c['slack'] < 0:
+                        problems.append(f'{where}: slack {c["slack"]} ns')
+    return problems
+
+
 def passed(result):
     """The gate's verdict: clean Liberty, DRC, LVS, timing at every corner, spec followed."""
     timing_met = all(v is not None and v >= 0 for c in result['slack'].values()
@@ -282,7 +365,8 @@ def passed(result):
     return (not any(result['liberty_problems'].values()) and not result['drc']
             and result['lvs']['match'] and timing_met and not result['missing_blat_cells']
             and not result['spec_differences'] and not result['sta_warnings']
-            and not result['untimed_sequential'])
+            and not result['untimed_sequential'] and not result['synth_gate_problems']
+            and not result['clock_gate_problems'] and not result['gating_problems'])
 
 
 def summary(result):
@@ -302,6 +386,17 @@ def summary(result):
             lines.append(f'{corner} {inst}: ' + ', '.join(
                 f'{k} {v["slack"]:.3f} ns ({v["through"]})' for k, v in sorted(paths.items())))
     lines.append(f'untimed Blat latch paths: {result["untimed_sequential"]}')
+    for inst, g in sorted(result['clock_gates'].items()):
+        flops = [s for s in g['sinks'] if s[3]]
+        lines.append(f'clock gate {inst} ({g["cell"]}): CLK from {g["clock"][0]} via {g["clock"][2]}, '
+                     f'enable from {g["enable"][0]}' + (f', test from {g["test"][0]}' if g['test'] else '')
+                     + f'; {len(flops)} flip-flops behind {sorted({b for s in flops for b in s[5]})}')
+    for corner, insts in result['gating'].items():
+        for inst, pins in sorted(insts.items()):
+            lines.append(f'{corner} clock-gating checks {inst}: ' + ', '.join(
+                f'{pin} {k} {v["slack"]:.3f} ns' for pin, c in pins.items() for k, v in c.items()))
+    lines.append(f'clock gate problems: synthesis {result["synth_gate_problems"]}, '
+                 f'routed {result["clock_gate_problems"]}, STA {result["gating_problems"]}')
     lines.append(f'ORFS final report, worst over corners: {result["flow_worst_slack"]}')
     lines.append(f'spec differences: {result["spec_differences"]}')
     lines.append(f'seconds: {result["seconds"]} with {result["jobs"]} jobs')

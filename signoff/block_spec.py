@@ -1,12 +1,14 @@
 """Does the block flow use what block/spec.yaml states?
 
-Three sources are compared with the spec:
+Four sources are compared with the spec:
   - the SDC: block/constraint.sdc and every SDC ORFS writes into a run (signoff.sdc);
   - the flow configuration as ORFS resolves it (make print-VAR on block/config.mk):
     corners and their Liberty files, seed, areas, the RC file and RCX rules, and the
     platform's setRC.tcl (or a platform derate.tcl, which ORFS would source after the SDC);
   - a run's logs: the Liberty files each stage read per corner, the setRC file it sourced,
-    the extraction rules of the final report.
+    the extraction rules of the final report;
+  - its synthesis log (yosys, block/synth.tcl): the Liberty files of the synthesis corner,
+    the clock gates clockgate selected.
 Each check returns a list of differences; [] means the flow uses the spec.
 """
 import os
@@ -23,7 +25,7 @@ REPO = Path(__file__).resolve().parent.parent
 BLOCK = REPO / 'block'
 SPEC = BLOCK / 'spec.yaml'
 CONFIG = BLOCK / 'config.mk'
-NETLIST = BLOCK / 'netlist.v'
+RTL = BLOCK / 'blat_block.v'
 SDC_FILE = BLOCK / 'constraint.sdc'
 
 # ORFS variables the checks read.
@@ -49,7 +51,8 @@ def flow_home():
 
 
 def block_ports():
-    n = netlist.read_file(NETLIST)
+    """Input and output ports (bits) of the block's top module, read from the RTL."""
+    n = netlist.read_file(RTL, load_spec()['design'])
     return n['inputs'], n['outputs']
 
 
@@ -165,8 +168,11 @@ def check_rc(spec, setrc_text, corner):
 
 
 def spec_problems(spec):
-    """Corners that name an RC or extraction set the spec does not define."""
+    """Corners that name an RC or extraction set the spec does not define; a synthesis
+    corner that is no timing corner."""
     problems = []
+    if spec['synthesis']['corner'] not in spec['corners']:
+        problems.append(f'spec synthesis corner {spec["synthesis"]["corner"]!r} is no timing corner')
     for corner, entry in spec['corners'].items():
         for kind in ('rc', 'extraction'):
             if entry.get(kind) not in spec.get(kind, {}):
@@ -210,6 +216,28 @@ def check_flow_config(spec, values, views_root):
     # load.tcl sources PLATFORM_DIR/derate.tcl after the SDC when it exists.
     if (pdir / 'derate.tcl').exists():
         diffs.append(f'{pdir / "derate.tcl"} exists: ORFS applies its derates over the SDC')
+    return diffs
+
+
+# ---------------------------------------------------------------- synthesis
+
+_YOSYS_LIB = re.compile(r'^\d+\. Executing Liberty frontend: (\S+)\s*$', re.M)
+_YOSYS_ICG = re.compile(r'^Selected rising edge ICG \\(\S+) from Liberty file\s*$', re.M)
+
+
+def check_synth_log(spec, text, views_root):
+    """Differences between the spec's synthesis and a yosys log of block/synth.tcl: the
+    Liberty files read (the synthesis corner's, kit then Blat) and the clock gates clockgate
+    selected from them."""
+    platform_dir = flow_home() / 'platforms' / spec['platform']
+    want = spec_libs(spec, spec['synthesis']['corner'], platform_dir, views_root)
+    diffs = []
+    if _YOSYS_LIB.findall(text) != want:
+        diffs.append(f'yosys read Liberty {_YOSYS_LIB.findall(text)} != spec {want}')
+    selected = sorted(set(_YOSYS_ICG.findall(text)))
+    wanted = sorted({g['cell'] for g in spec['synthesis']['clock_gates']})
+    if selected != wanted:
+        diffs.append(f'yosys clockgate selected {selected} != spec {wanted}')
     return diffs
 
 
@@ -262,6 +290,11 @@ def check_run(spec, flow_dir, views_root):
         for rc_file in rc:
             for corner in spec['corners']:
                 diffs += [f'{log.name}: {d}' for d in check_rc(spec, Path(rc_file).read_text(), corner)]
+    synth_log = Path(flow_dir) / 'synth' / 'yosys.log'
+    if synth_log.is_file():
+        diffs += check_synth_log(spec, synth_log.read_text(errors='replace'), views_root)
+    else:
+        diffs.append(f'no synthesis log {synth_log}')
     report = logs / '6_report.log'
     if report.is_file():
         text = report.read_text(errors='replace')

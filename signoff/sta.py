@@ -4,10 +4,13 @@ check_liberty(): OpenSTA (`sta`) reads each Blat Liberty file after the kit's fi
 same corner. The kit's files read without a single warning, so every Warning or Error
 line counts; so does a catalog cell that is missing, has other pins or directions, or a
 function that differs from catalog.py (compared by truth table), or a Blat cell whose
-name the kit already uses.
+name the kit already uses. A clock gate's function is its out pin's state_function,
+which OpenSTA does not give: it is read from the file (signoff.liberty) with the gate's
+type and pin roles (clockgate_problems).
 
 block_slack(): worst setup and hold slack per corner of the routed block, from its
-Verilog + SPEF with `sta`, or from its ODB (+ SPEF) with `openroad`.
+Verilog + SPEF with `sta`, or from its ODB (+ SPEF) with `openroad`, and every clock
+gate's clock-gating checks.
 """
 import json
 import re
@@ -18,6 +21,7 @@ from pathlib import Path
 
 from blat import catalog, kit
 from char import logic
+from signoff import liberty
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_LIB_DIR = 'libs.ref/sg13g2_stdcell/lib'
@@ -130,6 +134,7 @@ def check_liberty_file(blat_lib, workdir):
             name, in_kit, pins = _tcl_split(line[len('BLAT_CELL '):])
             pins = [_tcl_split(p) + [''] for p in _tcl_split(pins)]
             cells[name] = {'in_kit': in_kit == '1', 'pins': {p[0]: (p[1], p[2]) for p in pins}}
+    parsed = None
     for name, cell in cells.items():
         if cell['in_kit']:
             problems.append(f'{name}: the kit Liberty has a cell of the same name')
@@ -145,10 +150,47 @@ def check_liberty_file(blat_lib, workdir):
         if have != want:
             problems.append(f'{name}: pins {have} != catalog {want}')
             continue
+        if catalog.kind(name) == 'clockgate':
+            parsed = parsed or liberty.read(blat_lib)
+            problems += clockgate_problems(liberty.cell(parsed, name), state)
+            continue
         for out_pin, func in catalog.cell(name)['function'].items():
             lib_func = pins[out_pin][1]
             if not same_function(lib_func, func, catalog.inputs(name) + state):
                 problems.append(f'{name}.{out_pin}: function {lib_func!r} != catalog {func!r}')
+    return problems
+
+
+# The pin attribute that marks each role of a clock gate, for yosys `clockgate` and OpenSTA.
+GATE_PIN_ATTRS = {'clock': 'clock_gate_clock_pin', 'enable': 'clock_gate_enable_pin',
+                  'test': 'clock_gate_test_pin', 'out': 'clock_gate_out_pin'}
+
+
+def clockgate_problems(cell_group, state):
+    """What of a clock gate's Liberty cell group (signoff.liberty) differs from its catalog
+    entry: the clock_gating_integrated_cell type, the role flag on each pin, the out pin's
+    state_function (OpenSTA gives no function for it) by truth table; and a dont_use,
+    which makes yosys `clockgate` pass the cell over."""
+    name = cell_group.args[0]
+    entry = catalog.cell(name)
+    role = entry['clockgate']
+    problems = []
+    if cell_group.attr('clock_gating_integrated_cell', '').strip('"') != role['type']:
+        problems.append(f'{name}: clock_gating_integrated_cell '
+                        f'{cell_group.attr("clock_gating_integrated_cell")} != catalog {role["type"]!r}')
+    if cell_group.attr('dont_use', 'false') == 'true':
+        problems.append(f'{name}: dont_use (yosys clockgate would not pick it)')
+    for key, attr in GATE_PIN_ATTRS.items():
+        for p in entry['pins']:
+            flagged = cell_group.child('pin', p) is not None and \
+                cell_group.child('pin', p).attr(attr, 'false') == 'true'
+            if flagged != (p == role[key]):
+                problems.append(f'{name}.{p}: {attr} {"set" if flagged else "missing"}')
+    out = cell_group.child('pin', role['out'])
+    func = out.attr('state_function', '') if out is not None else ''
+    if not same_function(func, entry['function'][role['out']], catalog.inputs(name) + state):
+        problems.append(f'{name}.{role["out"]}: state_function {func!r} != catalog '
+                        f'{entry["function"][role["out"]]!r}')
     return problems
 
 
@@ -206,6 +248,44 @@ check_setup -verbose -no_clock -unconstrained_endpoints
 '''
 
 
+# Clock-gating checks: setup and hold of every clock gate's enable (and test) pin against its
+# clock pin, per corner, as report_checks shows them (the report says whether STA took the
+# pin as a clock-gating check). A marker line heads each report.
+_GATING_TCL = '''
+foreach c {%(corners)s} {
+  foreach {master pins} {%(gates)s} {
+    foreach cell [get_cells -quiet -filter "ref_name == $master"] {
+      set name [get_full_name $cell]
+      foreach pin $pins {
+        foreach mm {max min} {
+          puts "BLAT_GATING $c $name $pin $mm"
+          report_checks -scenes $c -path_delay $mm -to [get_pins $name/$pin] -digits 4
+        }
+      }
+    }
+  }
+}
+puts BLAT_GATING_END
+'''
+_GATING_SLACK = re.compile(r'^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)', re.M)
+
+
+def gating_checks(out):
+    """{corner: {instance: {pin: {'setup'|'hold': {'slack': ns, 'from': startpoint,
+    'gating_check': bool}}}}} read from the output of _GATING_TCL."""
+    checks = {}
+    parts = re.split(r'^BLAT_GATING (\S+) (\S+) (\S+) (max|min)\s*$', out.split('BLAT_GATING_END')[0], flags=re.M)
+    for corner, inst, pin, mm, text in zip(*[iter(parts[1:])] * 5):
+        slack = _GATING_SLACK.search(text)
+        start = re.search(r'^Startpoint: (\S+)', text, re.M)
+        if slack:
+            checks.setdefault(corner, {}).setdefault(inst, {}).setdefault(pin, {})[
+                'setup' if mm == 'max' else 'hold'] = {
+                    'slack': float(slack.group(1)), 'from': start.group(1) if start else None,
+                    'gating_check': 'clock gating-check end-point' in text}
+    return checks
+
+
 def _corner_tcl(corners):
     lines = [f'define_corners {" ".join(corners)}']
     for corner, libs in corners.items():
@@ -216,10 +296,17 @@ def _corner_tcl(corners):
     return '\n'.join(lines)
 
 
+def gate_pins(master):
+    """The pins of a clock gate that STA checks against its clock: enable, then test."""
+    role = catalog.cell(master)['clockgate']
+    return [p for p in (role['enable'], role['test']) if p]
+
+
 def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', workdir=None):
     """Worst slack per corner: {corner: {'setup': ns, 'hold': ns, 'setup_end': pin, 'hold_end': pin}},
     plus 'sequential': {corner: {instance: {'in_max'|'in_min'|'out_max'|'out_min':
-    {'slack': ns, 'through': start or end point}}}} for every Blat latch instance, and
+    {'slack': ns, 'through': start or end point}}}} for every Blat latch instance,
+    'gating' (gating_checks: every Blat clock gate's enable and test pins), and
     'warnings' (STA's, including check_setup's unclocked / unconstrained pins).
 
     corners: {name: [Liberty files]}. Give verilog (read with sta) or odb (read with openroad).
@@ -237,9 +324,11 @@ def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', wo
         tool = 'openroad'
         script += [f'read_db {{{Path(odb).resolve()}}}']
     latches = catalog.cells_of('latch')
+    gates = ' '.join(f'{m} {{{" ".join(gate_pins(m))}}}' for m in catalog.cells_of('clockgate'))
     script += [f'read_sdc {{{Path(sdc).resolve()}}}', f'read_spef {{{Path(spef).resolve()}}}',
                'set_propagated_clock [all_clocks]',
                _SLACK_TCL % {'corners': ' '.join(corners)},
+               _GATING_TCL % {'corners': ' '.join(corners), 'gates': gates},
                _SEQ_TCL % {'corners': ' '.join(corners), 'masters': ' '.join(latches),
                            'data': 'D', 'out': 'Q'}]
     with tempfile.TemporaryDirectory(prefix='blat_slack_') as tmp:
@@ -247,7 +336,7 @@ def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', wo
         wd.mkdir(parents=True, exist_ok=True)
         out = _run_tcl(tool, '\n'.join(script), wd)
     warnings = [l for l in out.splitlines() if re.match(r'\s*(\[WARNING|Warning|Error|\[ERROR)', l)]
-    result = {'warnings': warnings, 'sequential': {}}
+    result = {'warnings': warnings, 'sequential': {}, 'gating': gating_checks(out)}
     for line in out.splitlines():
         if line.startswith('BLAT_SEQ '):
             _, corner, inst, side, mm, slack, other = line.split()

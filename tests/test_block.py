@@ -1,7 +1,8 @@
-"""Gate 4: the routed block that uses every row cell passes the kit DRC and LVS on its
-merged GDS, meets timing at every corner, and reads every Liberty without a problem."""
+"""Gate 4: the routed block, synthesized from RTL with every row cell (the clock gates from
+yosys clockgate), passes the kit DRC and LVS on its merged GDS, meets timing at every corner
+(the clock gates' clock-gating checks too), and reads every Liberty without a problem."""
 from blat import catalog
-from signoff import block
+from signoff import block, sta
 
 
 def test_block_uses_every_row_cell(block_run):
@@ -39,3 +40,34 @@ def test_block_times_every_latch_path(block_run):
             assert set(paths) == set(block.SEQ_PATHS), (corner, inst)
     assert block_run['untimed_sequential'] == []
     assert block_run['sta_warnings'] == []
+
+
+def test_block_clock_gates_in_routed_netlist(block_run):
+    """The routed netlist holds the clock gates synthesis put in (block/spec.yaml), each
+    clocked from clk through the CTS tree, its enable (and test enable) from its port, and
+    CTS buffers between it and every flip-flop behind it."""
+    assert block_run['synth_gate_problems'] == []
+    assert block_run['clock_gate_problems'] == []
+    gates = block_run['clock_gates']
+    assert sorted(g['cell'] for g in gates.values()) == ['blat_lgcp_1', 'blat_slgcp_1']
+    for inst, g in gates.items():
+        assert g['clock'][0] == 'clk' and g['clock'][1] % 2 == 0, inst
+        flops = [s for s in g['sinks'] if s[3]]
+        assert len(flops) == 4 and len(flops) == len(g['sinks']), inst
+        for _, pin, master, _, _, passed in flops:
+            assert pin == 'CLK' and master.startswith('sg13g2_df'), (inst, master)
+            assert passed and all(b.startswith('clkbuf') for b in passed), (inst, passed)
+    assert {g['test'][0] for g in gates.values() if g['test']} == {'te'}
+
+
+def test_block_clock_gating_checks_met(block_run):
+    """OpenSTA times the enable (and test) pin of every clock gate at typ and slow as a
+    clock-gating setup and hold check, and each is met."""
+    assert block_run['gating_problems'] == []
+    for corner in ('typ', 'slow'):
+        for inst, g in block_run['clock_gates'].items():
+            pins = block_run['gating'][corner][inst]
+            assert set(pins) == set(sta.gate_pins(g['cell'])), (corner, inst)
+            for pin, checks in pins.items():
+                assert set(checks) == {'setup', 'hold'}
+                assert all(c['gating_check'] and c['slack'] >= 0 for c in checks.values()), (corner, inst, pin)

@@ -1,7 +1,8 @@
 """block/spec.yaml against what the block flow really uses.
 
 Checked: block/constraint.sdc; ORFS's resolved configuration for block/config.mk and the
-platform's setRC.tcl; the SDC and logs of the session's routed ORFS run (conftest block_run).
+platform's setRC.tcl; the yosys log of block/synth.tcl; the SDC and logs of the session's
+routed ORFS run (conftest block_run), its synthesis log too.
 Each kind of check is also shown to fail when one value is changed.
 
 Environment: BLAT_VIEWS_ROOT = folder with views/ and build/ (default: the repo).
@@ -87,18 +88,19 @@ def test_spec_change_is_seen_in_sdc(spec, keys, value):
 
 
 # write_sdc's spelling, as ORFS writes it at every stage (read the same way as a run's SDC).
+INPUTS = ('d[0]', 'd[1]', 'd[2]', 'd[3]', 'ena', 'enb', 'rst_n', 'sel', 'te')
 WRITTEN_SDC = '''current_design blat_block
 create_clock -name core_clock -period 5.0000 [get_ports {clk}]
 set_clock_uncertainty 0.1000 core_clock
 set_propagated_clock [get_clocks {core_clock}]
 ''' + ''.join(f'set_input_delay 1.0000 -clock [get_clocks {{core_clock}}] -add_delay [get_ports {{{p}}}]\n'
-              for p in ('d[0]', 'd[1]', 'd[2]', 'd[3]', 'rst_n', 'sel')) + \
+              for p in INPUTS) + \
     ''.join(f'set_output_delay 1.0000 -clock [get_clocks {{core_clock}}] -add_delay [get_ports {{{p}}}]\n'
             f'set_load -pin_load 0.0050 [get_ports {{{p}}}]\n'
             for p in ('par', 'q[0]', 'q[1]', 'q[2]', 'q[3]')) + \
     ''.join(f'set_driving_cell -lib_cell sg13g2_buf_2 -pin {{X}} -input_transition_rise 0.0000 '
             f'-input_transition_fall 0.0000 [get_ports {{{p}}}]\n'
-            for p in ('d[0]', 'd[1]', 'd[2]', 'd[3]', 'rst_n', 'sel')) + '''set_timing_derate -early 0.9500
+            for p in INPUTS) + '''set_timing_derate -early 0.9500
 set_timing_derate -late 1.0500
 set_max_transition 1.0000 [current_design]
 set_max_capacitance 0.2000 [current_design]
@@ -112,6 +114,49 @@ def test_written_sdc_spelling_is_read(spec):
     assert any('q[2]' in d for d in block_spec.check_sdc_text(spec, one_port_late))
     no_derate = WRITTEN_SDC.replace('set_timing_derate -late 1.0500\n', '')
     assert any('late' in d for d in block_spec.check_sdc_text(spec, no_derate))
+    # the test enable is an input like the others: a run that left its delay out differs
+    no_te = WRITTEN_SDC.replace('set_input_delay 1.0000 -clock [get_clocks {core_clock}] -add_delay '
+                                '[get_ports {te}]\n', '')
+    assert no_te != WRITTEN_SDC
+    assert block_spec.check_sdc_text(spec, no_te) == ["input_delay te: None != spec (1.0, 'core_clock')"]
+
+
+# ---------------------------------------------------------------- synthesis
+
+@pytest.fixture(scope='module')
+def synth_log(spec, tmp_path_factory):
+    """The yosys log of block/synth.tcl on VIEWS_ROOT's views."""
+    from signoff import block
+    out = tmp_path_factory.mktemp('synth') / 'blat_block.v'
+    block.synthesize(out, VIEWS_ROOT, spec)
+    return (out.parent / 'yosys.log').read_text()
+
+
+def test_synthesis_follows_spec(spec, synth_log):
+    assert block_spec.check_synth_log(spec, synth_log, VIEWS_ROOT) == []
+
+
+@pytest.mark.parametrize('keys,value', [
+    (('synthesis', 'corner'), 'slow'),
+    (('synthesis', 'clock_gates'), [{'cell': 'blat_lgcp_1', 'clock': 'clk', 'enable': 'ena', 'registers': 4}]),
+], ids=['corner', 'gates'])
+def test_spec_change_is_seen_in_synthesis(spec, synth_log, keys, value):
+    assert block_spec.check_synth_log(_changed(spec, keys, value), synth_log, VIEWS_ROOT) != []
+
+
+def test_synthesis_log_change_is_seen(spec, synth_log):
+    """A log whose yosys read the slow Liberty, or selected the kit's clock gate."""
+    slow = synth_log.replace('typ_1p20V_25C.lib', 'slow_1p08V_125C.lib')
+    assert slow != synth_log
+    assert block_spec.check_synth_log(spec, slow, VIEWS_ROOT) != []
+    kit_gate = synth_log.replace('ICG \\blat_lgcp_1 from', 'ICG \\sg13g2_lgcp_1 from')
+    assert kit_gate != synth_log
+    assert block_spec.check_synth_log(spec, kit_gate, VIEWS_ROOT) != []
+
+
+def test_synthesis_corner_must_be_a_timing_corner(spec):
+    assert block_spec.spec_problems(spec) == []
+    assert block_spec.spec_problems(_changed(spec, ('synthesis', 'corner'), 'fast')) != []
 
 
 # ---------------------------------------------------------------- ORFS configuration, setRC.tcl
@@ -192,7 +237,9 @@ def test_run_follows_spec(spec, flow_run, block_run):
     (('corners', 'typ', 'liberty'), [{'platform': 'lib/sg13g2_stdcell_typ_1p20V_25C.lib'}]),
     (('rc', 'platform_setrc', 'layers', 'Metal5'), [6.84051e-04, 9e-05]),
     (('derates', 'late'), 1.1),
-], ids=['typ-libs', 'Metal5-c', 'late-derate'])
+    (('synthesis', 'clock_gates'), [{'cell': 'blat_slgcp_1', 'clock': 'clk', 'enable': 'enb', 'test': 'te',
+                                     'registers': 4}]),
+], ids=['typ-libs', 'Metal5-c', 'late-derate', 'synth-gates'])
 def test_spec_change_is_seen_in_run(spec, flow_run, block_run, keys, value):
     assert block_spec.check_run(_changed(spec, keys, value), flow_run, block_run['views_root']) != []
 

@@ -54,7 +54,24 @@ LATCH = _cell('blat_dlhq_1', ['D', 'GATE'], 'Q', 'IQ',
     '\n}\n', '\n  latch (IQ,IQN) { enable : "GATE"; data_in : "D"; }\n}\n')
 # A well tap: a physical-only cell group, no pins.
 TAP = 'cell (blat_tap_1) {\n  area : 1.8144;\n  dont_touch : true;\n  dont_use : true;\n}\n'
-REST = LATCH + TAP
+
+
+def _gate(name, kind, inputs, table):
+    """A clock gate as the contract writes it: GCLK's state_function reads the latched IQ."""
+    flags = {'CLK': 'clock : true; clock_gate_clock_pin : true;', 'GATE': 'clock_gate_enable_pin : true;',
+             'SCE': 'clock_gate_test_pin : true;'}
+    pins = ''.join(f'  pin ({p}) {{ direction : input; capacitance : 0.002; {flags[p]} }}\n' for p in inputs)
+    return (f'cell ({name}) {{\n  area : 20.0;\n  clock_gating_integrated_cell : "{kind}";\n'
+            f'  statetable ("{" ".join(inputs)}", "IQ") {{ table : "{table}"; }}\n'
+            '  pin (IQ) { direction : internal; internal_node : "IQ"; }\n' + pins +
+            '  pin (GCLK) {\n    clock_gate_out_pin : true;\n    direction : output;\n'
+            '    state_function : "CLK * IQ";\n' + _arc('CLK', 'positive_unate') + '  }\n}\n')
+
+
+LGCP = _gate('blat_lgcp_1', 'latch_posedge', ['CLK', 'GATE'], 'L L : - : L, L H : - : H, H - : - : N')
+SLGCP = _gate('blat_slgcp_1', 'latch_posedge_precontrol', ['CLK', 'GATE', 'SCE'],
+              'L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N')
+REST = LATCH + LGCP + SLGCP + TAP
 
 
 def _views(tmp_path, cells):
@@ -97,8 +114,32 @@ def test_kit_name_clash_fails(tmp_path):
 
 def test_latch_with_the_wrong_function_fails(tmp_path):
     bad = LATCH.replace('function : "IQ"', 'function : "IQN"')
-    problems = sta.check_liberty(_views(tmp_path, INV + MUX + bad + TAP))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + bad + LGCP + SLGCP + TAP))['blat_typ_1p20V_25C.lib']
     assert problems == ["blat_dlhq_1.Q: function 'IQN' != catalog 'IQ'"]
+
+
+@pytest.mark.parametrize('old,new,problem', [
+    ('state_function : "CLK * IQ"', 'state_function : "CLK + IQ"',
+     "blat_lgcp_1.GCLK: state_function 'CLK + IQ' != catalog 'CLK&IQ'"),
+    ('"latch_posedge"', '"latch_negedge"',
+     "blat_lgcp_1: clock_gating_integrated_cell latch_negedge != catalog 'latch_posedge'"),
+    ('clock_gate_enable_pin : true;', '', 'blat_lgcp_1.GATE: clock_gate_enable_pin missing'),
+    ('area : 20.0;', 'area : 20.0;\n  dont_use : true;', 'blat_lgcp_1: dont_use (yosys clockgate would not pick it)'),
+], ids=['state-function', 'type', 'enable-pin', 'dont-use'])
+def test_clock_gate_attributes_checked(tmp_path, old, new, problem):
+    """A clock gate whose state_function, type, pin role or dont_use yosys clockgate and
+    OpenSTA would misread."""
+    assert old in LGCP
+    bad = LGCP.replace(old, new)
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + LATCH + bad + SLGCP + TAP))['blat_typ_1p20V_25C.lib']
+    assert problems == [problem]
+
+
+def test_clock_gate_test_pin_flag_checked(tmp_path):
+    """The test pin flag on the enable pin of blat_slgcp_1 instead of its SCE."""
+    bad = SLGCP.replace('clock_gate_test_pin : true;', 'clock_gate_enable_pin : true;')
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + LATCH + LGCP + bad + TAP))['blat_typ_1p20V_25C.lib']
+    assert problems == ['blat_slgcp_1.SCE: clock_gate_enable_pin set', 'blat_slgcp_1.SCE: clock_gate_test_pin missing']
 
 
 def test_wrong_pin_direction_fails(tmp_path):
@@ -157,3 +198,54 @@ def test_untimed_sequential_sees_missing_paths():
     assert block.untimed_sequential(seq, {master: 2}, ['typ']) == [f'typ: 1 of 2 {master} timed']
     del seq['slow']['u_lat0']['out_min']
     assert block.untimed_sequential(seq, {master: 1}, ['slow']) == ['slow u_lat0 out_min']
+
+
+# ---------------------------------------------------------------- clock-gating checks
+
+def _gating_report(corner, inst, pin, mm, slack, endpoint='rising clock gating-check end-point'):
+    """report_checks' text for one path as block_slack prints it, behind its marker line."""
+    state = 'MET' if slack >= 0 else 'VIOLATED'
+    return (f'BLAT_GATING {corner} {inst} {pin} {mm}\n'
+            f'Startpoint: ena (input port clocked by core_clock)\n'
+            f'Endpoint: {inst}\n          ({endpoint} clocked by core_clock)\n'
+            f'Path Group: core_clock\nPath Type: {mm}\nCorner: {corner}\n\n'
+            f'             4.9510   data required time\n            -1.0718   data arrival time\n'
+            f'-------------------------------------------------------------\n'
+            f'             {slack:.4f}   slack ({state})\n\n\n')
+
+
+def test_gating_checks_read():
+    out = ('BLAT_SLACK typ max 0.1 x/D\n' + _gating_report('typ', 'cg_0', 'GATE', 'max', 3.8792)
+           + _gating_report('typ', 'cg_0', 'GATE', 'min', -0.0001)
+           + _gating_report('slow', 'u_tdom.cg_test_0', 'SCE', 'max', 0.5, 'rising edge-triggered flip-flop')
+           + 'BLAT_GATING slow cg_0 GATE min\nNo paths found.\n' + 'BLAT_GATING_END\nBLAT_SEQ ...\n')
+    checks = sta.gating_checks(out)
+    assert checks == {
+        'typ': {'cg_0': {'GATE': {'setup': {'slack': 3.8792, 'from': 'ena', 'gating_check': True},
+                                  'hold': {'slack': -0.0001, 'from': 'ena', 'gating_check': True}}}},
+        'slow': {'u_tdom.cg_test_0': {'SCE': {'setup': {'slack': 0.5, 'from': 'ena', 'gating_check': False}}}}}
+
+
+def _gate_checks(setup=0.0, hold=0.0, gating_check=True):
+    one = {'slack': 0.0, 'from': 'ena', 'gating_check': gating_check}
+    return {'typ': {'cg_0': {'GATE': {'setup': dict(one, slack=setup), 'hold': dict(one, slack=hold)}}}}
+
+
+@pytest.mark.parametrize('checks,problems', [
+    (_gate_checks(0.0, 0.0), []),
+    (_gate_checks(-0.0001, 0.0), ['typ cg_0/GATE setup: slack -0.0001 ns']),
+    (_gate_checks(0.0, -0.0001), ['typ cg_0/GATE hold: slack -0.0001 ns']),
+    (_gate_checks(gating_check=False), ['typ cg_0/GATE setup: not a clock-gating check',
+                                        'typ cg_0/GATE hold: not a clock-gating check']),
+    ({'typ': {}}, ['typ cg_0/GATE setup: not timed', 'typ cg_0/GATE hold: not timed']),
+], ids=['zero-slack', 'setup-short', 'hold-short', 'not-gating', 'untimed'])
+def test_gating_problems(checks, problems):
+    """Slack 0 meets a check; 0.1 ps short of it fails; so does a check STA did not take as a
+    clock-gating check, or did not report."""
+    from signoff import block
+    assert block.gating_problems(checks, {'cg_0': {'cell': 'blat_lgcp_1'}}, ['typ']) == problems
+
+
+def test_gate_pins():
+    assert sta.gate_pins('blat_lgcp_1') == ['GATE']
+    assert sta.gate_pins('blat_slgcp_1') == ['GATE', 'SCE']
