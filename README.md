@@ -87,16 +87,50 @@ is `signoff/tap.py`: NWell reaches VDD and the substrate VSS through ties of bou
 resistance. The kit LVS deck compares no device-less circuit, so its LVS runs in a row beside
 `blat_inv_1`.
 
+## Clock gates from synthesis
+
+yosys maps a register with an enable onto a Blat clock gate by itself: `clockgate -liberty
+blat_typ_1p20V_25C.lib` reads each cell's `clock_gating_integrated_cell` and `clock_gate_*_pin`
+attributes and puts one gate on every set of flip-flops that share a clock and an enable (the
+flip-flops lose their enable). Of the gates it may use it takes the one with the fewest
+`clock_gate_test_pin` pins, then the smallest area, and ties the test pins to 0: that is
+`blat_lgcp_1`. To get `blat_slgcp_1` with its test enable live, run `clockgate` on the test
+domain's module with `-dont_use blat_lgcp_1`, then connect each gate's tied-low `SCE` to the
+test enable, as scan insertion would. The kit's own gates carry `dont_use` in its Liberty, so
+`-liberty` never picks them. `block/synth.tcl` does all of this for the block
+(`block/blat_block.v`: bank A behind `blat_lgcp_1`, the test domain `blat_block_tdom` behind
+`blat_slgcp_1` with `SCE` = `te`); `signoff/gating.py` checks where the gates landed.
+
+In OpenROAD-flow-scripts (as installed here, `/opt/orfs`): its `scripts/synth.tcl` runs no
+`clockgate`, so synthesize first and hand ORFS the netlist with `SYNTH_NETLIST_FILES` (what
+`block/config.mk` and `signoff/block.py` do). Give the Blat views as `ADDITIONAL_LEFS`,
+`ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS` (the ihp-sg13g2 platform appends these to its
+corner lists; `ADDITIONAL_LIBS` reaches no corner) and `ADDITIONAL_GDS`. Put the gates on the
+clock itself, not behind an inverter: ORFS's CTS step clones clock inverters next to their
+loads and TritonCTS builds no tree behind them, so the flip-flops behind such a gate get no
+clock buffer.
+
+In LibreLane (read from its source, `librelane/steps/pyosys.py` and
+`scripts/pyosys/synthesize.py`; not run here): set `SYNTH_CLOCKGATE_MIN_WIDTH` (any integer,
+0 included; unset, no gating) and `SYNTH_CLOCKGATE_POSEDGE_ICG: blat_lgcp_1/GATE/CLK/GCLK`
+(`<cell>/<enable>/<clock>/<gated clock>`). Its synthesis then runs `clockgate -min_net_size N
+-pos blat_lgcp_1 GATE:CLK:GCLK` after its generic synthesis, with no `-liberty` or `-tie_lo`, so a gate
+with a test pin (`blat_slgcp_1`) would keep `SCE` unconnected: name `blat_lgcp_1` there.
+The Blat views go in as `EXTRA_LEFS`, `EXTRA_LIBS` (LibreLane loads them for every timing
+corner alike, and synthesis reads them as black boxes, not for mapping), `EXTRA_GDS` and
+`EXTRA_CDLS`.
+
 ## Layout of the repo
 
 - `blat/` the PCells: `tech.py` (layers, DRM rule values), `draw.py` (row frame, columns,
   tracks), `cells/` (one module per cell family), `library.py`, `catalog.py` (the row cells),
   `build.py`, `kit.py` (finds the kit; `nokit` otherwise).
 - `signoff/` one module per gate: `drc`, `lvs`, `pex`, `sim`, `dc`, `lef`, `liberty`,
-  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures` (with `latch_figures`: each
+  `verilog`, `sta`, `block` (with `gating`), `xor`, `damage`, `array`, `figures` (with `latch_figures`: each
   latch beside the kit cell its catalog entry names as anchor), `unmet`.
 - `char/` the Liberty characterizer (ngspice, kit models).
-- `views/` committed views; `block/` the OpenROAD block; `tests/` pytest with `cases/`
+- `views/` committed views; `block/` the OpenROAD block (RTL, yosys script, ORFS config,
+  constraints, spec); `tests/` pytest with `cases/`
   (inputs we wrote) and `fixtures/` (inputs taken from elsewhere).
 - `UNMET.md` the one list of everything not yet done: each row of the brief (`blat/brief.py`:
   primitives, cells, corners, figure benches, proofs) not yet built, with what it lacks, and each
