@@ -127,7 +127,8 @@ def check_views(paths, top):
 # ---------------------------------------------------------------- flow
 
 def synth_netlist(flow_dir, spec):
-    """Where synthesis writes the gate netlist of a run (block/config.mk's default)."""
+    """Where synthesis writes the gate netlist of a run: block/config.mk's default
+    SYNTH_NETLIST_FILES (block_spec.check_flow_config checks the two agree)."""
     return Path(flow_dir) / 'synth' / f'{spec["design"]}.v'
 
 

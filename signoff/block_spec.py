@@ -30,6 +30,7 @@ SDC_FILE = BLOCK / 'constraint.sdc'
 
 # ORFS variables the checks read.
 FLOW_VARS = ('PLATFORM', 'PLATFORM_DIR', 'DESIGN_NAME', 'SDC_FILE', 'SYNTH_NETLIST_FILES',
+             'VERILOG_FILES', 'WORK_HOME',
              'CORNERS', 'TYP_LIB_FILES', 'SLOW_LIB_FILES', 'FAST_LIB_FILES', 'LIB_FILES',
              'LAYER_PARASITICS_FILE', 'RCX_RULES', 'OR_SEED', 'DIE_AREA', 'CORE_AREA',
              'ADDITIONAL_LEFS', 'ADDITIONAL_GDS', 'BLAT_VIEWS_ROOT')
@@ -194,6 +195,10 @@ def check_flow_config(spec, values, views_root):
     same('PLATFORM', values['PLATFORM'], spec['platform'])
     same('DESIGN_NAME', values['DESIGN_NAME'], spec['design'])
     same('SDC_FILE', values['SDC_FILE'], str(SDC_FILE))
+    # ORFS takes the netlist yosys wrote where signoff/block.py puts it (WORK_HOME/synth/)
+    same('VERILOG_FILES', values['VERILOG_FILES'], str(BLOCK / spec['synthesis']['rtl']))
+    same('SYNTH_NETLIST_FILES', values['SYNTH_NETLIST_FILES'],
+         str(Path(values['WORK_HOME']) / 'synth' / f'{spec["design"]}.v'))
     same('OR_SEED', values['OR_SEED'], str(spec['flow']['or_seed']))
     same('DIE_AREA', [float(v) for v in values['DIE_AREA'].split()], [float(v) for v in spec['flow']['die_area']])
     same('CORE_AREA', [float(v) for v in values['CORE_AREA'].split()], [float(v) for v in spec['flow']['core_area']])

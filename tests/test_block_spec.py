@@ -180,6 +180,8 @@ VAR_CHANGES = [
     ('RCX_RULES', lambda v: v.replace('rcx_patterns', 'IHP_rcx_patterns')),
     ('SDC_FILE', lambda v: '/elsewhere/constraint.sdc'),
     ('CORE_AREA', lambda v: '20 20 90 90'),
+    ('SYNTH_NETLIST_FILES', lambda v: v.replace('/synth/', '/results/')),
+    ('VERILOG_FILES', lambda v: v.replace('blat_block.v', 'netlist.v')),
 ]
 
 
