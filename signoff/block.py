@@ -309,6 +309,7 @@ def run(run_dir, jobs, views_root=None):
     result['sta_warnings'] = slack['warnings']
     result['sequential'] = slack['sequential']
     result['gating'] = slack['gating']
+    result['sta_report'] = str(run_dir / 'sta' / 'sta_script.log')   # report_checks of each gate pin
     result['gating_problems'] = gating_problems(slack['gating'], result['clock_gates'], list(corners))
     result['untimed_sequential'] = untimed_sequential(slack['sequential'], counts, list(corners))
     logs, _ = block_spec.run_paths(flow_dir, spec)
