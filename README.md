@@ -141,7 +141,8 @@ corner alike, and synthesis reads them as black boxes, not for mapping), `EXTRA_
 
 The kit's own `run_drc.py` (with `--no_density`) and `run_lvs.py` (`--run_mode=deep`),
 klayout-pex 0.6.12 (in `.venv-kpex`, Python 3.12, made by `signoff/setup_kpex.sh`),
-ngspice, OpenROAD-flow-scripts (platform ihp-sg13g2), OpenSTA, iverilog, pytest.
+ngspice, yosys (the block's synthesis), OpenROAD-flow-scripts (platform ihp-sg13g2), OpenSTA, iverilog,
+pytest.
 The Liberty characterizer is our own (`char/`): lctime is not served by the registry here, and
 charlib has no power or latch support.
 
