@@ -12,6 +12,8 @@ views_root holds views/ and build/ of the Blat library (the repo by default).
 Traps this module works around or checks (see also block/blat_block.v):
   - this ORFS's synthesis infers no clock gates: yosys runs block/synth.tcl first and ORFS
     takes its netlist through SYNTH_NETLIST_FILES.
+  - ORFS's CTS clones clock inverters next to their loads and builds no tree behind them: the
+    clock gates take clk itself, or their flip-flops get no clock buffer (checked, gating.py).
   - ORFS's own `make lvs` checks nothing on this platform: LVS here is the kit's run_lvs.py.
   - write_cdl leaves out CORE SPACER masters unless -include_fillers; sg13g2_decap_* are
     SPACERs with transistors, so without it LVS fails on extra layout devices.
