@@ -10,9 +10,10 @@
 #   BLAT_SYNTH_NETLIST    the netlist written
 #
 # Clock gates: `clockgate -liberty` turns each set of flip-flops sharing a clock and an enable
-# into enable-less flip-flops behind one clock_gating_integrated_cell of the Liberty. Among
-# them it takes the cell with the fewest clock_gate_test_pin pins, then the smallest area, and
-# ties those test pins to 0: blat_lgcp_1 wherever it may. In a test domain (the modules of
+# into enable-less flip-flops behind one clock_gating_integrated_cell of the Liberty files
+# (the kit's and Blat's; the kit's gates are dont_use). Among them it takes the cell with the
+# fewest clock_gate_test_pin pins, then the smallest area, and ties those test pins to 0:
+# blat_lgcp_1 wherever it may. In a test domain (the modules of
 # test_domains) blat_lgcp_1 is dont_use, so clockgate takes blat_slgcp_1, and this script
 # connects the module's test enable port (test_enable) to every SCE clockgate tied low, as a
 # scan insertion would.
@@ -49,7 +50,7 @@ synth -top $top -run :fine
 
 # Test domains first: blat_slgcp_1, test pins to the test enable.
 foreach module $test_domains {
-  clockgate {*}$blat_libs {*}$dont_use -dont_use blat_lgcp_1 $module
+  clockgate {*}$kit_libs {*}$blat_libs {*}$dont_use -dont_use blat_lgcp_1 $module
   yosys cd $module
   set icgs [tee -q -s result.string select -list t:blat_slgcp_1]
   if { [llength $icgs] == 0 } {
@@ -65,7 +66,7 @@ foreach module $test_domains {
   yosys cd ..
 }
 # Every other enabled register: blat_lgcp_1.
-clockgate {*}$blat_libs {*}$dont_use $top
+clockgate {*}$kit_libs {*}$blat_libs {*}$dont_use $top
 yosys cd $top
 set i 0
 foreach icg [tee -q -s result.string select -list t:blat_lgcp_1] {
