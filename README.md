@@ -134,11 +134,10 @@ corner alike, and synthesis reads them as black boxes, not for mapping), `EXTRA_
   tracks), `cells/` (one module per cell family), `library.py`, `catalog.py` (the row cells),
   `build.py`, `kit.py` (finds the kit; `nokit` otherwise).
 - `signoff/` one module per gate: `drc`, `lvs`, `pex`, `sim`, `dc`, `lef`, `liberty`,
-  `verilog`, `sta`, `block` (with `gating`), `xor`, `damage`, `array`, `figures` (with `latch_figures`: each
+  `verilog`, `sta`, `block`, `xor`, `damage`, `array`, `figures` (with `latch_figures`: each
   latch beside the kit cell its catalog entry names as anchor), `unmet`.
 - `char/` the Liberty characterizer (ngspice, kit models).
-- `views/` committed views; `block/` the OpenROAD block (RTL, yosys script, ORFS config,
-  constraints, spec); `tests/` pytest with `cases/`
+- `views/` committed views; `block/` the OpenROAD block; `tests/` pytest with `cases/`
   (inputs we wrote) and `fixtures/` (inputs taken from elsewhere).
 - `UNMET.md` the one list of everything not yet done: each row of the brief (`blat/brief.py`:
   primitives, cells, corners, figure benches, proofs) not yet built, with what it lacks, and each
