@@ -4,9 +4,7 @@ check_liberty(): OpenSTA (`sta`) reads each Blat Liberty file after the kit's fi
 same corner. The kit's files read without a single warning, so every Warning or Error
 line counts; so does a catalog cell that is missing, has other pins or directions, or a
 function that differs from catalog.py (compared by truth table), or a Blat cell whose
-name the kit already uses. A clock gate's function is its out pin's state_function,
-which OpenSTA does not give: it is read from the file (signoff.liberty) with the gate's
-type and pin roles (clockgate_problems).
+name the kit already uses.
 
 block_slack(): worst setup and hold slack per corner of the routed block, from its
 Verilog + SPEF with `sta`, or from its ODB (+ SPEF) with `openroad`, and every clock
@@ -21,7 +19,6 @@ from pathlib import Path
 
 from blat import catalog, kit
 from char import logic
-from signoff import liberty
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_LIB_DIR = 'libs.ref/sg13g2_stdcell/lib'
@@ -134,7 +131,6 @@ def check_liberty_file(blat_lib, workdir):
             name, in_kit, pins = _tcl_split(line[len('BLAT_CELL '):])
             pins = [_tcl_split(p) + [''] for p in _tcl_split(pins)]
             cells[name] = {'in_kit': in_kit == '1', 'pins': {p[0]: (p[1], p[2]) for p in pins}}
-    parsed = None
     for name, cell in cells.items():
         if cell['in_kit']:
             problems.append(f'{name}: the kit Liberty has a cell of the same name')
@@ -150,47 +146,10 @@ def check_liberty_file(blat_lib, workdir):
         if have != want:
             problems.append(f'{name}: pins {have} != catalog {want}')
             continue
-        if catalog.kind(name) == 'clockgate':
-            parsed = parsed or liberty.read(blat_lib)
-            problems += clockgate_problems(liberty.cell(parsed, name), state)
-            continue
         for out_pin, func in catalog.cell(name)['function'].items():
             lib_func = pins[out_pin][1]
             if not same_function(lib_func, func, catalog.inputs(name) + state):
                 problems.append(f'{name}.{out_pin}: function {lib_func!r} != catalog {func!r}')
-    return problems
-
-
-# The pin attribute that marks each role of a clock gate, for yosys `clockgate` and OpenSTA.
-GATE_PIN_ATTRS = {'clock': 'clock_gate_clock_pin', 'enable': 'clock_gate_enable_pin',
-                  'test': 'clock_gate_test_pin', 'out': 'clock_gate_out_pin'}
-
-
-def clockgate_problems(cell_group, state):
-    """What of a clock gate's Liberty cell group (signoff.liberty) differs from its catalog
-    entry: the clock_gating_integrated_cell type, the role flag on each pin, the out pin's
-    state_function (OpenSTA gives no function for it) by truth table; and a dont_use,
-    which makes yosys `clockgate` pass the cell over."""
-    name = cell_group.args[0]
-    entry = catalog.cell(name)
-    role = entry['clockgate']
-    problems = []
-    if cell_group.attr('clock_gating_integrated_cell', '').strip('"') != role['type']:
-        problems.append(f'{name}: clock_gating_integrated_cell '
-                        f'{cell_group.attr("clock_gating_integrated_cell")} != catalog {role["type"]!r}')
-    if cell_group.attr('dont_use', 'false') == 'true':
-        problems.append(f'{name}: dont_use (yosys clockgate would not pick it)')
-    for key, attr in GATE_PIN_ATTRS.items():
-        for p in entry['pins']:
-            flagged = cell_group.child('pin', p) is not None and \
-                cell_group.child('pin', p).attr(attr, 'false') == 'true'
-            if flagged != (p == role[key]):
-                problems.append(f'{name}.{p}: {attr} {"set" if flagged else "missing"}')
-    out = cell_group.child('pin', role['out'])
-    func = out.attr('state_function', '') if out is not None else ''
-    if not same_function(func, entry['function'][role['out']], catalog.inputs(name) + state):
-        problems.append(f'{name}.{role["out"]}: state_function {func!r} != catalog '
-                        f'{entry["function"][role["out"]]!r}')
     return problems
 
 

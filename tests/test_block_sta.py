@@ -54,24 +54,7 @@ LATCH = _cell('blat_dlhq_1', ['D', 'GATE'], 'Q', 'IQ',
     '\n}\n', '\n  latch (IQ,IQN) { enable : "GATE"; data_in : "D"; }\n}\n')
 # A well tap: a physical-only cell group, no pins.
 TAP = 'cell (blat_tap_1) {\n  area : 1.8144;\n  dont_touch : true;\n  dont_use : true;\n}\n'
-
-
-def _gate(name, kind, inputs, table):
-    """A clock gate as the contract writes it: GCLK's state_function reads the latched IQ."""
-    flags = {'CLK': 'clock : true; clock_gate_clock_pin : true;', 'GATE': 'clock_gate_enable_pin : true;',
-             'SCE': 'clock_gate_test_pin : true;'}
-    pins = ''.join(f'  pin ({p}) {{ direction : input; capacitance : 0.002; {flags[p]} }}\n' for p in inputs)
-    return (f'cell ({name}) {{\n  area : 20.0;\n  clock_gating_integrated_cell : "{kind}";\n'
-            f'  statetable ("{" ".join(inputs)}", "IQ") {{ table : "{table}"; }}\n'
-            '  pin (IQ) { direction : internal; internal_node : "IQ"; }\n' + pins +
-            '  pin (GCLK) {\n    clock_gate_out_pin : true;\n    direction : output;\n'
-            '    state_function : "CLK * IQ";\n' + _arc('CLK', 'positive_unate') + '  }\n}\n')
-
-
-LGCP = _gate('blat_lgcp_1', 'latch_posedge', ['CLK', 'GATE'], 'L L : - : L, L H : - : H, H - : - : N')
-SLGCP = _gate('blat_slgcp_1', 'latch_posedge_precontrol', ['CLK', 'GATE', 'SCE'],
-              'L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N')
-REST = LATCH + LGCP + SLGCP + TAP
+REST = LATCH + TAP
 
 
 def _views(tmp_path, cells):
@@ -114,32 +97,8 @@ def test_kit_name_clash_fails(tmp_path):
 
 def test_latch_with_the_wrong_function_fails(tmp_path):
     bad = LATCH.replace('function : "IQ"', 'function : "IQN"')
-    problems = sta.check_liberty(_views(tmp_path, INV + MUX + bad + LGCP + SLGCP + TAP))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + bad + TAP))['blat_typ_1p20V_25C.lib']
     assert problems == ["blat_dlhq_1.Q: function 'IQN' != catalog 'IQ'"]
-
-
-@pytest.mark.parametrize('old,new,problem', [
-    ('state_function : "CLK * IQ"', 'state_function : "CLK + IQ"',
-     "blat_lgcp_1.GCLK: state_function 'CLK + IQ' != catalog 'CLK&IQ'"),
-    ('"latch_posedge"', '"latch_negedge"',
-     "blat_lgcp_1: clock_gating_integrated_cell latch_negedge != catalog 'latch_posedge'"),
-    ('clock_gate_enable_pin : true;', '', 'blat_lgcp_1.GATE: clock_gate_enable_pin missing'),
-    ('area : 20.0;', 'area : 20.0;\n  dont_use : true;', 'blat_lgcp_1: dont_use (yosys clockgate would not pick it)'),
-], ids=['state-function', 'type', 'enable-pin', 'dont-use'])
-def test_clock_gate_attributes_checked(tmp_path, old, new, problem):
-    """A clock gate whose state_function, type, pin role or dont_use yosys clockgate and
-    OpenSTA would misread."""
-    assert old in LGCP
-    bad = LGCP.replace(old, new)
-    problems = sta.check_liberty(_views(tmp_path, INV + MUX + LATCH + bad + SLGCP + TAP))['blat_typ_1p20V_25C.lib']
-    assert problems == [problem]
-
-
-def test_clock_gate_test_pin_flag_checked(tmp_path):
-    """The test pin flag on the enable pin of blat_slgcp_1 instead of its SCE."""
-    bad = SLGCP.replace('clock_gate_test_pin : true;', 'clock_gate_enable_pin : true;')
-    problems = sta.check_liberty(_views(tmp_path, INV + MUX + LATCH + LGCP + bad + TAP))['blat_typ_1p20V_25C.lib']
-    assert problems == ['blat_slgcp_1.SCE: clock_gate_enable_pin set', 'blat_slgcp_1.SCE: clock_gate_test_pin missing']
 
 
 def test_wrong_pin_direction_fails(tmp_path):
