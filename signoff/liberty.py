@@ -1,5 +1,6 @@
 """Liberty gate: THE Liberty reader of Blat (read, cell, pin, timing, table, timing_arcs,
-constraint_arcs, latch, clock_pins; the functions and `when`s through char/logic.py), the
+constraint_arcs, latch, clock_pins, internal_pins, statetable, clock_gate; the functions and
+`when`s through char/logic.py), the
 comparison of a committed Liberty file with a regenerated one, and an independent
 re-simulation of one arc per cell.
 
@@ -16,8 +17,10 @@ compare(committed, regenerated) -> [problem, ...]
   REL_TOL or TIME_ABS_TOL_PS, whichever is larger. Everything else is a setting (units,
   thresholds, nominal conditions, table indices, limits, clock) or a name (function,
   timing_sense, timing_type, sdf_edges, related_pin, when, footprint, template, the latch
-  group's data_in / enable) and must be equal. Groups pair by kind, arguments, related_pin,
-  when and timing_type (a pin's setup and hold groups share related_pin and when).
+  group's data_in / enable; a clock gate's clock_gating_integrated_cell, clock_gate_* pin
+  flags, state_function, statetable table, internal pin) and must be equal. Groups pair by
+  kind, arguments, related_pin, when and timing_type (a pin's setup and hold groups share
+  related_pin and when).
 
 resim_one_arc(lib, corner, netlist, cell, run_dir) -> [problem, ...]
   Picks the cell's first unate combinational arc, the side-input state that sensitizes it
@@ -440,6 +443,56 @@ def latch(lib, cell_name):
 def clock_pins(lib, cell_name):
     """Names of the cell's pins with `clock : true`."""
     return [p.args[0] for p in cell(lib, cell_name).children('pin') if p.attr('clock') == 'true']
+
+
+def internal_pins(lib, cell_name):
+    """{name: internal_node} of the cell's pins with `direction : internal` (state variables)."""
+    return {p.args[0]: p.attr('internal_node') for p in cell(lib, cell_name).children('pin')
+            if p.attr('direction') == 'internal'}
+
+
+def statetable(lib, cell_name):
+    """{'inputs', 'states': [names], 'rows': [(input levels, current, next)]} of the cell's
+    statetable group, or None. Levels are the table's words (L, H, -, N, ...)."""
+    c = cell(lib, cell_name)
+    groups = c.children('statetable')
+    if not groups:
+        return None
+    if len(groups) != 1 or len(groups[0].args) != 2:
+        raise LibertyError(f'cell {cell_name}: expected one statetable ("inputs", "states")')
+    g = groups[0]
+    inputs, states = g.args[0].strip('"').split(), g.args[1].strip('"').split()
+    rows = []
+    for row in (g.attr('table') or '').split(','):
+        parts = [p.split() for p in row.split(':')]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or \
+                len(parts[1]) != len(states) or len(parts[2]) != len(states):
+            raise LibertyError(f'cell {cell_name}: statetable row {row.strip()!r} is not '
+                               f'"{len(inputs)} inputs : {len(states)} states : {len(states)} next"')
+        rows.append(tuple(parts))
+    return {'inputs': inputs, 'states': states, 'rows': rows}
+
+
+CLOCK_GATE_PINS = {'clock': 'clock_gate_clock_pin', 'enable': 'clock_gate_enable_pin',
+                   'test': 'clock_gate_test_pin', 'out': 'clock_gate_out_pin'}
+
+
+def clock_gate(lib, cell_name):
+    """{'type', 'clock', 'enable', 'test', 'out', 'state_function'} of an integrated clock gate
+    (clock_gating_integrated_cell and the clock_gate_* pin flags; test None without one),
+    or None when the cell is no clock gate."""
+    c = cell(lib, cell_name)
+    kind = c.attr('clock_gating_integrated_cell')
+    if kind is None:
+        return None
+    out = {'type': kind}
+    for role, flag in CLOCK_GATE_PINS.items():
+        found = [p.args[0] for p in c.children('pin') if p.attr(flag) == 'true']
+        if len(found) > 1 or (not found and role != 'test'):
+            raise LibertyError(f'clock gate {cell_name}: {len(found)} pins with {flag}')
+        out[role] = found[0] if found else None
+    out['state_function'] = pin(c, out['out']).attr('state_function')
+    return out
 
 
 # ---------------------------------------------------------------- compare

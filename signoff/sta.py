@@ -3,8 +3,9 @@
 check_liberty(): OpenSTA (`sta`) reads each Blat Liberty file after the kit's file of the
 same corner. The kit's files read without a single warning, so every Warning or Error
 line counts; so does a catalog cell that is missing, has other pins or directions, or a
-function that differs from catalog.py (compared by truth table), or a Blat cell whose
-name the kit already uses.
+function that differs from catalog.py (compared by truth table; a clock gate's
+state_function, read with signoff.liberty, and its clock_gating_integrated_cell type), or a
+Blat cell whose name the kit already uses.
 
 block_slack(): worst setup and hold slack per corner of the routed block, from its
 Verilog + SPEF with `sta`, or from its ODB (+ SPEF) with `openroad`, and every clock
@@ -19,6 +20,7 @@ from pathlib import Path
 
 from blat import catalog, kit
 from char import logic
+from signoff import liberty
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_LIB_DIR = 'libs.ref/sg13g2_stdcell/lib'
@@ -134,6 +136,7 @@ def check_liberty_file(blat_lib, workdir):
     for name, cell in cells.items():
         if cell['in_kit']:
             problems.append(f'{name}: the kit Liberty has a cell of the same name')
+    parsed = None
     for name in catalog.ROW_CELLS:
         if name not in cells:
             problems.append(f'{name}: missing from {Path(blat_lib).name}')
@@ -146,6 +149,21 @@ def check_liberty_file(blat_lib, workdir):
         if have != want:
             problems.append(f'{name}: pins {have} != catalog {want}')
             continue
+        if catalog.kind(name) == 'clockgate':
+            # OpenSTA keeps a state_function to itself: read it, and the clock gate, here.
+            parsed = parsed or liberty.read(blat_lib)
+            try:
+                gate = liberty.clock_gate(parsed, name)
+            except liberty.LibertyError as e:
+                problems.append(f'{name}: {e}')
+                continue
+            if gate is None:
+                problems.append(f'{name}: no clock_gating_integrated_cell (not a clock gate)')
+                continue
+            if gate['type'] != catalog.cell(name)['clockgate']['type']:
+                problems.append(f'{name}: clock_gating_integrated_cell {gate["type"]!r} != '
+                                f'catalog {catalog.cell(name)["clockgate"]["type"]!r}')
+            pins = {**pins, gate['out']: (pins[gate['out']][0], gate['state_function'] or '')}
         for out_pin, func in catalog.cell(name)['function'].items():
             lib_func = pins[out_pin][1]
             if not same_function(lib_func, func, catalog.inputs(name) + state):

@@ -54,7 +54,27 @@ LATCH = _cell('blat_dlhq_1', ['D', 'GATE'], 'Q', 'IQ',
     '\n}\n', '\n  latch (IQ,IQN) { enable : "GATE"; data_in : "D"; }\n}\n')
 # A well tap: a physical-only cell group, no pins.
 TAP = 'cell (blat_tap_1) {\n  area : 1.8144;\n  dont_touch : true;\n  dont_use : true;\n}\n'
-REST = LATCH + TAP
+
+
+def _clock_gate(name, kind, enables, table):
+    """An integrated clock gate as char/liberty.py writes one: GCLK = CLK * IQ (its
+    state_function), IQ the statetable's internal state, the clock_gate_* pin flags."""
+    flags = ['clock_gate_enable_pin', 'clock_gate_test_pin']
+    pins = ''.join(f'  pin ({p}) {{ {f} : true; direction : input; capacitance : 0.002; }}\n'
+                   for p, f in zip(enables, flags))
+    return (f'cell ({name}) {{\n  area : 5.0;\n  clock_gating_integrated_cell : "{kind}";\n'
+            f'  statetable ("CLK {" ".join(enables)}", "IQ") {{ table : "{table}"; }}\n'
+            '  pin (IQ) { direction : internal; internal_node : "IQ"; }\n'
+            '  pin (CLK) { clock : true; clock_gate_clock_pin : true; direction : input; '
+            'capacitance : 0.002; }\n' + pins +
+            '  pin (GCLK) {\n    clock_gate_out_pin : true;\n    direction : output;\n'
+            '    state_function : "CLK * IQ";\n' + _arc('CLK', 'positive_unate') + '  }\n}\n')
+
+
+LGCP = _clock_gate('blat_lgcp_1', 'latch_posedge', ['GATE'], 'L L : - : L, L H : - : H, H - : - : N')
+SLGCP = _clock_gate('blat_slgcp_1', 'latch_posedge_precontrol', ['GATE', 'SCE'],
+                    'L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N')
+REST = LATCH + LGCP + SLGCP + TAP
 
 
 def _views(tmp_path, cells):
@@ -97,8 +117,31 @@ def test_kit_name_clash_fails(tmp_path):
 
 def test_latch_with_the_wrong_function_fails(tmp_path):
     bad = LATCH.replace('function : "IQ"', 'function : "IQN"')
-    problems = sta.check_liberty(_views(tmp_path, INV + MUX + bad + TAP))['blat_typ_1p20V_25C.lib']
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + bad + LGCP + SLGCP + TAP))[
+        'blat_typ_1p20V_25C.lib']
     assert problems == ["blat_dlhq_1.Q: function 'IQN' != catalog 'IQ'"]
+
+
+CLOCK_GATE_CHANGES = [
+    ('state_function', 'state_function : "CLK * IQ"', 'state_function : "CLK + IQ"',
+     "blat_lgcp_1.GCLK: function 'CLK + IQ' != catalog 'CLK&IQ'"),
+    ('not a clock gate', '  clock_gating_integrated_cell : "latch_posedge";\n', '',
+     'blat_lgcp_1: no clock_gating_integrated_cell (not a clock gate)'),
+    ('clock gate type', '"latch_posedge"', '"latch_negedge"',
+     "blat_lgcp_1: clock_gating_integrated_cell 'latch_negedge' != catalog 'latch_posedge'"),
+    ('no out pin flag', '    clock_gate_out_pin : true;\n', '',
+     'blat_lgcp_1: clock gate blat_lgcp_1: 0 pins with clock_gate_out_pin'),
+]
+
+
+@pytest.mark.parametrize('label,old,new,problem', CLOCK_GATE_CHANGES,
+                         ids=[c[0] for c in CLOCK_GATE_CHANGES])
+def test_clock_gate_changes_fail(tmp_path, label, old, new, problem):
+    bad = LGCP.replace(old, new)
+    assert bad != LGCP
+    problems = sta.check_liberty(_views(tmp_path, INV + MUX + LATCH + bad + SLGCP + TAP))[
+        'blat_typ_1p20V_25C.lib']
+    assert problems == [problem], problems
 
 
 def test_wrong_pin_direction_fails(tmp_path):
