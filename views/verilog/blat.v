@@ -87,14 +87,14 @@ module blat_lgcp_1 (GCLK, CLK, GATE);
 
 	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
 	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
-	//   (Liberty setup GATE 0.305, hold GATE -0.018; a limit < 0 is written 0);
+	//   (Liberty setup GATE 0.221, hold GATE -0.030; a limit < 0 is written 0);
 	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
 	specify
-		(CLK => GCLK) = (0.100, 0.091);
-		$setup(GATE, posedge CLK, 0.305);
+		(CLK => GCLK) = (0.099, 0.103);
+		$setup(GATE, posedge CLK, 0.221);
 		$hold(posedge CLK, GATE, 0.000);
-		$width(posedge CLK, 0.127);
-		$width(negedge CLK, 0.285);
+		$width(posedge CLK, 0.123);
+		$width(negedge CLK, 0.196);
 	endspecify
 
 endmodule
@@ -115,16 +115,16 @@ module blat_slgcp_1 (GCLK, CLK, GATE, SCE);
 
 	// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[0] = 0.0186 ns, index_2[0] = 0.001 pF;
 	// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[0] = 0.0186 ns, index_2[0] = 0.0186 ns
-	//   (Liberty setup GATE 0.309, hold GATE -0.059, setup SCE 0.311, hold SCE -0.063; a limit < 0 is written 0);
+	//   (Liberty setup GATE 0.225, hold GATE -0.079, setup SCE 0.226, hold SCE -0.084; a limit < 0 is written 0);
 	// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint (negedge: low pulse) at index_1[0] = 0.0186 ns
 	specify
-		(CLK => GCLK) = (0.100, 0.091);
-		$setup(GATE, posedge CLK, 0.309);
+		(CLK => GCLK) = (0.099, 0.103);
+		$setup(GATE, posedge CLK, 0.225);
 		$hold(posedge CLK, GATE, 0.000);
-		$setup(SCE, posedge CLK, 0.311);
+		$setup(SCE, posedge CLK, 0.226);
 		$hold(posedge CLK, SCE, 0.000);
-		$width(posedge CLK, 0.127);
-		$width(negedge CLK, 0.285);
+		$width(posedge CLK, 0.123);
+		$width(negedge CLK, 0.196);
 	endspecify
 
 endmodule
