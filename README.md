@@ -111,8 +111,8 @@ test enable, as scan insertion would. The kit's own gates carry `dont_use` in it
 (`block/blat_block.v`: bank A behind `blat_lgcp_1`, the test domain `blat_block_tdom` behind
 `blat_slgcp_1` with `SCE` = `te`); `signoff/gating.py` checks where the gates landed.
 The whole block gate (`python -m signoff.block RUN_DIR 2`: synthesis, ORFS, DRC, LVS, STA),
-pinned to 2 CPUs of the shared 8-core host: 98 to 116 s wall in three runs (synthesis 0.3 s,
-ORFS 56 to 65 s, DRC 28 to 42 s, LVS 5 to 7 s).
+pinned to 2 CPUs of the shared 8-core host: 86 to 116 s wall in four runs (synthesis 0.3 s,
+ORFS 54 to 65 s, DRC 25 to 42 s, LVS 5 to 7 s).
 
 In OpenROAD-flow-scripts (as installed here, `/opt/orfs`): its `scripts/synth.tcl` runs no
 `clockgate`, so synthesize first and hand ORFS the netlist with `SYNTH_NETLIST_FILES` (what
