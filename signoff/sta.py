@@ -8,7 +8,8 @@ state_function, read with signoff.liberty, and its clock_gating_integrated_cell 
 Blat cell whose name the kit already uses.
 
 block_slack(): worst setup and hold slack per corner of the routed block, from its
-Verilog + SPEF with `sta`, or from its ODB (+ SPEF) with `openroad`.
+Verilog + SPEF with `sta`, or from its ODB (+ SPEF) with `openroad`, and every clock
+gate's clock-gating checks.
 """
 import json
 import re
@@ -224,6 +225,44 @@ check_setup -verbose -no_clock -unconstrained_endpoints
 '''
 
 
+# Clock-gating checks: setup and hold of every clock gate's enable (and test) pin against its
+# clock pin, per corner, as report_checks shows them (the report says whether STA took the
+# pin as a clock-gating check). A marker line heads each report.
+_GATING_TCL = '''
+foreach c {%(corners)s} {
+  foreach {master pins} {%(gates)s} {
+    foreach cell [get_cells -quiet -filter "ref_name == $master"] {
+      set name [get_full_name $cell]
+      foreach pin $pins {
+        foreach mm {max min} {
+          puts "BLAT_GATING $c $name $pin $mm"
+          report_checks -scenes $c -path_delay $mm -to [get_pins $name/$pin] -digits 4
+        }
+      }
+    }
+  }
+}
+puts BLAT_GATING_END
+'''
+_GATING_SLACK = re.compile(r'^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)', re.M)
+
+
+def gating_checks(out):
+    """{corner: {instance: {pin: {'setup'|'hold': {'slack': ns, 'from': startpoint,
+    'gating_check': bool}}}}} read from the output of _GATING_TCL."""
+    checks = {}
+    parts = re.split(r'^BLAT_GATING (\S+) (\S+) (\S+) (max|min)\s*$', out.split('BLAT_GATING_END')[0], flags=re.M)
+    for corner, inst, pin, mm, text in zip(*[iter(parts[1:])] * 5):
+        slack = _GATING_SLACK.search(text)
+        start = re.search(r'^Startpoint: (\S+)', text, re.M)
+        if slack:
+            checks.setdefault(corner, {}).setdefault(inst, {}).setdefault(pin, {})[
+                'setup' if mm == 'max' else 'hold'] = {
+                    'slack': float(slack.group(1)), 'from': start.group(1) if start else None,
+                    'gating_check': 'clock gating-check end-point' in text}
+    return checks
+
+
 def _corner_tcl(corners):
     lines = [f'define_corners {" ".join(corners)}']
     for corner, libs in corners.items():
@@ -234,10 +273,17 @@ def _corner_tcl(corners):
     return '\n'.join(lines)
 
 
+def gate_pins(master):
+    """The pins of a clock gate that STA checks against its clock: enable, then test."""
+    role = catalog.cell(master)['clockgate']
+    return [p for p in (role['enable'], role['test']) if p]
+
+
 def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', workdir=None):
     """Worst slack per corner: {corner: {'setup': ns, 'hold': ns, 'setup_end': pin, 'hold_end': pin}},
     plus 'sequential': {corner: {instance: {'in_max'|'in_min'|'out_max'|'out_min':
-    {'slack': ns, 'through': start or end point}}}} for every Blat latch instance, and
+    {'slack': ns, 'through': start or end point}}}} for every Blat latch instance,
+    'gating' (gating_checks: every Blat clock gate's enable and test pins), and
     'warnings' (STA's, including check_setup's unclocked / unconstrained pins).
 
     corners: {name: [Liberty files]}. Give verilog (read with sta) or odb (read with openroad).
@@ -255,9 +301,11 @@ def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', wo
         tool = 'openroad'
         script += [f'read_db {{{Path(odb).resolve()}}}']
     latches = catalog.cells_of('latch')
+    gates = ' '.join(f'{m} {{{" ".join(gate_pins(m))}}}' for m in catalog.cells_of('clockgate'))
     script += [f'read_sdc {{{Path(sdc).resolve()}}}', f'read_spef {{{Path(spef).resolve()}}}',
                'set_propagated_clock [all_clocks]',
                _SLACK_TCL % {'corners': ' '.join(corners)},
+               _GATING_TCL % {'corners': ' '.join(corners), 'gates': gates},
                _SEQ_TCL % {'corners': ' '.join(corners), 'masters': ' '.join(latches),
                            'data': 'D', 'out': 'Q'}]
     with tempfile.TemporaryDirectory(prefix='blat_slack_') as tmp:
@@ -265,7 +313,7 @@ def block_slack(corners, sdc, spef, verilog=None, odb=None, top='blat_block', wo
         wd.mkdir(parents=True, exist_ok=True)
         out = _run_tcl(tool, '\n'.join(script), wd)
     warnings = [l for l in out.splitlines() if re.match(r'\s*(\[WARNING|Warning|Error|\[ERROR)', l)]
-    result = {'warnings': warnings, 'sequential': {}}
+    result = {'warnings': warnings, 'sequential': {}, 'gating': gating_checks(out)}
     for line in out.splitlines():
         if line.startswith('BLAT_SEQ '):
             _, corner, inst, side, mm, slack, other = line.split()

@@ -200,3 +200,54 @@ def test_untimed_sequential_sees_missing_paths():
     assert block.untimed_sequential(seq, {master: 2}, ['typ']) == [f'typ: 1 of 2 {master} timed']
     del seq['slow']['u_lat0']['out_min']
     assert block.untimed_sequential(seq, {master: 1}, ['slow']) == ['slow u_lat0 out_min']
+
+
+# ---------------------------------------------------------------- clock-gating checks
+
+def _gating_report(corner, inst, pin, mm, slack, endpoint='rising clock gating-check end-point'):
+    """report_checks' text for one path as block_slack prints it, behind its marker line."""
+    state = 'MET' if slack >= 0 else 'VIOLATED'
+    return (f'BLAT_GATING {corner} {inst} {pin} {mm}\n'
+            f'Startpoint: ena (input port clocked by core_clock)\n'
+            f'Endpoint: {inst}\n          ({endpoint} clocked by core_clock)\n'
+            f'Path Group: core_clock\nPath Type: {mm}\nCorner: {corner}\n\n'
+            f'             4.9510   data required time\n            -1.0718   data arrival time\n'
+            f'-------------------------------------------------------------\n'
+            f'             {slack:.4f}   slack ({state})\n\n\n')
+
+
+def test_gating_checks_read():
+    out = ('BLAT_SLACK typ max 0.1 x/D\n' + _gating_report('typ', 'cg_0', 'GATE', 'max', 3.8792)
+           + _gating_report('typ', 'cg_0', 'GATE', 'min', -0.0001)
+           + _gating_report('slow', 'u_tdom.cg_test_0', 'SCE', 'max', 0.5, 'rising edge-triggered flip-flop')
+           + 'BLAT_GATING slow cg_0 GATE min\nNo paths found.\n' + 'BLAT_GATING_END\nBLAT_SEQ ...\n')
+    checks = sta.gating_checks(out)
+    assert checks == {
+        'typ': {'cg_0': {'GATE': {'setup': {'slack': 3.8792, 'from': 'ena', 'gating_check': True},
+                                  'hold': {'slack': -0.0001, 'from': 'ena', 'gating_check': True}}}},
+        'slow': {'u_tdom.cg_test_0': {'SCE': {'setup': {'slack': 0.5, 'from': 'ena', 'gating_check': False}}}}}
+
+
+def _gate_checks(setup=0.0, hold=0.0, gating_check=True):
+    one = {'slack': 0.0, 'from': 'ena', 'gating_check': gating_check}
+    return {'typ': {'cg_0': {'GATE': {'setup': dict(one, slack=setup), 'hold': dict(one, slack=hold)}}}}
+
+
+@pytest.mark.parametrize('checks,problems', [
+    (_gate_checks(0.0, 0.0), []),
+    (_gate_checks(-0.0001, 0.0), ['typ cg_0/GATE setup: slack -0.0001 ns']),
+    (_gate_checks(0.0, -0.0001), ['typ cg_0/GATE hold: slack -0.0001 ns']),
+    (_gate_checks(gating_check=False), ['typ cg_0/GATE setup: not a clock-gating check',
+                                        'typ cg_0/GATE hold: not a clock-gating check']),
+    ({'typ': {}}, ['typ cg_0/GATE setup: not timed', 'typ cg_0/GATE hold: not timed']),
+], ids=['zero-slack', 'setup-short', 'hold-short', 'not-gating', 'untimed'])
+def test_gating_problems(checks, problems):
+    """Slack 0 meets a check; 0.1 ps short of it fails; so does a check STA did not take as a
+    clock-gating check, or did not report."""
+    from signoff import block
+    assert block.gating_problems(checks, {'cg_0': {'cell': 'blat_lgcp_1'}}, ['typ']) == problems
+
+
+def test_gate_pins():
+    assert sta.gate_pins('blat_lgcp_1') == ['GATE']
+    assert sta.gate_pins('blat_slgcp_1') == ['GATE', 'SCE']

@@ -97,6 +97,42 @@ is `signoff/tap.py`: NWell reaches VDD and the substrate VSS through ties of bou
 resistance. The kit LVS deck compares no device-less circuit, so its LVS runs in a row beside
 `blat_inv_1`.
 
+## Clock gates from synthesis
+
+yosys maps a register with an enable onto a Blat clock gate by itself: `clockgate -liberty
+blat_typ_1p20V_25C.lib` reads each cell's `clock_gating_integrated_cell` and `clock_gate_*_pin`
+attributes and puts one gate on every set of flip-flops that share a clock and an enable (the
+flip-flops lose their enable). Of the gates it may use it takes the one with the fewest
+`clock_gate_test_pin` pins, then the smallest area, and ties the test pins to 0: that is
+`blat_lgcp_1`. To get `blat_slgcp_1` with its test enable live, run `clockgate` on the test
+domain's module with `-dont_use blat_lgcp_1`, then connect each gate's tied-low `SCE` to the
+test enable, as scan insertion would. The kit's own gates carry `dont_use` in its Liberty, so
+`-liberty` never picks them. `block/synth.tcl` does all of this for the block
+(`block/blat_block.v`: bank A behind `blat_lgcp_1`, the test domain `blat_block_tdom` behind
+`blat_slgcp_1` with `SCE` = `te`); `signoff/gating.py` checks where the gates landed.
+The whole block gate (`python -m signoff.block RUN_DIR 2`: synthesis, ORFS, DRC, LVS, STA),
+pinned to 2 CPUs of the shared 8-core host: 86 to 116 s wall in four runs (synthesis 0.3 s,
+ORFS 54 to 65 s, DRC 25 to 42 s, LVS 5 to 7 s).
+
+In OpenROAD-flow-scripts (as installed here, `/opt/orfs`): its `scripts/synth.tcl` runs no
+`clockgate`, so synthesize first and hand ORFS the netlist with `SYNTH_NETLIST_FILES` (what
+`block/config.mk` and `signoff/block.py` do). Give the Blat views as `ADDITIONAL_LEFS`,
+`ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS` (the ihp-sg13g2 platform appends these to its
+corner lists; `ADDITIONAL_LIBS` reaches no corner) and `ADDITIONAL_GDS`. Put the gates on the
+clock itself, not behind an inverter: ORFS's CTS step clones clock inverters next to their
+loads and TritonCTS builds no tree behind them, so the flip-flops behind such a gate get no
+clock buffer.
+
+In LibreLane (read from its source, `librelane/steps/pyosys.py` and
+`scripts/pyosys/synthesize.py`; not run here): set `SYNTH_CLOCKGATE_MIN_WIDTH` (any integer,
+0 included; unset, no gating) and `SYNTH_CLOCKGATE_POSEDGE_ICG: blat_lgcp_1/GATE/CLK/GCLK`
+(`<cell>/<enable>/<clock>/<gated clock>`). Its synthesis then runs `clockgate -min_net_size N
+-pos blat_lgcp_1 GATE:CLK:GCLK` after its generic synthesis, with no `-liberty` or `-tie_lo`, so a gate
+with a test pin (`blat_slgcp_1`) would keep `SCE` unconnected: name `blat_lgcp_1` there.
+The Blat views go in as `EXTRA_LEFS`, `EXTRA_LIBS` (LibreLane loads them for every timing
+corner alike, and synthesis reads them as black boxes, not for mapping), `EXTRA_GDS` and
+`EXTRA_CDLS`.
+
 ## Layout of the repo
 
 - `blat/` the PCells: `tech.py` (layers, DRM rule values), `draw.py` (row frame, columns,
@@ -117,7 +153,8 @@ resistance. The kit LVS deck compares no device-less circuit, so its LVS runs in
 
 The kit's own `run_drc.py` (with `--no_density`) and `run_lvs.py` (`--run_mode=deep`),
 klayout-pex 0.6.12 (in `.venv-kpex`, Python 3.12, made by `signoff/setup_kpex.sh`),
-ngspice, OpenROAD-flow-scripts (platform ihp-sg13g2), OpenSTA, iverilog, pytest.
+ngspice, yosys (the block's synthesis), OpenROAD-flow-scripts (platform ihp-sg13g2), OpenSTA, iverilog,
+pytest.
 The Liberty characterizer is our own (`char/`): lctime is not served by the registry here, and
 charlib has no power or latch support.
 
