@@ -81,6 +81,22 @@ grows with the D slew; and the latch closes on the GATE edge itself, so its setu
 falling D is about twice the kit latch's, which closes two inverter delays after GATE falls
 (UNMET.md lists the setup targets it misses).
 
+`blat_lgcp_1` (GCLK = CLK & EN, EN = GATE latched while CLK = 0) spends on its clock only the
+three gates CLK must see: the NAND's MP6/MN5 and one PMOS, MP1, in the enable latch. The
+latch is a clocked inverter of Gb = !GATE into EN whose set path (MP1 CLK, MP2 Gb) is open
+only while CLK = 0 and whose clear path (MN2 Gb, MN1 nq) only while nq = !(CLK & EN) = 1, so
+EN cannot move while CLK is high: GCLK can neither start nor end inside a high phase. The
+keeper never fights a write: EN is held at 1 through MP4 and MP5 (nq) or MP10 (Gb), off only
+while the clear write is open, and at 0 through MN4 on the NAND's own clock foot MN5 (CLK = 1),
+so no inverted clock and no clocked keeper device exists. With GATE = 0 nothing but CLK moves:
+per disabled cycle the cell costs its CLK pin's charge, 2.1 fF, and 0.01 fJ inside; enabled,
+17.3 fJ against 43.3 fJ for `sg13g2_lgcp_1` (reports/figures.md, both klayout-pex). What it
+costs: the set path is two stacked PMOS with one small clock device, so a rising GATE needs
+about twice the kit's setup (MP10 completes a set that CLK's rise cut short; it took the
+setup from ~350 to ~230 ps), and the NAND's clock devices are sized for the energy targets,
+so CLK->GCLK is 1.3x / 1.6x the kit's (rise / fall). `blat_slgcp_1` takes GATE | SCE through
+a NOR in INV0's place. UNMET.md lists the targets they miss.
+
 `blat_lgcp_1` / `blat_slgcp_1` (13 / 14 sites; the kit's `sg13g2_lgcp_1` / `sg13g2_slgcp_1`
 take 15 / 17): CLK drives only MP6/MN5 and MP1, drawn side by side and joined on GatPoly at
 the CLK pin, so the clock net is those three gates and 0.38 fF of wiring (klayout-pex). The
