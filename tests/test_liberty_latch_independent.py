@@ -36,21 +36,20 @@ test_limits moves each compared value just past its tolerance (fails) and just i
 (passes), on both sides. test_halved_setup is the planted damage of issue 5: a setup value
 halved in a copy of the Liberty file is caught by signoff.liberty.compare and by the bench.
 """
-import concurrent.futures
 import copy
 import functools
-import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from char import logic, spice
+from char import logic
 from char.corners import corner as corner_entry
+from independent import (Subject, copy_tables, doctored, file_with_value, middle, one,
+                         rename_tables, retype, run_all, scale_table, set_point, swap_attrs,
+                         timing)
 from signoff import liberty, pex
 
 REPO = Path(__file__).resolve().parents[1]
-CASES = REPO / 'tests' / 'cases'
 CELL = 'blat_dlhq_1'
 LIBS = {'typ': REPO / 'views' / 'lib' / 'blat_typ_1p20V_25C.lib',
         'slow': REPO / 'views' / 'lib' / 'blat_slow_1p08V_125C.lib'}
@@ -71,30 +70,17 @@ JOBS = 2                    # ngspice runs at once (the brief's limit)
 
 # ---------------------------------------------------------------- finding the entries
 
-def _one(groups, what):
-    if len(groups) != 1:
-        raise liberty.LibertyError(f'{len(groups)} {what}, expected 1')
-    return groups[0]
-
-
-def _timing(cell_group, pin_name, related, timing_type):
-    return _one([t for t in liberty.pin(cell_group, pin_name).children('timing')
-                 if t.attr('related_pin') == related and t.attr('timing_type') == timing_type],
-                f'timing groups of pin {pin_name} with related_pin {related}, '
-                f'timing_type {timing_type}')
-
-
 def constraint_group(cell_group, kind):
     """D's setup_falling / hold_falling group: GATE falling closes the latch."""
-    return _timing(cell_group, 'D', 'GATE', f'{kind}_falling')
+    return timing(cell_group, 'D', 'GATE', f'{kind}_falling')
 
 
 def mpw_group(cell_group):
-    return _timing(cell_group, 'GATE', 'GATE', 'min_pulse_width')
+    return timing(cell_group, 'GATE', 'GATE', 'min_pulse_width')
 
 
 def rising_edge_group(cell_group):
-    return _timing(cell_group, 'Q', 'GATE', 'rising_edge')
+    return timing(cell_group, 'Q', 'GATE', 'rising_edge')
 
 
 def gate_power_groups(cell_group):
@@ -108,14 +94,9 @@ def gate_power_groups(cell_group):
     out = {}
     for name, state in POWER_STATES.items():
         other = next(s for n, s in POWER_STATES.items() if n != name)
-        out[name] = _one([g for g in groups if holds(g, state) and not holds(g, other)],
+        out[name] = one([g for g in groups if holds(g, state) and not holds(g, other)],
                          f'GATE internal_power groups for {name}')
     return out
-
-
-def middle(axis):
-    """The middle entry of an index (an interior one for 3 or more entries)."""
-    return (len(axis) - 1) // 2
 
 
 def constraint_point(lib, cell_group, kind):
@@ -150,40 +131,6 @@ def power_point(lib, cell_group):
 
 # ---------------------------------------------------------------- running the benches
 
-@dataclass
-class Subject:
-    """The netlist the benches simulate, at one corner."""
-    cell: str
-    netlist: Path
-    ports: list             # of the netlist's .subckt line, in its order
-    corner: str
-
-
-def deck(name, subject, **values):
-    """tests/cases/<name>.sp with every @PLACEHOLDER@ filled."""
-    entry = corner_entry(subject.corner)
-    fill = {'MODEL': entry['model'], 'TEMP': f'{entry["temperature"]:g}',
-            'VDD': f'{entry["voltage"]:g}', 'NETLIST': str(subject.netlist),
-            'CELL': subject.cell, 'PORTS': ' '.join(subject.ports)}
-    fill.update({k: f'{v:.9g}' for k, v in values.items()})
-    text = (CASES / f'{name}.sp').read_text()
-    for key, value in fill.items():
-        text = text.replace(f'@{key}@', value)
-    left = re.findall(r'@[A-Z]+@', text)
-    assert not left, f'{name}.sp: placeholders left unfilled: {left}'
-    return text
-
-
-def run(name, tag, subject, folder, expect, **values):
-    """One bench's results. A failed measurement inside a .control loop does not stop
-    ngspice, so its log must hold no error at all."""
-    values = spice.run(deck(name, subject, **values), tag, folder, expect=expect)
-    log = (Path(folder) / f'{tag}.log').read_text(errors='replace')
-    errors = [ln for ln in log.splitlines() if 'error' in ln.lower() or 'failed' in ln.lower()]
-    assert not errors, f'{tag}: ngspice reported {errors[:3]}; see {folder}/{tag}.log'
-    return values
-
-
 def measure(subject, lib, folder, entry_types=ENTRY_TYPES, jobs=JOBS):
     """{result: value (ns, pJ)} of the benches of `entry_types`, at the points of `lib`."""
     c = liberty.cell(lib, subject.cell)
@@ -209,10 +156,8 @@ def measure(subject, lib, folder, entry_types=ENTRY_TYPES, jobs=JOBS):
     if 'gate_power' in entry_types:
         _, slew = power_point(lib, c)
         runs['gate_power'] = ('latch_gate_power', [], dict(GSLEW=slew))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {tag: pool.submit(run, name, tag, subject, folder, expect, **values)
-                   for tag, (name, expect, values) in runs.items()}
-        raw = {tag: f.result() for tag, f in futures.items()}
+    raw = run_all({tag: (name, subject, folder, expect, values)
+                   for tag, (name, expect, values) in runs.items()}, jobs)
     return interpret(raw, vdd)
 
 
@@ -322,45 +267,8 @@ def problems(lib, cell_name, bench):
 
 # ---------------------------------------------------------------- doctored copies
 
-def _values(group, name):
-    table = group.child(name)
-    if table is None:
-        raise liberty.LibertyError(f'{group.label()} has no table {name}')
-    return table.attribute('values')
-
-
-def scale_table(group, name, factor):
-    a = _values(group, name)
-    a.values = [', '.join(f'{v * factor:.9g}' for v in row) for row in liberty.numbers(a)]
-
-
-def set_point(group, name, point, value):
-    a = _values(group, name)
-    rows = liberty.numbers(a)
-    rows[point[0]][point[1]] = value
-    a.values = [', '.join(f'{v:.9g}' for v in row) for row in rows]
-
-
-def copy_tables(source, target, names):
-    for n in names:
-        _values(target, n).values = list(_values(source, n).values)
-
-
-def rename_tables(group, a, b):
-    """Table a named b and b named a (when there is no b, a alone is renamed)."""
-    ta, tb = group.child(a), group.child(b)
-    ta.kind = b
-    if tb is not None:
-        tb.kind = a
-
-
-def retype(group, timing_type):
-    group.attribute('timing_type').values = [timing_type]
-
-
 def swap_whens(groups):
-    a, b = (g.attribute('when') for g in groups.values())
-    a.values, b.values = b.values, a.values
+    swap_attrs(*groups.values(), 'when')
 
 
 def doctorings(cell_name, bench):
@@ -408,33 +316,6 @@ def doctorings(cell_name, bench):
                 gate_power_groups(c(d))[w], 'rise_power', 'fall_power')
         out['GATE power whens swapped'] = lambda d: swap_whens(gate_power_groups(c(d)))
     return out
-
-
-def doctored(lib, doctor):
-    """A deep copy of a parsed Liberty, doctored."""
-    doc = copy.deepcopy(lib)
-    doctor(doc)
-    return doc
-
-
-_NUMBER = re.compile(r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?')
-
-
-def file_with_value(path, group, name, point, new, out):
-    """A copy of the Liberty file `path` with one number of table `name` of `group` (parsed
-    from that file) replaced: the point's number, counted row by row from the table's
-    `values` keyword."""
-    a = _values(group, name)
-    rows = liberty.numbers(a)
-    k = sum(len(r) for r in rows[:point[0]]) + point[1]
-    lines = Path(path).read_text().splitlines(keepends=True)
-    head = ''.join(lines[:a.line - 1])
-    rest = ''.join(lines[a.line - 1:])
-    start = rest.index('values') + len('values')
-    m = list(_NUMBER.finditer(rest, start))[k]
-    assert float(m.group()) == rows[point[0]][point[1]], (m.group(), rows)
-    Path(out).write_text(head + rest[:m.start()] + repr(float(new)) + rest[m.end():])
-    return Path(out)
 
 
 # ---------------------------------------------------------------- the tests

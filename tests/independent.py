@@ -1,0 +1,160 @@
+"""Shared parts of the independent Liberty benches (tests/test_liberty_*_independent.py): filling
+and running a hand-written deck of tests/cases, finding a Liberty entry by what it must be,
+and doctoring copies of a parsed Liberty (or of the file) the way the checks must catch.
+
+Nothing here comes from char/ but char.spice, which only runs a deck and reads its
+`name = value` lines.
+"""
+import concurrent.futures
+import copy
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from char import spice
+from char.corners import corner as corner_entry
+from signoff import liberty
+
+CASES = Path(__file__).resolve().parent / 'cases'
+
+
+# ---------------------------------------------------------------- finding the entries
+
+def one(groups, what):
+    if len(groups) != 1:
+        raise liberty.LibertyError(f'{len(groups)} {what}, expected 1')
+    return groups[0]
+
+
+def timing(cell_group, pin_name, related, timing_type):
+    """The one timing group of `pin_name` with this related_pin and timing_type."""
+    return one([t for t in liberty.pin(cell_group, pin_name).children('timing')
+                if t.attr('related_pin') == related and t.attr('timing_type') == timing_type],
+               f'timing groups of pin {pin_name} with related_pin {related}, '
+               f'timing_type {timing_type}')
+
+
+def middle(axis):
+    """The middle entry of an index (an interior one for 3 or more entries)."""
+    return (len(axis) - 1) // 2
+
+
+# ---------------------------------------------------------------- running the benches
+
+@dataclass
+class Subject:
+    """The netlist the benches simulate, at one corner."""
+    cell: str
+    netlist: Path
+    ports: list             # of the netlist's .subckt line, in its order
+    corner: str
+
+
+def deck(name, subject, **values):
+    """tests/cases/<name>.sp with every @PLACEHOLDER@ filled (numbers to 9 digits, strings
+    as they are)."""
+    entry = corner_entry(subject.corner)
+    fill = {'MODEL': entry['model'], 'TEMP': f'{entry["temperature"]:g}',
+            'VDD': f'{entry["voltage"]:g}', 'NETLIST': str(subject.netlist),
+            'CELL': subject.cell, 'PORTS': ' '.join(subject.ports)}
+    fill.update({k: v if isinstance(v, str) else f'{v:.9g}' for k, v in values.items()})
+    text = (CASES / f'{name}.sp').read_text()
+    for key, value in fill.items():
+        text = text.replace(f'@{key}@', value)
+    left = re.findall(r'@[A-Z]+@', text)
+    assert not left, f'{name}.sp: placeholders left unfilled: {left}'
+    return text
+
+
+def run(name, tag, subject, folder, expect, **values):
+    """One bench's results. A failed measurement inside a .control loop does not stop
+    ngspice, so its log must hold no error at all."""
+    values = spice.run(deck(name, subject, **values), tag, folder, expect=expect)
+    log = (Path(folder) / f'{tag}.log').read_text(errors='replace')
+    errors = [ln for ln in log.splitlines() if 'error' in ln.lower() or 'failed' in ln.lower()]
+    assert not errors, f'{tag}: ngspice reported {errors[:3]}; see {folder}/{tag}.log'
+    return values
+
+
+def run_all(runs, jobs):
+    """{tag: results} of runs {tag: (deck name, subject, folder, expect, placeholders)},
+    at most `jobs` ngspice at once, in the order given (put the longest first)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {tag: pool.submit(run, name, tag, subject, folder, expect, **values)
+                   for tag, (name, subject, folder, expect, values) in runs.items()}
+        return {tag: f.result() for tag, f in futures.items()}
+
+
+# ---------------------------------------------------------------- doctored copies
+
+def values_of(group, name):
+    table = group.child(name)
+    if table is None:
+        raise liberty.LibertyError(f'{group.label()} has no table {name}')
+    return table.attribute('values')
+
+
+def scale_table(group, name, factor):
+    a = values_of(group, name)
+    a.values = [', '.join(f'{v * factor:.9g}' for v in row) for row in liberty.numbers(a)]
+
+
+def set_point(group, name, point, value):
+    a = values_of(group, name)
+    rows = liberty.numbers(a)
+    rows[point[0]][point[1]] = value
+    a.values = [', '.join(f'{v:.9g}' for v in row) for row in rows]
+
+
+def copy_tables(source, target, names):
+    for n in names:
+        values_of(target, n).values = list(values_of(source, n).values)
+
+
+def rename_tables(group, a, b):
+    """Table a named b and b named a (when there is no b, a alone is renamed)."""
+    ta, tb = group.child(a), group.child(b)
+    ta.kind = b
+    if tb is not None:
+        tb.kind = a
+
+
+def set_attr(group, name, value):
+    group.attribute(name).values = [value]
+
+
+def retype(group, timing_type):
+    set_attr(group, 'timing_type', timing_type)
+
+
+def swap_attrs(a, b, name):
+    """Attribute `name` of group a given to b and b's to a (e.g. two groups' `when`s)."""
+    x, y = a.attribute(name), b.attribute(name)
+    x.values, y.values = y.values, x.values
+
+
+def doctored(lib, doctor):
+    """A deep copy of a parsed Liberty, doctored."""
+    doc = copy.deepcopy(lib)
+    doctor(doc)
+    return doc
+
+
+_NUMBER = re.compile(r'[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?')
+
+
+def file_with_value(path, group, name, point, new, out):
+    """A copy of the Liberty file `path` with one number of table `name` of `group` (parsed
+    from that file) replaced: the point's number, counted row by row from the table's
+    `values` keyword."""
+    a = values_of(group, name)
+    rows = liberty.numbers(a)
+    k = sum(len(r) for r in rows[:point[0]]) + point[1]
+    lines = Path(path).read_text().splitlines(keepends=True)
+    head = ''.join(lines[:a.line - 1])
+    rest = ''.join(lines[a.line - 1:])
+    start = rest.index('values') + len('values')
+    m = list(_NUMBER.finditer(rest, start))[k]
+    assert float(m.group()) == rows[point[0]][point[1]], (m.group(), rows)
+    Path(out).write_text(head + rest[:m.start()] + repr(float(new)) + rest[m.end():])
+    return Path(out)
