@@ -110,9 +110,10 @@ while k lt 32
   alterparam ten = $&ten
   alterparam tclk = $&tclk
   reset
-  * (run 10 ps past the window end: `find ... at=` fails at the last time point)
+  * (run 10 ps past the window end: `find ... at=` fails at the last time point; the
+  * largest step 5 ps: every verdict of a search came out as with 1 ps, blat_lgcp_1 at slow)
   let tstop = tend + 10e-12
-  tran 1e-12 $&tstop 0 1e-12
+  tran 1e-12 $&tstop 0 5e-12
   meas tran g_max max v(gclk) from=0 to=$&tend
   meas tran d_ref trig v(clk) val=$&v_half rise=1 targ v(gref) val=$&v_half rise=1
   * 2 (no verdict) stays if a measurement failed: the test then fails on the log's error

@@ -124,9 +124,11 @@ while k lt 32
   alterparam t_f = $&t_f
   alterparam t_r = $&t_r
   reset
-  * (run 10 ps past the window end: `find ... at=` fails at the last time point)
+  * (run 10 ps past the window end: `find ... at=` fails at the last time point; the
+  * largest step 2 ps: CLK's corners are no breakpoints of a B source; with 2 ps every verdict
+  * came out as with 1 ps, with 5 ps one moved the low pulse 0.8 ps, blat_lgcp_1 at slow)
   let tstop = tend + 10e-12
-  tran 1e-12 $&tstop 0 1e-12
+  tran 1e-12 $&tstop 0 2e-12
   meas tran g_max max v(gclk) from=0 to=$&tend
   * 2 (no verdict) stays if a measurement failed: the test then fails on the log's error
   let ok = 2

@@ -128,7 +128,8 @@ Vs_sh s_sh 0 {vsup}
 Xsh ck_sh g_sh s_sh gclk_sh vdd_sh vss_sh cg
 Cl_sh gclk_sh 0 @LOAD@p
 
-.tran 1p {tz + 10p} 0 1p
+* largest step 2 ps: every energy and charge within 0.02 % of 1 ps steps (blat_slgcp_1, slow)
+.tran 1p {tz + 10p} 0 2p
 * dynamic copies: charges per window (a: the input rises, b: it falls)
 .meas tran qdd_on_a integ i(vdd_on) from={ta} to={tb}
 .meas tran qss_on_a integ i(vss_on) from={ta} to={tb}

@@ -56,7 +56,8 @@ Xc1101 g_c1101 vdd vss row params: h=1 g=1 s=0 q=1
 Xc1110 g_c1110 vdd vss row params: h=1 g=1 s=1 q=0
 Xc1111 g_c1111 vdd vss row params: h=1 g=1 s=1 q=1
 
-.tran 1p 5.1n 0 1p
+* largest step 10 ps: only levels are read
+.tran 1p 5.1n 0 10p
 .meas tran g1_c0000 find v(g_c0000) at=0.9n
 .meas tran g2_c0000 find v(g_c0000) at=3.5n
 .meas tran g3_c0000 find v(g_c0000) at=5.0n
