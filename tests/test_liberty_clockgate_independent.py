@@ -214,6 +214,19 @@ def statetable_problems(cell_group, cell, bench):
         return [f'statetable: {e}']
 
 
+# ---------------------------------------------------------------- the criteria
+
+def header_problems(text):
+    """The criteria the benches implement (their load, push-out, bands and settle time) that
+    the Liberty header (its first comment) does not state."""
+    head = ' '.join(text.split('*/', 1)[0].split())
+    phrases = ('GCLK load 0.005 pF', "no later than 1.1 x d_ref after CLK's rising 50 %",
+               'reaches 90 % VDD and stays above it', 'stays below 10 % VDD',
+               f'({SETTLE_NS:g} ns after the last CLK or enable ramp ended)',
+               f'({SETTLE_NS:g} ns before CLK falls)')
+    return [f'the Liberty header does not say {p!r}' for p in phrases if p not in head]
+
+
 # ---------------------------------------------------------------- running the benches
 
 def plan(subject, lib, folder):
@@ -580,6 +593,14 @@ def bench(extracted, run_root, libs):
     def measured(cell, corner):
         return measured_all()[cell, corner]
     return measured
+
+
+@pytest.mark.parametrize('corner', CORNERS)
+def test_criteria_in_header(corner):
+    text = LIBS[corner].read_text()
+    assert header_problems(text) == []
+    longer = text.replace(f'({SETTLE_NS:g} ns after', f'({SETTLE_NS * 2:g} ns after', 1)
+    assert len(header_problems(longer)) == 1
 
 
 CASES_OF = {'blat_lgcp_1': (23, 61), 'blat_slgcp_1': (29, 84)}    # (entries, doctorings)
