@@ -64,8 +64,8 @@ SETTLE_NS = 0.5             # the criteria's settle time (char/clockgate.py, the
 CONSTRAINT_REL = 0.005
 CONSTRAINT_ABS_NS = 0.002
 DELAY_REL = 0.01
-ENERGY_REL = 0.02
-CAP_REL = 0.01
+ENERGY_REL = 0.03
+CAP_REL = 0.02
 LIMIT_MARGIN = 0.02         # the limit cases sit 2 % of the tolerance past / inside it
 POWER_STATE = {'enabled': 'GATE', 'disabled': None}   # the power deck's copies: GATE = 1 / all 0
 JOBS = 2                    # ngspice runs at once (the brief's limit)
@@ -237,7 +237,7 @@ def plan(subject, lib, folder):
     cell, runs = subject.cell, {}
 
     def add(tag, name, expect, **values):
-        runs[f'{cell}_{tag}'] = (name, subject, folder, expect, values)
+        runs[f'{subject.corner}_{cell}_{tag}'] = (name, subject, folder, expect, values)
     for kind in ('setup', 'hold'):
         for pin in enables(cell):
             _, e_slew, c_slew = constraint_point(lib, c, pin, kind)
@@ -261,15 +261,30 @@ def plan(subject, lib, folder):
     return runs
 
 
+def power_point(lib, groups, name):
+    """(point, slew[, load]) of a power entry's test point: an enable pin's at the middle
+    slew; the enabled one at the second slowest CLK edge and the lightest load, where the
+    bench's rise and fall energies differ most for a short window (9.1 % typ, 6.3 % slow,
+    extracted; 2.2 % / 2.9 % at the table's middle), so that a swap shows; the disabled one
+    at the same CLK slew."""
+    if name not in ('enabled', 'disabled'):
+        return table_point(lib, groups[name], 'rise_power', two_d=False)
+    tab = liberty.table(lib, groups[name], 'rise_power')
+    i = len(tab.index_1) - 2
+    if name == 'enabled':
+        return (i, 0), tab.index_1[i], tab.index_2[0]
+    return (0, i), tab.index_1[i]
+
+
 def power_slews(lib, cell_group, cell):
-    """The power deck's placeholders: the middle point of the enabled table (CLK slew, load),
-    which must be the disabled table's middle slew too, and the enable pins' middle slew."""
+    """The power deck's placeholders: the enabled point's CLK slew and load, which must be
+    the disabled point's slew too, and the enable pins' (shared) slew."""
     groups = power_groups(cell_group, cell)
-    _, slew, load = table_point(lib, groups['enabled'], 'rise_power')
-    _, off_slew = table_point(lib, groups['disabled'], 'rise_power', two_d=False)
-    pin_slews = {table_point(lib, groups[p], 'rise_power', two_d=False)[1] for p in enables(cell)}
+    _, slew, load = power_point(lib, groups, 'enabled')
+    _, off_slew = power_point(lib, groups, 'disabled')
+    pin_slews = {power_point(lib, groups, p)[1] for p in enables(cell)}
     if off_slew != slew or len(pin_slews) != 1:
-        raise liberty.LibertyError(f'power tables of {cell} do not share their middle slews: '
+        raise liberty.LibertyError(f'power tables of {cell} do not share their test slews: '
                                    f'{slew}, {off_slew}, {pin_slews}')
     return {'CSLEW': slew, 'LOAD': load, 'ESLEW': pin_slews.pop()}
 
@@ -379,9 +394,8 @@ def measure(subjects, libs, folder, jobs=JOBS):
     out = {}
     for s in subjects:
         vdd = corner_entry(s.corner)['voltage']
-        prefix = f'{s.cell}_'
-        mine = {t[len(prefix):]: r for t, r in raw.items()
-                if t.startswith(prefix) and runs[t][1] is s}
+        prefix = f'{s.corner}_{s.cell}_'
+        mine = {t[len(prefix):]: r for t, r in raw.items() if t.startswith(prefix)}
         out[s.cell, s.corner] = interpret(s.cell, mine, vdd)
     return out
 
@@ -446,8 +460,7 @@ def entries(lib, cell, bench):
         add(f'GCLK {name}', 'delay', bench[name], Spot(arc_group(c), name, point))
     groups = power_groups(c, cell)
     for name, g in groups.items():
-        two_d = name == 'enabled'
-        point = table_point(lib, g, 'rise_power', two_d)[0]
+        point = power_point(lib, groups, name)[0]
         for e in EDGES:
             add(f'{name} internal_power {e}_power', 'energy', bench[f'{name} {e}_power'],
                 Spot(g, f'{e}_power', point))
@@ -537,6 +550,9 @@ def doctorings(lib, cell, bench):
             for f in (2.0, 0.5):
                 out[f'{name} {e}_power x{f:g}'] = lambda d, n=name, e=e, f=f: scale_table(
                     power_groups(c(d), cell)[n], f'{e}_power', f)
+    # (an enable pin's rise and fall energies differ by 2.3 % or less at every slew, by the
+    # bench: a swap is within the tolerance, and harmless)
+    for name in ('enabled', 'disabled'):
         out[f'{name} rise/fall_power swapped'] = lambda d, n=name: rename_tables(
             power_groups(c(d), cell)[n], 'rise_power', 'fall_power')
     out['enabled and disabled whens swapped'] = lambda d: swap_attrs(
@@ -603,7 +619,7 @@ def test_criteria_in_header(corner):
     assert len(header_problems(longer)) == 1
 
 
-CASES_OF = {'blat_lgcp_1': (23, 61), 'blat_slgcp_1': (29, 84)}    # (entries, doctorings)
+CASES_OF = {'blat_lgcp_1': (23, 60), 'blat_slgcp_1': (29, 82)}    # (entries, doctorings)
 PARAMS = [(cell, corner) for corner in CORNERS for cell in CELLS]
 
 

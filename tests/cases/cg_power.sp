@@ -16,7 +16,7 @@
 *   delivers over the whole window (less its static current) / VDD.
 * How: each dynamic copy on supplies of its own; its input rises (linear ramp, 0-100 % =
 *   slew / 0.6) from 0.1 ns (window a = [0.1 ns, 0.1 ns + W]) and falls from 0.1 ns + W
-*   (window b = [0.1 ns + W, 0.1 ns + 2 W]); W = the longer ramp + 1.5 ns + 25 ns/pF x load.
+*   (window b = [0.1 ns + W, 0.1 ns + 2 W]); W = the longer ramp + 1.5 ns + 40 ns/pF x load.
 *     on   GATE = 1, SCE = 0: CLK rises and GCLK rises (a), CLK falls and GCLK falls (b)
 *     off  GATE = 0, SCE = 0: CLK toggles, GCLK stays low
 *     g    CLK = 0, SCE = 0: GATE toggles (EN follows, GCLK stays low)
@@ -49,7 +49,7 @@ Xcell @PORTS@ @CELL@
 .param vsup = @VDD@
 .param tc = {@CSLEW@ * 1e-9 / 0.6}
 .param te = {@ESLEW@ * 1e-9 / 0.6}
-.param w = {max(tc, te) + 1.5e-9 + 25e-9 / 1e-12 * @LOAD@e-12}
+.param w = {max(tc, te) + 1.5e-9 + 40e-9 / 1e-12 * @LOAD@e-12}
 .param ta = 0.1n
 .param tb = {ta + w}
 .param tz = {ta + 2 * w}
@@ -128,8 +128,9 @@ Vs_sh s_sh 0 {vsup}
 Xsh ck_sh g_sh s_sh gclk_sh vdd_sh vss_sh cg
 Cl_sh gclk_sh 0 @LOAD@p
 
-* largest step 2 ps: every energy and charge within 0.02 % of 1 ps steps (blat_slgcp_1, slow)
-.tran 1p {tz + 10p} 0 2p
+* largest step 1 ps (with 2 ps, ngspice stopped on "timestep too small" at the end of the
+* 1.263 ns GATE ramp)
+.tran 1p {tz + 10p} 0 1p
 * dynamic copies: charges per window (a: the input rises, b: it falls)
 .meas tran qdd_on_a integ i(vdd_on) from={ta} to={tb}
 .meas tran qss_on_a integ i(vss_on) from={ta} to={tb}
