@@ -5,7 +5,7 @@ on this session's extracted netlists.
 The benches share nothing with the characterizer (char/) but ngspice, the kit models and the
 criteria of char/clockgate.py (the Liberty header repeats them), written out in each deck's
 header; tests/independent.py fills and runs a deck. One table point per entry type, the
-middle of each index, read from the Liberty itself:
+middle of each index (the enabled and disabled power: power_point), read from the Liberty:
   GATE, SCE setup_rising    rise_constraint, fall_constraint     cg_setup.sp (bisection)
   GATE, SCE hold_rising     rise_constraint, fall_constraint     cg_hold.sp  (bisection)
   CLK  min_pulse_width      rise_constraint (high pulse), fall_constraint (low pulse, the
@@ -25,7 +25,27 @@ state or another sense fails as a missing or wrong entry.
 The Liberty files read are views/lib's; $BLAT_LIB_DIR names another folder of the same two
 files (e.g. a characterizer's published copy before the views are regenerated).
 
-Tolerances: the Liberty value lies within them of the bench's. <measured agreement>
+Tolerances: the Liberty value lies within them of the bench's. Measured on the extracted cells
+(typ / slow) against char/clockgate.py's Liberty of the same netlists: constraints 0 .. 0.91
+ps apart (<= 0.96 %), delays and transitions <= 0.034 %, the enabled and disabled energies
+<= 0.80 %, CLK capacitances <= 0.80 % (a range end is over every run, the bench has one).
+  constraints  max(CONSTRAINT_REL x |bench|, CONSTRAINT_ABS_NS) = max(0.5 %, 2 ps): both
+               searches stop within 1 ps above the limit, on time grids of their own. The
+               nearest wrong values: x0.5 of the smallest constraint (the GATE hold fall,
+               -39 ps typ) 20 ps away; setup for hold of an edge >= 100 ps (setup fall 61 ps,
+               hold fall -39 ps); the other edge >= 200 ps; the high pulse for the low 180 ps
+               (268, 448 ps typ); the min over the enable for the low pulse's max 174 ps.
+  delays       DELAY_REL 1 %: one .meas of the same edge of the same netlist; the other
+               edge's transition is 3.2 % (typ) / 12 % (slow) away, its delay 5.8 % / 7.9 %.
+  energies     ENERGY_REL 3 %: an energy's window must hold every node's settling, and the
+               NAND's foot (y) creeps up through MN6 for ns after an EN write (slow: 0.52 V
+               0.6 ns after GATE's ramp, 0.77 V after 8.4 ns): the bench's windows (ramp +
+               1.5 ns + 40 ns/pF) leave out <= 1 % of what an 8.5 ns window holds. The
+               nearest wrong value is the enabled rise/fall swap, 10 % (typ) / 6.7 % (slow)
+               at its test point. An enable pin's rise and fall differ by 2.3 % or less at
+               every slew: its swap is neither visible nor harmful, and not claimed.
+  capacitance  CAP_REL 2 %: the nearest wrong value is a range's min for its max (the
+               disabled state for the enabled), 19 %.
 Each listed error must land outside them at the chosen point, and test_doctored_liberty_fails
 shows that it does: a copy of the Liberty with a table x2 or x0.5, setup given for hold and
 hold for setup, rise and fall swapped, the falling edge's timing_type, the high pulse for the
