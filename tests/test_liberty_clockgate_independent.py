@@ -647,13 +647,15 @@ PARAMS = [(cell, corner) for corner in CORNERS for cell in CELLS]
 def test_bench_matches_liberty(libs, bench, cell, corner):
     measured, lib = bench(cell, corner), libs[corner]
     assert len(entries(lib, cell, measured)) == CASES_OF[cell][0]
-    assert problems(lib, cell, measured) == []
+    found = problems(lib, cell, measured)
+    assert not found, '\n'.join(found)
 
 
 @pytest.mark.parametrize('cell,corner', PARAMS)
 def test_doctored_liberty_fails(libs, bench, cell, corner):
     measured, lib = bench(cell, corner), libs[corner]
-    assert problems(lib, cell, measured) == []
+    found = problems(lib, cell, measured)
+    assert not found, '\n'.join(found)
     cases = doctorings(lib, cell, measured)
     assert len(cases) == CASES_OF[cell][1]
     missed = [what for what, doctor in cases.items()
