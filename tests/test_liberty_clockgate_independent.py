@@ -18,6 +18,9 @@ middle of each index (the enabled and disabled power: power_point), read from th
                             and their ranges                     cg_power.sp
   statetable, state_function every row from each stored IQ, read through GCLK at the next
                             CLK high                             cg_statetable.sp
+  leakage_power             each reachable (CLK, GATE, SCE, IQ) state, its `when` (of GCLK)
+                            read as a function; cell_leakage_power, their mean
+                                                                 cg_leakage.sp
 Each group is found by what it must be (pin, related_pin, timing_type; a `when` read as a
 function), so a Liberty that names another edge (setup_falling, hold_falling), another
 state or another sense fails as a missing or wrong entry.
@@ -46,13 +49,19 @@ ps apart (<= 0.96 %), delays and transitions <= 0.034 %, the enabled and disable
                every slew: its swap is neither visible nor harmful, and not claimed.
   capacitance  CAP_REL 2 %: the nearest wrong value is a range's min for its max (the
                disabled state for the enabled), 19 %.
+  leakage      LEAK_REL 1 %: a written state's floating nodes leak to their DC levels for
+               tens of us, so the bench settles 1 ms (LEAK_END_US; 100 us gave the same within
+               0.01 %). States within 1 % of another's leakage exist (typ: 164.1 and 163.9 pW):
+               a swap of those is neither visible nor harmful; the least and the largest
+               state's swapped (136 and 171 pW) is caught.
 Each listed error must land outside them at the chosen point, and test_doctored_liberty_fails
 shows that it does: a copy of the Liberty with a table x2 or x0.5, setup given for hold and
 hold for setup, rise and fall swapped, the falling edge's timing_type, the high pulse for the
 low, the min over the enable's levels for the low pulse's max, rise_power and fall_power
 swapped, the enabled and disabled `when`s swapped, a capacitance range's min for its max, the
 negative sense, a statetable row's next state changed, its inputs reordered or a row
-dropped, a wrong state_function, fails the check. test_limits moves each compared value just
+dropped, a wrong state_function, a leakage value x2 or x0.5, two states' whens swapped or one
+dropped, fails the check. test_limits moves each compared value just
 past its tolerance (fails) and just inside (passes), on both sides. test_halved_setup: a
 clock-gating setup value halved in a copy of the Liberty file is caught by
 signoff.liberty.compare and by the bench.
@@ -86,6 +95,8 @@ CONSTRAINT_ABS_NS = 0.002
 DELAY_REL = 0.01
 ENERGY_REL = 0.03
 CAP_REL = 0.02
+LEAK_REL = 0.01
+LEAK_END_US, LEAK_AVERAGE_US = 1000, 100     # the leakage deck's length and averaging window
 LIMIT_MARGIN = 0.02         # the limit cases sit 2 % of the tolerance past / inside it
 POWER_STATE = {'enabled': 'GATE', 'disabled': None}   # the power deck's copies: GATE = 1 / all 0
 JOBS = 2                    # ngspice runs at once (the brief's limit)
@@ -278,6 +289,7 @@ def plan(subject, lib, folder):
         CSLEW=slew, LOAD=load)
     add('power', 'cg_power', [], **power_slews(lib, c, cell))
     add('statetable', 'cg_statetable', [])
+    add('leakage', 'cg_leakage', [], TEND=LEAK_END_US, TAVG=LEAK_AVERAGE_US)
     return runs
 
 
@@ -334,6 +346,7 @@ def interpret(cell, raw, vdd):
         out[name] = r[key] * 1e9
     out.update(energies(cell, raw['power'], vdd))
     out.update(rows(cell, raw['statetable'], vdd))
+    out['leakage'] = leakages(cell, raw['leakage'], vdd)
     return out
 
 
@@ -398,6 +411,47 @@ def rows(cell, r, vdd):
     return {'statetable': table, 'state_function': function}
 
 
+def reachable(cell):
+    """The reachable (CLK, GATE, SCE, IQ) states: with CLK low IQ is the enables' OR; a cell
+    without SCE holds it at 0."""
+    sce = (0, 1) if 'SCE' in enables(cell) else (0,)
+    return [(h, g, s, q) for h in (0, 1) for g in (0, 1) for s in sce for q in (0, 1)
+            if h or q == (g | s)]
+
+
+def leakages(cell, r, vdd):
+    """{(CLK, GATE, SCE, IQ): static power (pW)} of cg_leakage.sp, by the library's
+    definition (VDD's power and that of each input held at VDD), once GCLK = CLK & IQ."""
+    out = {}
+    for h, g, s, q in reachable(cell):
+        c = f'c{h}{g}{s}{q}'
+        assert abs(r[f'gclk_{c}'] - h * q * vdd) < 0.01 * vdd, \
+            f'{cell} leakage {c}: GCLK {r[f"gclk_{c}"]:.4g} V, not CLK & IQ'
+        held = [n for n, level in (('ck', h), ('g', g), ('s', s)) if level]
+        out[h, g, s, q] = vdd * (-r[f'idd_{c}'] - sum(r[f'i{n}_{c}'] for n in held)) * 1e12
+    return out
+
+
+def leakage_groups(cell_group, cell):
+    """{state: leakage_power group}: each group's `when` (of CLK, the enables and GCLK) read
+    as a function must hold in exactly one reachable state, and every state must have one."""
+    out = {}
+    for g in cell_group.children('leakage_power'):
+        when = logic.parse(g.attr('when') or '')
+        found = [st for st in reachable(cell)
+                 if logic.evaluate(when, {CLK: st[0], 'GATE': st[1], 'SCE': st[2],
+                                          OUT: st[0] & st[3]})]
+        if len(found) != 1 or found[0] in out:
+            raise liberty.LibertyError(f'leakage_power when "{g.attr("when")}" names '
+                                       f'{len(found)} reachable states {found}')
+        out[found[0]] = g
+    missing = [st for st in reachable(cell) if st not in out]
+    if missing:
+        raise liberty.LibertyError(f'no leakage_power group for the states {missing} '
+                                   '(CLK, GATE, SCE, IQ)')
+    return out
+
+
 def logic_rows():
     return [(h, g, s, q) for h in (0, 1) for g in (0, 1) for s in (0, 1) for q in (0, 1)]
 
@@ -425,7 +479,8 @@ def measure(subjects, libs, folder, jobs=JOBS):
 def tolerance(kind, measured):
     if kind == 'constraint':
         return max(CONSTRAINT_REL * abs(measured), CONSTRAINT_ABS_NS)
-    return {'delay': DELAY_REL, 'energy': ENERGY_REL, 'capacitance': CAP_REL}[kind] * abs(measured)
+    return {'delay': DELAY_REL, 'energy': ENERGY_REL, 'capacitance': CAP_REL,
+            'leakage': LEAK_REL}[kind] * abs(measured)
 
 
 class Spot:
@@ -495,6 +550,12 @@ def entries(lib, cell, bench):
             Spot(clk, f'{e}_capacitance_range', 1))
     add('CLK capacitance', 'capacitance', (max(caps['rise']) + max(caps['fall'])) / 2,
         Spot(clk, 'capacitance'))
+    for state, g in sorted(leakage_groups(c, cell).items()):
+        add(f'leakage_power when {g.attr("when")}', 'leakage', bench['leakage'][state],
+            Spot(g, 'value'))
+    mean = sum(bench['leakage'].values()) / len(bench['leakage'])
+    add('cell_leakage_power (the mean over the states)', 'leakage', mean,
+        Spot(c, 'cell_leakage_power'))
     return out
 
 
@@ -601,6 +662,17 @@ def doctorings(lib, cell, bench):
     out['statetable inputs reordered'] = lambda d: set_statetable(
         c(d), lambda i, r: (i[1:] + i[:1], r))
     out['statetable last row dropped'] = lambda d: set_statetable(c(d), lambda i, r: (i, r[:-1]))
+    states = sorted(leakage_groups(c(lib), cell), key=lambda st: bench['leakage'][st])
+    for f in (2.0, 0.5):
+        out[f'the largest leakage_power x{f:g}'] = lambda d, f=f: Spot(
+            leakage_groups(c(d), cell)[states[-1]], 'value').set(
+            bench['leakage'][states[-1]] * f)
+        out[f'cell_leakage_power x{f:g}'] = lambda d, f=f: Spot(c(d), 'cell_leakage_power').set(
+            Spot(c(d), 'cell_leakage_power').get(d) * f)
+    out['the least and the largest leakage states\' whens swapped'] = lambda d: swap_attrs(
+        *(leakage_groups(c(d), cell)[st] for st in (states[0], states[-1])), 'when')
+    out['a leakage_power group dropped'] = lambda d: c(d).groups.remove(
+        leakage_groups(c(d), cell)[states[0]])
     out['state_function CLK * !IQ'] = lambda d: set_attr(
         liberty.pin(c(d), OUT), 'state_function', 'CLK * !IQ')
     return out
@@ -639,7 +711,7 @@ def test_criteria_in_header(corner):
     assert len(header_problems(longer)) == 1
 
 
-CASES_OF = {'blat_lgcp_1': (23, 60), 'blat_slgcp_1': (29, 82)}    # (entries, doctorings)
+CASES_OF = {'blat_lgcp_1': (30, 66), 'blat_slgcp_1': (42, 88)}    # (entries, doctorings)
 PARAMS = [(cell, corner) for corner in CORNERS for cell in CELLS]
 
 
