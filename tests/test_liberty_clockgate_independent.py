@@ -98,7 +98,6 @@ CAP_REL = 0.02
 LEAK_REL = 0.01
 LEAK_END_US, LEAK_AVERAGE_US = 1000, 100     # the leakage deck's length and averaging window
 LIMIT_MARGIN = 0.02         # the limit cases sit 2 % of the tolerance past / inside it
-POWER_STATE = {'enabled': 'GATE', 'disabled': None}   # the power deck's copies: GATE = 1 / all 0
 JOBS = 2                    # ngspice runs at once (the brief's limit)
 
 
@@ -296,7 +295,7 @@ def plan(subject, lib, folder):
 def power_point(lib, groups, name):
     """(point, slew[, load]) of a power entry's test point: an enable pin's at the middle
     slew; the enabled one at the second slowest CLK edge and the lightest load, where the
-    bench's rise and fall energies differ most for a short window (9.1 % typ, 6.3 % slow,
+    bench's rise and fall energies differ most for a short window (10.0 % typ, 6.7 % slow,
     extracted; 2.2 % / 2.9 % at the table's middle), so that a swap shows; the disabled one
     at the same CLK slew."""
     if name not in ('enabled', 'disabled'):
@@ -566,7 +565,7 @@ def problems(lib, cell, bench):
         c = liberty.cell(lib, cell)
         out = when_problems(c, cell)
         sense = arc_group(c).attr('timing_sense')
-    except liberty.LibertyError as e:
+    except (liberty.LibertyError, logic.FunctionError) as e:
         return [f'entry missing: {e}']
     if sense != bench['timing_sense']:
         out.append(f'GCLK timing_sense: Liberty {sense}, bench {bench["timing_sense"]}')
