@@ -724,13 +724,14 @@ def test_bench_matches_liberty(libs, bench, cell, corner):
 
 @pytest.mark.parametrize('cell,corner', PARAMS)
 def test_doctored_liberty_fails(libs, bench, cell, corner):
+    """Each doctored copy shows a problem the Liberty itself does not have (whatever
+    test_bench_matches_liberty finds in it)."""
     measured, lib = bench(cell, corner), libs[corner]
-    found = problems(lib, cell, measured)
-    assert not found, '\n'.join(found)
+    base = set(problems(lib, cell, measured))
     cases = doctorings(lib, cell, measured)
     assert len(cases) == CASES_OF[cell][1]
     missed = [what for what, doctor in cases.items()
-              if not problems(doctored(lib, doctor), cell, measured)]
+              if not set(problems(doctored(lib, doctor), cell, measured)) - base]
     assert not missed, f'doctored Liberty copies the check lets pass: {missed}'
 
 
@@ -762,5 +763,7 @@ def test_halved_setup(libs, bench, run_root):
     by_compare = liberty.compare(halved, LIBS[corner])
     assert len(by_compare) == 1 and 'rise_constraint' in by_compare[0] \
         and '-50.00%' in by_compare[0], by_compare
-    by_bench = problems(liberty.read(halved), cell, measured)
+    base = problems(lib, cell, measured)
+    assert not [p for p in base if p.startswith(f'{label}:')], base
+    by_bench = [p for p in problems(liberty.read(halved), cell, measured) if p not in base]
     assert len(by_bench) == 1 and by_bench[0].startswith(f'{label}:'), by_bench
