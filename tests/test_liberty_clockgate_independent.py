@@ -29,8 +29,8 @@ The Liberty files read are views/lib's; $BLAT_LIB_DIR names another folder of th
 files (e.g. a characterizer's published copy before the views are regenerated).
 
 Tolerances: the Liberty value lies within them of the bench's. Measured on the extracted cells
-(typ / slow) against char/clockgate.py's Liberty of the same netlists: constraints 0 .. 0.91
-ps apart (<= 0.96 %), delays and transitions <= 0.034 %, the enabled and disabled energies
+(typ / slow) against char/clockgate.py's Liberty of the same netlists: constraints 0 .. 0.94
+ps apart (<= 0.83 %), delays and transitions <= 0.034 %, the enabled and disabled energies
 <= 0.80 %, CLK capacitances <= 0.80 % (a range end is over every run, the bench has one).
   constraints  max(CONSTRAINT_REL x |bench|, CONSTRAINT_ABS_NS) = max(0.5 %, 2 ps): both
                searches stop within 1 ps above the limit, on time grids of their own. The
@@ -51,9 +51,11 @@ ps apart (<= 0.96 %), delays and transitions <= 0.034 %, the enabled and disable
                disabled state for the enabled), 19 %.
   leakage      LEAK_REL 1 %: a written state's floating nodes leak to their DC levels for
                tens of us, so the bench settles 1 ms (LEAK_END_US; 100 us gave the same within
-               0.01 %). States within 1 % of another's leakage exist (typ: 164.1 and 163.9 pW):
-               a swap of those is neither visible nor harmful; the least and the largest
-               state's swapped (136 and 171 pW) is caught.
+               0.01 %). Every state within 0.05 % of the characterizer's own leakage deck run
+               as long (at its 100 us, states written with CLK high still move by up to 3 %
+               with the time step). States within 1 % of another's leakage exist (typ: 164.1
+               and 163.9 pW): a swap of those is neither visible nor harmful; the least and
+               the largest state's swapped (136 and 171 pW) is caught.
 Each listed error must land outside them at the chosen point, and test_doctored_liberty_fails
 shows that it does: a copy of the Liberty with a table x2 or x0.5, setup given for hold and
 hold for setup, rise and fall swapped, the falling edge's timing_type, the high pulse for the
