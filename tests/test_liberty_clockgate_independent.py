@@ -51,9 +51,9 @@ ps apart (<= 0.83 %), delays and transitions <= 0.034 %, the enabled and disable
                disabled state for the enabled), 19 %.
   leakage      LEAK_REL 1 %: a written state's floating nodes leak to their DC levels for
                tens of us, so the bench settles 1 ms (LEAK_END_US; 100 us gave the same within
-               0.01 %). Every state within 0.05 % of the characterizer's own leakage deck run
-               as long (at its 100 us, states written with CLK high still move by up to 3 %
-               with the time step). States within 1 % of another's leakage exist (typ: 164.1
+               0.01 %). blat_slgcp_1 typ: every state within 0.005 % of the characterizer's
+               own leakage deck run as long (at its 100 us, states written with CLK high still
+               move by up to 3 % with the time step). States within 1 % of another's exist (164.1
                and 163.9 pW): a swap of those is neither visible nor harmful; the least and
                the largest state's swapped (136 and 171 pW) is caught.
 Each listed error must land outside them at the chosen point, and test_doctored_liberty_fails
