@@ -29,33 +29,37 @@ The Liberty files read are views/lib's; $BLAT_LIB_DIR names another folder of th
 files (e.g. a characterizer's published copy before the views are regenerated).
 
 Tolerances: the Liberty value lies within them of the bench's. Measured on the extracted cells
-(typ / slow) against char/clockgate.py's Liberty of the same netlists: constraints 0 .. 0.94
-ps apart (<= 0.83 %), delays and transitions <= 0.034 %, the enabled and disabled energies
-<= 0.80 %, CLK capacitances <= 0.80 % (a range end is over every run, the bench has one).
+(the redrawn, resized layout; typ / slow) against char/clockgate.py's Liberty of the same
+netlists: constraints 0 .. 0.80 ps apart (<= 0.55 %), delays and transitions <= 0.032 %, the
+enabled energies <= 0.75 %, CLK capacitances <= 0.88 % (a range end is over every run, the
+bench has one).
   constraints  max(CONSTRAINT_REL x |bench|, CONSTRAINT_ABS_NS) = max(0.5 %, 2 ps): both
                searches stop within 1 ps above the limit, on time grids of their own. The
-               nearest wrong values: x0.5 of the smallest constraint (the GATE hold fall,
-               -39 ps typ) 20 ps away; setup for hold of an edge >= 100 ps (setup fall 61 ps,
-               hold fall -39 ps); the other edge >= 200 ps; the high pulse for the low 180 ps
-               (268, 448 ps typ); the min over the enable for the low pulse's max 174 ps.
+               nearest wrong values (typ): x0.5 of the smallest constraint (the GATE hold
+               fall, -62 ps) 31 ps away; setup for hold of an edge >= 146 ps (setup fall 85
+               ps, hold fall -62 ps); the other edge >= 280 ps; the high pulse for the low 63
+               ps (274, 337 ps); the min over the enable for the low pulse's max 32 ps.
   delays       DELAY_REL 1 %: one .meas of the same edge of the same netlist; the other
-               edge's transition is 3.2 % (typ) / 12 % (slow) away, its delay 5.8 % / 7.9 %.
-  energies     ENERGY_REL 3 %: an energy's window must hold every node's settling, and the
-               NAND's foot (y) creeps up through MN6 for ns after an EN write (slow: 0.52 V
-               0.6 ns after GATE's ramp, 0.77 V after 8.4 ns): the bench's windows (ramp +
-               1.5 ns + 40 ns/pF) leave out <= 1 % of what an 8.5 ns window holds. The
-               nearest wrong value is the enabled rise/fall swap, 10 % (typ) / 6.7 % (slow)
-               at its test point. An enable pin's rise and fall differ by 2.3 % or less at
-               every slew: its swap is neither visible nor harmful, and not claimed.
+               edge's transition is 3.5 % (typ) / 12.6 % (slow) away, its delay 10 % / 12 %.
+  energies     max(ENERGY_REL x |bench|, ENERGY_ABS_PJ) = max(3 %, 0.02 fJ): an energy's
+               window must hold every node's settling, and the NAND's foot (y) creeps up
+               through MN6 for ns after an EN write (slow: 0.52 V 0.6 ns after GATE's ramp,
+               0.77 V after 8.4 ns): the bench's windows (ramp + 1.5 ns + 40 ns/pF) leave out
+               <= 1 % of what an 8.5 ns window holds. The disabled CLK edge's energy (0.22 ..
+               0.29 fJ, either sign) is a small difference of charges: it was 0.007 fJ (3.0 %)
+               apart at slow, hence the floor; its x0.5 is 0.11 fJ away and a swap flips its
+               sign. The nearest wrong value is the enabled rise/fall swap, 9.2 % (typ) / 6.5 %
+               (slow) at its test point. An enable pin's rise and fall differ by 2.3 % or less
+               at every slew: its swap is neither visible nor harmful, and not claimed.
   capacitance  CAP_REL 2 %: the nearest wrong value is a range's min for its max (the
-               disabled state for the enabled), 19 %.
+               disabled state for the enabled), 18 %.
   leakage      LEAK_REL 1 %: a written state's floating nodes leak to their DC levels for
                tens of us, so the bench settles 1 ms (LEAK_END_US; 100 us gave the same within
                0.01 %). blat_slgcp_1 typ: every state within 0.005 % of the characterizer's
                own leakage deck run as long (at its 100 us, states written with CLK high still
-               move by up to 3 % with the time step). States within 1 % of another's exist (164.1
-               and 163.9 pW): a swap of those is neither visible nor harmful; the least and
-               the largest state's swapped (136 and 171 pW) is caught.
+               move by up to 3 % with the time step). States within 1 % of another's exist
+               (typ: 146.4 and 146.6 pW): a swap of those is neither visible nor harmful; the
+               least and the largest state's swapped (134 and 168 pW) is caught.
 Each listed error must land outside them at the chosen point, and test_doctored_liberty_fails
 shows that it does: a copy of the Liberty with a table x2 or x0.5, setup given for hold and
 hold for setup, rise and fall swapped, the falling edge's timing_type, the high pulse for the
@@ -63,10 +67,10 @@ low, the min over the enable's levels for the low pulse's max, rise_power and fa
 swapped, the enabled and disabled `when`s swapped, a capacitance range's min for its max, the
 negative sense, a statetable row's next state changed, its inputs reordered or a row
 dropped, a wrong state_function, a leakage value x2 or x0.5, two states' whens swapped or one
-dropped, fails the check. test_limits moves each compared value just
-past its tolerance (fails) and just inside (passes), on both sides. test_halved_setup: a
-clock-gating setup value halved in a copy of the Liberty file is caught by
-signoff.liberty.compare and by the bench.
+dropped, fails the check. test_limits moves each compared value just past its tolerance
+(fails) and just inside (passes), on both sides. test_halved_setup: a clock-gating setup
+value halved in a copy of the Liberty file is caught by signoff.liberty.compare and by the
+bench.
 """
 import copy
 import functools
@@ -96,6 +100,7 @@ CONSTRAINT_REL = 0.005
 CONSTRAINT_ABS_NS = 0.002
 DELAY_REL = 0.01
 ENERGY_REL = 0.03
+ENERGY_ABS_PJ = 2e-5
 CAP_REL = 0.02
 LEAK_REL = 0.01
 LEAK_END_US, LEAK_AVERAGE_US = 1000, 100     # the leakage deck's length and averaging window
@@ -296,10 +301,10 @@ def plan(subject, lib, folder):
 
 def power_point(lib, groups, name):
     """(point, slew[, load]) of a power entry's test point: an enable pin's at the middle
-    slew; the enabled one at the second slowest CLK edge and the lightest load, where the
-    bench's rise and fall energies differ most for a short window (10.0 % typ, 6.7 % slow,
-    extracted; 2.2 % / 2.9 % at the table's middle), so that a swap shows; the disabled one
-    at the same CLK slew."""
+    slew; the enabled one at the second slowest CLK edge and the lightest load, where a scan
+    of the table with the bench found rise and fall most apart for a short window (9.2 % typ,
+    6.5 % slow; 2.2 % / 2.9 % at the table's middle before the resize), so that a swap
+    shows; the disabled one at the same CLK slew."""
     if name not in ('enabled', 'disabled'):
         return table_point(lib, groups[name], 'rise_power', two_d=False)
     tab = liberty.table(lib, groups[name], 'rise_power')
@@ -480,8 +485,9 @@ def measure(subjects, libs, folder, jobs=JOBS):
 def tolerance(kind, measured):
     if kind == 'constraint':
         return max(CONSTRAINT_REL * abs(measured), CONSTRAINT_ABS_NS)
-    return {'delay': DELAY_REL, 'energy': ENERGY_REL, 'capacitance': CAP_REL,
-            'leakage': LEAK_REL}[kind] * abs(measured)
+    if kind == 'energy':
+        return max(ENERGY_REL * abs(measured), ENERGY_ABS_PJ)
+    return {'delay': DELAY_REL, 'capacitance': CAP_REL, 'leakage': LEAK_REL}[kind] * abs(measured)
 
 
 class Spot:
