@@ -81,6 +81,22 @@ grows with the D slew; and the latch closes on the GATE edge itself, so its setu
 falling D is about twice the kit latch's, which closes two inverter delays after GATE falls
 (UNMET.md lists the setup targets it misses).
 
+`blat_lgcp_1` (GCLK = CLK & EN, EN = GATE latched while CLK = 0) spends on its clock only the
+three gates CLK must see: the NAND's MP6/MN5 and one PMOS, MP1, in the enable latch. The
+latch is a clocked inverter of Gb = !GATE into EN whose set path (MP1 CLK, MP2 Gb) is open
+only while CLK = 0 and whose clear path (MN2 Gb, MN1 nq) only while nq = !(CLK & EN) = 1, so
+EN cannot move while CLK is high: GCLK can neither start nor end inside a high phase. The
+keeper never fights a write: EN is held at 1 through MP4 and MP5 (nq) or MP10 (Gb), off only
+while the clear write is open, and at 0 through MN4 on the NAND's own clock foot MN5 (CLK = 1),
+so no inverted clock and no clocked keeper device exists. With GATE = 0 nothing but CLK moves:
+per disabled cycle the cell costs its CLK pin's charge, 2.1 fF, and 0.01 fJ inside; enabled,
+17.3 fJ against 43.3 fJ for `sg13g2_lgcp_1` (reports/figures.md, both klayout-pex). What it
+costs: the set path is two stacked PMOS with one small clock device, so a rising GATE needs
+about twice the kit's setup (MP10 completes a set that CLK's rise cut short; it took the
+setup from ~350 to ~230 ps), and the NAND's clock devices are sized for the energy targets,
+so CLK->GCLK is 1.3x / 1.6x the kit's (rise / fall). `blat_slgcp_1` takes GATE | SCE through
+a NOR in INV0's place. UNMET.md lists the targets they miss.
+
 `blat_lgcp_1` / `blat_slgcp_1` (13 / 14 sites; the kit's `sg13g2_lgcp_1` / `sg13g2_slgcp_1`
 take 15 / 17): CLK drives only MP6/MN5 and MP1, drawn side by side and joined on GatPoly at
 the CLK pin, so the clock net is those three gates and 0.38 fF of wiring (klayout-pex). The
@@ -96,6 +112,42 @@ LEF `CLASS CORE WELLTAP`, for rows of tapless cells: e.g. OpenROAD
 is `signoff/tap.py`: NWell reaches VDD and the substrate VSS through ties of bounded
 resistance. The kit LVS deck compares no device-less circuit, so its LVS runs in a row beside
 `blat_inv_1`.
+
+## Clock gates from synthesis
+
+yosys maps a register with an enable onto a Blat clock gate by itself: `clockgate -liberty
+blat_typ_1p20V_25C.lib` reads each cell's `clock_gating_integrated_cell` and `clock_gate_*_pin`
+attributes and puts one gate on every set of flip-flops that share a clock and an enable (the
+flip-flops lose their enable). Of the gates it may use it takes the one with the fewest
+`clock_gate_test_pin` pins, then the smallest area, and ties the test pins to 0: that is
+`blat_lgcp_1`. To get `blat_slgcp_1` with its test enable live, run `clockgate` on the test
+domain's module with `-dont_use blat_lgcp_1`, then connect each gate's tied-low `SCE` to the
+test enable, as scan insertion would. The kit's own gates carry `dont_use` in its Liberty, so
+`-liberty` never picks them. `block/synth.tcl` does all of this for the block
+(`block/blat_block.v`: bank A behind `blat_lgcp_1`, the test domain `blat_block_tdom` behind
+`blat_slgcp_1` with `SCE` = `te`); `signoff/gating.py` checks where the gates landed.
+The whole block gate (`python -m signoff.block RUN_DIR 2`: synthesis, ORFS, DRC, LVS, STA),
+pinned to 2 CPUs of the shared 8-core host: 86 to 116 s wall in four runs (synthesis 0.3 s,
+ORFS 54 to 65 s, DRC 25 to 42 s, LVS 5 to 7 s).
+
+In OpenROAD-flow-scripts (as installed here, `/opt/orfs`): its `scripts/synth.tcl` runs no
+`clockgate`, so synthesize first and hand ORFS the netlist with `SYNTH_NETLIST_FILES` (what
+`block/config.mk` and `signoff/block.py` do). Give the Blat views as `ADDITIONAL_LEFS`,
+`ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS` (the ihp-sg13g2 platform appends these to its
+corner lists; `ADDITIONAL_LIBS` reaches no corner) and `ADDITIONAL_GDS`. Put the gates on the
+clock itself, not behind an inverter: ORFS's CTS step clones clock inverters next to their
+loads and TritonCTS builds no tree behind them, so the flip-flops behind such a gate get no
+clock buffer.
+
+In LibreLane (read from its source, `librelane/steps/pyosys.py` and
+`scripts/pyosys/synthesize.py`; not run here): set `SYNTH_CLOCKGATE_MIN_WIDTH` (any integer,
+0 included; unset, no gating) and `SYNTH_CLOCKGATE_POSEDGE_ICG: blat_lgcp_1/GATE/CLK/GCLK`
+(`<cell>/<enable>/<clock>/<gated clock>`). Its synthesis then runs `clockgate -min_net_size N
+-pos blat_lgcp_1 GATE:CLK:GCLK` after its generic synthesis, with no `-liberty` or `-tie_lo`, so a gate
+with a test pin (`blat_slgcp_1`) would keep `SCE` unconnected: name `blat_lgcp_1` there.
+The Blat views go in as `EXTRA_LEFS`, `EXTRA_LIBS` (LibreLane loads them for every timing
+corner alike, and synthesis reads them as black boxes, not for mapping), `EXTRA_GDS` and
+`EXTRA_CDLS`.
 
 ## Layout of the repo
 
@@ -117,7 +169,8 @@ resistance. The kit LVS deck compares no device-less circuit, so its LVS runs in
 
 The kit's own `run_drc.py` (with `--no_density`) and `run_lvs.py` (`--run_mode=deep`),
 klayout-pex 0.6.12 (in `.venv-kpex`, Python 3.12, made by `signoff/setup_kpex.sh`),
-ngspice, OpenROAD-flow-scripts (platform ihp-sg13g2), OpenSTA, iverilog, pytest.
+ngspice, yosys (the block's synthesis), OpenROAD-flow-scripts (platform ihp-sg13g2), OpenSTA, iverilog,
+pytest.
 The Liberty characterizer is our own (`char/`): lctime is not served by the registry here, and
 charlib has no power or latch support.
 
