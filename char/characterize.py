@@ -120,7 +120,8 @@ def run_settled(build, name, vdd, what):
 
 
 def _run_task(task):
-    """One edge bench (with longer windows if the output has not settled) -> raw window numbers."""
+    """One edge bench (with longer windows if the output has not settled) -> raw window numbers.
+    task['settle_scale'], if given, lengthens every window by that factor from the start."""
     vdd = task['corner']['voltage']
     sub = netlist.Subckt(task['subckt'], task['ports'], '')
     want = task['settled']
@@ -128,7 +129,8 @@ def _run_task(task):
     def build(scale):
         text, expect, p = bench.edge_deck(
             task['name'], task['corner'], task['netlist_file'], sub, task['pins'], task['pin'],
-            task['state'], task['output'], task['load'], task['slew'], task['sense'], scale)
+            task['state'], task['output'], task['load'], task['slew'], task['sense'],
+            scale * task.get('settle_scale', 1.0))
         return text, expect, {1: want[0], 2: want[1]}, p
 
     r, p = run_settled(build, task['name'], vdd, f'output {task["output"]}')

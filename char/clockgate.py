@@ -86,8 +86,16 @@ SEARCH_STEP = latch.SEARCH_STEP
 # between MP1 and MP2) is left off its DC level by the write and drifts back through leakage
 # alone, over microseconds: 20 ns after the write VDD's current is still 4x its DC value.
 # After 100 us with steps up to 1 us the average over the last 10 us is the DC op's within
-# 0.01 % (CLK=1, GATE=0, EN=1, where a DC op happens to land in the state written).
-LEAK_SETTLE, LEAK_AVERAGE, LEAK_STEP, LEAK_MAX_STEP = 100e-6, 10e-6, 1e-9, 1e-6
+# 0.01 % (CLK=1, GATE=0, EN=1, where a DC op happens to land in the state written), but in
+# the states where CLK was high and the enable then moved the current still moved by up to
+# 3 % with the time step (tests/test_liberty_clockgate_independent.py caught it at typ, 1.3
+# to 4.3 % off its bench): after 1 ms, averaged over the last 100 us, they agree to 0.005 %.
+LEAK_SETTLE, LEAK_AVERAGE, LEAK_STEP, LEAK_MAX_STEP = 1e-3, 100e-6, 1e-9, 1e-6
+# Windows of the passive (GCLK stays 0) benches, as a multiple of char/bench.py's: after an
+# enable edge with CLK low the NAND's foot y charges through MN6 as a source follower for
+# nanoseconds (slow: 0.52 V 0.6 ns after the ramp, 0.77 V after 8.4 ns), so bench.plan's
+# ~0.33 ns after the ramp left 11 % of an enable pin's energy out; x8 (~2.6 ns) loses < 1 %.
+PASSIVE_SETTLE_SCALE = 8.0
 # Initial brackets (s) of the searched offset; widened when they miss.
 BRACKETS = {'setup': (-0.5e-9, 1.5e-9), 'hold': (-1.0e-9, 1.0e-9),
             'mpw_high': (0.005e-9, 2.005e-9), 'mpw_low': (0.005e-9, 2.005e-9)}
@@ -421,7 +429,8 @@ def characterize(netlist_path, subckt_name, spec, corner_name, run_dir, jobs,
             tasks.append({**edge_common, 'key': ('passive', pin, i),
                           'name': f'{name}_{pin}_passive_s{i}', 'pin': pin, 'state': state,
                           'output': ports.out, 'load': loads[0] * 1e-12, 'slew': slew * 1e-9,
-                          'sense': None, 'settled': (0, 0)})
+                          'sense': None, 'settled': (0, 0),
+                          'settle_scale': PASSIVE_SETTLE_SCALE})
     tasks.append({**common, 'kind': 'leakage', 'key': ('leakage',), 'name': f'{name}_leakage',
                   'ports': ports.__dict__, 'states': leak_states(ports)})
 

@@ -231,7 +231,7 @@ fall_constraint: the enable moves while CLK is high (0.5 ns before it falls), th
 pulse of width w passes when the next high phase has a full pulse (enable 1) or none
 (enable 0): EN is written in the low pulse alone; the max of both. GATE's and SCE's searches
 of a table point share one deck a step. Leakage: each state written by a transient and
-averaged after 100 us: a stack node between two off transistors (blat_lgcp_1's x1) drifts
+averaged over the last 100 us of 1 ms: a stack node between two off transistors (blat_lgcp_1's x1) drifts
 back to its DC level through leakage over microseconds (20 ns after the write the current is
 still 4x its DC value); with CLK high a DC op lands in one state set by the enable whatever
 the nodeset on GCLK, so it cannot pick the state either.
