@@ -436,10 +436,15 @@ def test_compare_catches_clock_gate_changes(lib_file, tmp_path, label, old, new)
 
 
 def test_the_whole_library_keeps_the_committed_cells_as_they_are(whole_lib, repo):
+    # The clock gates written over the committed library (char.merge --base) replace its
+    # own clock gates (there from the extracted cells); every other cell stays byte for byte.
     committed = repo / 'views' / 'lib' / whole_lib.name
     ours = liberty.groups_of(whole_lib.read_text())
+    kept = [key for key in liberty.groups_of(committed.read_text())
+            if key[0] == 'cell' and key[1] not in (CELL, PLAIN)]
+    assert kept
     for key, text in liberty.groups_of(committed.read_text()).items():
-        if key[0] == 'cell':
+        if key in kept:
             assert ours[key] == text, key
     assert ('cell', CELL) in ours and ('cell', PLAIN) in ours
     problems = gate.compare(committed, whole_lib)
