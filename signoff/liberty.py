@@ -454,7 +454,10 @@ def internal_pins(lib, cell_name):
 def statetable(lib, cell_name):
     """{'inputs', 'states': [names], 'rows': [(input levels, current, next)]} of the cell's
     statetable group, or None. Levels are the table's words (L, H, -, N, ...)."""
-    c = cell(lib, cell_name)
+    return _statetable_of(cell(lib, cell_name), cell_name)
+
+
+def _statetable_of(c, cell_name):
     groups = c.children('statetable')
     if not groups:
         return None
@@ -653,13 +656,39 @@ def _output_value(function, state, latch_group):
     return _logic_value(function, state)
 
 
+def _next_states(table, levels):
+    """{state: 0/1} the first statetable row matching input levels {pin: 0/1} sets ('-'
+    matches any level); None when that row holds (N) or no row matches."""
+    for ins, _, nxt in table['rows']:
+        if all(w == '-' or (w == 'H') == bool(levels[p]) for p, w in zip(table['inputs'], ins)):
+            if any(w not in ('H', 'L') for w in nxt):
+                return None
+            return {n: int(w == 'H') for n, w in zip(table['states'], nxt)}
+    return None
+
+
+def _with_stored(table, state, related):
+    """The (low, high) input states of an arc of a statetable cell (a clock gate) with the
+    state variables it holds: set while `related` is 0, then held or set again at 1."""
+    low = {**state, related: 0}
+    held = _next_states(table, low)
+    if held is None:
+        return None, None
+    high = {**state, related: 1}
+    return {**low, **held}, {**high, **(_next_states(table, high) or held)}
+
+
 def pick_arc(cell_group):
-    """First unate combinational arc of the cell and the side-input state that sensitizes it."""
+    """First unate combinational arc of the cell and the side-input state that sensitizes it.
+    A clock gate's output arc reads its state_function with the state its statetable stores
+    while the clock is low (CLK->GCLK with the enable at 1)."""
     pins = [g for g in cell_group.children('pin')]
     inputs = [g.args[0] for g in pins if g.attr('direction') == 'input']
     latch_group = cell_group.child('latch')
-    for out in (g for g in pins if g.attr('direction') == 'output' and g.attr('function')):
-        function = out.attr('function')
+    table = _statetable_of(cell_group, cell_group.args[0])
+    for out in (g for g in pins if g.attr('direction') == 'output' and
+                (g.attr('function') or (table and g.attr('state_function')))):
+        function = out.attr('function') or out.attr('state_function')
         for t in out.children('timing'):
             sense = t.attr('timing_sense')
             if sense not in ('positive_unate', 'negative_unate') or \
@@ -670,8 +699,14 @@ def pick_arc(cell_group):
             for state in logic.states(others):
                 if when is not None and not _logic_value(when, {**state, related: 0}):
                     continue
-                low = _output_value(function, {**state, related: 0}, latch_group)
-                high = _output_value(function, {**state, related: 1}, latch_group)
+                if table and not out.attr('function'):
+                    lows, highs = _with_stored(table, state, related)
+                    if lows is None:
+                        continue
+                    low, high = _logic_value(function, lows), _logic_value(function, highs)
+                else:
+                    low = _output_value(function, {**state, related: 0}, latch_group)
+                    high = _output_value(function, {**state, related: 1}, latch_group)
                 if low is not None and high is not None and low != high and \
                         high == (sense == 'positive_unate'):
                     return Arc(cell_group.args[0], out.args[0], related, sense, when, state, t,

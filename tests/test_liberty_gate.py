@@ -10,13 +10,15 @@ resim_one_arc(): the table value at the re-simulated point set so the re-simulat
   +-5.1 % off (fails) and +-4.9 % (passes); at a small value (the index corner, where 5 % is
   below 2 ps) +-2.1 ps (fails) and +-1.9 ps (passes).
 Planted damage: a delay halved at the very point resim checks is caught by compare() and
-  by resim, for each cell.
+  by resim, for each catalog cell with logic (one arc a cell re-simulates: resim passes on
+  each).
 """
 import re
 from pathlib import Path
 
 import pytest
 
+from blat import catalog
 from signoff import liberty
 
 REPO = Path(__file__).resolve().parents[1]
@@ -256,7 +258,7 @@ def inv_resim(lib, extracted, folder):
 
 
 def test_resim_passes_on_committed_library(extracted, folder):
-    for cell in (INV, MUX):
+    for cell in catalog.logic_cells():
         assert liberty.resim_one_arc(LIB, 'typ', extracted[cell], cell, folder / f'ok_{cell}') == []
 
 
@@ -307,7 +309,7 @@ def test_resim_absolute_limit(inv_resim, lib, folder, extracted, shift_ps, fails
 
 # ---------------------------------------------------------------- planted damage: a delay halved
 
-@pytest.mark.parametrize('cell', [INV, MUX])
+@pytest.mark.parametrize('cell', catalog.logic_cells())
 def test_halved_delay_caught_by_compare_and_resim(lib, folder, extracted, cell):
     arc = liberty.pick_arc(liberty.cell(lib, cell))
     tab = liberty.table(lib, arc.group, 'cell_rise')
