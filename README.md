@@ -256,7 +256,10 @@ in 151 s (`blat_tgmux2_1` 131 + 131 runs, 52 + 58 s). Whole-process figures on 2
 (taskset to 2 CPUs, one run each, 2026-12-17, 8-core Xeon host): `make build` 538 s wall (its
 views came out byte for byte as committed); CI (`CI=true HOME=$(mktemp -d) bash .ci/run` in a
 fresh clone, installs included) 1453 s wall, 467 tests passed. On all 8 cores the same CI took
-976 s.
+976 s. With the clock gates (their characterization, figures beside the kit cells, phase
+sweeps, independent benches and the synthesized block), in fresh clones with an empty HOME:
+taskset to 2 CPUs 1802 s wall, 646 passed; to 6 CPUs 1251 s, 649 passed (the two runs shared
+the host; 2026-12-17).
 
 The clock gates (`python -m char` on the klayout-pex netlists, `--jobs 2`, the 8-core machine
 shared with other work, load average up to 15): `blat_lgcp_1` 306 ngspice runs a corner, typ
