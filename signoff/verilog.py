@@ -330,39 +330,48 @@ def _check_text(c):
     return f'\t\t${c.kind}({", ".join(c.args)}, {c.limit});\n'
 
 
-def latch_module_text(lib, cell):
+def _state_module_text(cell, note, function_note, timing_notes, paths, checks):
+    """A latch-like module: reg IQ written while the enable holds, the outputs read it, a
+    specify block; note and the comment lines are the caller's."""
     entry = catalog.cell(cell)
     outs, ins = catalog.outputs(cell), catalog.inputs(cell)
-    t = latch_timing(lib, cell)
     enable, target, data = expected_latch(cell)
+    lines = [f'// {cell}: ' + ', '.join(f'{o} = {entry["function"][o]}' for o in outs)
+             + f'; {note}\n',
+             '`celldefine\n',
+             f'module {cell} ({", ".join(ports(cell))});\n\n',
+             f'\toutput {", ".join(outs)};\n',
+             f'\tinput {", ".join(ins)};\n',
+             f'\treg {target};\n\n',
+             f'\t// Function: {function_note}\n',
+             f'\talways @*\n\t\tif ({enable}) {target} = {data};\n']
+    for o in outs:
+        lines.append(f'\tassign {o} = {function_expr(entry["function"][o])};\n')
+    lines += ['\n'] + [f'\t// {n}\n' for n in timing_notes] + ['\tspecify\n']
+    lines += [_path_text(q) for q in paths] + [_check_text(c) for c in checks]
+    lines.append('\tendspecify\n\nendmodule\n`endcelldefine\n')
+    return ''.join(lines)
+
+
+def latch_module_text(lib, cell):
+    entry = catalog.cell(cell)
+    t = latch_timing(lib, cell)
     paths, checks = latch_specify(lib, cell)
     i, j = specify_point(t.data_path['cell_rise'])
     ci, cj = constraint_point(t.setup['rise_constraint'])
     wi = nearest(t.width.index_1, TYPICAL_SLEW_NS)
     raw = ', '.join(f'{n} {check_limit(getattr(t, n))[0]:.3f}' for n in ('setup', 'hold'))
     setup_table = t.setup['rise_constraint']
-    lines = [f'// {cell}: ' + ', '.join(f'{o} = {entry["function"][o]}' for o in outs)
-             + f'; latch enable {entry["latch"]["enable"]}, data_in {entry["latch"]["data_in"]}\n',
-             '`celldefine\n',
-             f'module {cell} ({", ".join(ports(cell))});\n\n',
-             f'\toutput {", ".join(outs)};\n',
-             f'\tinput {", ".join(ins)};\n',
-             f'\treg {target};\n\n',
-             '\t// Function: transparent while the enable holds, else IQ keeps its value\n',
-             f'\talways @*\n\t\tif ({enable}) {target} = {data};\n']
-    for o in outs:
-        lines.append(f'\tassign {o} = {function_expr(entry["function"][o])};\n')
-    lines += [f'\n\t// Timing (ns): paths = Liberty cell_rise, cell_fall at index_1[{i}] = '
-              f'{t.data_path["cell_rise"].index_1[i]:g} ns, index_2[{j}] = '
-              f'{t.data_path["cell_rise"].index_2[j]:g} pF;\n',
-              f'\t// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[{ci}] = '
-              f'{setup_table.index_1[ci]:g} ns, index_2[{cj}] = {setup_table.index_2[cj]:g} ns\n',
-              f'\t//   (Liberty {raw}; a limit < 0 is written 0); $width = min_pulse_width at '
-              f'index_1[{wi}] = {t.width.index_1[wi]:g} ns\n',
-              '\tspecify\n']
-    lines += [_path_text(q) for q in paths] + [_check_text(c) for c in checks]
-    lines.append('\tendspecify\n\nendmodule\n`endcelldefine\n')
-    return ''.join(lines)
+    notes = [f'Timing (ns): paths = Liberty cell_rise, cell_fall at index_1[{i}] = '
+             f'{t.data_path["cell_rise"].index_1[i]:g} ns, index_2[{j}] = '
+             f'{t.data_path["cell_rise"].index_2[j]:g} pF;',
+             f'$setup, $hold = max(rise_constraint, fall_constraint) at index_1[{ci}] = '
+             f'{setup_table.index_1[ci]:g} ns, index_2[{cj}] = {setup_table.index_2[cj]:g} ns',
+             f'  (Liberty {raw}; a limit < 0 is written 0); $width = min_pulse_width at '
+             f'index_1[{wi}] = {t.width.index_1[wi]:g} ns']
+    return _state_module_text(
+        cell, f'latch enable {entry["latch"]["enable"]}, data_in {entry["latch"]["data_in"]}',
+        'transparent while the enable holds, else IQ keeps its value', notes, paths, checks)
 
 
 # ================================================================ clock gates
@@ -411,11 +420,8 @@ def clockgate_specify(lib, cell):
 
 
 def clockgate_module_text(lib, cell):
-    entry = catalog.cell(cell)
-    pins = entry['clockgate']
-    outs, ins = catalog.outputs(cell), catalog.inputs(cell)
+    pins = catalog.cell(cell)['clockgate']
     t = clockgate_timing(lib, cell)
-    enable, target, data = expected_latch(cell)
     paths, checks = clockgate_specify(lib, cell)
     i, j = specify_point(t.path['cell_rise'])
     setup_table = t.setup[pins['enable']]['rise_constraint']
@@ -423,30 +429,19 @@ def clockgate_module_text(lib, cell):
     wi = nearest(t.width['rise'].index_1, TYPICAL_SLEW_NS)
     raw = ', '.join(f'{kind} {p} {check_limit(getattr(t, kind)[p])[0]:.3f}'
                     for p in t.setup for kind in ('setup', 'hold'))
-    lines = [f'// {cell}: ' + ', '.join(f'{o} = {entry["function"][o]}' for o in outs)
-             + f'; clock gate {pins["type"]}, IQ = {pins["next_state"]} latched while '
-             f'{pins["clock"]} = 0\n',
-             '`celldefine\n',
-             f'module {cell} ({", ".join(ports(cell))});\n\n',
-             f'\toutput {", ".join(outs)};\n',
-             f'\tinput {", ".join(ins)};\n',
-             f'\treg {target};\n\n',
-             '\t// Function: the enable latch is transparent while the clock is low\n',
-             f'\talways @*\n\t\tif ({enable}) {target} = {data};\n']
-    for o in outs:
-        lines.append(f'\tassign {o} = {function_expr(entry["function"][o])};\n')
-    lines += [f'\n\t// Timing (ns): path = Liberty cell_rise, cell_fall at index_1[{i}] = '
-              f'{t.path["cell_rise"].index_1[i]:g} ns, index_2[{j}] = '
-              f'{t.path["cell_rise"].index_2[j]:g} pF;\n',
-              f'\t// $setup, $hold = max(rise_constraint, fall_constraint) at index_1[{ci}] = '
-              f'{setup_table.index_1[ci]:g} ns, index_2[{cj}] = {setup_table.index_2[cj]:g} ns\n',
-              f'\t//   (Liberty {raw}; a limit < 0 is written 0);\n',
-              f'\t// $width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint '
-              f'(negedge: low pulse) at index_1[{wi}] = {t.width["rise"].index_1[wi]:g} ns\n',
-              '\tspecify\n']
-    lines += [_path_text(q) for q in paths] + [_check_text(c) for c in checks]
-    lines.append('\tendspecify\n\nendmodule\n`endcelldefine\n')
-    return ''.join(lines)
+    notes = [f'Timing (ns): path = Liberty cell_rise, cell_fall at index_1[{i}] = '
+             f'{t.path["cell_rise"].index_1[i]:g} ns, index_2[{j}] = '
+             f'{t.path["cell_rise"].index_2[j]:g} pF;',
+             f'$setup, $hold = max(rise_constraint, fall_constraint) at index_1[{ci}] = '
+             f'{setup_table.index_1[ci]:g} ns, index_2[{cj}] = {setup_table.index_2[cj]:g} ns',
+             f'  (Liberty {raw}; a limit < 0 is written 0);',
+             f'$width = min_pulse_width rise_constraint (posedge: high pulse), fall_constraint '
+             f'(negedge: low pulse) at index_1[{wi}] = {t.width["rise"].index_1[wi]:g} ns']
+    return _state_module_text(
+        cell, f'clock gate {pins["type"]}, IQ = {pins["next_state"]} latched while '
+        f'{pins["clock"]} = 0', 'the enable latch is transparent while the clock is low',
+        notes, paths, checks)
+
 
 
 def welltap_module_text(cell):
