@@ -416,21 +416,7 @@ def report_text(m):
            '- leakage: static power (VDD and inputs held at VDD) at the DC point of each of the '
            f'{len(m["states"])} states the cell can sit in (CLK=0: IQ = the enable function; '
            'CLK=1: IQ = 0 and 1), mean; area = prBoundary', '',
-           f'| figure | unit | {name} | {anchor} | ratio | target | verdict | '
-           f'{anchor}, schematic CDL |',
-           '|---|---|---|---|---|---|---|---|']
-    by_key = {t['key']: t for t in m['targets']}
-    fmt = latch_figures._cell_text
-    for label, key in report_rows(roles):
-        t = by_key.get(key)
-        a, k = figs['ours'].get(key), figs['kit'].get(key)
-        ratio = latch_figures.fmt(a / k) if a is not None and k else '-'
-        target = f'<= {t["limit"]:.2f}x' if t else '-'
-        verdict = ('met' if t['met'] else 'NOT MET') if t else '-'
-        cdl = figs['kit_cdl'].get(key)
-        out.append(f'| {label} | {latch_figures.scaled(key, a)[1]} | {fmt(key, a)} | '
-                   f'{fmt(key, k)} | {ratio} | {target} | {verdict} | '
-                   f'{"-" if cdl is None else fmt(key, cdl)} |')
+           ] + latch_figures.figure_table(name, anchor, report_rows(roles), figs, m['targets'])
     return '\n'.join(out) + '\n'
 
 

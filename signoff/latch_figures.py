@@ -522,11 +522,18 @@ def report_text(latch):
            f'kit Liberty\'s leakage states of {anchor} ('
            + ', '.join(logic.when(latch['roles']['kit'].state(*s), ['D', 'GATE', 'Q'])
                        for s in latch['states']) + '), mean; area = prBoundary', '',
-           f'| figure | unit | {name} | {anchor} | ratio | target | verdict | '
+           ] + figure_table(name, anchor, report_rows(), figs, latch['targets'])
+    return '\n'.join(out) + '\n'
+
+
+def figure_table(name, anchor, rows, figs, targets):
+    """Markdown lines of the table: each (label, key) row's figure for our cell, the kit
+    cell, their ratio, its target and verdict, and the kit cell on its schematic CDL."""
+    out = [f'| figure | unit | {name} | {anchor} | ratio | target | verdict | '
            f'{anchor}, schematic CDL |',
            '|---|---|---|---|---|---|---|---|']
-    by_key = {t['key']: t for t in latch['targets']}
-    for label, key in report_rows():
+    by_key = {t['key']: t for t in targets}
+    for label, key in rows:
         t = by_key.get(key)
         a, b = figs['ours'].get(key), figs['kit'].get(key)
         ratio = fmt(a / b) if a is not None and b else '-'
@@ -536,7 +543,7 @@ def report_text(latch):
         out.append(f'| {label} | {scaled(key, a)[1]} | {_cell_text(key, a)} | '
                    f'{_cell_text(key, b)} | {ratio} | {target} | {verdict} | '
                    f'{"-" if cdl is None else _cell_text(key, cdl)} |')
-    return '\n'.join(out) + '\n'
+    return out
 
 
 def unmet_rows(latch):
