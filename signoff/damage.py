@@ -27,7 +27,6 @@ Netlist faults (a copy of an extracted or CDL netlist file, written to `out`):
                                    (the clear path by CLK, the set path by nq; sim sweep)
 """
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -295,16 +294,6 @@ def wrong_phase_latch(netlist, cell, out, moved=('set', 'clear')):
         gate.update({d.name: w.nq for d in w.set})
     if 'clear' in moved:
         gate.update({d.name: clk for d in w.clear})
-    sub = pex.read_subckt(netlist, cell)
-    lines = []
-    for line in sub.lines:
-        words = line.split()
-        if words[0] in gate:
-            words[2] = gate[words[0]]
-        lines.append(' '.join(words))
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f'* {cell} with its enable latch written on the wrong clock phase ({", ".join(moved)}; '
-                   f'planted fault), from {netlist}\n.SUBCKT {sub.name} {" ".join(sub.ports)}\n'
-                   + '\n'.join(lines) + f'\n.ENDS {sub.name}\n')
-    return out
+    return pex.regated_copy(netlist, cell, gate, out,
+                            f'{cell} with its enable latch written on the wrong clock phase '
+                            f'({", ".join(moved)}; planted fault)')

@@ -229,25 +229,14 @@ def overlapping_decode(extracted, subckt, out):
     n) nmos gate Sb, pmos gate S; Sb = an added inverter of S. The decode still drives its
     old nets, which now gate nothing. Both TGs conduct while S and Sb are both mid-way.
     """
-    sub = pex.read_subckt(extracted, subckt)
     tgs = tg_devices(extracted, subckt)
     gates = {('A', 'sg13_lv_nmos'): 'S', ('A', 'sg13_lv_pmos'): 'fault_sb',
              ('B', 'sg13_lv_nmos'): 'fault_sb', ('B', 'sg13_lv_pmos'): 'S'}
-    names = {d.name: key for key, d in tgs.items()}
-    lines = []
-    for line in sub.lines:
-        words = line.split()
-        if words[0] in names:
-            words[2] = gates[names[words[0]]]
-        lines.append(' '.join(words))
-    lines.append(f'Xfault_n fault_sb S VSS VSS sg13_lv_nmos w={FAULT_INV_W} l=0.13u')
-    lines.append(f'Xfault_p fault_sb S VDD VDD sg13_lv_pmos w={FAULT_INV_W} l=0.13u')
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f'* {subckt} with an overlapping select decode (planted fault), from '
-                   f'{extracted}\n.SUBCKT {sub.name} {" ".join(sub.ports)}\n'
-                   + '\n'.join(lines) + f'\n.ENDS {sub.name}\n')
-    return out
+    return pex.regated_copy(
+        extracted, subckt, {d.name: gates[key] for key, d in tgs.items()}, out,
+        f'{subckt} with an overlapping select decode (planted fault)',
+        [f'Xfault_n fault_sb S VSS VSS sg13_lv_nmos w={FAULT_INV_W} l=0.13u',
+         f'Xfault_p fault_sb S VDD VDD sg13_lv_pmos w={FAULT_INV_W} l=0.13u'])
 
 
 @dataclass

@@ -207,6 +207,23 @@ def read_subckt(netlist_path, subckt):
     raise PexError(f'no complete .SUBCKT {subckt} in {path}')
 
 
+def regated_copy(netlist_path, subckt, gates, out, title, extra_lines=()):
+    """Write to `out` a copy of the subckt whose devices {name: net} take a new gate net
+    (the third word of an X line), plus extra_lines; title heads the file. Returns out."""
+    sub = read_subckt(netlist_path, subckt)
+    lines = []
+    for line in sub.lines:
+        words = line.split()
+        if words[0] in gates:
+            words[2] = gates[words[0]]
+        lines.append(' '.join(words))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f'* {title}, from {netlist_path}\n.SUBCKT {sub.name} {" ".join(sub.ports)}\n'
+                   + '\n'.join(lines + list(extra_lines)) + f'\n.ENDS {sub.name}\n')
+    return out
+
+
 def ports(netlist_path, subckt):
     """Port names of the subckt in netlist order (kpex reorders them: connect by name)."""
     return read_subckt(netlist_path, subckt).ports
