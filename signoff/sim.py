@@ -495,17 +495,24 @@ def level_problem(level, expected, vdd):
     return f'{level:.3f} V, the Verilog model says {expected} (needs {bound} V)'
 
 
-def simulate_cell(netlist, cell, corner, run_dir, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
-                  verilog_path=VERILOG):
-    """Run both simulators for one cell at one corner; CellRun with every sample filled."""
+def _inputs(netlist, cell, corner, run_dir):
+    """(netlist path, corner entry, run folder) of a simulation, each checked: the kit, the
+    cell (a clear error for an unknown one), the netlist file, the corner."""
     kit.root()
-    catalog.cell(cell)              # a clear error for an unknown cell
+    catalog.cell(cell)
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise SimError(f'netlist not found: {netlist}')
     c = corners.corner(corner)
     folder = Path(run_dir)
     folder.mkdir(parents=True, exist_ok=True)
+    return netlist, c, folder
+
+
+def simulate_cell(netlist, cell, corner, run_dir, typ_lib=TYP_LIB, slow_lib=SLOW_LIB,
+                  verilog_path=VERILOG):
+    """Run both simulators for one cell at one corner; CellRun with every sample filled."""
+    netlist, c, folder = _inputs(netlist, cell, corner, run_dir)
     p = plan(cell, _lib_for(corner, typ_lib, slow_lib))
     result = CellRun(cell, corner, c['voltage'], p)
     expected = run_verilog(cell, p, verilog_path, folder)
@@ -819,13 +826,7 @@ def simulate_sweep(netlist, cell, corner, pin, run_dir, typ_lib=TYP_LIB, slow_li
                    verilog_path=VERILOG):
     """The phase sweep of `pin` at one corner: ngspice on the netlist, iverilog on the model;
     SweepRun judged."""
-    kit.root()
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise SimError(f'netlist not found: {netlist}')
-    c = corners.corner(corner)
-    folder = Path(run_dir)
-    folder.mkdir(parents=True, exist_ok=True)
+    netlist, c, folder = _inputs(netlist, cell, corner, run_dir)
     s = sweep_plan(cell, _lib_for(corner, typ_lib, slow_lib), pin)
     run = SweepRun(s, corner, c['voltage'])
     expected = run_verilog(cell, s.plan, verilog_path, folder)
